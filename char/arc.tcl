@@ -1,0 +1,600 @@
+# ============================================================================
+# arc.tcl   One delay arc over the Liberty grid in ngspice
+# ============================================================================
+
+package require Tcl 8.6
+
+namespace eval ::brenk::char {
+    variable kit ihp-sg13g2
+
+    # Liberty grid, ns and pF as in the kit's own tables
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads {0.001  0.0234 0.039 0.0648 0.108  0.18  0.3}
+
+    # Corners
+    variable corners {
+        typ_1p20V_25C   {mos mos_tt  hbt hbt_typ  vdd 1.2   temp 25}
+        slow_1p08V_125C {mos mos_ss  hbt hbt_wcs  vdd 1.08  temp 125}
+    }
+
+    # Stimulus timing, s
+    variable sideStart   0.1e-9
+    variable edgeStart   1.0e-9
+    variable settleBase  2.0e-9
+    variable settlePerF  2.0e4
+
+    # The step limit, not the truncation error control, sets the accuracy.
+    # 1000 steps per transient keep every delay of brk_c2_x1 within 1 ps of
+    # a run with 5000, at both corners.
+    variable steps 1000
+
+    # Before the edge the output may stray from its start level by this
+    # fraction of VDD, which allows for the side input's own switching. At
+    # the end of each transient it must be as close to the other rail.
+    variable holdFraction 0.1
+
+    # Thresholds, fraction of VDD
+    variable delayLevel 0.5
+    variable slewLow    0.2
+    variable slewHigh   0.8
+}
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+# CDL keeps MOS cards, while the kit's sg13_lv_nmos and sg13_lv_pmos are
+# subcircuits in ngspice, so every M card becomes an X card of the same name
+# with an X in front. Its w=0.64u style values need no change.
+proc ::brenk::char::ngspice_netlist {text cell} {
+    set joined {}
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        if {[regexp {^\+(.*)$} $line -> rest]} {
+            if {![llength $joined]} {
+                error "netlist begins with a continuation line"
+            }
+            lset joined end "[lindex $joined end] $rest"
+        } else {
+            lappend joined $line
+        }
+    }
+
+    set cards {}
+    set ports {}
+    set inside 0
+    set found 0
+    foreach line $joined {
+        if {[regexp {^\s*(\*|$)} $line]} {
+            lappend cards $line
+            continue
+        }
+        regsub {\s\$.*$} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        switch -glob -- $first {
+            .subckt {
+                set name [lindex $words 1]
+                if {[string equal -nocase $name $cell]} {
+                    if {$found} {
+                        error "subcircuit $cell is defined twice"
+                    }
+                    set found 1
+                    set inside 1
+                    foreach word [lrange $words 2 end] {
+                        if {[string match *=* $word]} break
+                        lappend ports $word
+                    }
+                }
+                lappend cards $line
+            }
+            .ends {
+                set inside 0
+                lappend cards $line
+            }
+            .param - .global - .include - .lib - .model - .end {
+                lappend cards $line
+            }
+            .* {
+                error "netlist card $first is not handled: $line"
+            }
+            m* {
+                lappend cards "X$line"
+            }
+            x* {
+                lappend cards [join [lsearch -all -inline -not -exact $words /] " "]
+            }
+            default {
+                lappend cards $line
+            }
+        }
+    }
+    if {!$found} {
+        error "netlist has no subcircuit $cell"
+    }
+    if {$inside} {
+        error "subcircuit $cell has no .ends"
+    }
+    return [list $ports [join $cards "\n"]]
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+proc ::brenk::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc ::brenk::char::spice_number {value} {
+    return [format %.6g $value]
+}
+
+# arc holds cell, pin, edge, output, output_edge, start and side, where start
+# gives every input's level at time 0 and side the levels it then moves to.
+proc ::brenk::char::deck {arc cornerName ports netlistPath} {
+    variable slews
+    variable loads
+    variable sideStart
+    variable edgeStart
+    variable settleBase
+    variable settlePerF
+    variable steps
+    variable delayLevel
+    variable slewLow
+    variable slewHigh
+
+    set corner [corner $cornerName]
+    set vdd [dict get $corner vdd]
+    dict with arc {}
+
+    if {$edge ni {rise fall} || $output_edge ni {rise fall}} {
+        error "edges are rise or fall"
+    }
+    if {![dict exists $start $pin]} {
+        error "start levels lack the related pin $pin"
+    }
+    if {[dict get $start $pin] != ($edge eq "fall")} {
+        error "pin $pin must start at [expr {$edge eq "fall"}] for a $edge edge"
+    }
+    if {[dict exists $side $pin]} {
+        error "pin $pin is both related and side"
+    }
+    dict for {name level} [dict merge $start $side] {
+        if {$level ni {0 1}} {
+            error "pin $name has level $level, not 0 or 1"
+        }
+        if {![dict exists $start $name]} {
+            error "side pin $name has no start level"
+        }
+    }
+
+    # DUT nets by port
+    set nets {}
+    set supplies {}
+    foreach port $ports {
+        set key [string tolower $port]
+        if {$key eq "vdd"} {
+            lappend nets vdd
+            lappend supplies vdd
+        } elseif {$key eq "vss"} {
+            lappend nets 0
+            lappend supplies vss
+        } else {
+            lappend nets $key
+        }
+    }
+    if {[lsort $supplies] ne {vdd vss}} {
+        error "$cell needs one VDD and one VSS port, has: $ports"
+    }
+    foreach name [list $output {*}[dict keys $start]] {
+        if {[string tolower $name] ni $nets} {
+            error "$cell has no port $name"
+        }
+    }
+
+    set half  [spice_number [expr {$delayLevel * $vdd}]]
+    set low   [spice_number [expr {$slewLow * $vdd}]]
+    set high  [spice_number [expr {$slewHigh * $vdd}]]
+    set begin [spice_number $edgeStart]
+    set fast  [spice_number [expr {[lindex $slews 0] * 1e-9 / ($slewHigh - $slewLow)}]]
+
+    set lines {}
+    lappend lines "* $cell $pin $edge to $output $output_edge, $cornerName"
+    lappend lines ".lib cornerMOSlv.lib [dict get $corner mos]"
+    lappend lines ".lib cornerHBT.lib [dict get $corner hbt]"
+    lappend lines ".include $netlistPath"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".options noinit"
+    lappend lines ""
+
+    lappend lines "* supply and load"
+    lappend lines "Vvdd vdd 0 $vdd"
+    lappend lines "Cload [string tolower $output] 0 1f"
+    lappend lines "Xdut $nets $cell"
+    lappend lines ""
+
+    lappend lines "* inputs"
+    dict for {name level} $start {
+        set node [string tolower $name]
+        set from [expr {$level ? $vdd : 0}]
+        if {$name eq $pin} {
+            set to [expr {$level ? 0 : $vdd}]
+            lappend lines "V$node $node 0 pulse($from $to $begin $fast $fast 1 2)"
+        } elseif {[dict exists $side $name] && [dict get $side $name] != $level} {
+            set to [expr {$level ? 0 : $vdd}]
+            lappend lines "V$node $node 0 pulse($from $to [spice_number $sideStart] $fast $fast 1 2)"
+        } else {
+            lappend lines "V$node $node 0 $from"
+        }
+    }
+    lappend lines ""
+
+    # Every point is a fresh transient of the one parsed circuit. The plot
+    # is destroyed after each, so a failed measurement leaves no old value.
+    set related [string tolower $pin]
+    set out     [string tolower $output]
+    set first   [expr {$output_edge eq "rise" ? $low : $high}]
+    set second  [expr {$output_edge eq "rise" ? $high : $low}]
+    set extreme [expr {$output_edge eq "rise" ? "max" : "min"}]
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "compose slews values [lmap value $slews {spice_number [expr {$value * 1e-9}]}]"
+    lappend lines "compose loads values [lmap value $loads {spice_number [expr {$value * 1e-12}]}]"
+    lappend lines "echo \"brk_grid [llength $slews] [llength $loads]\""
+    lappend lines "let i = 0"
+    lappend lines "while i < [llength $slews]"
+    lappend lines "  let ramp = slews\[i\] / [spice_number [expr {$slewHigh - $slewLow}]]"
+    lappend lines "  let j = 0"
+    lappend lines "  while j < [llength $loads]"
+    lappend lines "    let load = loads\[j\]"
+    lappend lines "    let tstop = $begin + ramp + [spice_number $settleBase] + [spice_number $settlePerF] * load"
+    lappend lines "    let tmax = tstop / $steps"
+    lappend lines "    alter @v$related\[pulse\] = \[ [expr {$edge eq "rise" ? "0 $vdd" : "$vdd 0"}] $begin \$&ramp \$&ramp 1 2 \]"
+    lappend lines "    alter cload \$&load"
+    lappend lines "    tran \$&tmax \$&tstop 0 \$&tmax"
+    lappend lines "    meas tran delay trig v($related) val=$half $edge=1 targ v($out) val=$half $output_edge=1"
+    lappend lines "    meas tran transition trig v($out) val=$first $output_edge=1 targ v($out) val=$second $output_edge=1"
+    lappend lines "    meas tran hold $extreme v($out) from=0 to=$begin"
+    lappend lines "    let final = v($out)\[length(v($out)) - 1\]"
+    lappend lines "    echo \"brk_point \$&i \$&j \$&delay \$&transition \$&hold \$&final\""
+    lappend lines "    destroy all"
+    lappend lines "    let j = j + 1"
+    lappend lines "  end"
+    lappend lines "  let i = i + 1"
+    lappend lines "end"
+    lappend lines "echo \"brk_end\""
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+# Reads the log of one deck into delay and transition tables (ns, one row per
+# input slew). Any ngspice error, failed measurement, missing, repeated or
+# unreadable point is an error, and so is an output that left its start level
+# before the edge or did not reach the other rail.
+proc ::brenk::char::read_log {text rows columns vdd outputEdge} {
+    variable holdFraction
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+
+    set grid {}
+    set ended 0
+    set points {}
+    set lineNumber 0
+    foreach line [split $text "\n"] {
+        incr lineNumber
+        if {[regexp -nocase {failed|^\s*error} $line]} {
+            error "ngspice, line $lineNumber: [string trim $line]"
+        }
+        if {![string match brk_* [string trimleft $line]]} continue
+        if {$ended} {
+            error "line $lineNumber follows brk_end: $line"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            brk_grid {
+                if {[llength $words] != 3 || ![string is digit -strict [lindex $words 1]]
+                        || ![string is digit -strict [lindex $words 2]]} {
+                    error "line $lineNumber is not a grid line: $line"
+                }
+                if {$grid ne ""} {
+                    error "line $lineNumber repeats the grid"
+                }
+                set grid [lrange $words 1 2]
+                if {$grid ne [list $rows $columns]} {
+                    error "grid is [join $grid x], expected ${rows}x$columns"
+                }
+            }
+            brk_point {
+                if {$grid eq ""} {
+                    error "line $lineNumber comes before the grid line"
+                }
+                if {[llength $words] != 7} {
+                    error "line $lineNumber has [expr {[llength $words] - 1}] fields, expected 6: $line"
+                }
+                lassign $words - row column delay transition hold final
+                foreach index [list $row $column] limit [list $rows $columns] {
+                    if {![regexp {^(0|[1-9]\d*)$} $index] || $index >= $limit} {
+                        error "line $lineNumber has a point outside the grid: $line"
+                    }
+                }
+                foreach value [list $delay $transition $hold $final] {
+                    if {![regexp "^$number\$" $value]} {
+                        error "line $lineNumber has a value that is not a number: $line"
+                    }
+                }
+                if {$transition <= 0} {
+                    error "line $lineNumber has a transition that is not positive: $line"
+                }
+                set stray [expr {$outputEdge eq "rise" ? $hold : $vdd - $hold}]
+                if {$stray > $holdFraction * $vdd} {
+                    error "point $row $column: output was at $hold V before the edge"
+                }
+                set short [expr {$outputEdge eq "rise" ? $vdd - $final : $final}]
+                if {$short > $holdFraction * $vdd} {
+                    error "point $row $column: output ended at $final V"
+                }
+                set key [list $row $column]
+                if {[dict exists $points $key]} {
+                    error "line $lineNumber repeats point $key"
+                }
+                dict set points $key [list $delay $transition]
+            }
+            brk_end {
+                set ended 1
+            }
+            default {
+                error "line $lineNumber is not understood: $line"
+            }
+        }
+    }
+
+    if {$grid eq ""} {
+        error "log has no grid line"
+    }
+    set delays {}
+    set transitions {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set delayRow {}
+        set transitionRow {}
+        for {set column 0} {$column < $columns} {incr column} {
+            if {![dict exists $points [list $row $column]]} {
+                error "point $row $column is missing"
+            }
+            lassign [dict get $points [list $row $column]] delay transition
+            lappend delayRow      [format %.6g [expr {$delay * 1e9}]]
+            lappend transitionRow [format %.6g [expr {$transition * 1e9}]]
+        }
+        lappend delays $delayRow
+        lappend transitions $transitionRow
+    }
+    if {!$ended} {
+        error "log has no brk_end line"
+    }
+    return [list $delays $transitions]
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+proc ::brenk::char::prepare {arc cornerName netlist folder} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file readable $init]} {
+        error "kit $kit has no ngspice set-up at $init"
+    }
+    if {![file readable $netlist]} {
+        error "netlist $netlist cannot be read"
+    }
+
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
+
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set cell [dict get $arc cell]
+    lassign [ngspice_netlist $text $cell] ports cards
+
+    set copy [file join $folder $cell.spice]
+    set channel [open $copy w]
+    puts $channel "* $cell for ngspice, from [file normalize $netlist]"
+    puts $channel $cards
+    close $channel
+
+    set deckPath [file join $folder arc.cir]
+    set channel [open $deckPath w]
+    puts -nonewline $channel [deck $arc $cornerName $ports [file normalize $copy]]
+    close $channel
+    return $deckPath
+}
+
+# Runs each corner's deck as its own ngspice process, all at once, and waits
+# for every one. Returns per corner either {ok result} or {error message}.
+proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
+    variable slews
+    variable loads
+    variable kit
+    variable state
+
+    set ::env(PDK) $kit
+    set ::env(OMP_NUM_THREADS) 1
+    array unset state
+    set here [pwd]
+    foreach name $cornerNames {
+        set folder [file normalize [file join $runFolder $name]]
+        if {[catch {prepare $arc $name $netlist $folder} message]} {
+            set state($name,result) [list error $message]
+            continue
+        }
+
+        # ngspice reads .spiceinit from its working folder
+        cd $folder
+        set code [catch {open |[list ngspice -b arc.cir 2>@1] r} channel]
+        cd $here
+        if {$code} {
+            set state($name,result) [list error "ngspice did not start: $channel"]
+            continue
+        }
+        fconfigure $channel -blocking 0
+        set state($name,channel) $channel
+        set state($name,folder)  $folder
+        set state($name,log)     ""
+        set state($name,started) [clock milliseconds]
+        set state($name,timer)   [after [expr {$timeout * 1000}] [list ::brenk::char::time_out $name]]
+        fileevent $channel readable [list ::brenk::char::finish $name]
+    }
+
+    while {[llength [array names state *,channel]]} {
+        vwait ::brenk::char::state
+    }
+
+    set results {}
+    foreach name $cornerNames {
+        lassign $state($name,result) status message
+        if {$status eq "error"} {
+            dict set results $name [list error $message]
+            continue
+        }
+        set seconds $state($name,seconds)
+        set vdd [dict get [corner $name] vdd]
+        set code [catch {
+            read_log $state($name,log) [llength $slews] [llength $loads] $vdd [dict get $arc output_edge]
+        } tables]
+        if {$code} {
+            dict set results $name [list error "$tables (log in $state($name,folder))"]
+            continue
+        }
+        lassign $tables delays transitions
+        set edge [dict get $arc output_edge]
+        dict set results $name [list ok [dict create \
+            cell                [dict get $arc cell] \
+            arc                 [dict remove $arc cell] \
+            corner              $name \
+            netlist             [file normalize $netlist] \
+            index_1             $slews \
+            index_2             $loads \
+            cell_$edge          $delays \
+            ${edge}_transition  $transitions \
+            seconds             $seconds \
+            points              [expr {[llength $slews] * [llength $loads]}]]]
+    }
+    return $results
+}
+
+proc ::brenk::char::finish {name} {
+    variable state
+    set channel $state($name,channel)
+    append state($name,log) [read $channel]
+    if {![eof $channel]} return
+
+    after cancel $state($name,timer)
+    set state($name,seconds) [expr {([clock milliseconds] - $state($name,started)) / 1000.0}]
+    fconfigure $channel -blocking 1
+    if {[info exists state($name,result)]} {
+        catch {close $channel}
+    } elseif {[catch {close $channel} message]} {
+        set state($name,result) [list error "ngspice failed: $message"]
+    } else {
+        set state($name,result) [list ok]
+    }
+    set log [open [file join $state($name,folder) arc.log] w]
+    puts -nonewline $log $state($name,log)
+    close $log
+    unset state($name,channel)
+}
+
+proc ::brenk::char::time_out {name} {
+    variable state
+    set state($name,result) [list error "ngspice took longer than the time-out"]
+    foreach process [pid $state($name,channel)] {
+        catch {exec kill $process}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc ::brenk::char::main {arguments} {
+    variable corners
+    set options [dict create \
+        -netlist "" \
+        -cell    brk_c2_x1 \
+        -pin     a \
+        -edge    rise \
+        -output  q \
+        -output_edge rise \
+        -start   {a 0 b 0} \
+        -side    {b 1} \
+        -corners [dict keys $corners] \
+        -run     /tmp/brenk_probe \
+        -timeout 1800]
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: [join [dict keys $options]]"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option $key (known: [join [dict keys $options]])"
+        }
+        dict set options $key $value
+    }
+    set netlist [dict get $options -netlist]
+    set timeout [dict get $options -timeout]
+    set run     [dict get $options -run]
+    if {$netlist eq ""} {
+        error "-netlist is required"
+    }
+    if {![string is integer -strict $timeout] || $timeout <= 0} {
+        error "-timeout is a whole number of seconds"
+    }
+    foreach name [dict get $options -corners] {
+        corner $name
+    }
+
+    set arc [dict create]
+    foreach key {cell pin edge output output_edge start side} {
+        dict set arc $key [dict get $options -$key]
+    }
+    set results [run_corners $arc $netlist [dict get $options -corners] $run $timeout]
+
+    set failed 0
+    dict for {name outcome} $results {
+        lassign $outcome status result
+        if {$status eq "error"} {
+            puts stderr "$name: $result"
+            set failed 1
+            continue
+        }
+        set path [file join $run $name result.tcl]
+        set channel [open $path w]
+        dict for {key value} $result {
+            puts $channel [list $key $value]
+        }
+        close $channel
+        set seconds [dict get $result seconds]
+        set points  [dict get $result points]
+        puts [format "%-16s %8.1f s  %6.3f s per transient  %s" \
+            $name $seconds [expr {$seconds / $points}] $path]
+    }
+    return $failed
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::brenk::char::main $::argv} failed]} {
+        puts stderr "arc.tcl: $failed"
+        exit 2
+    }
+    exit $failed
+}

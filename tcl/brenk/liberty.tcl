@@ -1,0 +1,473 @@
+# ============================================================================
+# liberty.tcl   Liberty library writer for Brenk cells
+# ============================================================================
+
+namespace eval ::brenk::liberty {
+    namespace export library write statetable
+
+    # Statetable node, kept out of the port names
+    variable node IQ
+
+    # Kit index values, from the sg13g2_stdcell libraries
+    variable slews      {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads      {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable constraint {0.0186 0.51636 1.263 2.5074}
+}
+
+# ----------------------------------------------------------------------------
+# Checks on the cell and corner dicts
+# ----------------------------------------------------------------------------
+
+proc ::brenk::liberty::fail {message} {
+    return -code error -errorcode {BRENK VIEW} "brenk: $message"
+}
+
+proc ::brenk::liberty::require_dict {value what} {
+    if {[catch {dict size $value}]} {
+        fail "$what is not a dict"
+    }
+}
+
+proc ::brenk::liberty::require_keys {value keys what} {
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            fail "$what has no key $key"
+        }
+    }
+}
+
+proc ::brenk::liberty::require_list {value what} {
+    if {[catch {llength $value}]} {
+        fail "$what \"$value\" is not a list"
+    }
+}
+
+proc ::brenk::liberty::require_name {name what} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        fail "$what \"$name\" is not a plain identifier"
+    }
+}
+
+proc ::brenk::liberty::require_number {value what} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        fail "$what \"$value\" is not a number"
+    }
+}
+
+proc ::brenk::liberty::lookup {value key} {
+    if {[dict exists $value $key]} {
+        return [dict get $value $key]
+    }
+    return {}
+}
+
+# Returns the function of CELL with every list filled in, or fails. The
+# Verilog writer shares it, so both views follow one reading of the dict.
+proc ::brenk::liberty::function_of {cell} {
+    variable node
+
+    require_dict $cell "cell"
+    require_keys $cell {name function} "cell dict"
+    set name [dict get $cell name]
+    require_name $name "cell name"
+    set function [dict get $cell function]
+    require_dict $function "function of $name"
+    foreach key [dict keys $function] {
+        if {$key ni {kind inputs plus reset set output}} {
+            fail "$name: unknown function key \"$key\""
+        }
+    }
+    require_keys $function {kind inputs output} "function of $name"
+
+    set kind [dict get $function kind]
+    if {$kind ne "celem"} {
+        fail "$name: unknown cell kind \"$kind\""
+    }
+
+    set inputs [dict get $function inputs]
+    set plus   [lookup $function plus]
+    set reset  [lookup $function reset]
+    set set    [lookup $function set]
+    set output [dict get $function output]
+    foreach key {inputs plus reset set output} {
+        require_list [set $key] "$name: $key"
+    }
+
+    set count [llength $inputs]
+    if {$count < 2 || $count > 4} {
+        fail "$name: a C-element takes 2 to 4 inputs, not $count"
+    }
+    foreach {list what} [list $reset reset $set set] {
+        if {[llength $list] > 1} {
+            fail "$name: $what must be one name, not \"$list\""
+        }
+    }
+    if {[llength $output] != 1} {
+        fail "$name: output must be one name, not \"$output\""
+    }
+
+    set ports [concat $inputs $reset $set $output]
+    set seen {}
+    foreach port $ports {
+        require_name $port "$name: port"
+        set folded [string tolower $port]
+        if {$folded in {vdd vss} || $folded eq [string tolower $node]} {
+            fail "$name: port name \"$port\" is reserved"
+        }
+        if {$folded in $seen} {
+            fail "$name: port name \"$port\" is used twice"
+        }
+        lappend seen $folded
+    }
+
+    set main {}
+    foreach input $inputs {
+        if {$input ni $plus} {
+            lappend main $input
+        }
+    }
+    foreach input $plus {
+        if {$input ni $inputs} {
+            fail "$name: plus input \"$input\" is not an input"
+        }
+    }
+    if {[llength [lsort -unique $plus]] != [llength $plus]} {
+        fail "$name: plus list \"$plus\" repeats an input"
+    }
+    if {[llength $main] == 0} {
+        fail "$name: plus list must leave at least one input out"
+    }
+
+    dict create kind celem inputs $inputs plus $plus main $main \
+        reset $reset set $set output $output
+}
+
+proc ::brenk::liberty::check_cell {cell} {
+    set function [function_of $cell]
+    set name [dict get $cell name]
+    require_keys $cell {area pincap} "cell dict of $name"
+
+    set area [dict get $cell area]
+    require_number $area "$name: area"
+    if {$area <= 0} {
+        fail "$name: area $area is not positive"
+    }
+
+    set pincap [dict get $cell pincap]
+    require_dict $pincap "pincap of $name"
+    set pins [concat [dict get $function inputs] [dict get $function reset] \
+        [dict get $function set]]
+    foreach pin $pins {
+        if {![dict exists $pincap $pin]} {
+            fail "$name: pincap has no value for input $pin"
+        }
+        set value [dict get $pincap $pin]
+        require_number $value "$name: capacitance of $pin"
+        if {$value <= 0} {
+            fail "$name: capacitance of $pin is not positive"
+        }
+    }
+    foreach pin [dict keys $pincap] {
+        if {$pin ni $pins} {
+            fail "$name: pincap names $pin, which is no input"
+        }
+    }
+    return $function
+}
+
+proc ::brenk::liberty::check_corner {corner} {
+    require_dict $corner "corner"
+    require_keys $corner {name process vdd temp} "corner dict"
+    set name [dict get $corner name]
+    set vdd  [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    require_number $vdd "corner $name: vdd"
+    require_number $temp "corner $name: temp"
+    if {![regexp {^[a-z]+$} [dict get $corner process]]} {
+        fail "corner $name: process \"[dict get $corner process]\" is not a word"
+    }
+
+    # The name must state the same supply and temperature, e.g. typ_1p20V_25C
+    if {![regexp {^[a-z]+_([0-9]+)p([0-9]+)V_(m?)([0-9]+)C$} $name \
+            -> volts fraction minus degrees]} {
+        fail "corner name \"$name\" is not of the form typ_1p20V_25C"
+    }
+    set named [scan $volts.$fraction %f]
+    set degrees [expr {[scan $degrees %d] * ($minus eq "m" ? -1 : 1)}]
+    if {$vdd <= 0 || abs($vdd - $named) > 1e-9} {
+        fail "corner $name: vdd $vdd disagrees with its name"
+    }
+    if {abs($temp - $degrees) > 1e-9} {
+        fail "corner $name: temp $temp disagrees with its name"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Statetable
+# ----------------------------------------------------------------------------
+
+# One row, with "-" for every column not in LEVELS
+proc ::brenk::liberty::row {columns levels next} {
+    set values {}
+    foreach column $columns {
+        lappend values [expr {[dict exists $levels $column] ?
+            [dict get $levels $column] : "-"}]
+    }
+    return "[join $values] : - : $next"
+}
+
+# Rows never overlap and together cover every input vector, so their order
+# carries no meaning to a reader that takes the first match.
+proc ::brenk::liberty::rows {function} {
+    dict with function {}
+    set columns [concat $inputs $reset $set]
+    set rows {}
+
+    # Reset and set
+    if {$reset ne "" && $set ne ""} {
+        lappend rows [row $columns [list $reset L $set H] L]
+        lappend rows [row $columns [list $reset H $set L] H]
+        lappend rows [row $columns [list $reset L $set L] X]
+    } elseif {$reset ne ""} {
+        lappend rows [row $columns [list $reset L] L]
+    } elseif {$set ne ""} {
+        lappend rows [row $columns [list $set L] H]
+    }
+    set idle {}
+    foreach control [concat $reset $set] {
+        dict set idle $control H
+    }
+
+    # Rise and fall
+    set levels $idle
+    foreach input $inputs {
+        dict set levels $input H
+    }
+    lappend rows [row $columns $levels H]
+    set levels $idle
+    foreach input $main {
+        dict set levels $input L
+    }
+    lappend rows [row $columns $levels L]
+
+    # Hold, main inputs not all equal
+    foreach {first other} {H L L H} {
+        for {set split 1} {$split < [llength $main]} {incr split} {
+            set levels $idle
+            foreach input [lrange $main 0 $split-1] {
+                dict set levels $input $first
+            }
+            dict set levels [lindex $main $split] $other
+            lappend rows [row $columns $levels N]
+        }
+    }
+
+    # Hold, main inputs high and a plus input low
+    for {set split 0} {$split < [llength $plus]} {incr split} {
+        set levels $idle
+        foreach input $main {
+            dict set levels $input H
+        }
+        foreach input [lrange $plus 0 $split-1] {
+            dict set levels $input H
+        }
+        dict set levels [lindex $plus $split] L
+        lappend rows [row $columns $levels N]
+    }
+    return $rows
+}
+
+proc ::brenk::liberty::statetable {cell} {
+    rows [function_of $cell]
+}
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+proc ::brenk::liberty::number {value} {
+    format %.10g $value
+}
+
+proc ::brenk::liberty::index {values} {
+    return "(\"[join $values {, }]\")"
+}
+
+# Simple attributes with their values aligned
+proc ::brenk::liberty::attributes {indent pairs} {
+    set width 0
+    foreach {key value} $pairs {
+        set width [expr {max($width, [string length $key])}]
+    }
+    set lines {}
+    foreach {key value} $pairs {
+        lappend lines [format "%s%-*s : %s;" $indent $width $key $value]
+    }
+    return $lines
+}
+
+proc ::brenk::liberty::header {corner} {
+    variable slews
+    variable loads
+    variable constraint
+
+    set name [dict get $corner name]
+    set vdd  [number [dict get $corner vdd]]
+    set temp [number [dict get $corner temp]]
+    set library brenk_$name
+
+    set lines [list \
+        "/* ===========================================================================" \
+        "   $library.lib   Brenk cells, [dict get $corner process] process, $vdd V, $temp C" \
+        "   =========================================================================== */" \
+        "" \
+        "library ($library) \{"]
+
+    # Units and thresholds
+    lappend lines {*}[attributes "  " [list \
+        delay_model                   table_lookup \
+        time_unit                     {"1ns"} \
+        voltage_unit                  {"1V"} \
+        current_unit                  {"1uA"} \
+        pulling_resistance_unit       {"1kohm"} \
+        leakage_power_unit            {"1pW"} \
+        input_threshold_pct_rise      50 \
+        input_threshold_pct_fall      50 \
+        output_threshold_pct_rise     50 \
+        output_threshold_pct_fall     50 \
+        slew_lower_threshold_pct_rise 20 \
+        slew_lower_threshold_pct_fall 20 \
+        slew_upper_threshold_pct_rise 80 \
+        slew_upper_threshold_pct_fall 80 \
+        slew_derate_from_library      1 \
+        default_fanout_load           1 \
+        default_max_transition        [lindex $slews end]]]
+    lappend lines "  capacitive_load_unit (1,pf);"
+
+    # Operating point
+    lappend lines "" {*}[attributes "  " [list \
+        nom_process     1 \
+        nom_voltage     $vdd \
+        nom_temperature $temp]]
+    lappend lines "  voltage_map (VDD, $vdd);" "  voltage_map (VSS, 0);"
+    lappend lines "  operating_conditions ($name) \{" {*}[attributes "    " [list \
+        process     1 \
+        voltage     $vdd \
+        temperature $temp]] "  \}"
+    lappend lines "  default_operating_conditions : $name;"
+
+    # Table templates
+    lappend lines "" \
+        "  lu_table_template (CONSTRAINT_4x4) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" \
+        "    index_1 [index $constraint];" \
+        "    index_2 [index $constraint];" \
+        "  \}" \
+        "  power_lut_template (POWER_7x7ds1) \{" \
+        "    variable_1 : input_transition_time;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 [index $slews];" \
+        "    index_2 [index $loads];" \
+        "  \}" \
+        "  lu_table_template (TIMING_DELAY_7x7ds1) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : total_output_net_capacitance;" \
+        "    index_1 [index $slews];" \
+        "    index_2 [index $loads];" \
+        "  \}"
+    return $lines
+}
+
+proc ::brenk::liberty::cell {cell function} {
+    variable node
+
+    set name [dict get $cell name]
+    set pincap [dict get $cell pincap]
+    set supplies [list \
+        related_power_pin  {"VDD"} \
+        related_ground_pin {"VSS"}]
+
+    set lines [list "" "  cell ($name) \{" "    area : [number [dict get $cell area]];"]
+    foreach {pin type} {VDD primary_power VSS primary_ground} {
+        lappend lines "    pg_pin ($pin) \{" {*}[attributes "      " [list \
+            pg_type      $type \
+            voltage_name "\"$pin\""]] "    \}"
+    }
+
+    # State
+    set inputs [concat [dict get $function inputs] [dict get $function reset] \
+        [dict get $function set]]
+    set rows [rows $function]
+    set margin [string repeat " " [string length "      table : \""]]
+    lappend lines "    statetable (\"$inputs\", \"$node\") \{"
+    set last [expr {[llength $rows] - 1}]
+    for {set at 0} {$at <= $last} {incr at} {
+        set text [lindex $rows $at]
+        set text [expr {$at == 0 ? "      table : \"$text" : "$margin$text"}]
+        lappend lines [expr {$at == $last ? "$text \";" : "$text ,\\"}]
+    }
+    lappend lines "    \}" "    pin ($node) \{" {*}[attributes "      " [list \
+        direction     {"internal"} \
+        internal_node "\"$node\""]] "    \}"
+
+    # Pins
+    foreach pin $inputs {
+        lappend lines "    pin ($pin) \{" {*}[attributes "      " [list \
+            direction   {"input"} \
+            capacitance [number [dict get $pincap $pin]] \
+            {*}$supplies]] "    \}"
+    }
+    lappend lines "    pin ([dict get $function output]) \{" {*}[attributes "      " [list \
+        direction      {"output"} \
+        state_function "\"$node\"" \
+        {*}$supplies]] "    \}"
+    lappend lines "  \}"
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+proc ::brenk::liberty::library {corner cells} {
+    check_corner $corner
+    if {[catch {llength $cells}] || [llength $cells] == 0} {
+        fail "library [dict get $corner name] has no cells"
+    }
+    set functions {}
+    foreach cell $cells {
+        set function [check_cell $cell]
+        set name [dict get $cell name]
+        if {[dict exists $functions $name]} {
+            fail "cell $name is given twice"
+        }
+        dict set functions $name $function
+    }
+
+    set lines [header $corner]
+    foreach cell $cells {
+        lappend lines {*}[cell $cell [dict get $functions [dict get $cell name]]]
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# The text is made before the file is opened, so a refused cell leaves no
+# file behind, and a reader never sees a half-written library.
+proc ::brenk::liberty::write {corner cells path} {
+    set text [library $corner $cells]
+    set temporary $path.tmp
+    if {[catch {
+        set channel [open $temporary w]
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $path
+    } message]} {
+        catch {close $channel}
+        file delete -force $temporary
+        fail "cannot write $path: $message"
+    }
+    return $path
+}

@@ -1,0 +1,186 @@
+# ============================================================================
+# options.tcl   Option checks for the Brenk commands
+# ============================================================================
+
+namespace eval ::brenk::options {
+    variable reserved {q VDD VSS}
+}
+
+# ----------------------------------------------------------------------------
+# Generic parsing
+# ----------------------------------------------------------------------------
+
+# Options come as -key value pairs; every key must be known.
+proc ::brenk::options::parse {command arguments defaults} {
+    if {[llength $arguments] % 2} {
+        ::brenk::fail "$command: options come in pairs, got \"$arguments\""
+    }
+    set given [dict create]
+    foreach {key value} $arguments {
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
+            ::brenk::fail "$command: unknown option \"$key\"\
+                (known: -[join [dict keys $defaults] { -}])"
+        }
+        if {[dict exists $given $name]} {
+            ::brenk::fail "$command: option \"$key\" given twice"
+        }
+        dict set given $name $value
+    }
+    return [list [dict merge $defaults $given] $given]
+}
+
+proc ::brenk::options::check_signal {command what name} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        ::brenk::fail "$command: $what \"$name\" must be a lower-case\
+            name of letters, digits and underscores"
+    }
+}
+
+# A new cell name: not a kit name, not another recipe's, and not a cell
+# that exists in Magic or on its search path unless Brenk made it.
+proc ::brenk::options::check_name {command name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        ::brenk::fail "$command: cell name \"$name\" must be letters,\
+            digits and underscores"
+    }
+    if {[string match -nocase sg13g2_* $name]} {
+        ::brenk::fail "$command: cell name \"$name\" is reserved for the kit"
+    }
+    if {[info commands ::brenk::draw::exists] ne ""
+            && ![dict exists $::brenk::made $name]
+            && [::brenk::draw::exists $name]} {
+        ::brenk::fail "$command: a cell \"$name\" already exists in Magic or\
+            on its search path and was not made by Brenk"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# brenk::celem
+# ----------------------------------------------------------------------------
+
+proc ::brenk::options::celem {arguments} {
+    set defaults {inputs {} style static drive {} load {} plus {} reset {}
+                  set {} out cmos name {}}
+    lassign [parse brenk::celem $arguments $defaults] option given
+    set command brenk::celem
+
+    # inputs
+    set inputs [dict get $option inputs]
+    if {[catch {llength $inputs} count]} {
+        ::brenk::fail "$command: -inputs \"$inputs\" is not a list"
+    }
+    if {$count < 2 || $count > 4} {
+        ::brenk::fail "$command: -inputs needs 2 to 4 names, got $count"
+    }
+    set seen [dict create]
+    foreach input $inputs {
+        check_signal $command input $input
+        set folded [string tolower $input]
+        if {[dict exists $seen $folded]} {
+            ::brenk::fail "$command: input \"$input\" repeats or differs from\
+                \"[dict get $seen $folded]\" only in case"
+        }
+        dict set seen $folded $input
+        foreach port $::brenk::options::reserved {
+            if {[string equal -nocase $input $port]} {
+                ::brenk::fail "$command: input \"$input\" clashes with\
+                    port $port"
+            }
+        }
+    }
+
+    # style and output stage
+    set style [dict get $option style]
+    if {$style ni {static dpl}} {
+        ::brenk::fail "$command: unknown style \"$style\" (static or dpl)"
+    }
+    set out [dict get $option out]
+    if {$out ni {cmos binmos}} {
+        ::brenk::fail "$command: unknown output stage \"$out\" (cmos or binmos)"
+    }
+    if {$out eq "binmos" && [dict exists $given style] && $style eq "static"} {
+        ::brenk::fail "$command: -out binmos needs a DPL body, not -style static"
+    }
+    if {$out eq "binmos"} {
+        set style dpl
+    }
+
+    # drive or load
+    if {[dict exists $given drive] && [dict exists $given load]} {
+        ::brenk::fail "$command: give -drive or -load, not both"
+    }
+    set drive [dict get $option drive]
+    set load  [dict get $option load]
+    if {[dict exists $given load]} {
+        if {![string is double -strict $load] || $load <= 0} {
+            ::brenk::fail "$command: -load \"$load\" must be a positive\
+                number of farads"
+        }
+    } elseif {$drive eq ""} {
+        set drive 1
+    } elseif {$drive ni {1 2 4}} {
+        ::brenk::fail "$command: -drive \"$drive\" must be 1, 2 or 4"
+    }
+
+    # plus inputs
+    set plus [dict get $option plus]
+    if {[catch {llength $plus}]} {
+        ::brenk::fail "$command: -plus \"$plus\" is not a list"
+    }
+    foreach input $plus {
+        if {$input ni $inputs} {
+            ::brenk::fail "$command: plus input \"$input\" is not an input"
+        }
+    }
+    if {[llength [lsort -unique $plus]] != [llength $plus]} {
+        ::brenk::fail "$command: -plus \"$plus\" repeats an input"
+    }
+    if {[llength $plus] >= [llength $inputs]} {
+        ::brenk::fail "$command: -plus must leave at least one input that\
+            is not a plus input"
+    }
+
+    # reset and set
+    set reset [dict get $option reset]
+    set set   [dict get $option set]
+    foreach what {reset set} control [list $reset $set] {
+        if {$control eq ""} {
+            continue
+        }
+        check_signal $command "$what name" $control
+        foreach input $inputs {
+            if {[string equal -nocase $control $input]} {
+                ::brenk::fail "$command: $what name \"$control\" is also\
+                    an input"
+            }
+        }
+        foreach port $::brenk::options::reserved {
+            if {[string equal -nocase $control $port]} {
+                ::brenk::fail "$command: $what name \"$control\" clashes\
+                    with port $port"
+            }
+        }
+    }
+    if {$reset ne "" && $set ne ""} {
+        if {[string equal -nocase $reset $set]} {
+            ::brenk::fail "$command: reset and set share the name \"$reset\""
+        }
+        ::brenk::fail "$command: a cell takes -reset or -set, not both,\
+            because the state with both low is undefined"
+    }
+
+    # name
+    set name [dict get $option name]
+    if {$name eq ""} {
+        ::brenk::fail "$command: -name is required"
+    }
+    check_name $command $name
+    if {[dict exists $::brenk::recipes $name]} {
+        ::brenk::fail "$command: cell name \"$name\" is already used by\
+            another recipe"
+    }
+
+    return [dict create inputs $inputs style $style drive $drive load $load \
+                plus $plus reset $reset set $set out $out name $name]
+}

@@ -1,0 +1,210 @@
+# ============================================================================
+# views.tcl   User commands: cell generation and library views
+# ============================================================================
+
+namespace eval ::brenk {
+    namespace export celem views
+    variable corners {
+        typ  {name typ_1p20V_25C process tt vdd 1.2 temp 25}
+        slow {name slow_1p08V_125C process ss vdd 1.08 temp 125}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# brenk::celem
+# ----------------------------------------------------------------------------
+
+proc ::brenk::celem {args} {
+    set option [::brenk::options::celem $args]
+    set recipe [::brenk::recipe::celem $option]
+    return [make $recipe]
+}
+
+# Draw under a scratch name, write every file under a scratch name, and
+# rename only when all is done, so a failure leaves nothing behind.
+proc ::brenk::make {recipe} {
+    variable build
+    set name [dict get $recipe name]
+    set scratch brenk_scratch_$name
+    set folder [file join $build $name]
+    set written {}
+    set code [catch {
+        set shape [::brenk::draw::cell $recipe $scratch]
+        cellname rename $scratch $name
+        set area [expr {[dict get $shape width] * $::brenk::draw::height}]
+        dict set recipe area [format %.4f $area]
+        dict set recipe sites [dict get $shape sites]
+        dict set recipe width [dict get $shape width]
+
+        file mkdir $folder
+        set tracks [pin_tracks $recipe]
+        foreach {kind path} [list \
+                gds  [file join $folder $name.gds] \
+                cdl  [file join $folder $name.cdl] \
+                lef  [file join $folder $name.lef] \
+                v    [file join $folder $name.v] \
+                dict [file join $folder $name.recipe]] {
+            lappend written $path
+            switch -- $kind {
+                gds {
+                    gds write $path.tmp
+                    file rename -force $path.tmp $path
+                }
+                cdl {::brenk::cdl::write $recipe $path}
+                lef {::brenk::lef::write $name [dict get $recipe sites] \
+                         $tracks $path}
+                v   {::brenk::verilog::write [view_cell $recipe {}] $path}
+                dict {
+                    set handle [open $path.tmp w]
+                    puts $handle "# $name recipe, written by the Brenk generator"
+                    puts $handle [dict remove $recipe devices]
+                    puts $handle [list devices [dict get $recipe devices]]
+                    close $handle
+                    file rename -force $path.tmp $path
+                }
+            }
+        }
+        save_mag $name $folder
+    } message options]
+    if {$code} {
+        foreach path $written {
+            file delete $path $path.tmp
+        }
+        catch {file delete $folder/$name.mag}
+        ::brenk::draw::discard $scratch
+        ::brenk::draw::discard $name
+        if {![string match "brenk:*" $message]} {
+            set message "brenk: $name: $message"
+        }
+        return -code error -errorcode {BRENK} $message
+    }
+    dict set ::brenk::recipes $name $recipe
+    dict set ::brenk::made $name 1
+    return $name
+}
+
+proc ::brenk::save_mag {name folder} {
+    foreach cell [concat [cellname list children $name] $name] {
+        load $cell -silent
+        save [file join $folder $cell.mag]
+    }
+    load $name -silent
+}
+
+# Metal2 tracks over each signal pin, from the drawn layout
+proc ::brenk::pin_tracks {recipe} {
+    set name [dict get $recipe name]
+    set m2 {}
+    set tracks {}
+    set stick [::brenk::draw::rename_nets \
+                   [::brenk::sticks::get [dict get $recipe stick]] \
+                   [dict get $recipe inputs]]
+    set levels [dict get $stick levels]
+    set pins [dict create]
+    foreach route [dict get $stick routes] {
+        lassign $route kind net
+        set values [lrange $route 2 end]
+        if {$kind eq "m2"} {
+            lassign $values x y1 y2
+            set y1 [::brenk::draw::level $levels $y1]
+            set y2 [::brenk::draw::level $levels $y2]
+            lappend m2 [list [expr {$x - 0.10}] [expr {min($y1, $y2) - 0.145}] \
+                            [expr {$x + 0.10}] [expr {max($y1, $y2) + 0.145}]]
+        } elseif {$kind eq "pin"} {
+            lassign $values x1 y1 x2 y2
+            dict set pins $net [list $x1 [::brenk::draw::level $levels $y1] \
+                                    $x2 [::brenk::draw::level $levels $y2]]
+        }
+    }
+    foreach port [dict get $recipe ports] {
+        if {$port in {VDD VSS}} continue
+        set free [::brenk::lef::free_tracks [dict get $pins $port] \
+                      [dict get $recipe width] $m2]
+        if {![llength $free]} {
+            ::brenk::fail "$name: pin $port has no free Metal2 track"
+        }
+        lappend tracks $port $free
+    }
+    return $tracks
+}
+
+# ----------------------------------------------------------------------------
+# Library views
+# ----------------------------------------------------------------------------
+
+# The cell dict of the Liberty and Verilog writers
+proc ::brenk::view_cell {recipe pincap} {
+    return [dict create name [dict get $recipe name] \
+                area [dict get $recipe area] \
+                function [dict get $recipe function] pincap $pincap]
+}
+
+proc ::brenk::read_dict {path what} {
+    if {![file exists $path]} {
+        ::brenk::fail "$what $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set value [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {[catch {dict size $line}]} {
+            ::brenk::fail "$what $path has a line that is no dict: $line"
+        }
+        set value [dict merge $value $line]
+    }
+    return $value
+}
+
+# brenk::views CELL... -corners {typ slow} -dir DIR
+# Liberty for each corner from the built recipes and the measured pin
+# capacitances in char/data/CELL.tcl.
+proc ::brenk::views {args} {
+    variable corners
+    variable build
+    variable root
+    set cells {}
+    set chosen {typ slow}
+    set folder [file join $root build views]
+    while {[llength $args]} {
+        set args [lassign $args word]
+        switch -- $word {
+            -corners {set args [lassign $args chosen]}
+            -dir     {set args [lassign $args folder]}
+            default {
+                if {[string index $word 0] eq "-"} {
+                    ::brenk::fail "brenk::views: unknown option \"$word\""
+                }
+                lappend cells $word
+            }
+        }
+    }
+    if {![llength $cells]} {
+        ::brenk::fail "brenk::views: name at least one cell"
+    }
+    foreach corner $chosen {
+        if {![dict exists $corners $corner]} {
+            ::brenk::fail "brenk::views: unknown corner \"$corner\"\
+                (typ or slow)"
+        }
+    }
+    file mkdir [file join $folder lib]
+    foreach corner $chosen {
+        set info [dict get $corners $corner]
+        set library {}
+        foreach cell $cells {
+            set recipe [read_dict [file join $build $cell $cell.recipe] recipe]
+            set data [read_dict [file join $root char data $cell.tcl] \
+                          "characterisation data"]
+            set key pincap_[dict get $info name]
+            if {![dict exists $data $key]} {
+                ::brenk::fail "brenk::views: $cell has no $key"
+            }
+            lappend library [view_cell $recipe [dict get $data $key]]
+        }
+        ::brenk::liberty::write $info $library \
+            [file join $folder lib brenk_[dict get $info name].lib]
+    }
+    return $cells
+}

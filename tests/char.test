@@ -1,0 +1,203 @@
+# ============================================================================
+# char.test   Tests of the arc characteriser's log reader
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char arc.tcl]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc case {name} {
+    set channel [open [file join $::root tests cases char_$name.log] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc typical {text {edge rise}} {
+    brenk::char::read_log $text 7 7 1.2 $edge
+}
+
+# Replaces one field of one point line (3 delay, 4 transition, 5 hold, 6 final).
+proc with_field {text row column field value} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string match "brk_point $row $column *" $line]} {
+            set line [join [lreplace [split $line " "] $field $field $value] " "]
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
+}
+
+# Reflects every hold and final level about VDD/2, as a falling output shows them.
+proc falling {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string match "brk_point *" $line]} {
+            lassign [split $line " "] word row column delay transition hold final
+            set line "$word $row $column $delay $transition [expr {1.2 - $hold}] [expr {1.2 - $final}]"
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
+}
+
+# ----------------------------------------------------------------------------
+# Complete log
+# ----------------------------------------------------------------------------
+
+test char-1.1 {a complete log gives two 7 by 7 tables in ns} -body {
+    lassign [typical [case complete]] delays transitions
+    list [llength $delays] [lsort -unique [lmap row $delays {llength $row}]] \
+        [llength $transitions] [lsort -unique [lmap row $transitions {llength $row}]]
+} -result {7 7 7 7}
+
+test char-1.2 {rows follow input slew and columns follow load} -body {
+    lassign [typical [case complete]] delays transitions
+    list [lindex $delays 0 0] [lindex $delays 0 6] [lindex $delays 6 0] [lindex $transitions 6 6]
+} -result {0.360227 1.32029 0.864179 1.21699}
+
+test char-1.3 {a falling output is read with its levels reflected} -body {
+    lindex [typical [falling [case complete]] fall] 0 0 3
+} -result 0.682962
+
+# ----------------------------------------------------------------------------
+# Broken logs
+# ----------------------------------------------------------------------------
+
+test char-2.1 {a missing point fails} -body {
+    typical [case missing_point]
+} -returnCodes error -result {point 3 4 is missing}
+
+test char-2.2 {a garbled value fails} -body {
+    typical [case garbled]
+} -returnCodes error -match glob -result {line 187 has a value that is not a number: *}
+
+test char-2.3 {a failed measurement fails on ngspice's message} -body {
+    typical [case failed]
+} -returnCodes error -result {ngspice, line 96: Error: measure  transition  trig(TARG) : out of interval}
+
+test char-2.4 {a failed measurement fails on the word failed alone} -body {
+    typical [regsub -all -line {^Error:.*$} [case failed] {}]
+} -returnCodes error -match glob -result {ngspice, line 98: meas tran transition * failed!}
+
+test char-2.5 {a point without a value fails} -body {
+    typical [case no_value]
+} -returnCodes error -match glob -result {line 277 has 5 fields, expected 6: *}
+
+test char-2.6 {a 6 by 7 grid fails where 7 by 7 is expected} -body {
+    typical [case grid_6x7]
+} -returnCodes error -result {grid is 6x7, expected 7x7}
+
+test char-2.7 {a point outside the grid fails} -body {
+    typical [string map {"brk_point 6 6 " "brk_point 7 6 "} [case complete]]
+} -returnCodes error -match glob -result {line * has a point outside the grid: brk_point 7 6 *}
+
+test char-2.8 {a repeated point fails} -body {
+    typical [string map {"brk_point 2 3 " "brk_point 2 2 "} [case complete]]
+} -returnCodes error -match glob -result {line * repeats point 2 2}
+
+test char-2.9 {a log cut short fails} -body {
+    set text [case complete]
+    typical [string range $text 0 [string first "brk_point 5 0 " $text]-1]
+} -returnCodes error -result {point 5 0 is missing}
+
+test char-2.10 {a log without its end line fails} -body {
+    typical [string map {brk_end ""} [case complete]]
+} -returnCodes error -result {log has no brk_end line}
+
+test char-2.11 {a log without its grid line fails} -body {
+    typical [string map {"brk_grid 7 7" ""} [case complete]]
+} -returnCodes error -match glob -result {line * comes before the grid line}
+
+test char-2.12 {an unknown brk_ line fails} -body {
+    typical [string map {"brk_point 4 4 " "brk_poin 4 4 "} [case complete]]
+} -returnCodes error -match glob -result {line * is not understood: brk_poin 4 4 *}
+
+test char-2.13 {an empty log fails} -body {
+    typical ""
+} -returnCodes error -result {log has no grid line}
+
+test char-2.14 {a rising output read as falling fails} -body {
+    typical [case complete] fall
+} -returnCodes error -match glob -result {point 0 0: output was at * V before the edge}
+
+# ----------------------------------------------------------------------------
+# Output levels, 10 % of VDD
+# ----------------------------------------------------------------------------
+
+test char-3.1 {an output just inside the start band passes} -body {
+    lindex [typical [with_field [case complete] 3 3 5 0.1199]] 0 3 3
+} -result 0.791914
+
+test char-3.2 {an output just past the start band fails} -body {
+    typical [with_field [case complete] 3 3 5 0.1201]
+} -returnCodes error -result {point 3 3: output was at 0.1201 V before the edge}
+
+test char-3.3 {an output just inside the end band passes} -body {
+    lindex [typical [with_field [case complete] 5 1 6 1.0801]] 0 5 1
+} -result 0.907972
+
+test char-3.4 {an output just past the end band fails} -body {
+    typical [with_field [case complete] 5 1 6 1.0799]
+} -returnCodes error -result {point 5 1: output ended at 1.0799 V}
+
+test char-3.5 {a falling output just past the start band fails} -body {
+    typical [with_field [falling [case complete]] 3 3 5 1.0799] fall
+} -returnCodes error -result {point 3 3: output was at 1.0799 V before the edge}
+
+test char-3.6 {a falling output just past the end band fails} -body {
+    typical [with_field [falling [case complete]] 5 1 6 0.1201] fall
+} -returnCodes error -result {point 5 1: output ended at 0.1201 V}
+
+test char-3.7 {a transition of zero fails} -body {
+    typical [with_field [case complete] 0 0 4 0]
+} -returnCodes error -match glob -result {line * has a transition that is not positive: *}
+
+# ----------------------------------------------------------------------------
+# Netlist and set-up
+# ----------------------------------------------------------------------------
+
+test char-4.1 {CDL MOS cards become subcircuit calls} -body {
+    lassign [brenk::char::ngspice_netlist [join {
+        ".SUBCKT cell a q VDD VSS $ pins"
+        "MN1 q a VSS VSS sg13_lv_nmos w=0.42u"
+        "+ l=0.13u ng=1"
+        "X1 a q / other"
+        ".ENDS"
+    } \n] cell] ports cards
+    list $ports [lrange [split $cards \n] 1 2]
+} -result {{a q VDD VSS} {{XMN1 q a VSS VSS sg13_lv_nmos w=0.42u  l=0.13u ng=1} {X1 a q other}}}
+
+test char-4.2 {a netlist without the cell fails} -body {
+    brenk::char::ngspice_netlist ".subckt other a\n.ends\n" cell
+} -returnCodes error -result {netlist has no subcircuit cell}
+
+test char-4.3 {an unknown netlist card fails} -body {
+    brenk::char::ngspice_netlist ".subckt cell a\n.bipolar\n.ends\n" cell
+} -returnCodes error -match glob -result {netlist card .bipolar is not handled: *}
+
+test char-4.4 {a kit without an ngspice set-up fails} -setup {
+    set saved $brenk::char::kit
+    set brenk::char::kit nokit
+} -body {
+    brenk::char::prepare {cell brk_c2_x1} typ_1p20V_25C /nonexistent.cdl /tmp
+} -cleanup {
+    set brenk::char::kit $saved
+} -returnCodes error -match glob -result {kit nokit has no ngspice set-up at *}
+
+test char-4.5 {an unknown corner fails} -body {
+    brenk::char::corner nokit_1p20V_25C
+} -returnCodes error -match glob -result {unknown corner nokit_1p20V_25C *}
+
+# ----------------------------------------------------------------------------
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

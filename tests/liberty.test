@@ -1,0 +1,419 @@
+# ============================================================================
+# liberty.test   Tests of the Liberty writer
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl brenk liberty.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    brenk_liberty_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+set typical {name typ_1p20V_25C process tt vdd 1.2 temp 25}
+set slow    {name slow_1p08V_125C process ss vdd 1.08 temp 125}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc celem {name inputs {plus {}} {reset {}} {set {}}} {
+    set pincap {}
+    foreach pin [concat $inputs $reset $set] {
+        dict set pincap $pin 0.002
+    }
+    dict create name $name area 20 pincap $pincap function [dict create \
+        kind celem inputs $inputs plus $plus reset $reset set $set output q]
+}
+
+proc release {} {
+    list \
+        {name brk_c2_x1 area 29.03 function {kind celem inputs {a b} plus {} reset {} set {} output q} pincap {a 0.0021 b 0.0019}} \
+        [celem brk_c2a_x1 {a b} b] \
+        [celem brk_c2r_x1 {a b} {} rn] \
+        [celem brk_c2s_x1 {a b} {} {} sn] \
+        [celem brk_c3_x1 {a b c}] \
+        [celem brk_c4p_x1 {a b c d} {c d}] \
+        [celem brk_c4rs_x1 {a b c d} d rn sn]
+}
+
+proc refusal {cell} {
+    brenk::liberty::library $::typical [list $cell]
+}
+
+proc change {cell path value} {
+    dict set cell {*}$path $value
+    return $cell
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Next level of q by the rules of the C-element: 1, 0, hold or X
+proc rule {inputs plus reset set levels} {
+    set low {}
+    foreach control [concat $reset $set] {
+        if {![dict get $levels $control]} {
+            lappend low $control
+        }
+    }
+    if {[llength $low] == 2} {
+        return X
+    }
+    if {$low ne ""} {
+        return [expr {$low eq $reset ? 0 : 1}]
+    }
+    set all 1
+    set none 1
+    foreach input $inputs {
+        if {![dict get $levels $input]} {
+            set all 0
+        }
+        if {$input ni $plus && [dict get $levels $input]} {
+            set none 0
+        }
+    }
+    if {$all} {
+        return 1
+    }
+    return [expr {$none ? 0 : "hold"}]
+}
+
+# Next-state words of every row that takes LEVELS
+proc taken {rows columns levels} {
+    set found {}
+    foreach row $rows {
+        lassign [split $row :] values current next
+        set fits 1
+        foreach column $columns value $values {
+            set level [dict get $levels $column]
+            if {($value eq "L" && $level) || ($value eq "H" && !$level) ||
+                    $value ni {L H -}} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            lappend found [string trim $next]
+        }
+    }
+    return $found
+}
+
+# Every input vector against the rules; returns the vectors that disagree
+proc disagreements {rows inputs plus reset set} {
+    set columns [concat $inputs $reset $set]
+    set faults {}
+    for {set code 0} {$code < (1 << [llength $columns])} {incr code} {
+        set levels {}
+        set bit 0
+        foreach column $columns {
+            dict set levels $column [expr {($code >> $bit) & 1}]
+            incr bit
+        }
+        set wanted [dict get {1 H 0 L hold N X X} [rule $inputs $plus $reset $set $levels]]
+        set found [taken $rows $columns $levels]
+        if {$found ne [list $wanted]} {
+            lappend faults "[dict values $levels] gives {$found}, not $wanted"
+        }
+    }
+    return $faults
+}
+
+# ----------------------------------------------------------------------------
+# Statetable rows
+# ----------------------------------------------------------------------------
+
+test liberty-1.1 {two inputs} -body {
+    brenk::liberty::statetable [celem brk_c2_x1 {a b}]
+} -result {{H H : - : H} {L L : - : L} {H L : - : N} {L H : - : N}}
+
+test liberty-1.2 {plus, reset and set may be left out} -body {
+    brenk::liberty::statetable {name brk_c2_x1 function {kind celem inputs {a b} output q}}
+} -result {{H H : - : H} {L L : - : L} {H L : - : N} {L H : - : N}}
+
+test liberty-1.3 {three inputs} -body {
+    brenk::liberty::statetable [celem brk_c3_x1 {a b c}]
+} -result {{H H H : - : H} {L L L : - : L} {H L - : - : N} {H H L : - : N} {L H - : - : N} {L L H : - : N}}
+
+test liberty-1.4 {plus input takes part only in the rise} -body {
+    brenk::liberty::statetable [celem brk_c2a_x1 {a b} b]
+} -result {{H H : - : H} {L - : - : L} {H L : - : N}}
+
+test liberty-1.5 {reset forces 0 while low} -body {
+    brenk::liberty::statetable [celem brk_c2r_x1 {a b} {} rn]
+} -result {{- - L : - : L} {H H H : - : H} {L L H : - : L} {H L H : - : N} {L H H : - : N}}
+
+test liberty-1.6 {set forces 1 while low} -body {
+    brenk::liberty::statetable [celem brk_c2s_x1 {a b} {} {} sn]
+} -result {{- - L : - : H} {H H H : - : H} {L L H : - : L} {H L H : - : N} {L H H : - : N}}
+
+test liberty-1.7 {reset and set low together are unknown} -body {
+    brenk::liberty::statetable [celem brk_c2rs_x1 {a b} {} rn sn]
+} -result {{- - L H : - : L} {- - H L : - : H} {- - L L : - : X} {H H H H : - : H} {L L H H : - : L} {H L H H : - : N} {L H H H : - : N}}
+
+test liberty-1.8 {four inputs, two of them plus} -body {
+    brenk::liberty::statetable [celem brk_c4p_x1 {a b c d} {b d}]
+} -result {{H H H H : - : H} {L - L - : - : L} {H - L - : - : N} {L - H - : - : N} {H L H - : - : N} {H H H L : - : N}}
+
+test liberty-1.9 {every vector takes one row, as the rules say} -body {
+    set faults {}
+    foreach inputs {{a b} {a b c} {a b c d}} {
+        set count [llength $inputs]
+        foreach plus [list {} [lindex $inputs end] [lrange $inputs 1 end] [lrange $inputs 0 end-1]] {
+            foreach {reset set} {{} {} rn {} {} sn rn sn} {
+                set rows [brenk::liberty::statetable [celem brk_test $inputs $plus $reset $set]]
+                lappend faults {*}[disagreements $rows $inputs $plus $reset $set]
+            }
+        }
+    }
+    return $faults
+} -result {}
+
+test liberty-1.10 {rule check catches a missing, a doubled and a wrong row} -body {
+    set rows [brenk::liberty::statetable [celem brk_c2_x1 {a b}]]
+    list \
+        [llength [disagreements [lrange $rows 0 end-1] {a b} {} {} {}]] \
+        [llength [disagreements [linsert $rows 0 {L H : - : L}] {a b} {} {} {}]] \
+        [llength [disagreements [lreplace $rows 0 0 {H H : - : N}] {a b} {} {} {}]] \
+        [llength [disagreements [lreplace $rows 0 0 {H H : - : Q}] {a b} {} {} {}]]
+} -result {1 1 1 1}
+
+# ----------------------------------------------------------------------------
+# Refused cells and corners
+# ----------------------------------------------------------------------------
+
+test liberty-2.1 {missing key} -body {
+    set faults {}
+    foreach key {name area function pincap} {
+        if {![catch {refusal [dict remove [celem brk_c2_x1 {a b}] $key]} message] ||
+                ![string match "brenk: *has no key $key" $message]} {
+            lappend faults "$key: $message"
+        }
+    }
+    foreach key {kind inputs output} {
+        set cell [celem brk_c2_x1 {a b}]
+        dict unset cell function $key
+        if {![catch {refusal $cell} message] ||
+                ![string match "brenk: *has no key $key" $message]} {
+            lappend faults "$key: $message"
+        }
+    }
+    return $faults
+} -result {}
+
+test liberty-2.2 {unknown kind} -body {
+    refusal [change [celem brk_c2_x1 {a b}] {function kind} mutex]
+} -returnCodes error -result {brenk: brk_c2_x1: unknown cell kind "mutex"}
+
+test liberty-2.3 {one input} -body {
+    refusal [celem brk_c1_x1 a]
+} -returnCodes error -result {brenk: brk_c1_x1: a C-element takes 2 to 4 inputs, not 1}
+
+test liberty-2.4 {five inputs} -body {
+    refusal [celem brk_c5_x1 {a b c d e}]
+} -returnCodes error -result {brenk: brk_c5_x1: a C-element takes 2 to 4 inputs, not 5}
+
+test liberty-2.5 {four inputs are taken} -body {
+    llength [brenk::liberty::statetable [celem brk_c4_x1 {a b c d}]]
+} -result 8
+
+test liberty-2.6 {plus list holding every input} -body {
+    refusal [celem brk_c2a_x1 {a b} {a b}]
+} -returnCodes error -result {brenk: brk_c2a_x1: plus list must leave at least one input out}
+
+test liberty-2.7 {plus input that is no input} -body {
+    refusal [celem brk_c2a_x1 {a b} c]
+} -returnCodes error -result {brenk: brk_c2a_x1: plus input "c" is not an input}
+
+test liberty-2.8 {reset named like an input} -body {
+    refusal [celem brk_c2r_x1 {a b} {} b]
+} -returnCodes error -result {brenk: brk_c2r_x1: port name "b" is used twice}
+
+test liberty-2.9 {reset and set on one name} -body {
+    refusal [celem brk_c2rs_x1 {a b} {} rn rn]
+} -returnCodes error -result {brenk: brk_c2rs_x1: port name "rn" is used twice}
+
+test liberty-2.10 {names that differ only in case} -body {
+    refusal [celem brk_c2_x1 {a A}]
+} -returnCodes error -result {brenk: brk_c2_x1: port name "A" is used twice}
+
+test liberty-2.11 {supply and state names are reserved} -body {
+    list [catch {refusal [celem brk_c2_x1 {a vdd}]} message] $message \
+        [catch {refusal [celem brk_c2_x1 {iq b}]} message] $message
+} -result {1 {brenk: brk_c2_x1: port name "vdd" is reserved} 1 {brenk: brk_c2_x1: port name "iq" is reserved}}
+
+test liberty-2.12 {unknown function key} -body {
+    refusal [change [celem brk_c2_x1 {a b}] {function rest} rn]
+} -returnCodes error -result {brenk: brk_c2_x1: unknown function key "rest"}
+
+test liberty-2.13 {pincap missing an input} -body {
+    refusal [change [celem brk_c2r_x1 {a b} {} rn] pincap {a 0.002 b 0.002}]
+} -returnCodes error -result {brenk: brk_c2r_x1: pincap has no value for input rn}
+
+test liberty-2.14 {pincap naming no input} -body {
+    refusal [change [celem brk_c2_x1 {a b}] {pincap q} 0.002]
+} -returnCodes error -result {brenk: brk_c2_x1: pincap names q, which is no input}
+
+test liberty-2.15 {garbled and zero numbers} -body {
+    set faults {}
+    foreach {path value} {area 0 area -1 area 12um area {} {pincap a} 0 {pincap a} x {pincap a} Inf} {
+        if {![catch {refusal [change [celem brk_c2_x1 {a b}] $path $value]} message] ||
+                ![string match "brenk: brk_c2_x1: *" $message]} {
+            lappend faults "$path $value: $message"
+        }
+    }
+    return $faults
+} -result {}
+
+test liberty-2.16 {cell that is no dict} -body {
+    refusal {name brk_c2_x1 area}
+} -returnCodes error -result {brenk: cell is not a dict}
+
+test liberty-2.17 {inputs that are no list} -body {
+    refusal [change [celem brk_c2_x1 {a b}] {function inputs} {a "b}]
+} -returnCodes error -result {brenk: brk_c2_x1: inputs "a "b" is not a list}
+
+test liberty-2.18 {no cells, and a cell given twice} -body {
+    list [catch {brenk::liberty::library $typical {}} message] $message \
+        [catch {brenk::liberty::library $typical [list [celem brk_c2_x1 {a b}] [celem brk_c2_x1 {a b}]]} message] $message
+} -result {1 {brenk: library typ_1p20V_25C has no cells} 1 {brenk: cell brk_c2_x1 is given twice}}
+
+test liberty-2.19 {corner faults} -body {
+    set faults {}
+    foreach corner [list \
+            [dict remove $typical vdd] \
+            [dict replace $typical vdd 1.08] \
+            [dict replace $typical temp 125] \
+            [dict replace $typical vdd 1.2V] \
+            [dict replace $typical name typical] \
+            [dict replace $typical process {}] \
+            [dict replace $slow temp 25]] {
+        if {![catch {brenk::liberty::library $corner [list [celem brk_c2_x1 {a b}]]} message] ||
+                ![string match "brenk: *" $message]} {
+            lappend faults "$corner: $message"
+        }
+    }
+    return $faults
+} -result {}
+
+test liberty-2.20 {negative temperature in a corner name} -body {
+    string match {*nom_temperature : -40;*} [brenk::liberty::library \
+        {name fast_1p32V_m40C process ff vdd 1.32 temp -40} [list [celem brk_c2_x1 {a b}]]]
+} -result 1
+
+test liberty-2.21 {lists that must hold one name, and a plus input twice} -body {
+    lmap cell [list \
+            [change [celem brk_c2_x1 {a b}] {function output} {q qn}] \
+            [change [celem brk_c2_x1 {a b}] {function output} {}] \
+            [celem brk_c2r_x1 {a b} {} {rn rm}] \
+            [celem brk_c4a_x1 {a b c d} {c c}]] {
+        catch {refusal $cell} message
+        set message
+    }
+} -result {{brenk: brk_c2_x1: output must be one name, not "q qn"} {brenk: brk_c2_x1: output must be one name, not ""} {brenk: brk_c2r_x1: reset must be one name, not "rn rm"} {brenk: brk_c4a_x1: plus list "c c" repeats an input}}
+
+# ----------------------------------------------------------------------------
+# Library text
+# ----------------------------------------------------------------------------
+
+test liberty-3.1 {written library equals the expected text} -body {
+    set path [file join $scratch brenk_typ_1p20V_25C.lib]
+    brenk::liberty::write $typical [lrange [release] 0 0] $path
+    list [expr {[slurp $path] eq [slurp [file join $root tests cases liberty_brk_c2_x1_typ_1p20V_25C.lib]]}] \
+        [file exists $path.tmp]
+} -result {1 0}
+
+test liberty-3.2 {slow corner header} -body {
+    set text [brenk::liberty::library $slow [lrange [release] 0 0]]
+    lmap pattern {
+        {library (brenk_slow_1p08V_125C) *}
+        {  nom_voltage     : 1.08;}
+        {  nom_temperature : 125;}
+        {  voltage_map (VDD, 1.08);}
+        {  default_operating_conditions : slow_1p08V_125C;}
+        {    temperature : 125;}
+    } {
+        expr {[lsearch -glob [split $text \n] $pattern] >= 0}
+    }
+} -result {1 1 1 1 1 1}
+
+test liberty-3.3 {refused cell leaves no file} -body {
+    set path [file join $scratch refused.lib]
+    catch {brenk::liberty::write $typical [list [celem brk_c1_x1 a]] $path} message
+    list $message [file exists $path] [file exists $path.tmp]
+} -result {{brenk: brk_c1_x1: a C-element takes 2 to 4 inputs, not 1} 0 0}
+
+test liberty-3.4 {unwritable path} -body {
+    set path [file join $scratch missing brenk.lib]
+    list [catch {brenk::liberty::write $typical [lrange [release] 0 0] $path} message] \
+        [string match "brenk: cannot write $path: *" $message] [file exists $path.tmp]
+} -result {1 1 0}
+
+test liberty-3.5 {table templates equal the kit's} -body {
+    set kit [slurp [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set own [brenk::liberty::library $typical [lrange [release] 0 0]]
+    lmap name {CONSTRAINT_4x4 POWER_7x7ds1 TIMING_DELAY_7x7ds1} {
+        set pattern "_template \\($name\\) \\{\[^\}\]*\\}"
+        if {![regexp $pattern $kit theirs] || ![regexp $pattern $own ours]} {
+            string cat "$name missing"
+        } else {
+            expr {[regsub -all {\s+} $theirs " "] eq [regsub -all {\s+} $ours " "]}
+        }
+    }
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+proc opensta {path} {
+    set script [file join $::scratch sta.tcl]
+    spill $script "read_liberty $path\nputs \"CELLS \[llength \[get_lib_cells */*\]\]\"\n"
+    exec sta -no_init -no_splash -exit $script 2>@1
+}
+
+test liberty-4.1 {OpenSTA reads every variant with no complaint} -body {
+    set path [file join $scratch release.lib]
+    brenk::liberty::write $slow [release] $path
+    set said [opensta $path]
+    list [regexp -all -line -nocase {^\[?(warning|error)} $said] [regexp -inline {CELLS \d+} $said]
+} -result {0 {{CELLS 7}}}
+
+test liberty-4.2 {OpenSTA complains of a garbled row} -body {
+    set path [file join $scratch garbled.lib]
+    spill $path [string map {{H H : - : H} {H : - : H}} \
+        [brenk::liberty::library $typical [lrange [release] 0 0]]]
+    regexp -line {^Warning.*table row has 1 input values but 2 are required} [opensta $path]
+} -result 1
+
+test liberty-4.3 {Yosys reads every variant, with its ports} -body {
+    set path [file join $scratch release.lib]
+    set boxes [file join $scratch boxes.v]
+    brenk::liberty::write $typical [release] $path
+    set said [exec yosys -q -p "read_liberty -lib $path; write_verilog -blackboxes $boxes" 2>@1]
+    set ports {}
+    foreach {- name list} [regexp -all -inline -line {^module (\w+)\((.*)\);$} [slurp $boxes]] {
+        dict set ports $name [lsort [split [string map {" " ""} $list] ,]]
+    }
+    list $said [lsort -stride 2 $ports]
+} -result {{} {brk_c2_x1 {a b q} brk_c2a_x1 {a b q} brk_c2r_x1 {a b q rn} brk_c2s_x1 {a b q sn} brk_c3_x1 {a b c q} brk_c4p_x1 {a b c d q} brk_c4rs_x1 {a b c d q rn sn}}}
+
+# ----------------------------------------------------------------------------
+
+file delete -force $scratch
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
