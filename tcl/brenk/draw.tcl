@@ -12,6 +12,7 @@ namespace eval ::brenk::draw {
     variable well_out   0.24
     variable contact    0.16
     variable tie_pitch  0.48
+    variable psd        {1.76 3.60 0.07}
 
     # wiring, um
     variable m1_width   0.16
@@ -103,6 +104,25 @@ proc ::brenk::draw::template {width} {
 
     # Magic reads this box in the current units, which are microns here
     property FIXED_BBOX [format "0 0 %s %s" [um $width] [um $height]]
+}
+
+# pSD across the whole upper row, as the kit's cells have it, so that the
+# implant of an abutting kit cell meets an edge and leaves no notch. Magic
+# only derives pSD from diffusion, so the strip comes as a read-only GDS cell.
+proc ::brenk::draw::psd_strip {width marker path} {
+    variable fresh
+    variable psd
+    lassign $psd y1 y2 overhang
+    ::brenk::gdsii::write $path $marker [list [list 14 0 \
+        [expr {-$overhang}] $y1 [expr {$width + $overhang}] $y2]]
+    set edit [cellname list self]
+    gds readonly true
+    gds read $path
+    load $edit -silent
+    lappend fresh $marker
+    box values 0 0 0 0
+    getcell $marker child 0 0 parent 0 0
+    select clear
 }
 
 # ----------------------------------------------------------------------------
@@ -356,7 +376,7 @@ proc ::brenk::draw::rename_nets {stick inputs} {
     return $stick
 }
 
-proc ::brenk::draw::cell {recipe cellname} {
+proc ::brenk::draw::cell {recipe cellname marker markerpath} {
     variable site
     variable fresh
     set fresh {}
@@ -367,6 +387,7 @@ proc ::brenk::draw::cell {recipe cellname} {
     load $cellname -silent
     box values 0 0 0 0
     template $width
+    psd_strip $width $marker $markerpath
     chains [dict get $stick chains] [dict get $recipe devices]
     set pins [routes [dict get $stick levels] [dict get $stick routes]]
     pins $pins [dict get $recipe ports] \

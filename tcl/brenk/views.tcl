@@ -29,14 +29,16 @@ proc ::brenk::make {recipe} {
     set folder [file join $build $name]
     set written {}
     set code [catch {
-        set shape [::brenk::draw::cell $recipe $scratch]
+        file mkdir $folder
+        set marker [file join $folder ${name}_psd.gds]
+        lappend written $marker
+        set shape [::brenk::draw::cell $recipe $scratch ${name}_psd $marker]
         cellname rename $scratch $name
         set area [expr {[dict get $shape width] * $::brenk::draw::height}]
         dict set recipe area [format %.4f $area]
         dict set recipe sites [dict get $shape sites]
         dict set recipe width [dict get $shape width]
 
-        file mkdir $folder
         set tracks [pin_tracks $recipe]
         foreach {kind path} [list \
                 gds  [file join $folder $name.gds] \

@@ -1,0 +1,24 @@
+# ============================================================================
+# make_views.tcl   Library views of the built cells, for tclsh
+# ============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require brenk
+
+set folder [file join $root build views]
+set cells $argv
+if {[catch {
+    brenk::views {*}$cells -corners {typ slow} -dir $folder
+    foreach kind {cdl lef v} target {cdl lef verilog} {
+        file mkdir [file join $folder $target]
+        foreach cell $cells {
+            file copy -force [file join $root build cells $cell $cell.$kind] \
+                [file join $folder $target $cell.$kind]
+        }
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
+puts "views: [join $cells]"
