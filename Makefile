@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile   Brenk build, views, characterisation and tests
+# Makefile   Brenk build, characterisation, views and tests
 # ============================================================================
 
 SHELL    := /bin/bash
@@ -8,51 +8,65 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS    := brk_c2_x1
 CONFIG   := signoff/brenk.toml
+SOURCES  := brenk.tcl cells/release.tcl $(wildcard tcl/*.tcl tcl/brenk/*.tcl)
+CHAR     := $(wildcard char/*.tcl)
 
-.PHONY: all cells views extract probe update unit test signoff clean
+.PHONY: all cells extract char views update probe unit signoff test clean
 
 all: views
 
 # ----------------------------------------------------------------------------
-# Cells and views
+# Build steps, each behind a stamp
 # ----------------------------------------------------------------------------
 
-cells:
+cells: build/cells.stamp
+extract: build/extract.stamp
+char: build/char.stamp
+views: build/views.stamp
+
+build/cells.stamp: $(SOURCES)
 	rm -rf build/cells
 	$(MAGIC) tcl/make_cells.tcl </dev/null
+	touch $@
 
-views: cells
-	tclsh tcl/make_views.tcl $(CELLS)
-
-extract: cells
+build/extract.stamp: build/cells.stamp
 	signoff extract $(CONFIG) $(CELLS)
+	touch $@
+
+build/char.stamp: build/extract.stamp $(CHAR)
+	mkdir -p build/char
+	for cell in $(CELLS); do \
+	    tclsh char/pincap.tcl -cell $$cell -netlist build/extracted/$$cell.spice \
+	        -out build/char/$$cell.tcl || exit 1; \
+	done
+	touch $@
+
+build/views.stamp: build/char.stamp
+	tclsh tcl/make_views.tcl $(CELLS)
+	touch $@
 
 # Copy rebuilt views over the committed ones
-update: views
+update: build/views.stamp
 	cp build/views/lib/*.lib lib/
 	cp build/views/lef/*.lef lef/
 	cp build/views/cdl/*.cdl cdl/
 	cp build/views/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
-# Characterisation
+# Timing probe: one arc over the kit grid at both corners
 # ----------------------------------------------------------------------------
 
 PROBE_NETLIST ?= build/extracted/brk_c2_x1.spice
 PROBE_RUN     ?= build/probe
 
-probe:
+probe: build/extract.stamp
 	tclsh char/arc.tcl -netlist $(PROBE_NETLIST) -cell brk_c2_x1 \
 	    -pin a -edge rise -output q -output_edge rise \
 	    -start "a 0 b 0" -side "b 1" \
 	    -corners "typ_1p20V_25C slow_1p08V_125C" -run $(PROBE_RUN)
 
-pincap: extract
-	tclsh char/pincap.tcl -cell brk_c2_x1 -netlist build/extracted/brk_c2_x1.spice \
-	    -out build/pincap/brk_c2_x1.tcl
-
 # ----------------------------------------------------------------------------
-# Tests
+# Tests and sign-off on what was built
 # ----------------------------------------------------------------------------
 
 UNIT := $(filter-out tests/celem.test,$(wildcard tests/*.test))
@@ -63,10 +77,16 @@ unit:
 	tests/magic.sh tests/celem.test || status=1; \
 	exit $$status
 
-signoff: views
+signoff:
+	@test -f build/views.stamp || { echo "run make views first" >&2; exit 1; }
 	signoff run $(CONFIG)
 
-test: unit signoff
+test:
+	@start=$$SECONDS; $(MAKE) --no-print-directory unit; status=$$?; \
+	echo "stage unit tests: $$((SECONDS - start)) s"; \
+	start=$$SECONDS; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "stage signoff run: $$((SECONDS - start)) s"; \
+	exit $$status
 
 clean:
 	rm -rf build

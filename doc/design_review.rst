@@ -85,7 +85,7 @@ Brenk architecture that now holds each fix.
      - Carry form built in brk_c2_x1. A bench from (1,1,1) and (0,0,0) with
        input ramps of 18.6 ps and 2507 ps, q within 10 % of its rail.
      - open. The bench comes with the static cells, row
-       ``brenk:bench:glitch``.
+       ``own:bench:glitch``.
    * - R3
      - Reset opened only the feedback path. With rn = 0 and a = b = 1 both
        the data gate and the reset device drive x, so q sits mid-rail or a DC
@@ -107,7 +107,7 @@ Brenk architecture that now holds each fix.
        at step 7 and rises from b at step 9. The finding misread step 6.
      - A tcltest that replays the vectors and asserts all four edges, one
        pair from each input (section 10).
-     - rejected. The replay tcltest is open, row ``brenk:study:vectors``.
+     - rejected. The replay tcltest is open, row ``own:study:vectors``.
    * - R5
      - Magic's npn generator writes GDS that the kit's deck refuses, and its B
        and C labels lie on the collector and base contacts. A wire to B then
@@ -131,7 +131,8 @@ Brenk architecture that now holds each fix.
        step removes the base contact from the built GDS copy (section 10).
      - ``signoff`` faults, and a tcltest that a fault build never starts the
        characteriser.
-     - open, no fault planted yet. Row ``brenk:faults``.
+     - open, no fault planted yet. Rows ``own:fault:c2a_inputs_swapped`` to
+       ``own:fault:mutex_filter_device``.
    * - R7
      - ``signoff`` changes one input at a time, so no check raises both mutex
        requests together. A Verilog model whose tie row holds both grants low
@@ -144,7 +145,7 @@ Brenk architecture that now holds each fix.
      - Specification rows mutex_grant_overlap and mutex_resolve_time, and the
        block test.
      - open, mutex not built. Rows ``brenk:spec:mutex_grant_overlap``,
-       ``brenk:spec:mutex_resolve_time`` and ``brenk:block``.
+       ``brenk:spec:mutex_resolve_time`` and ``brenk:routed``.
    * - R8
      - The generator accepted -plus with every input, input names that differ
        only in case, a reset named like an input, -drive with -load and a zero
@@ -167,7 +168,7 @@ Brenk architecture that now holds each fix.
        (sections 2, 3, 5.3).
      - ``signoff`` drc, lvs and lef on brk_c2_x1 and the area goal (below
        32.66 um2). ``signoff`` routed.
-     - covered for brk_c2_x1. Routed open, row ``brenk:drawn:routed``.
+     - covered for brk_c2_x1. Routed open, row ``brenk:routed``.
    * - R10
      - About 10,000 characterisation transients do not fit 15 minutes on
        2 cores, and the stage budgets added up to 58 of the 60 minutes.
@@ -187,7 +188,7 @@ Brenk architecture that now holds each fix.
        holds a Via1 on at least one track (section 2).
      - A tcltest of the LEF writer against the block's track file, and
        ``signoff`` routed.
-     - open, block not routed. Row ``brenk:drawn:routed``.
+     - open, block not routed. Row ``brenk:routed``.
    * - R12
      - The npn13G2 and its keep-out need about 7.32 um by 7.73 um, which is
        taller than two rows, and the NWell of neighbouring cells intrudes.
@@ -234,9 +235,13 @@ change given is the one the project builds to.
        back and lose the event.
      - The state is fed back from a second, unloaded inverter on x (net qi),
        and the output inverter drives only the pin.
-     - Built in brk_c2_x1. A bench that reverses one input during a loaded
-       q edge.
-     - open. The bench is not built, row ``brenk:bench:reversal``.
+     - Built in brk_c2_x1, with a second inverter (net sn) for the select
+       complement. The bench benches/reversal.sp pulls a low once a q edge
+       with 0.3 pF passes 40 % of VDD, judged by the rows c2_reversal_low and
+       c2_reversal_end.
+     - covered for brk_c2_x1. ``signoff run`` gives q at least 40.0 % of VDD
+       after the reversal and 99.99 % at the end, at both corners. No run
+       with the old feedback from q was made to show the bench catching it.
    * - S3
      - Requests can overtake data in the micropipeline (section 8). The plan
        has no matched delay, and the Icarus test puts no delay on the kit
@@ -244,7 +249,7 @@ change given is the one the project builds to.
      - Each stage has a matched delay in its request path, and the block test
        runs with annotated delays at both corners.
      - The block test with annotated delays.
-     - open, not built. Row ``brenk:block``.
+     - open, not built. Row ``own:block:matched_delay``.
    * - S4
      - A cell name that matches the user's own layout is accepted, and that
        layout can be lost (section 5.1).

@@ -30,6 +30,16 @@ proc ::brenk::options::parse {command arguments defaults} {
     return [list [dict merge $defaults $given] $given]
 }
 
+# Only a plain decimal number counts, because Tcl alone would also take
+# hex, NaN and Inf
+proc ::brenk::options::positive {value} {
+    if {![regexp {^\+?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    set number [expr {double($value)}]
+    return [expr {$number > 0 && $number < Inf}]
+}
+
 proc ::brenk::options::check_signal {command what name} {
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         ::brenk::fail "$command: $what \"$name\" must be a lower-case\
@@ -75,7 +85,6 @@ proc ::brenk::options::celem {arguments} {
     }
     set seen [dict create]
     foreach input $inputs {
-        check_signal $command input $input
         set folded [string tolower $input]
         if {[dict exists $seen $folded]} {
             ::brenk::fail "$command: input \"$input\" repeats or differs from\
@@ -88,6 +97,7 @@ proc ::brenk::options::celem {arguments} {
                     port $port"
             }
         }
+        check_signal $command input $input
     }
 
     # style and output stage
@@ -113,11 +123,11 @@ proc ::brenk::options::celem {arguments} {
     set drive [dict get $option drive]
     set load  [dict get $option load]
     if {[dict exists $given load]} {
-        if {![string is double -strict $load] || $load <= 0} {
+        if {![positive $load]} {
             ::brenk::fail "$command: -load \"$load\" must be a positive\
                 number of farads"
         }
-    } elseif {$drive eq ""} {
+    } elseif {![dict exists $given drive]} {
         set drive 1
     } elseif {$drive ni {1 2 4}} {
         ::brenk::fail "$command: -drive \"$drive\" must be 1, 2 or 4"
@@ -144,11 +154,13 @@ proc ::brenk::options::celem {arguments} {
     # reset and set
     set reset [dict get $option reset]
     set set   [dict get $option set]
+    if {$reset ne "" && [string equal -nocase $reset $set]} {
+        ::brenk::fail "$command: reset and set share the name \"$reset\""
+    }
     foreach what {reset set} control [list $reset $set] {
         if {$control eq ""} {
             continue
         }
-        check_signal $command "$what name" $control
         foreach input $inputs {
             if {[string equal -nocase $control $input]} {
                 ::brenk::fail "$command: $what name \"$control\" is also\
@@ -161,13 +173,7 @@ proc ::brenk::options::celem {arguments} {
                     with port $port"
             }
         }
-    }
-    if {$reset ne "" && $set ne ""} {
-        if {[string equal -nocase $reset $set]} {
-            ::brenk::fail "$command: reset and set share the name \"$reset\""
-        }
-        ::brenk::fail "$command: a cell takes -reset or -set, not both,\
-            because the state with both low is undefined"
+        check_signal $command "$what name" $control
     }
 
     # name
@@ -176,9 +182,13 @@ proc ::brenk::options::celem {arguments} {
         ::brenk::fail "$command: -name is required"
     }
     check_name $command $name
-    if {[dict exists $::brenk::recipes $name]} {
-        ::brenk::fail "$command: cell name \"$name\" is already used by\
-            another recipe"
+
+    # Netlists compare cell names without case
+    foreach used [dict keys $::brenk::recipes] {
+        if {[string equal -nocase $name $used]} {
+            ::brenk::fail "$command: cell name \"$name\" is already used by\
+                another recipe ($used)"
+        }
     }
 
     return [dict create inputs $inputs style $style drive $drive load $load \

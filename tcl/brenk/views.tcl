@@ -20,19 +20,24 @@ proc ::brenk::celem {args} {
     return [make $recipe]
 }
 
-# Draw under a scratch name, write every file under a scratch name, and
-# rename only when all is done, so a failure leaves nothing behind.
+# Draw under a scratch name and write the files into a staging folder that
+# replaces the cell's folder only when they are all written. On any failure
+# the staging folder goes, and so does every Magic cell that is new since
+# the call began, which covers the device cells gencell made for it. Device
+# cells that existed before are kept because another cell may use them.
 proc ::brenk::make {recipe} {
     variable build
-    set name [dict get $recipe name]
+    set name    [dict get $recipe name]
     set scratch brenk_scratch_$name
-    set folder [file join $build $name]
-    set written {}
+    set marker  ${name}_psd
+    set folder  [file join $build $name]
+    set staging $folder.tmp
+    set cells   [cellname list allcells]
     set code [catch {
-        file mkdir $folder
-        set marker [file join $folder ${name}_psd.gds]
-        lappend written $marker
-        set shape [::brenk::draw::cell $recipe $scratch ${name}_psd $marker]
+        file delete -force $staging
+        file mkdir $staging
+        set shape [::brenk::draw::cell $recipe $scratch $marker \
+                       [file join $staging $marker.gds]]
         cellname rename $scratch $name
         set area [expr {[dict get $shape width] * $::brenk::draw::height}]
         dict set recipe area [format %.4f $area]
@@ -41,12 +46,11 @@ proc ::brenk::make {recipe} {
 
         set tracks [pin_tracks $recipe]
         foreach {kind path} [list \
-                gds  [file join $folder $name.gds] \
-                cdl  [file join $folder $name.cdl] \
-                lef  [file join $folder $name.lef] \
-                v    [file join $folder $name.v] \
-                dict [file join $folder $name.recipe]] {
-            lappend written $path
+                gds  [file join $staging $name.gds] \
+                cdl  [file join $staging $name.cdl] \
+                lef  [file join $staging $name.lef] \
+                v    [file join $staging $name.v] \
+                dict [file join $staging $name.recipe]] {
             switch -- $kind {
                 gds {
                     gds write $path.tmp
@@ -66,15 +70,22 @@ proc ::brenk::make {recipe} {
                 }
             }
         }
-        save_mag $name $folder
+
+        # The marker is a read-only GDS cell whose .mag names its GDS file,
+        # so it is pointed at the final folder before the move.
+        load $marker -silent
+        property GDS_FILE [file join $folder $marker.gds]
+        save_mag $name $staging
+
+        file delete -force $folder
+        file rename $staging $folder
+        foreach cell [concat [cellname list children $name] $name] {
+            cellname filepath $cell $folder
+        }
     } message options]
     if {$code} {
-        foreach path $written {
-            file delete $path $path.tmp
-        }
-        catch {file delete $folder/$name.mag}
-        ::brenk::draw::discard $scratch
-        ::brenk::draw::discard $name
+        catch {file delete -force $staging}
+        forget $cells
         if {![string match "brenk:*" $message]} {
             set message "brenk: $name: $message"
         }
@@ -85,10 +96,38 @@ proc ::brenk::make {recipe} {
     return $name
 }
 
+# Delete every Magic cell not in the list, parents ahead of their children.
+# Deleting the loaded cell is allowed and leaves Magic on (UNNAMED).
+proc ::brenk::forget {keep} {
+    set left {}
+    foreach cell [cellname list allcells] {
+        if {$cell ni $keep} {
+            lappend left $cell
+        }
+    }
+    while {[llength $left]} {
+        set next {}
+        foreach cell $left {
+            if {[llength [cellname list parents $cell]]} {
+                lappend next $cell
+            } else {
+                catch {cellname delete $cell -noprompt}
+            }
+        }
+        if {[llength $next] == [llength $left]} {
+            break
+        }
+        set left $next
+    }
+}
+
+# Set each file path before saving, because "save PATH" would rename the
+# cell to the whole path and write that path into every use line.
 proc ::brenk::save_mag {name folder} {
     foreach cell [concat [cellname list children $name] $name] {
+        cellname filepath $cell $folder
         load $cell -silent
-        save [file join $folder $cell.mag]
+        save
     }
     load $name -silent
 }
@@ -161,7 +200,7 @@ proc ::brenk::read_dict {path what} {
 
 # brenk::views CELL... -corners {typ slow} -dir DIR
 # Liberty for each corner from the built recipes and the measured pin
-# capacitances in char/data/CELL.tcl.
+# capacitances in build/char/CELL.tcl.
 proc ::brenk::views {args} {
     variable corners
     variable build
@@ -197,7 +236,7 @@ proc ::brenk::views {args} {
         set library {}
         foreach cell $cells {
             set recipe [read_dict [file join $build $cell $cell.recipe] recipe]
-            set data [read_dict [file join $root char data $cell.tcl] \
+            set data [read_dict [file join $root build char $cell.tcl] \
                           "characterisation data"]
             set key pincap_[dict get $info name]
             if {![dict exists $data $key]} {

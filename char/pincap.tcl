@@ -1,0 +1,534 @@
+# ============================================================================
+# pincap.tcl   Input pin capacitance from the extracted netlist
+# ============================================================================
+
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] arc.tcl]
+
+namespace eval ::brenk::pincap {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Input edge, 20-80 % time in ns, drawn as a straight ramp
+    variable slew 0.0966
+
+    # Stimulus timing, s
+    variable start   0.2e-9
+    variable plateau 1.5e-9
+    variable step    1e-12
+
+    # Every pin value must lie in (0, highest] pF. The bound sits above the
+    # kit's largest input (sg13g2_inv_16 A, 0.0435 pF), so a value past it
+    # means the source charged more than gates and wiring, for example
+    # through a short to a supply or to an output.
+    variable highest 0.05
+
+    # Over one settled cycle the pin gives back what it took, so the two
+    # edges of a state must agree within this fraction of their mean. A
+    # larger gap means the window ended before the cell settled or the pin
+    # carries DC current.
+    variable edgeAgreement 0.02
+}
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+# Every level pattern of the inputs other than pin, as a dict per pattern.
+proc ::brenk::pincap::held_states {inputs pin} {
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set states [list {}]
+    foreach name $others {
+        set grown {}
+        foreach state $states {
+            lappend grown [dict merge $state [list $name 0]] [dict merge $state [list $name 1]]
+        }
+        set states $grown
+    }
+    return $states
+}
+
+proc ::brenk::pincap::state_label {state} {
+    if {![dict size $state]} {
+        return -
+    }
+    return [join [lmap {name level} $state {string cat $name = $level}] ,]
+}
+
+# Pulse of the driven pin and the limits of its measured edges, s. The
+# first cycle lets the cell settle and only the second one is measured.
+proc ::brenk::pincap::timing {} {
+    variable slew
+    variable start
+    variable plateau
+    set ramp   [expr {$slew * 1e-9 / ($::brenk::char::slewHigh - $::brenk::char::slewLow)}]
+    set width  $plateau
+    set period [expr {2.0 * ($ramp + $plateau)}]
+    set rise   [expr {$start + $period}]
+    set fall   [expr {$rise + $ramp + $plateau}]
+    set stop   [expr {$start + 2.0 * $period}]
+    return [dict create ramp $ramp width $width period $period rise $rise fall $fall stop $stop]
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+proc ::brenk::pincap::deck {cell inputs cornerName ports netlistPath} {
+    variable start
+    variable step
+    set corner [::brenk::char::corner $cornerName]
+    set vdd [dict get $corner vdd]
+    set number ::brenk::char::spice_number
+
+    # DUT nets by port
+    set nets {}
+    set supplies {}
+    foreach port $ports {
+        set key [string tolower $port]
+        switch -- $key {
+            vdd {lappend nets vdd; lappend supplies vdd}
+            vss {lappend nets 0;   lappend supplies vss}
+            default {lappend nets $key}
+        }
+    }
+    if {[lsort $supplies] ne {vdd vss}} {
+        error "$cell needs one VDD and one VSS port, has: $ports"
+    }
+    if {![llength $inputs]} {
+        error "$cell has no inputs to measure"
+    }
+    foreach pin $inputs {
+        if {[string tolower $pin] ni $nets || [string tolower $pin] in {vdd 0}} {
+            error "$cell has no input port $pin"
+        }
+    }
+    if {[llength [lsort -unique [string tolower $inputs]]] != [llength $inputs]} {
+        error "input list names a pin twice: $inputs"
+    }
+
+    set time [timing]
+    set lines {}
+    lappend lines "* $cell input pin capacitance, $cornerName"
+    lappend lines ".lib cornerMOSlv.lib [dict get $corner mos]"
+    lappend lines ".lib cornerHBT.lib [dict get $corner hbt]"
+    lappend lines ".include $netlistPath"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".options noinit"
+    lappend lines ""
+
+    lappend lines "* supply and cell"
+    lappend lines "Vvdd vdd 0 $vdd"
+    lappend lines "Xdut $nets $cell"
+    lappend lines ""
+
+    lappend lines "* inputs, set per run below"
+    foreach pin $inputs {
+        set node [string tolower $pin]
+        lappend lines "V$node $node 0 pulse(0 0 0 1n 1n 1n 2n)"
+    }
+    lappend lines ""
+
+    # One transient per pin and held state. Each plot is destroyed after
+    # its measurement, so a failed one leaves no value from the run before.
+    set ramp   [$number [dict get $time ramp]]
+    set from   [$number [dict get $time rise]]
+    set middle [$number [dict get $time fall]]
+    set to     [$number [dict get $time stop]]
+    set tail   "$ramp [$number [dict get $time width]] [$number [dict get $time period]]"
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    foreach pin $inputs {
+        set node [string tolower $pin]
+        foreach state [held_states $inputs $pin] {
+            lappend lines "* $pin with [state_label $state]"
+            lappend lines "alter @v$node\[pulse\] = \[ 0 $vdd [$number $start] $ramp $tail \]"
+            dict for {name level} $state {
+                set held [expr {$level ? $vdd : 0}]
+                lappend lines "alter @v[string tolower $name]\[pulse\] = \[ $held $held 0 $ramp $tail \]"
+            }
+            lappend lines "tran [$number $step] $to 0 [$number $step]"
+            lappend lines "meas tran rise integ i(v$node) from=$from to=$middle"
+            lappend lines "meas tran fall integ i(v$node) from=$middle to=$to"
+            lappend lines "let qrise = -rise"
+            lappend lines "let qfall = fall"
+            lappend lines "let last = time\[length(time) - 1\]"
+            lappend lines "echo \"brk_charge $pin [state_label $state] \$&qrise \$&qfall \$&last\""
+            lappend lines "destroy all"
+        }
+    }
+    lappend lines "echo \"brk_end\""
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+# Reads one deck's output into a dict by pin of the held state with the
+# larger mean and its rise, fall and mean capacitance in pF, plus every
+# state under "states". Any ngspice error, failed measurement, garbled,
+# repeated or missing line, and any value out of bounds is an error.
+proc ::brenk::pincap::read_log {text inputs vdd} {
+    variable highest
+    variable edgeAgreement
+    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set stop [dict get [timing] stop]
+
+    set expected {}
+    foreach pin $inputs {
+        foreach state [held_states $inputs $pin] {
+            dict set expected $pin [state_label $state] {}
+        }
+    }
+
+    set ended 0
+    set values {}
+    set lineNumber 0
+    foreach line [split $text "\n"] {
+        incr lineNumber
+        if {[regexp -nocase {failed|aborted|^\s*error} $line]} {
+            error "ngspice, line $lineNumber: [string trim $line]"
+        }
+        if {![string match brk_* [string trimleft $line]]} continue
+        if {$ended} {
+            error "line $lineNumber follows brk_end: $line"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            brk_charge {
+                if {[llength $words] != 6} {
+                    error "line $lineNumber has [expr {[llength $words] - 1}] fields, expected 5: $line"
+                }
+                lassign $words - pin label rise fall last
+                if {![dict exists $expected $pin $label]} {
+                    error "line $lineNumber names no expected pin and state: $line"
+                }
+                if {[dict exists $values $pin $label]} {
+                    error "line $lineNumber repeats $pin with $label"
+                }
+                foreach value [list $rise $fall $last] {
+                    if {![regexp "^$number\$" $value]} {
+                        error "line $lineNumber has a value that is not a number: $line"
+                    }
+                }
+
+                # ngspice clips an integral at the end of the run without a
+                # word, so a transient that stopped early must be caught here.
+                if {$last < $stop * (1 - 1e-6)} {
+                    error "$pin with $label: transient ended at $last s, before [format %.4g $stop] s"
+                }
+
+                set pair {}
+                foreach edge {rise fall} charge [list $rise $fall] {
+                    set capacitance [expr {$charge / $vdd * 1e12}]
+                    if {$capacitance <= 0} {
+                        error "$pin with $label: $edge capacitance [format %.4g $capacitance] pF is not positive"
+                    }
+                    if {$capacitance > $highest} {
+                        error "$pin with $label: $edge capacitance [format %.4g $capacitance] pF is above $highest pF"
+                    }
+                    lappend pair $capacitance
+                }
+                lassign $pair riseCap fallCap
+                set mean [expr {($riseCap + $fallCap) / 2.0}]
+                if {abs($riseCap - $fallCap) > $edgeAgreement * $mean} {
+                    error "$pin with $label: rise [format %.4g $riseCap] pF and fall\
+                        [format %.4g $fallCap] pF differ by more than [expr {$edgeAgreement * 100}] %"
+                }
+                dict set values $pin $label [dict create rise $riseCap fall $fallCap mean $mean]
+            }
+            brk_end {
+                set ended 1
+            }
+            default {
+                error "line $lineNumber is not understood: $line"
+            }
+        }
+    }
+
+    # Worst state per pin
+    set result {}
+    dict for {pin labels} $expected {
+        if {![dict exists $values $pin]} {
+            error "pin $pin has no measurement"
+        }
+        set worst ""
+        dict for {label -} $labels {
+            if {![dict exists $values $pin $label]} {
+                error "pin $pin with $label has no measurement"
+            }
+            set mean [dict get $values $pin $label mean]
+            if {$worst eq "" || $mean > [dict get $values $pin $worst mean]} {
+                set worst $label
+            }
+        }
+        dict set result $pin [dict merge [dict get $values $pin $worst] \
+            [dict create state $worst states [dict get $values $pin]]]
+    }
+    if {!$ended} {
+        error "log has no brk_end line"
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Input pins from the cell's recipe, in the order the Liberty view uses.
+proc ::brenk::pincap::recipe_inputs {path} {
+    if {![file readable $path]} {
+        error "recipe $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set recipe {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {[catch {dict size $line}]} {
+            error "recipe $path has a line that is no dict"
+        }
+        set recipe [dict merge $recipe $line]
+    }
+    if {![dict exists $recipe function]} {
+        error "recipe $path has no function"
+    }
+    set inputs {}
+    foreach key {inputs reset set} {
+        if {[dict exists $recipe function $key]} {
+            lappend inputs {*}[dict get $recipe function $key]
+        }
+    }
+    return $inputs
+}
+
+proc ::brenk::pincap::prepare {cell inputs cornerName netlist folder} {
+    set kit $::brenk::char::kit
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file readable $init]} {
+        error "kit $kit has no ngspice set-up at $init"
+    }
+    if {![file readable $netlist]} {
+        error "netlist $netlist cannot be read"
+    }
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
+
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    lassign [::brenk::char::ngspice_netlist $text $cell] ports cards
+
+    set copy [file join $folder $cell.spice]
+    set channel [open $copy w]
+    puts $channel "* $cell for ngspice, from [file normalize $netlist]"
+    puts $channel $cards
+    close $channel
+
+    set deckPath [file join $folder pincap.cir]
+    set channel [open $deckPath w]
+    puts -nonewline $channel [deck $cell $inputs $cornerName $ports [file normalize $copy]]
+    close $channel
+    return $deckPath
+}
+
+# Starts one ngspice process per corner, all at once, and waits for every
+# one. Returns per corner either {ok result} or {error message}.
+proc ::brenk::pincap::run_corners {cell inputs netlist cornerNames runFolder timeout} {
+    variable state
+    set ::env(PDK) $::brenk::char::kit
+    set ::env(OMP_NUM_THREADS) 1
+    array unset state
+    set here [pwd]
+    foreach name $cornerNames {
+        set folder [file normalize [file join $runFolder $name]]
+        set state($name,folder) $folder
+        if {[catch {prepare $cell $inputs $name $netlist $folder} message]} {
+            set state($name,result) [list error $message]
+            continue
+        }
+
+        # ngspice reads .spiceinit from its working folder
+        cd $folder
+        set code [catch {open |[list ngspice -b pincap.cir 2>@1] r} channel]
+        cd $here
+        if {$code} {
+            set state($name,result) [list error "ngspice did not start: $channel"]
+            continue
+        }
+        fconfigure $channel -blocking 0
+        set state($name,channel) $channel
+        set state($name,log)     ""
+        set state($name,timer)   [after [expr {$timeout * 1000}] [list ::brenk::pincap::time_out $name]]
+        fileevent $channel readable [list ::brenk::pincap::collect $name]
+    }
+
+    while {[llength [array names state *,channel]]} {
+        vwait ::brenk::pincap::state
+    }
+
+    set results {}
+    foreach name $cornerNames {
+        lassign $state($name,result) status message
+        if {$status eq "error"} {
+            dict set results $name [list error $message]
+            continue
+        }
+        set vdd [dict get [::brenk::char::corner $name] vdd]
+        if {[catch {read_log $state($name,log) $inputs $vdd} pins]} {
+            dict set results $name [list error "$pins (log in $state($name,folder))"]
+            continue
+        }
+        dict set results $name [list ok $pins]
+    }
+    return $results
+}
+
+proc ::brenk::pincap::collect {name} {
+    variable state
+    set channel $state($name,channel)
+    append state($name,log) [read $channel]
+    if {![eof $channel]} return
+
+    after cancel $state($name,timer)
+    fconfigure $channel -blocking 1
+    if {[info exists state($name,result)]} {
+        catch {close $channel}
+    } elseif {[catch {close $channel} message]} {
+        set state($name,result) [list error "ngspice failed: $message"]
+    } else {
+        set state($name,result) [list ok]
+    }
+    set log [open [file join $state($name,folder) pincap.log] w]
+    puts -nonewline $log $state($name,log)
+    close $log
+    unset state($name,channel)
+}
+
+proc ::brenk::pincap::time_out {name} {
+    variable state
+    set state($name,result) [list error "ngspice took longer than the time-out"]
+    foreach process [pid $state($name,channel)] {
+        catch {exec kill $process}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+proc ::brenk::pincap::round {value} {
+    return [format %.4g $value]
+}
+
+# Text of char/data/CELL.tcl, one pincap dict per corner with each pin's
+# worst-state mean, and the measured states as comments.
+proc ::brenk::pincap::data_text {command results} {
+    set lines [list "# Generated by char/pincap.tcl: $command"]
+    dict for {corner pins} $results {
+        dict for {pin value} $pins {
+            dict for {label edges} [dict get $value states] {
+                lappend lines [format "# %-16s %-4s %-8s rise %-9s fall %-9s mean %s pF" \
+                    $corner $pin $label [round [dict get $edges rise]] \
+                    [round [dict get $edges fall]] [round [dict get $edges mean]]]
+            }
+        }
+    }
+    dict for {corner pins} $results {
+        set pincap {}
+        dict for {pin value} $pins {
+            lappend pincap $pin [round [dict get $value mean]]
+        }
+        lappend lines [list pincap_$corner $pincap]
+    }
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc ::brenk::pincap::main {arguments} {
+    variable root
+    set options [dict create \
+        -cell    brk_c2_x1 \
+        -netlist "" \
+        -inputs  "" \
+        -out     "" \
+        -corners [dict keys $::brenk::char::corners] \
+        -run     /tmp/brenk_pincap \
+        -timeout 600]
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: [join [dict keys $options]]"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option $key (known: [join [dict keys $options]])"
+        }
+        dict set options $key $value
+    }
+    set cell    [dict get $options -cell]
+    set netlist [dict get $options -netlist]
+    set timeout [dict get $options -timeout]
+    if {$netlist eq ""} {
+        error "-netlist is required"
+    }
+    if {![string is integer -strict $timeout] || $timeout <= 0} {
+        error "-timeout is a whole number of seconds"
+    }
+    foreach name [dict get $options -corners] {
+        ::brenk::char::corner $name
+    }
+    set inputs [dict get $options -inputs]
+    if {$inputs eq ""} {
+        set inputs [recipe_inputs [file join $root build cells $cell $cell.recipe]]
+    }
+
+    set results [run_corners $cell $inputs $netlist [dict get $options -corners] \
+        [dict get $options -run] $timeout]
+
+    set failed 0
+    set measured {}
+    dict for {corner outcome} $results {
+        lassign $outcome status pins
+        if {$status eq "error"} {
+            puts stderr "$corner: $pins"
+            set failed 1
+            continue
+        }
+        dict set measured $corner $pins
+        dict for {pin value} $pins {
+            puts [format "%-16s %-4s %-8s rise %-9s fall %-9s mean %s pF" $corner $pin \
+                [dict get $value state] [round [dict get $value rise]] \
+                [round [dict get $value fall]] [round [dict get $value mean]]]
+        }
+    }
+
+    set out [dict get $options -out]
+    if {$failed || $out eq ""} {
+        return $failed
+    }
+    set command [join [list tclsh char/pincap.tcl {*}$arguments]]
+    file mkdir [file dirname $out]
+    set channel [open $out.tmp w]
+    puts -nonewline $channel [data_text $command $measured]
+    close $channel
+    file rename -force $out.tmp $out
+    puts "wrote $out"
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::brenk::pincap::main $::argv} failed]} {
+        puts stderr "pincap.tcl: $failed"
+        exit 2
+    }
+    exit $failed
+}

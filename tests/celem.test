@@ -1,0 +1,484 @@
+# ============================================================================
+# celem.test   Refusals and clean-up of brenk::celem, run in Magic
+# ============================================================================
+
+# tcltest reads argv when it loads, and Magic leaves its own options there
+set argv {}
+set argc 0
+package require tcltest 2
+namespace import ::tcltest::*
+
+if {[info commands ::magic::gencell] eq ""} {
+    puts stderr "celem.test must run inside Magic (tests/magic.sh)"
+    exit 1
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root brenk.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    brenk_celemtest build_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set ::brenk::build $scratch
+
+set c2 {-inputs {a b} -style dpl -drive 1}
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# Every file and folder under the build folder, with its contents
+proc files {} {
+    set found {}
+    set queue [list $::scratch]
+    while {[llength $queue]} {
+        set queue [lassign $queue folder]
+        set paths [concat [glob -nocomplain -directory $folder *] \
+                       [glob -nocomplain -directory $folder -types hidden *]]
+        foreach path [lsort -unique $paths] {
+            if {[file tail $path] in {. ..}} continue
+            set relative [string range $path [string length $::scratch/] end]
+            if {[file isdirectory $path]} {
+                lappend found $relative/ {}
+                lappend queue $path
+            } else {
+                set handle [open $path rb]
+                lappend found $relative [read $handle]
+                close $handle
+            }
+        }
+    }
+    return $found
+}
+
+proc names {} {
+    return [dict keys [files]]
+}
+
+proc state {} {
+    return [dict create files [files] \
+                cells [lsort [cellname list allcells]] \
+                recipes $::brenk::recipes made $::brenk::made]
+}
+
+proc fresh_cells {before} {
+    set cells {}
+    foreach cell [cellname list allcells] {
+        if {$cell ni $before} {
+            lappend cells $cell
+        }
+    }
+    return [lsort $cells]
+}
+
+# The refusal message of a call, or what went wrong with it
+proc refused {args} {
+    set before [state]
+    set code [catch {brenk::celem {*}$args} message options]
+    set after [state]
+    if {!$code} {
+        return "accepted as $message"
+    }
+    if {[dict get $options -errorcode] ne "BRENK"} {
+        return "not a Brenk error: $message"
+    }
+    foreach part {files cells recipes made} {
+        if {[dict get $before $part] ne [dict get $after $part]} {
+            return "changed $part: $message"
+        }
+    }
+    return $message
+}
+
+# Bounding box of each paint layer
+proc paint_of {cell} {
+    load $cell -silent
+    set boxes {}
+    foreach layer {m1 m2} {
+        select clear
+        box values -10 -10 10 10
+        select area $layer
+        lappend boxes $layer [select bbox]
+    }
+    select clear
+    return $boxes
+}
+
+proc build_c2 {} {
+    if {![dict exists $::brenk::recipes brk_c2_x1]} {
+        brenk::celem {*}$::c2 -name brk_c2_x1
+    }
+}
+
+# Swap a generator command for a stand-in for the length of one test
+proc substitute {command body} {
+    rename $command ${command}_real
+    proc $command args $body
+}
+
+proc restore {command} {
+    rename $command {}
+    rename ${command}_real $command
+}
+
+# ----------------------------------------------------------------------------
+# Options and words
+# ----------------------------------------------------------------------------
+
+test celem-1.1 {an unknown option is refused} -body {
+    refused {*}$c2 -colour red -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: unknown option "-colour"*}
+
+test celem-1.2 {an option word without its dash is refused} -body {
+    refused inputs {a b} -style dpl -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: unknown option "inputs"*}
+
+test celem-1.3 {an odd number of words is refused} -body {
+    refused {*}$c2 -name
+} -match glob -result {brenk: brenk::celem: options come in pairs*}
+
+test celem-1.4 {a missing name is refused} -body {
+    refused {*}$c2
+} -result {brenk: brenk::celem: -name is required}
+
+test celem-1.5 {an option given twice is refused} -body {
+    refused {*}$c2 -name brk_c2_x1 -name brk_c3_x1
+} -result {brenk: brenk::celem: option "-name" given twice}
+
+test celem-1.6 {an unknown style is refused} -body {
+    refused -inputs {a b} -style domino -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: unknown style "domino"*}
+
+test celem-1.7 {a style differing in case is unknown} -body {
+    refused -inputs {a b} -style DPL -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: unknown style "DPL"*}
+
+test celem-1.8 {the static style passes the checks and has no recipe yet} -body {
+    refused -inputs {a b} -style static -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x1*}
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+test celem-2.1 {one input is refused} -body {
+    refused -inputs {a} -style dpl -name brk_c1_x1
+} -result {brenk: brenk::celem: -inputs needs 2 to 4 names, got 1}
+
+test celem-2.2 {five inputs are refused} -body {
+    refused -inputs {a b c d e} -style dpl -name brk_c5_x1
+} -result {brenk: brenk::celem: -inputs needs 2 to 4 names, got 5}
+
+test celem-2.3 {no inputs are refused} -body {
+    refused -style dpl -name brk_c0_x1
+} -result {brenk: brenk::celem: -inputs needs 2 to 4 names, got 0}
+
+test celem-2.4 {two inputs pass the checks} -body {
+    refused -inputs {a b} -style static -drive 2 -name brk_c2_x2
+} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x2*}
+
+test celem-2.5 {four inputs pass the checks and have no recipe yet} -body {
+    refused -inputs {a b c d} -style dpl -name brk_c4_x1
+} -match glob -result {brenk: brenk::celem: no recipe yet for dpl4_x1*}
+
+test celem-2.6 {inputs differing only in case are refused} -body {
+    refused -inputs {a A} -style dpl -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: input "A" repeats or differs from "a" only in case}
+
+test celem-2.7 {a repeated input is refused} -body {
+    refused -inputs {a b a} -style dpl -name brk_c3_x1
+} -match glob -result {brenk: brenk::celem: input "a" repeats*}
+
+foreach {index port input} {8 q q 9 VDD VDD 10 VSS VSS 11 VDD vdd 12 VSS Vss} {
+    test celem-2.$index "an input named $input is refused" -body {
+        refused -inputs [list a $input] -style dpl -name brk_c2_x1
+    } -result "brenk: brenk::celem: input \"$input\" clashes with port $port"
+}
+
+test celem-2.13 {an input that is no plain name is refused} -body {
+    refused -inputs {a b-1} -style dpl -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: input "b-1" must be*}
+
+test celem-2.14 {an input list that is no list is refused} -body {
+    refused -inputs "a \{b" -style dpl -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: -inputs * is not a list}
+
+# ----------------------------------------------------------------------------
+# Plus inputs
+# ----------------------------------------------------------------------------
+
+test celem-3.1 {a plus list of all inputs is refused} -body {
+    refused {*}$c2 -plus {a b} -name brk_c2p_x1
+} -match glob -result {brenk: brenk::celem: -plus must leave at least one input*}
+
+test celem-3.2 {a plus name that is not an input is refused} -body {
+    refused {*}$c2 -plus {c} -name brk_c2p_x1
+} -result {brenk: brenk::celem: plus input "c" is not an input}
+
+test celem-3.3 {a plus name differing from an input in case is refused} -body {
+    refused {*}$c2 -plus {B} -name brk_c2p_x1
+} -result {brenk: brenk::celem: plus input "B" is not an input}
+
+test celem-3.4 {a repeated plus name is refused} -body {
+    refused -inputs {a b c} -style dpl -plus {b b} -name brk_c3p_x1
+} -result {brenk: brenk::celem: -plus "b b" repeats an input}
+
+test celem-3.5 {all but one input as plus inputs pass the checks} -body {
+    refused -inputs {a b c} -style dpl -plus {b c} -name brk_c3p_x1
+} -match glob -result {brenk: brenk::celem: no recipe yet for dpl3_plus_x1*}
+
+# ----------------------------------------------------------------------------
+# Reset and set
+# ----------------------------------------------------------------------------
+
+test celem-4.1 {a reset named as an input is refused} -body {
+    refused {*}$c2 -reset a -name brk_c2r_x1
+} -result {brenk: brenk::celem: reset name "a" is also an input}
+
+test celem-4.2 {a set named as an input is refused} -body {
+    refused {*}$c2 -set b -name brk_c2s_x1
+} -result {brenk: brenk::celem: set name "b" is also an input}
+
+test celem-4.3 {a reset named as an input in another case is refused} -body {
+    refused {*}$c2 -reset A -name brk_c2r_x1
+} -result {brenk: brenk::celem: reset name "A" is also an input}
+
+test celem-4.4 {a reset and a set of one name are refused} -body {
+    refused {*}$c2 -reset rn -set rn -name brk_c2rs_x1
+} -result {brenk: brenk::celem: reset and set share the name "rn"}
+
+test celem-4.5 {a reset and a set differing only in case are refused} -body {
+    refused {*}$c2 -reset rn -set RN -name brk_c2rs_x1
+} -result {brenk: brenk::celem: reset and set share the name "rn"}
+
+test celem-4.6 {a reset named q is refused} -body {
+    refused {*}$c2 -reset q -name brk_c2r_x1
+} -result {brenk: brenk::celem: reset name "q" clashes with port q}
+
+test celem-4.7 {a reset passes the checks and has no recipe yet} -body {
+    refused {*}$c2 -reset rn -name brk_c2r_x1
+} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_reset_x1*}
+
+test celem-4.8 {a reset and a set of two names pass the checks} -body {
+    refused {*}$c2 -reset rn -set sn -name brk_c2rs_x1
+} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_reset_set_x1*}
+
+# ----------------------------------------------------------------------------
+# Drive, load and output stage
+# ----------------------------------------------------------------------------
+
+test celem-5.1 {a drive with a load is refused} -body {
+    refused -inputs {a b} -style dpl -drive 1 -load 1e-14 -name brk_c2_x1
+} -result {brenk: brenk::celem: give -drive or -load, not both}
+
+foreach {index load} {2 0 3 -1e-13 4 abc 5 NaN 6 Inf 7 0x10 8 1e-400 9 {}} {
+    test celem-5.$index "a load of \"$load\" is refused" -body {
+        refused -inputs {a b} -style dpl -load $load -name brk_c2_x1
+    } -result "brenk: brenk::celem: -load \"$load\" must be a positive\
+        number of farads"
+}
+
+test celem-5.10 {a small positive load passes the checks} -body {
+    refused -inputs {a b} -style dpl -load 1e-15 -name brk_c2_x1
+} -result {brenk: brenk::celem: sizing by -load is not built yet}
+
+foreach {index drive} {11 0 12 3 13 8 14 1.0 15 x 16 {}} {
+    test celem-5.$index "a drive of \"$drive\" is refused" -body {
+        refused -inputs {a b} -style dpl -drive $drive -name brk_c2_x1
+    } -result "brenk: brenk::celem: -drive \"$drive\" must be 1, 2 or 4"
+}
+
+test celem-5.17 {drive 2 passes the checks} -body {
+    refused -inputs {a b} -style dpl -drive 2 -name brk_c2_x2
+} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_x2*}
+
+test celem-5.18 {drive 4 passes the checks} -body {
+    refused -inputs {a b} -style static -drive 4 -name brk_c2_x4
+} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x4*}
+
+test celem-5.19 {a BiNMOS output on a static body is refused} -body {
+    refused -inputs {a b} -style static -out binmos -name brk_c2b_x1
+} -result {brenk: brenk::celem: -out binmos needs a DPL body, not -style static}
+
+test celem-5.20 {an unknown output stage is refused} -body {
+    refused {*}$c2 -out ttl -name brk_c2_x1
+} -match glob -result {brenk: brenk::celem: unknown output stage "ttl"*}
+
+test celem-5.21 {a BiNMOS output on a DPL body passes the checks} -body {
+    refused {*}$c2 -out binmos -name brk_c2b_x1
+} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_binmos_x1*}
+
+# ----------------------------------------------------------------------------
+# Cell names
+# ----------------------------------------------------------------------------
+
+foreach {index name} {1 sg13g2_c2_x1 2 Sg13G2_c2_x1 3 SG13G2_} {
+    test celem-6.$index "the kit name $name is refused" -body {
+        refused {*}$c2 -name $name
+    } -result "brenk: brenk::celem: cell name \"$name\" is reserved for the kit"
+}
+
+test celem-6.4 {a name that only contains the kit prefix passes the checks} -body {
+    refused -inputs {a b} -style static -name brk_sg13g2_c2
+} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x1*}
+
+test celem-6.5 {a name that is no plain name is refused} -body {
+    refused {*}$c2 -name brk-c2
+} -match glob -result {brenk: brenk::celem: cell name "brk-c2" must be*}
+
+test celem-6.6 {a Magic cell that Brenk did not make is refused and kept} -setup {
+    load user_ctl -silent
+    box values 0 0 1 0.5
+    paint m1
+    box values 0.2 0.2 0.6 1.2
+    paint m2
+    set drawn [paint_of user_ctl]
+} -body {
+    list [refused {*}$c2 -name user_ctl] \
+        [expr {"user_ctl" in [cellname list allcells]}] \
+        [expr {[paint_of user_ctl] eq $drawn}] $drawn
+} -cleanup {
+    load brenk_test_holder -silent
+    cellname delete user_ctl -noprompt
+    cellname delete brenk_test_holder -noprompt
+} -result {{brenk: brenk::celem: a cell "user_ctl" already exists in Magic or on its search path and was not made by Brenk} 1 1 {m1 {0 0 1 0.5} m2 {0.2 0.2 0.6 1.2}}}
+
+# ----------------------------------------------------------------------------
+# Clean-up after a generator error
+# ----------------------------------------------------------------------------
+
+test celem-7.1 {an error after drawing leaves nothing behind} -setup {
+    set before [cellname list allcells]
+    set ::failed_with {}
+    substitute ::brenk::lef::write {
+        lassign $args cell sites tracks path
+        set handle [open $path.tmp w]
+        puts $handle "MACRO $cell"
+        close $handle
+        set ::failed_with [list [fresh_cells $::before] [names]]
+        error "LEF writer stand-in failed"
+    }
+} -body {
+    set code [catch {brenk::celem {*}$c2 -name brk_c2_x1} message]
+    lassign $::failed_with drawn written
+    list $code $message \
+        [expr {"brk_c2_x1" in $drawn}] \
+        [llength [lsearch -all $drawn sg13_lv_*]] \
+        [expr {"brk_c2_x1.tmp/brk_c2_x1.gds" in $written}] \
+        [expr {"brk_c2_x1.tmp/brk_c2_x1.lef.tmp" in $written}] \
+        [names] [fresh_cells $before] \
+        [lsearch -all -inline [cellname list allcells] *brk_c2_x1] \
+        [dict exists $::brenk::recipes brk_c2_x1] \
+        [dict exists $::brenk::made brk_c2_x1]
+} -cleanup {
+    restore ::brenk::lef::write
+} -result {1 {brenk: brk_c2_x1: LEF writer stand-in failed} 1 4 1 1 {} {} {} 0 0}
+
+test celem-7.2 {an error while drawing leaves nothing behind} -setup {
+    set before [cellname list allcells]
+    set ::failed_with {}
+    substitute ::brenk::draw::pins {
+        set ::failed_with [fresh_cells $::before]
+        error "pin stand-in failed"
+    }
+} -body {
+    set code [catch {brenk::celem {*}$c2 -name brk_c2_x1} message]
+    list $code $message \
+        [expr {"brenk_scratch_brk_c2_x1" in $::failed_with}] \
+        [llength [lsearch -all $::failed_with sg13_lv_*]] \
+        [names] [fresh_cells $before] \
+        [dict exists $::brenk::recipes brk_c2_x1]
+} -cleanup {
+    restore ::brenk::draw::pins
+} -result {1 {brenk: brk_c2_x1: pin stand-in failed} 1 4 {} {} 0}
+
+test celem-7.3 {the same name then builds with all its files} -body {
+    set made [brenk::celem {*}$c2 -name brk_c2_x1]
+    set children [cellname list children brk_c2_x1]
+    set wanted {}
+    foreach suffix {gds mag cdl lef v recipe} {
+        lappend wanted brk_c2_x1/brk_c2_x1.$suffix
+    }
+    foreach child $children {
+        lappend wanted brk_c2_x1/$child.mag
+    }
+    set missing {}
+    set empty {}
+    foreach path $wanted {
+        set full [file join $scratch $path]
+        if {![file exists $full]} {
+            lappend missing $path
+        } elseif {[file size $full] == 0} {
+            lappend empty $path
+        }
+    }
+    set absolute [lsearch -all -inline -regexp \
+        [split [dict get [files] brk_c2_x1/brk_c2_x1.mag] \n] {^use /}]
+    list $made [llength [lsearch -all $children sg13_lv_*]] $missing $empty \
+        [lsearch -all -inline [names] *.tmp*] $absolute \
+        [dict exists $::brenk::recipes brk_c2_x1] \
+        [dict get [::brenk::read_dict [file join $scratch brk_c2_x1 \
+            brk_c2_x1.recipe] recipe] name]
+} -result {brk_c2_x1 4 {} {} {} {} 1 brk_c2_x1}
+
+test celem-7.4 {an error beside a built cell keeps that cell whole} -setup {
+    build_c2
+    set before [state]
+    set children [lsort [cellname list children brk_c2_x1]]
+    set ::failed_with {}
+    substitute ::brenk::save_mag {
+        ::brenk::save_mag_real {*}$args
+        set ::failed_with [names]
+        error "save stand-in failed"
+    }
+} -body {
+    set code [catch {brenk::celem {*}$c2 -name brk_c2t_x1} message]
+    list $code $message \
+        [expr {"brk_c2t_x1.tmp/brk_c2t_x1.mag" in $::failed_with}] \
+        [expr {[state] eq $before}] \
+        [expr {[lsort [cellname list children brk_c2_x1]] eq $children}]
+} -cleanup {
+    restore ::brenk::save_mag
+} -result {1 {brenk: brk_c2t_x1: save stand-in failed} 1 1 1}
+
+test celem-7.5 {a second cell shares the device cells of the first} -setup {
+    build_c2
+    set children [lsort [cellname list children brk_c2_x1]]
+} -body {
+    brenk::celem {*}$c2 -name brk_c2t_x1
+    set twin [lsort [cellname list children brk_c2t_x1]]
+    list [expr {[lsearch -all -inline $twin sg13_lv_*]
+                eq [lsearch -all -inline $children sg13_lv_*]}] \
+        [expr {[lsort [cellname list children brk_c2_x1]] eq $children}] \
+        [lsort [dict keys $::brenk::recipes]]
+} -result {1 1 {brk_c2_x1 brk_c2t_x1}}
+
+# ----------------------------------------------------------------------------
+# Names already taken
+# ----------------------------------------------------------------------------
+
+test celem-8.1 {a name that another recipe holds is refused} -setup {
+    build_c2
+} -body {
+    refused {*}$c2 -name brk_c2_x1
+} -result {brenk: brenk::celem: cell name "brk_c2_x1" is already used by another recipe (brk_c2_x1)}
+
+test celem-8.2 {a taken name is refused with other options too} -setup {
+    build_c2
+} -body {
+    refused -inputs {x y z} -style static -name brk_c2_x1
+} -result {brenk: brenk::celem: cell name "brk_c2_x1" is already used by another recipe (brk_c2_x1)}
+
+test celem-8.3 {a taken name in another case is refused} -setup {
+    build_c2
+} -body {
+    refused {*}$c2 -name BRK_C2_X1
+} -result {brenk: brenk::celem: cell name "BRK_C2_X1" is already used by another recipe (brk_c2_x1)}
+
+# ----------------------------------------------------------------------------
+
+file delete -force $scratch
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
