@@ -72,9 +72,11 @@ probe: build/extract.stamp
 UNIT := $(filter-out tests/celem.test,$(wildcard tests/*.test))
 
 unit:
-	@status=0; \
-	for test in $(UNIT); do tclsh $$test || status=1; done; \
-	tests/magic.sh tests/celem.test || status=1; \
+	@mkdir -p build; status=0; : > build/unit.out; \
+	for test in $(UNIT); do tclsh $$test >> build/unit.out 2>&1 || status=1; done; \
+	tests/magic.sh tests/celem.test >> build/unit.out 2>&1 || status=1; \
+	cat build/unit.out; \
+	awk '/Total/ {p += $$5; f += $$9} END {print p " passed, " f " failed"}' build/unit.out; \
 	exit $$status
 
 signoff:
