@@ -237,11 +237,13 @@ change given is the one the project builds to.
        and the output inverter drives only the pin.
      - Built in brk_c2_x1, with a second inverter (net sn) for the select
        complement. The bench benches/reversal.sp pulls a low once a q edge
-       with 0.3 pF passes 40 % of VDD, judged by the rows c2_reversal_low and
+       with 0.3 pF passes 25 % of VDD, judged by the rows c2_reversal_low and
        c2_reversal_end.
-     - covered for brk_c2_x1. ``signoff run`` gives q at least 40.0 % of VDD
-       after the reversal and 99.99 % at the end, at both corners. No run
-       with the old feedback from q was made to show the bench catching it.
+     - covered for brk_c2_x1. The case held in part. An ngspice run of the
+       extracted cell with its select gates moved from qi to q, at the
+       typical corner, held q when a was pulled low at 40 % of VDD (lowest
+       40.0 %, end 100 %), but lost the event at 25 % and at 10 % (q back to
+       0 V). The cell as built holds at 25 % (lowest 25.0 %, end 100 %).
    * - S3
      - Requests can overtake data in the micropipeline (section 8). The plan
        has no matched delay, and the Icarus test puts no delay on the kit
