@@ -10,9 +10,11 @@ Metal2 jumpers on the 0.48 um track grid. The schematic (CDL) is written from
 the recipe, never read back from the layout. Row cells use the kit's 3.78 um
 CoreSite rows and abut the kit's cells on both sides.
 
-The circuits follow Margala's thesis on power-efficient BiCMOS logic at 1 to
-2 V. The DPL C-element is the thesis's carry multiplexer with its carry input
-tied to its own state.
+The circuits follow the thesis "An Investigation of Design Techniques for
+Maximum Power-Efficiency of BiCMOS Circuits in the 1-2V Environment" (chapters
+3 and 5 on DPL gates). The DPL C-element is the thesis's carry multiplexer with
+its carry input tied to its own state. Its select pair comes from two small
+inverters on the stored node, never from the loaded pin.
 
 ## 1. Use
 
