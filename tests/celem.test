@@ -204,6 +204,13 @@ test celem-2.14 {an input list that is no list is refused} -body {
     refused -inputs "a \{b" -style dpl -name brk_c2_x1
 } -match glob -result {brenk: brenk::celem: -inputs * is not a list}
 
+foreach {index inputs port} {15 {a x} x 16 {a a_n} a_n 17 {nand b} nand 18 {qi sn} qi} {
+    test celem-2.$index "inputs $inputs are refused for an internal net" -body {
+        refused -inputs $inputs -style dpl -name brk_c2_x1
+    } -result "brenk: brenk::celem: port name \"$port\" is also the name of\
+        an internal net"
+}
+
 # ----------------------------------------------------------------------------
 # Plus inputs
 # ----------------------------------------------------------------------------
@@ -475,6 +482,80 @@ test celem-8.3 {a taken name in another case is refused} -setup {
 } -body {
     refused {*}$c2 -name BRK_C2_X1
 } -result {brenk: brenk::celem: cell name "BRK_C2_X1" is already used by another recipe (brk_c2_x1)}
+
+test celem-8.4 {inputs named close to internal nets build} -body {
+    set made [brenk::celem -inputs {xa xb} -style dpl -drive 1 -name brk_c2n_x1]
+    list $made [dict get $::brenk::recipes brk_c2n_x1 ports] \
+        [lsort [lsearch -all -inline [names] brk_c2n_x1/brk_c2n_x1.*]]
+} -result {brk_c2n_x1 {xa xb q VDD VSS} {brk_c2n_x1/brk_c2n_x1.cdl brk_c2n_x1/brk_c2n_x1.gds brk_c2n_x1/brk_c2n_x1.lef brk_c2n_x1/brk_c2n_x1.mag brk_c2n_x1/brk_c2n_x1.recipe brk_c2n_x1/brk_c2n_x1.v}}
+
+# ----------------------------------------------------------------------------
+# Batch runner
+# ----------------------------------------------------------------------------
+
+set runner [file join $root tests magic.sh]
+set samples [file join [file dirname $scratch] runner_[pid]]
+file delete -force $samples
+file mkdir $samples
+
+set head {
+    set argv {}
+    set argc 0
+    package require tcltest 2
+    namespace import ::tcltest::*
+}
+set tail {
+    set failed $::tcltest::numTests(Failed)
+    cleanupTests
+    exit [expr {$failed > 0}]
+}
+
+# Exit status of the runner and its last line that names the file or itself
+proc run {name text {environment {}}} {
+    set path [file join $::samples $name]
+    if {$text ne ""} {
+        set handle [open $path w]
+        puts $handle $text
+        close $handle
+    }
+    set status 0
+    if {[catch {exec env {*}$environment $::runner $path 2>@1} said options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return [list error $said]
+        }
+        set status [lindex $code 2]
+    }
+    set lines [lsearch -all -inline -regexp [split $said \n] \
+                   "$name|magic\\.sh|missing"]
+    return [list $status [string map {\t " "} [lindex $lines end]]]
+}
+
+test celem-9.1 {a passing file ends with status 0} -body {
+    run pass.test "$head\ntest t-1 {} -body {expr {1 + 1}} -result 2\n$tail"
+} -result {0 {pass.test: Total 1 Passed 1 Skipped 0 Failed 0}}
+
+test celem-9.2 {a failing test ends with status 1} -body {
+    run fail.test "$head\ntest t-1 {} -body {expr {1 + 1}} -result 3\n$tail"
+} -result {1 {fail.test: Total 1 Passed 0 Skipped 0 Failed 1}}
+
+test celem-9.3 {an error before the summary ends with status 3} -body {
+    lindex [run broken.test "$head\nerror {broken file}\n$tail"] 0
+} -result 3
+
+test celem-9.4 {a file that hangs is stopped} -body {
+    run hang.test "after 60000\nexit 0" {BRENK_TEST_TIMEOUT=2}
+} -match glob -result {124 {magic.sh: */hang.test stopped after 2 s}}
+
+test celem-9.5 {a missing file ends with an error} -body {
+    lindex [run absent.test {}] 0
+} -result 1
+
+test celem-9.6 {a missing kit ends with an error} -body {
+    run kit.test "$head\n$tail" {PDK_ROOT=/tmp/nokit}
+} -result {1 {missing kit file: /tmp/nokit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}}
+
+file delete -force $samples
 
 # ----------------------------------------------------------------------------
 

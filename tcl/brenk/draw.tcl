@@ -22,8 +22,6 @@ namespace eval ::brenk::draw {
     variable gate_half  0.065
     variable m1_area    0.0925
 
-    # cells drawn by the current call, for clean-up
-    variable fresh {}
 }
 
 # ----------------------------------------------------------------------------
@@ -110,7 +108,6 @@ proc ::brenk::draw::template {width} {
 # implant of an abutting kit cell meets an edge and leaves no notch. Magic
 # only derives pSD from diffusion, so the strip comes as a read-only GDS cell.
 proc ::brenk::draw::psd_strip {width marker path} {
-    variable fresh
     variable psd
     lassign $psd y1 y2 overhang
     ::brenk::gdsii::write $path $marker [list [list 14 0 \
@@ -118,8 +115,8 @@ proc ::brenk::draw::psd_strip {width marker path} {
     set edit [cellname list self]
     gds readonly true
     gds read $path
+    gds readonly false
     load $edit -silent
-    lappend fresh $marker
     box values 0 0 0 0
     getcell $marker child 0 0 parent 0 0
     select clear
@@ -130,14 +127,12 @@ proc ::brenk::draw::psd_strip {width marker path} {
 # ----------------------------------------------------------------------------
 
 proc ::brenk::draw::device {name model width length x y} {
-    variable fresh
     box values 0 0 0 0
     magic::gencell sg13g2::$model $name w $width l $length nf 1 m 1 \
         guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 \
         full_metal 1 doports 0
     select clear
     select cell $name
-    lappend fresh [instance list celldef $name]
     lassign [box values] x1 y1 x2 y2
     set dx [expr {$x - ($x1 + $x2) / 2.0}]
     set dy [expr {$y - ($y1 + $y2) / 2.0}]
@@ -378,8 +373,6 @@ proc ::brenk::draw::rename_nets {stick inputs} {
 
 proc ::brenk::draw::cell {recipe cellname marker markerpath} {
     variable site
-    variable fresh
-    set fresh {}
     set stick [rename_nets [::brenk::sticks::get [dict get $recipe stick]] \
                    [dict get $recipe inputs]]
     set width [expr {[dict get $stick sites] * $site}]
@@ -398,15 +391,4 @@ proc ::brenk::draw::cell {recipe cellname marker markerpath} {
     property LEFsymmetry "X Y"
     select clear
     return [dict create width $width sites [dict get $stick sites]]
-}
-
-# Remove a half-drawn cell and the device cells made for it
-proc ::brenk::draw::discard {cellname} {
-    variable fresh
-    catch {load brenk_scratch -silent}
-    catch {cellname delete $cellname -noprompt}
-    foreach child $fresh {
-        catch {cellname delete $child -noprompt}
-    }
-    set fresh {}
 }

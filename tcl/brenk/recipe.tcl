@@ -29,18 +29,14 @@ proc ::brenk::recipe::device {name type drain gate source width} {
 # Taking the select complement from x itself leaves x stuck near 0.6 V
 # until qi flips, because the gate that passes the new level turns off as
 # x moves.
-proc ::brenk::recipe::dpl2 {inputs drive} {
+proc ::brenk::recipe::dpl2 {inputs} {
     lassign $inputs a b
     set an ${a}_n
     set bn ${b}_n
-    switch -- $drive {
-        1 {set body {0.40 0.36}; set output {0.58 0.92}}
-        default {
-            ::brenk::fail "brenk::celem: -style dpl has only -drive 1 so far"
-        }
-    }
-    lassign $body wn wp
-    lassign $output won wop
+    set wn  0.40
+    set wp  0.36
+    set won 0.58
+    set wop 0.92
     set devices [list \
         [device MPia p $an $a VDD $wp] \
         [device MNia n $an $a VSS $wn] \
@@ -91,7 +87,7 @@ proc ::brenk::recipe::celem {option} {
     append key _x[dict get $option drive]
 
     switch -- $key {
-        dpl2_x1 {set devices [dpl2 $inputs 1]}
+        dpl2_x1 {set devices [dpl2 $inputs]}
         default {
             ::brenk::fail "brenk::celem: no recipe yet for $key\
                 (built: dpl2_x1)"

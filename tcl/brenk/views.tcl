@@ -17,7 +17,51 @@ namespace eval ::brenk {
 proc ::brenk::celem {args} {
     set option [::brenk::options::celem $args]
     set recipe [::brenk::recipe::celem $option]
+    check_nets $option $recipe
     return [make $recipe]
+}
+
+# A port named like an internal net (x, or a_n beside a) would be joined to
+# it without a word. The recipe is made again with neutral port names, and
+# every port must reach the same device terminals in both.
+proc ::brenk::check_nets {option recipe} {
+    set neutral $option
+    set names {}
+    set count 0
+    foreach input [dict get $option inputs] {
+        dict set names $input brenk_port[incr count]
+    }
+    foreach what {reset set} {
+        set control [dict get $option $what]
+        if {$control ne ""} {
+            dict set names $control brenk_port[incr count]
+        }
+    }
+    foreach what {inputs plus reset set} {
+        dict set neutral $what [lmap name [dict get $option $what] {
+            dict get $names $name
+        }]
+    }
+    set model [::brenk::recipe::celem $neutral]
+    dict for {port stand_in} $names {
+        if {[terminals $recipe $port] ne [terminals $model $stand_in]} {
+            ::brenk::fail "brenk::celem: port name \"$port\" is also the\
+                name of an internal net"
+        }
+    }
+}
+
+proc ::brenk::terminals {recipe net} {
+    set found {}
+    foreach device [dict get $recipe devices] {
+        lassign $device name - drain gate source bulk
+        foreach terminal {drain gate source bulk} {
+            if {[set $terminal] eq $net} {
+                lappend found $name.$terminal
+            }
+        }
+    }
+    return $found
 }
 
 # Draw under a scratch name and write the files into a staging folder that
