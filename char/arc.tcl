@@ -135,6 +135,17 @@ proc ::brenk::char::spice_number {value} {
 
 # arc holds cell, pin, edge, output, output_edge, start and side, where start
 # gives every input's level at time 0 and side the levels it then moves to.
+# Title, corner models and the cell's netlist: the first lines of a deck
+proc ::brenk::char::deck_head {title corner netlistPath} {
+    return [list "* $title" \
+                ".lib cornerMOSlv.lib [dict get $corner mos]" \
+                ".lib cornerHBT.lib [dict get $corner hbt]" \
+                ".include $netlistPath" \
+                ".temp [dict get $corner temp]" \
+                ".options noinit" \
+                ""]
+}
+
 proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     variable slews
     variable loads
@@ -202,14 +213,8 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     set begin [spice_number $edgeStart]
     set fast  [spice_number [expr {[lindex $slews 0] * 1e-9 / ($slewHigh - $slewLow)}]]
 
-    set lines {}
-    lappend lines "* $cell $pin $edge to $output $output_edge, $cornerName"
-    lappend lines ".lib cornerMOSlv.lib [dict get $corner mos]"
-    lappend lines ".lib cornerHBT.lib [dict get $corner hbt]"
-    lappend lines ".include $netlistPath"
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".options noinit"
-    lappend lines ""
+    set lines [deck_head "$cell $pin $edge to $output $output_edge, $cornerName" \
+                   $corner $netlistPath]
 
     lappend lines "* supply and load"
     lappend lines "Vvdd vdd 0 $vdd"
@@ -285,19 +290,9 @@ proc ::brenk::char::read_log {text rows columns vdd outputEdge} {
     set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 
     set grid {}
-    set ended 0
     set points {}
-    set lineNumber 0
-    foreach line [split $text "\n"] {
-        incr lineNumber
-        if {[regexp -nocase {failed|^\s*error} $line]} {
-            error "ngspice, line $lineNumber: [string trim $line]"
-        }
-        if {![string match brk_* [string trimleft $line]]} continue
-        if {$ended} {
-            error "line $lineNumber follows brk_end: $line"
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [records $text] {
+        lassign $record lineNumber words line
         switch -- [lindex $words 0] {
             brk_grid {
                 if {[llength $words] != 3 || ![string is digit -strict [lindex $words 1]]
@@ -347,9 +342,6 @@ proc ::brenk::char::read_log {text rows columns vdd outputEdge} {
                 }
                 dict set points $key [list $delay $transition]
             }
-            brk_end {
-                set ended 1
-            }
             default {
                 error "line $lineNumber is not understood: $line"
             }
@@ -375,17 +367,44 @@ proc ::brenk::char::read_log {text rows columns vdd outputEdge} {
         lappend delays $delayRow
         lappend transitions $transitionRow
     }
+    return [list $delays $transitions]
+}
+
+# The deck's own result lines, as {lineNumber words line}. Any ngspice
+# error, a line after brk_end or a missing brk_end fails the whole log.
+proc ::brenk::char::records {text} {
+    set records {}
+    set ended 0
+    set lineNumber 0
+    foreach line [split $text "\n"] {
+        incr lineNumber
+        if {[regexp -nocase {failed|aborted|^\s*error} $line]} {
+            error "ngspice, line $lineNumber: [string trim $line]"
+        }
+        if {![string match brk_* [string trimleft $line]]} continue
+        if {$ended} {
+            error "line $lineNumber follows brk_end: $line"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "brk_end"} {
+            set ended 1
+            continue
+        }
+        lappend records [list $lineNumber $words $line]
+    }
     if {!$ended} {
         error "log has no brk_end line"
     }
-    return [list $delays $transitions]
+    return $records
 }
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-proc ::brenk::char::prepare {arc cornerName netlist folder} {
+# Kit set-up and the cell's netlist in ngspice form, in a run folder.
+# Returns the port order and the path of the converted netlist.
+proc ::brenk::char::setup {cell netlist folder} {
     variable kit
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -404,7 +423,6 @@ proc ::brenk::char::prepare {arc cornerName netlist folder} {
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
-    set cell [dict get $arc cell]
     lassign [ngspice_netlist $text $cell] ports cards
 
     set copy [file join $folder $cell.spice]
@@ -412,19 +430,22 @@ proc ::brenk::char::prepare {arc cornerName netlist folder} {
     puts $channel "* $cell for ngspice, from [file normalize $netlist]"
     puts $channel $cards
     close $channel
+    return [list $ports [file normalize $copy]]
+}
 
+proc ::brenk::char::prepare {arc cornerName netlist folder} {
+    lassign [setup [dict get $arc cell] $netlist $folder] ports copy
     set deckPath [file join $folder arc.cir]
     set channel [open $deckPath w]
-    puts -nonewline $channel [deck $arc $cornerName $ports [file normalize $copy]]
+    puts -nonewline $channel [deck $arc $cornerName $ports $copy]
     close $channel
     return $deckPath
 }
 
-# Runs each corner's deck as its own ngspice process, all at once, and waits
-# for every one. Returns per corner either {ok result} or {error message}.
-proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
-    variable slews
-    variable loads
+# Runs every deck as its own ngspice process, all at once, and waits for
+# each. Jobs are {name deckPath ...}; the log lands beside each deck.
+# Returns per name either {ok log seconds} or {error message}.
+proc ::brenk::char::run_decks {jobs timeout} {
     variable kit
     variable state
 
@@ -432,16 +453,12 @@ proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
     set ::env(OMP_NUM_THREADS) 1
     array unset state
     set here [pwd]
-    foreach name $cornerNames {
-        set folder [file normalize [file join $runFolder $name]]
-        if {[catch {prepare $arc $name $netlist $folder} message]} {
-            set state($name,result) [list error $message]
-            continue
-        }
+    foreach {name deckPath} $jobs {
+        set state($name,deck) $deckPath
 
         # ngspice reads .spiceinit from its working folder
-        cd $folder
-        set code [catch {open |[list ngspice -b arc.cir 2>@1] r} channel]
+        cd [file dirname $deckPath]
+        set code [catch {open |[list ngspice -b [file tail $deckPath] 2>@1] r} channel]
         cd $here
         if {$code} {
             set state($name,result) [list error "ngspice did not start: $channel"]
@@ -449,7 +466,6 @@ proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
         }
         fconfigure $channel -blocking 0
         set state($name,channel) $channel
-        set state($name,folder)  $folder
         set state($name,log)     ""
         set state($name,started) [clock milliseconds]
         set state($name,timer)   [after [expr {$timeout * 1000}] [list ::brenk::char::time_out $name]]
@@ -461,34 +477,13 @@ proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
     }
 
     set results {}
-    foreach name $cornerNames {
+    foreach {name deckPath} $jobs {
         lassign $state($name,result) status message
         if {$status eq "error"} {
             dict set results $name [list error $message]
-            continue
+        } else {
+            dict set results $name [list ok $state($name,log) $state($name,seconds)]
         }
-        set seconds $state($name,seconds)
-        set vdd [dict get [corner $name] vdd]
-        set code [catch {
-            read_log $state($name,log) [llength $slews] [llength $loads] $vdd [dict get $arc output_edge]
-        } tables]
-        if {$code} {
-            dict set results $name [list error "$tables (log in $state($name,folder))"]
-            continue
-        }
-        lassign $tables delays transitions
-        set edge [dict get $arc output_edge]
-        dict set results $name [list ok [dict create \
-            cell                [dict get $arc cell] \
-            arc                 [dict remove $arc cell] \
-            corner              $name \
-            netlist             [file normalize $netlist] \
-            index_1             $slews \
-            index_2             $loads \
-            cell_$edge          $delays \
-            ${edge}_transition  $transitions \
-            seconds             $seconds \
-            points              [expr {[llength $slews] * [llength $loads]}]]]
     }
     return $results
 }
@@ -509,7 +504,7 @@ proc ::brenk::char::finish {name} {
     } else {
         set state($name,result) [list ok]
     }
-    set log [open [file join $state($name,folder) arc.log] w]
+    set log [open [file rootname $state($name,deck)].log w]
     puts -nonewline $log $state($name,log)
     close $log
     unset state($name,channel)
@@ -523,9 +518,90 @@ proc ::brenk::char::time_out {name} {
     }
 }
 
+# One deck per corner, run at once; the tables of each that passed
+proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
+    variable slews
+    variable loads
+
+    set jobs {}
+    set results {}
+    foreach name $cornerNames {
+        set folder [file normalize [file join $runFolder $name]]
+        if {[catch {prepare $arc $name $netlist $folder} deckPath]} {
+            dict set results $name [list error $deckPath]
+            continue
+        }
+        lappend jobs $name $deckPath
+    }
+    set runs [run_decks $jobs $timeout]
+
+    foreach name $cornerNames {
+        if {[dict exists $results $name]} {
+            continue
+        }
+        lassign [dict get $runs $name] status log seconds
+        if {$status eq "error"} {
+            dict set results $name [list error $log]
+            continue
+        }
+        set folder [file dirname [dict get $jobs $name]]
+        set vdd [dict get [corner $name] vdd]
+        set edge [dict get $arc output_edge]
+        set code [catch {
+            read_log $log [llength $slews] [llength $loads] $vdd $edge
+        } tables]
+        if {$code} {
+            dict set results $name [list error "$tables (log in $folder)"]
+            continue
+        }
+        lassign $tables delays transitions
+        dict set results $name [list ok [dict create \
+            cell                [dict get $arc cell] \
+            arc                 [dict remove $arc cell] \
+            corner              $name \
+            netlist             [file normalize $netlist] \
+            index_1             $slews \
+            index_2             $loads \
+            cell_$edge          $delays \
+            ${edge}_transition  $transitions \
+            seconds             $seconds \
+            points              [expr {[llength $slews] * [llength $loads]}]]]
+    }
+    set ordered {}
+    foreach name $cornerNames {
+        dict set ordered $name [dict get $results $name]
+    }
+    return $ordered
+}
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+
+# Command-line options over their defaults, with the checks that every
+# characterisation command shares
+proc ::brenk::char::parse_options {options arguments} {
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: [join [dict keys $options]]"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option $key (known: [join [dict keys $options]])"
+        }
+        dict set options $key $value
+    }
+    if {[dict get $options -netlist] eq ""} {
+        error "-netlist is required"
+    }
+    set timeout [dict get $options -timeout]
+    if {![string is integer -strict $timeout] || $timeout <= 0} {
+        error "-timeout is a whole number of seconds"
+    }
+    foreach name [dict get $options -corners] {
+        corner $name
+    }
+    return $options
+}
 
 proc ::brenk::char::main {arguments} {
     variable corners
@@ -541,27 +617,10 @@ proc ::brenk::char::main {arguments} {
         -corners [dict keys $corners] \
         -run     /tmp/brenk_probe \
         -timeout 1800]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: [join [dict keys $options]]"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (known: [join [dict keys $options]])"
-        }
-        dict set options $key $value
-    }
+    set options [parse_options $options $arguments]
     set netlist [dict get $options -netlist]
     set timeout [dict get $options -timeout]
     set run     [dict get $options -run]
-    if {$netlist eq ""} {
-        error "-netlist is required"
-    }
-    if {![string is integer -strict $timeout] || $timeout <= 0} {
-        error "-timeout is a whole number of seconds"
-    }
-    foreach name [dict get $options -corners] {
-        corner $name
-    }
 
     set arc [dict create]
     foreach key {cell pin edge output output_edge start side} {

@@ -108,14 +108,8 @@ proc ::brenk::pincap::deck {cell inputs cornerName ports netlistPath} {
     }
 
     set time [timing]
-    set lines {}
-    lappend lines "* $cell input pin capacitance, $cornerName"
-    lappend lines ".lib cornerMOSlv.lib [dict get $corner mos]"
-    lappend lines ".lib cornerHBT.lib [dict get $corner hbt]"
-    lappend lines ".include $netlistPath"
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".options noinit"
-    lappend lines ""
+    set lines [::brenk::char::deck_head "$cell input pin capacitance, $cornerName" \
+                   $corner $netlistPath]
 
     lappend lines "* supply and cell"
     lappend lines "Vvdd vdd 0 $vdd"
@@ -184,19 +178,9 @@ proc ::brenk::pincap::read_log {text inputs vdd} {
         }
     }
 
-    set ended 0
     set values {}
-    set lineNumber 0
-    foreach line [split $text "\n"] {
-        incr lineNumber
-        if {[regexp -nocase {failed|aborted|^\s*error} $line]} {
-            error "ngspice, line $lineNumber: [string trim $line]"
-        }
-        if {![string match brk_* [string trimleft $line]]} continue
-        if {$ended} {
-            error "line $lineNumber follows brk_end: $line"
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [::brenk::char::records $text] {
+        lassign $record lineNumber words line
         switch -- [lindex $words 0] {
             brk_charge {
                 if {[llength $words] != 6} {
@@ -240,9 +224,6 @@ proc ::brenk::pincap::read_log {text inputs vdd} {
                 }
                 dict set values $pin $label [dict create rise $riseCap fall $fallCap mean $mean]
             }
-            brk_end {
-                set ended 1
-            }
             default {
                 error "line $lineNumber is not understood: $line"
             }
@@ -267,9 +248,6 @@ proc ::brenk::pincap::read_log {text inputs vdd} {
         }
         dict set result $pin [dict merge [dict get $values $pin $worst] \
             [dict create state $worst states [dict get $values $pin]]]
-    }
-    if {!$ended} {
-        error "log has no brk_end line"
     }
     return $result
 }
@@ -307,117 +285,48 @@ proc ::brenk::pincap::recipe_inputs {path} {
 }
 
 proc ::brenk::pincap::prepare {cell inputs cornerName netlist folder} {
-    set kit $::brenk::char::kit
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
-    if {![file readable $init]} {
-        error "kit $kit has no ngspice set-up at $init"
-    }
-    if {![file readable $netlist]} {
-        error "netlist $netlist cannot be read"
-    }
-    file mkdir $folder
-    file copy -force $init [file join $folder .spiceinit]
-
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    lassign [::brenk::char::ngspice_netlist $text $cell] ports cards
-
-    set copy [file join $folder $cell.spice]
-    set channel [open $copy w]
-    puts $channel "* $cell for ngspice, from [file normalize $netlist]"
-    puts $channel $cards
-    close $channel
-
+    lassign [::brenk::char::setup $cell $netlist $folder] ports copy
     set deckPath [file join $folder pincap.cir]
     set channel [open $deckPath w]
-    puts -nonewline $channel [deck $cell $inputs $cornerName $ports [file normalize $copy]]
+    puts -nonewline $channel [deck $cell $inputs $cornerName $ports $copy]
     close $channel
     return $deckPath
 }
 
-# Starts one ngspice process per corner, all at once, and waits for every
-# one. Returns per corner either {ok result} or {error message}.
+# One deck per corner, run at once; the pins of each that passed
 proc ::brenk::pincap::run_corners {cell inputs netlist cornerNames runFolder timeout} {
-    variable state
-    set ::env(PDK) $::brenk::char::kit
-    set ::env(OMP_NUM_THREADS) 1
-    array unset state
-    set here [pwd]
-    foreach name $cornerNames {
-        set folder [file normalize [file join $runFolder $name]]
-        set state($name,folder) $folder
-        if {[catch {prepare $cell $inputs $name $netlist $folder} message]} {
-            set state($name,result) [list error $message]
-            continue
-        }
-
-        # ngspice reads .spiceinit from its working folder
-        cd $folder
-        set code [catch {open |[list ngspice -b pincap.cir 2>@1] r} channel]
-        cd $here
-        if {$code} {
-            set state($name,result) [list error "ngspice did not start: $channel"]
-            continue
-        }
-        fconfigure $channel -blocking 0
-        set state($name,channel) $channel
-        set state($name,log)     ""
-        set state($name,timer)   [after [expr {$timeout * 1000}] [list ::brenk::pincap::time_out $name]]
-        fileevent $channel readable [list ::brenk::pincap::collect $name]
-    }
-
-    while {[llength [array names state *,channel]]} {
-        vwait ::brenk::pincap::state
-    }
-
+    set jobs {}
     set results {}
     foreach name $cornerNames {
-        lassign $state($name,result) status message
+        set folder [file normalize [file join $runFolder $name]]
+        if {[catch {prepare $cell $inputs $name $netlist $folder} deckPath]} {
+            dict set results $name [list error $deckPath]
+            continue
+        }
+        lappend jobs $name $deckPath
+    }
+    set runs [::brenk::char::run_decks $jobs $timeout]
+
+    set ordered {}
+    foreach name $cornerNames {
+        if {[dict exists $results $name]} {
+            dict set ordered $name [dict get $results $name]
+            continue
+        }
+        lassign [dict get $runs $name] status log
         if {$status eq "error"} {
-            dict set results $name [list error $message]
+            dict set ordered $name [list error $log]
             continue
         }
+        set folder [file dirname [dict get $jobs $name]]
         set vdd [dict get [::brenk::char::corner $name] vdd]
-        if {[catch {read_log $state($name,log) $inputs $vdd} pins]} {
-            dict set results $name [list error "$pins (log in $state($name,folder))"]
+        if {[catch {read_log $log $inputs $vdd} pins]} {
+            dict set ordered $name [list error "$pins (log in $folder)"]
             continue
         }
-        dict set results $name [list ok $pins]
+        dict set ordered $name [list ok $pins]
     }
-    return $results
-}
-
-proc ::brenk::pincap::collect {name} {
-    variable state
-    set channel $state($name,channel)
-    append state($name,log) [read $channel]
-    if {![eof $channel]} return
-
-    after cancel $state($name,timer)
-    fconfigure $channel -blocking 1
-    if {[info exists state($name,result)]} {
-        catch {close $channel}
-    } elseif {[catch {close $channel} message]} {
-        set state($name,result) [list error "ngspice failed: $message"]
-    } else {
-        set state($name,result) [list ok]
-    }
-    set log [open [file join $state($name,folder) pincap.log] w]
-    puts -nonewline $log $state($name,log)
-    close $log
-    unset state($name,channel)
-}
-
-proc ::brenk::pincap::time_out {name} {
-    variable state
-    set state($name,result) [list error "ngspice took longer than the time-out"]
-    foreach process [pid $state($name,channel)] {
-        catch {exec kill $process}
-    }
+    return $ordered
 }
 
 # ----------------------------------------------------------------------------
@@ -465,27 +374,10 @@ proc ::brenk::pincap::main {arguments} {
         -corners [dict keys $::brenk::char::corners] \
         -run     /tmp/brenk_pincap \
         -timeout 600]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: [join [dict keys $options]]"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (known: [join [dict keys $options]])"
-        }
-        dict set options $key $value
-    }
+    set options [::brenk::char::parse_options $options $arguments]
     set cell    [dict get $options -cell]
     set netlist [dict get $options -netlist]
     set timeout [dict get $options -timeout]
-    if {$netlist eq ""} {
-        error "-netlist is required"
-    }
-    if {![string is integer -strict $timeout] || $timeout <= 0} {
-        error "-timeout is a whole number of seconds"
-    }
-    foreach name [dict get $options -corners] {
-        ::brenk::char::corner $name
-    }
     set inputs [dict get $options -inputs]
     if {$inputs eq ""} {
         set inputs [recipe_inputs [file join $root build cells $cell $cell.recipe]]

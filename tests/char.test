@@ -106,7 +106,7 @@ test char-2.8 {a repeated point fails} -body {
 test char-2.9 {a log cut short fails} -body {
     set text [case complete]
     typical [string range $text 0 [string first "brk_point 5 0 " $text]-1]
-} -returnCodes error -result {point 5 0 is missing}
+} -returnCodes error -result {log has no brk_end line}
 
 test char-2.10 {a log without its end line fails} -body {
     typical [string map {brk_end ""} [case complete]]
@@ -122,7 +122,11 @@ test char-2.12 {an unknown brk_ line fails} -body {
 
 test char-2.13 {an empty log fails} -body {
     typical ""
-} -returnCodes error -result {log has no grid line}
+} -returnCodes error -result {log has no brk_end line}
+
+test char-2.14 {an aborted simulation fails} -body {
+    typical "doAnalyses: TRAN:  Timestep too small; aborted\n[case complete]"
+} -returnCodes error -match glob -result {ngspice, line 1: *aborted}
 
 test char-2.14 {a rising output read as falling fails} -body {
     typical [case complete] fall

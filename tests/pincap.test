@@ -159,7 +159,7 @@ test pincap-3.10 {a log cut off before brk_end fails} -body {
 
 test pincap-3.11 {an empty log fails} -body {
     typical ""
-} -returnCodes error -result {pin a has no measurement}
+} -returnCodes error -result {log has no brk_end line}
 
 test pincap-3.12 {a pin that is not an input fails} -body {
     typical "[charges {q b=0 3.9 3.9} 0]\n[case complete]"
