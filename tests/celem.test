@@ -351,6 +351,34 @@ test celem-6.6 {a Magic cell that Brenk did not make is refused and kept} -setup
     cellname delete brenk_test_holder -noprompt
 } -result {{brenk: brenk::celem: a cell "user_ctl" already exists in Magic or on its search path and was not made by Brenk} 1 1 {m1 {0 0 1 0.5} m2 {0.2 0.2 0.6 1.2}}}
 
+test celem-6.7 {a Magic cell that differs only in case is refused} -setup {
+    load brenk_test_holder -silent
+    load User_Ctl -silent
+    box values 0 0 1 0.5
+    paint m1
+} -body {
+    list [refused {*}$c2 -name user_ctl] \
+        [expr {"User_Ctl" in [cellname list allcells]}]
+} -cleanup {
+    load brenk_test_holder -silent
+    cellname delete User_Ctl -noprompt
+    cellname delete brenk_test_holder -noprompt
+} -result {{brenk: brenk::celem: a cell "user_ctl" already exists in Magic or on its search path and was not made by Brenk} 1}
+
+test celem-6.8 {a user cell with the name of the pSD marker is refused} -setup {
+    load brenk_test_holder -silent
+    load brk_new_psd -silent
+    box values 0 0 1 0.5
+    paint m1
+} -body {
+    list [refused {*}$c2 -name brk_new] \
+        [expr {"brk_new_psd" in [cellname list allcells]}]
+} -cleanup {
+    load brenk_test_holder -silent
+    cellname delete brk_new_psd -noprompt
+    cellname delete brenk_test_holder -noprompt
+} -result {{brenk: brenk::celem: a cell "brk_new_psd" already exists in Magic or on its search path and was not made by Brenk} 1}
+
 # ----------------------------------------------------------------------------
 # Clean-up after a generator error
 # ----------------------------------------------------------------------------

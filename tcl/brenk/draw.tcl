@@ -57,13 +57,18 @@ proc ::brenk::draw::level {levels value} {
     return $value
 }
 
+# Netlists and GDS readers fold case, so Cell and cell count as one
 proc ::brenk::draw::exists {name} {
-    if {$name in [cellname list allcells]} {
-        return 1
+    foreach cell [cellname list allcells] {
+        if {[string equal -nocase $cell $name]} {
+            return 1
+        }
     }
     foreach folder [concat . [path search]] {
-        if {[file exists [file join $folder $name.mag]]} {
-            return 1
+        foreach file [glob -nocomplain -directory $folder *.mag] {
+            if {[string equal -nocase [file rootname [file tail $file]] $name]} {
+                return 1
+            }
         }
     }
     return 0

@@ -57,11 +57,15 @@ proc ::brenk::options::check_name {command name} {
     if {[string match -nocase sg13g2_* $name]} {
         ::brenk::fail "$command: cell name \"$name\" is reserved for the kit"
     }
+    # The cell, its pSD marker and its scratch name must all be free
     if {[info commands ::brenk::draw::exists] ne ""
-            && ![dict exists $::brenk::made $name]
-            && [::brenk::draw::exists $name]} {
-        ::brenk::fail "$command: a cell \"$name\" already exists in Magic or\
-            on its search path and was not made by Brenk"
+            && ![dict exists $::brenk::made $name]} {
+        foreach cell [list $name ${name}_psd brenk_scratch_$name] {
+            if {[::brenk::draw::exists $cell]} {
+                ::brenk::fail "$command: a cell \"$cell\" already exists in\
+                    Magic or on its search path and was not made by Brenk"
+            }
+        }
     }
 }
 
@@ -181,7 +185,6 @@ proc ::brenk::options::celem {arguments} {
     if {$name eq ""} {
         ::brenk::fail "$command: -name is required"
     }
-    check_name $command $name
 
     # Netlists compare cell names without case
     foreach used [dict keys $::brenk::recipes] {
@@ -190,6 +193,7 @@ proc ::brenk::options::celem {arguments} {
                 another recipe ($used)"
         }
     }
+    check_name $command $name
 
     return [dict create inputs $inputs style $style drive $drive load $load \
                 plus $plus reset $reset set $set out $out name $name]
