@@ -21,6 +21,6 @@ MPs sn qi VDD VDD sg13_lv_pmos w=0.36u l=0.13u ng=1
 MNs sn qi VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 MPf qi x VDD VDD sg13_lv_pmos w=0.36u l=0.13u ng=1
 MNf qi x VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
-MPo q x VDD VDD sg13_lv_pmos w=0.92u l=0.13u ng=1
-MNo q x VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1
+MPo q x VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MNo q x VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 .ENDS

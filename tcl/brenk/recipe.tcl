@@ -20,6 +20,19 @@ proc ::brenk::recipe::device {name type drain gate source width} {
 }
 
 # ----------------------------------------------------------------------------
+# Output stage
+# ----------------------------------------------------------------------------
+
+# Drive 1 is the output inverter of the kit's sg13g2_inv_1, so that a cell
+# of drive 1 compares with the kit's _1 cells. Returns the N and P widths.
+proc ::brenk::recipe::output_stage {drive} {
+    switch -- $drive {
+        1 {return {0.74 1.12}}
+    }
+    ::brenk::fail "no output stage for drive $drive"
+}
+
+# ----------------------------------------------------------------------------
 # DPL C-element, two inputs
 # ----------------------------------------------------------------------------
 
@@ -35,8 +48,7 @@ proc ::brenk::recipe::dpl2 {inputs} {
     set bn ${b}_n
     set wn  0.40
     set wp  0.36
-    set won 0.58
-    set wop 0.92
+    lassign [output_stage 1] won wop
     set devices [list \
         [device MPia p $an $a VDD $wp] \
         [device MNia n $an $a VSS $wn] \

@@ -35,7 +35,7 @@ dict set ::brenk::sticks::stick dpl2_x1 {
          columns {{MPm1 MNm2} {MPm2 MNm1}}}
         {x 5.76 n {0.40 0.925} p {0.36 2.49}
          columns {{MPs MNs} {MPf MNf}}}
-        {x 7.29 n {0.58 0.82} p {0.92 2.76}
+        {x 7.29 n {0.74 0.96} p {1.12 2.635}
          columns {{MPo MNo}}}
     }
     routes {
@@ -122,7 +122,7 @@ dict set ::brenk::sticks::stick dpl2_x1 {
         {pc  qi 6.015 C3}
 
         {m1r q 7.67 1.04 7.93 2.37}
-        {pin q 7.575 1.20 7.93 2.20}
+        {pin q 7.575 1.44 7.93 1.965}
     }
 }
 
