@@ -24,7 +24,7 @@ foreach part {options recipe sticks cdl liberty verilog views} {
 
 # Drawing needs Magic; the writers and option checks load anywhere
 if {[info commands ::magic::gencell] ne ""} {
-    foreach part {gdsii draw lef} {
+    foreach part {draw lef} {
         source [file join $::brenk::home $part.tcl]
     }
 }

@@ -111,20 +111,15 @@ proc ::brenk::draw::template {width} {
 
 # pSD across the whole upper row, as the kit's cells have it, so that the
 # implant of an abutting kit cell meets an edge and leaves no notch. Magic
-# only derives pSD from diffusion, so the strip comes as a read-only GDS cell.
-proc ::brenk::draw::psd_strip {width marker path} {
+# derives pSD from diffusion only, so the strip is a PSD mask hint of the
+# cell. The values go in as four words: Magic 8.3.629 saves a hint given as
+# one string with no values. On loading the cell it warns that the count is
+# not divisible by four, but reads the rectangle whole.
+proc ::brenk::draw::psd_hint {width} {
     variable psd
     lassign $psd y1 y2 overhang
-    ::brenk::gdsii::write $path $marker [list [list 14 0 \
-        [expr {-$overhang}] $y1 [expr {$width + $overhang}] $y2]]
-    set edit [cellname list self]
-    gds readonly true
-    gds read $path
-    gds readonly false
-    load $edit -silent
-    box values 0 0 0 0
-    getcell $marker child 0 0 parent 0 0
-    select clear
+    property MASKHINTS_PSD [um [expr {-$overhang}]] [um $y1] \
+        [um [expr {$width + $overhang}]] [um $y2]
 }
 
 # ----------------------------------------------------------------------------
@@ -376,7 +371,7 @@ proc ::brenk::draw::rename_nets {stick inputs} {
     return $stick
 }
 
-proc ::brenk::draw::cell {recipe cellname marker markerpath} {
+proc ::brenk::draw::cell {recipe cellname} {
     variable site
     set stick [rename_nets [::brenk::sticks::get [dict get $recipe stick]] \
                    [dict get $recipe inputs]]
@@ -385,7 +380,7 @@ proc ::brenk::draw::cell {recipe cellname marker markerpath} {
     load $cellname -silent
     box values 0 0 0 0
     template $width
-    psd_strip $width $marker $markerpath
+    psd_hint $width
     chains [dict get $stick chains] [dict get $recipe devices]
     set pins [routes [dict get $stick levels] [dict get $stick routes]]
     pins $pins [dict get $recipe ports] \

@@ -57,10 +57,10 @@ proc ::brenk::options::check_name {command name} {
     if {[string match -nocase sg13g2_* $name]} {
         ::brenk::fail "$command: cell name \"$name\" is reserved for the kit"
     }
-    # The cell, its pSD marker and its scratch name must all be free
+    # The cell and its scratch name must both be free
     if {[info commands ::brenk::draw::exists] ne ""
             && ![dict exists $::brenk::made $name]} {
-        foreach cell [list $name ${name}_psd brenk_scratch_$name] {
+        foreach cell [list $name brenk_scratch_$name] {
             if {[::brenk::draw::exists $cell]} {
                 ::brenk::fail "$command: a cell \"$cell\" already exists in\
                     Magic or on its search path and was not made by Brenk"

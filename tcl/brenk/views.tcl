@@ -73,15 +73,13 @@ proc ::brenk::make {recipe} {
     variable build
     set name    [dict get $recipe name]
     set scratch brenk_scratch_$name
-    set marker  ${name}_psd
     set folder  [file join $build $name]
     set staging $folder.tmp
     set cells   [cellname list allcells]
     set code [catch {
         file delete -force $staging
         file mkdir $staging
-        set shape [::brenk::draw::cell $recipe $scratch $marker \
-                       [file join $staging $marker.gds]]
+        set shape [::brenk::draw::cell $recipe $scratch]
         cellname rename $scratch $name
         set area [expr {[dict get $shape width] * $::brenk::draw::height}]
         dict set recipe area [format %.4f $area]
@@ -115,10 +113,6 @@ proc ::brenk::make {recipe} {
             }
         }
 
-        # The marker is a read-only GDS cell whose .mag names its GDS file,
-        # so it is pointed at the final folder before the move.
-        load $marker -silent
-        property GDS_FILE [file join $folder $marker.gds]
         save_mag $name $staging
 
         file delete -force $folder
