@@ -23,6 +23,9 @@ Cq   q   0 {load}
 .tran 2p 12n
 
 .control
+set num_threads=1
+* the transient takes about 6000 points; more means a failed run
+stop after 12000
 run
 meas tran t_rev when v(q)={0.25 * vdd} rise=1
 meas tran q_low min v(q) from=t_rev to=12n

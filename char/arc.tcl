@@ -28,10 +28,19 @@ namespace eval ::brenk::char {
     # a run with 5000, at both corners.
     variable steps 1000
 
+    # ngspice stops a transient after this many time points, and the log
+    # reader then fails the run. At 1000 steps a transient of brk_c2_x1
+    # takes 1019 to 1025 points.
+    variable pointLimit 2000
+
     # Before the edge the output may stray from its start level by this
     # fraction of VDD, which allows for the side input's own switching. At
     # the end of each transient it must be as close to the other rail.
     variable holdFraction 0.1
+
+    # Log lines that void a run: an ngspice error, a failed measurement, an
+    # aborted transient or one stopped at the point limit
+    variable errorLine {failed|aborted|interrupted|^\s*error}
 
     # Thresholds, fraction of VDD
     variable delayLevel 0.5
@@ -133,8 +142,6 @@ proc ::brenk::char::spice_number {value} {
     return [format %.6g $value]
 }
 
-# arc holds cell, pin, edge, output, output_edge, start and side, where start
-# gives every input's level at time 0 and side the levels it then moves to.
 # Title, corner models and the cell's netlist: the first lines of a deck
 proc ::brenk::char::deck_head {title corner netlistPath} {
     return [list "* $title" \
@@ -146,6 +153,8 @@ proc ::brenk::char::deck_head {title corner netlistPath} {
                 ""]
 }
 
+# arc holds cell, pin, edge, output, output_edge, start and side, where start
+# gives every input's level at time 0 and side the levels it then moves to.
 proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     variable slews
     variable loads
@@ -154,6 +163,7 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     variable settleBase
     variable settlePerF
     variable steps
+    variable pointLimit
     variable delayLevel
     variable slewLow
     variable slewHigh
@@ -247,6 +257,7 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     set extreme [expr {$output_edge eq "rise" ? "max" : "min"}]
     lappend lines ".control"
     lappend lines "set num_threads=1"
+    lappend lines "stop after $pointLimit"
     lappend lines "compose slews values [lmap value $slews {spice_number [expr {$value * 1e-9}]}]"
     lappend lines "compose loads values [lmap value $loads {spice_number [expr {$value * 1e-12}]}]"
     lappend lines "echo \"brk_grid [llength $slews] [llength $loads]\""
@@ -371,14 +382,16 @@ proc ::brenk::char::read_log {text rows columns vdd outputEdge} {
 }
 
 # The deck's own result lines, as {lineNumber words line}. Any ngspice
-# error, a line after brk_end or a missing brk_end fails the whole log.
+# error, a transient stopped at the point limit, a line after brk_end or a
+# missing brk_end fails the whole log.
 proc ::brenk::char::records {text} {
+    variable errorLine
     set records {}
     set ended 0
     set lineNumber 0
     foreach line [split $text "\n"] {
         incr lineNumber
-        if {[regexp -nocase {failed|aborted|^\s*error} $line]} {
+        if {[regexp -nocase $errorLine $line]} {
             error "ngspice, line $lineNumber: [string trim $line]"
         }
         if {![string match brk_* [string trimleft $line]]} continue
@@ -444,8 +457,10 @@ proc ::brenk::char::prepare {arc cornerName netlist folder} {
 
 # Runs every deck as its own ngspice process, all at once, and waits for
 # each. Jobs are {name deckPath ...}; the log lands beside each deck.
-# Returns per name either {ok log seconds} or {error message}.
-proc ::brenk::char::run_decks {jobs timeout} {
+# Returns per name either {ok log seconds} or {error message}. Nothing is
+# timed out, because every deck bounds its own work by counts: the grid,
+# ngspice's iteration limits and the point limit of each transient.
+proc ::brenk::char::run_decks {jobs} {
     variable kit
     variable state
 
@@ -468,7 +483,6 @@ proc ::brenk::char::run_decks {jobs timeout} {
         set state($name,channel) $channel
         set state($name,log)     ""
         set state($name,started) [clock milliseconds]
-        set state($name,timer)   [after [expr {$timeout * 1000}] [list ::brenk::char::time_out $name]]
         fileevent $channel readable [list ::brenk::char::finish $name]
     }
 
@@ -494,12 +508,9 @@ proc ::brenk::char::finish {name} {
     append state($name,log) [read $channel]
     if {![eof $channel]} return
 
-    after cancel $state($name,timer)
     set state($name,seconds) [expr {([clock milliseconds] - $state($name,started)) / 1000.0}]
     fconfigure $channel -blocking 1
-    if {[info exists state($name,result)]} {
-        catch {close $channel}
-    } elseif {[catch {close $channel} message]} {
+    if {[catch {close $channel} message]} {
         set state($name,result) [list error "ngspice failed: $message"]
     } else {
         set state($name,result) [list ok]
@@ -510,16 +521,8 @@ proc ::brenk::char::finish {name} {
     unset state($name,channel)
 }
 
-proc ::brenk::char::time_out {name} {
-    variable state
-    set state($name,result) [list error "ngspice took longer than the time-out"]
-    foreach process [pid $state($name,channel)] {
-        catch {exec kill $process}
-    }
-}
-
 # One deck per corner, run at once; the tables of each that passed
-proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
+proc ::brenk::char::run_corners {arc netlist cornerNames runFolder} {
     variable slews
     variable loads
 
@@ -533,7 +536,7 @@ proc ::brenk::char::run_corners {arc netlist cornerNames runFolder timeout} {
         }
         lappend jobs $name $deckPath
     }
-    set runs [run_decks $jobs $timeout]
+    set runs [run_decks $jobs]
 
     foreach name $cornerNames {
         if {[dict exists $results $name]} {
@@ -593,10 +596,6 @@ proc ::brenk::char::parse_options {options arguments} {
     if {[dict get $options -netlist] eq ""} {
         error "-netlist is required"
     }
-    set timeout [dict get $options -timeout]
-    if {![string is integer -strict $timeout] || $timeout <= 0} {
-        error "-timeout is a whole number of seconds"
-    }
     foreach name [dict get $options -corners] {
         corner $name
     }
@@ -615,18 +614,16 @@ proc ::brenk::char::main {arguments} {
         -start   {a 0 b 0} \
         -side    {b 1} \
         -corners [dict keys $corners] \
-        -run     /tmp/brenk_probe \
-        -timeout 1800]
+        -run     /tmp/brenk_probe]
     set options [parse_options $options $arguments]
     set netlist [dict get $options -netlist]
-    set timeout [dict get $options -timeout]
     set run     [dict get $options -run]
 
     set arc [dict create]
     foreach key {cell pin edge output output_edge start side} {
         dict set arc $key [dict get $options -$key]
     }
-    set results [run_corners $arc $netlist [dict get $options -corners] $run $timeout]
+    set results [run_corners $arc $netlist [dict get $options -corners] $run]
 
     set failed 0
     dict for {name outcome} $results {

@@ -17,6 +17,10 @@ namespace eval ::brenk::pincap {
     variable plateau 1.5e-9
     variable step    1e-12
 
+    # ngspice stops a transient at this many times its nominal point count
+    # (stop time over step), and the log reader then fails the run
+    variable pointFactor 2
+
     # Every pin value must lie in (0, highest] pF. The bound sits above the
     # kit's largest input (sg13g2_inv_16 A, 0.0435 pF), so a value past it
     # means the source charged more than gates and wiring, for example
@@ -77,6 +81,7 @@ proc ::brenk::pincap::timing {} {
 proc ::brenk::pincap::deck {cell inputs cornerName ports netlistPath} {
     variable start
     variable step
+    variable pointFactor
     set corner [::brenk::char::corner $cornerName]
     set vdd [dict get $corner vdd]
     set number ::brenk::char::spice_number
@@ -132,6 +137,7 @@ proc ::brenk::pincap::deck {cell inputs cornerName ports netlistPath} {
     set tail   "$ramp [$number [dict get $time width]] [$number [dict get $time period]]"
     lappend lines ".control"
     lappend lines "set num_threads=1"
+    lappend lines "stop after [expr {$pointFactor * int(ceil([dict get $time stop] / $step))}]"
     foreach pin $inputs {
         set node [string tolower $pin]
         foreach state [held_states $inputs $pin] {
@@ -294,7 +300,7 @@ proc ::brenk::pincap::prepare {cell inputs cornerName netlist folder} {
 }
 
 # One deck per corner, run at once; the pins of each that passed
-proc ::brenk::pincap::run_corners {cell inputs netlist cornerNames runFolder timeout} {
+proc ::brenk::pincap::run_corners {cell inputs netlist cornerNames runFolder} {
     set jobs {}
     set results {}
     foreach name $cornerNames {
@@ -305,7 +311,7 @@ proc ::brenk::pincap::run_corners {cell inputs netlist cornerNames runFolder tim
         }
         lappend jobs $name $deckPath
     }
-    set runs [::brenk::char::run_decks $jobs $timeout]
+    set runs [::brenk::char::run_decks $jobs]
 
     set ordered {}
     foreach name $cornerNames {
@@ -372,19 +378,17 @@ proc ::brenk::pincap::main {arguments} {
         -inputs  "" \
         -out     "" \
         -corners [dict keys $::brenk::char::corners] \
-        -run     /tmp/brenk_pincap \
-        -timeout 600]
+        -run     /tmp/brenk_pincap]
     set options [::brenk::char::parse_options $options $arguments]
     set cell    [dict get $options -cell]
     set netlist [dict get $options -netlist]
-    set timeout [dict get $options -timeout]
     set inputs [dict get $options -inputs]
     if {$inputs eq ""} {
         set inputs [recipe_inputs [file join $root build cells $cell $cell.recipe]]
     }
 
     set results [run_corners $cell $inputs $netlist [dict get $options -corners] \
-        [dict get $options -run] $timeout]
+        [dict get $options -run]]
 
     set failed 0
     set measured {}

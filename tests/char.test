@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char arc.tcl]
 
+
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
@@ -128,7 +129,11 @@ test char-2.14 {an aborted simulation fails} -body {
     typical "doAnalyses: TRAN:  Timestep too small; aborted\n[case complete]"
 } -returnCodes error -match glob -result {ngspice, line 1: *aborted}
 
-test char-2.14 {a rising output read as falling fails} -body {
+test char-2.16 {a transient stopped at the point limit fails} -body {
+    typical "1 : condition met: stop  after 2000\ndoAnalyses: pause requested\ntran simulation interrupted\n[case complete]"
+} -returnCodes error -result {ngspice, line 3: tran simulation interrupted}
+
+test char-2.15 {a rising output read as falling fails} -body {
     typical [case complete] fall
 } -returnCodes error -match glob -result {point 0 0: output was at * V before the edge}
 
@@ -199,6 +204,47 @@ test char-4.4 {a kit without an ngspice set-up fails} -setup {
 test char-4.5 {an unknown corner fails} -body {
     brenk::char::corner nokit_1p20V_25C
 } -returnCodes error -match glob -result {unknown corner nokit_1p20V_25C *}
+
+# ----------------------------------------------------------------------------
+# Point limit, a 2 by 2 grid of brk_c2_x1's schematic in ngspice
+# ----------------------------------------------------------------------------
+
+# A transient with its step limit at tstop/1000 needs at least 1001 points
+proc small_grid {limit} {
+    set saved [list $brenk::char::slews $brenk::char::loads $brenk::char::pointLimit]
+    set brenk::char::slews {0.0186 0.0966}
+    set brenk::char::loads {0.001 0.0234}
+    set brenk::char::pointLimit $limit
+    set arc {cell brk_c2_x1 pin a edge rise output q output_edge rise
+             start {a 0 b 0} side {b 1}}
+    set run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                 brenk_chartest_[pid] $limit]
+    try {
+        set results [brenk::char::run_corners $arc [file join $::root cdl brk_c2_x1.cdl] \
+                         typ_1p20V_25C $run]
+    } finally {
+        lassign $saved brenk::char::slews brenk::char::loads brenk::char::pointLimit
+    }
+    lassign [dict get $results typ_1p20V_25C] status result
+    if {$status eq "error"} {
+        return [list error $result]
+    }
+    return [list ok [llength [dict get $result cell_rise]]]
+}
+
+test char-5.1 {the deck stops each transient at the point limit} -body {
+    set deck [brenk::char::deck {cell c pin a edge rise output q output_edge rise
+        start {a 0} side {}} typ_1p20V_25C {a q VDD VSS} /x/c.spice]
+    list [regexp -all -line {^stop after } $deck] [regexp -line {^stop after 2000$} $deck]
+} -result {1 1}
+
+test char-5.2 {a transient within the point limit passes} -body {
+    small_grid 2000
+} -result {ok 2}
+
+test char-5.3 {a transient just past the point limit fails} -body {
+    small_grid 1000
+} -match glob -result {error {ngspice, line *: tran simulation interrupted (log in *)}}
 
 # ----------------------------------------------------------------------------
 

@@ -9,22 +9,19 @@ if (($# != 1)); then
     exit 2
 fi
 test_file=$(realpath -e "$1")
+here=$(dirname "$(realpath -e "$0")")
 pdk_root=${PDK_ROOT:-/opt/pdk}
 magicrc=$pdk_root/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 [ -f "$magicrc" ] || { echo "missing kit file: $magicrc" >&2; exit 1; }
 
-limit=${BRENK_TEST_TIMEOUT:-300}
+# Tcl commands the test file may run before it is stopped. celem.test
+# runs between 100,000 and 300,000.
+limit=${BRENK_TEST_COMMANDS:-3000000}
 
 # Magic would load a .test argument as a layout, so the file is sourced from
-# standard input. The test file exits with its own status, and the trailing
-# exit catches an error that stops it before that. The time limit is there
-# because a Magic prompt at the end of standard input repeats for ever.
-status=0
-printf 'source {%s}\nexit 3\n' "$test_file" |
-    timeout --kill-after=10 "$limit" magic -dnull -noconsole -rcfile "$magicrc" ||
-    status=$?
-if ((status == 124 || status == 137)); then
-    echo "magic.sh: $1 stopped after $limit s" >&2
-fi
-exit $status
+# standard input. The test file exits with its own status. Status 3 means it
+# stopped on an error or ended without exit, and 124 that it hit the limit.
+printf 'source {%s}\nbrenk_counted {%s} %s\nexit 3\n' \
+    "$here/counted.tcl" "$test_file" "$limit" |
+    magic -dnull -noconsole -rcfile "$magicrc"

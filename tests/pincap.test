@@ -177,6 +177,10 @@ test pincap-3.15 {a transient that stopped early fails} -body {
     typical [with_line [case complete] {brk_charge b a=1 *} "brk_charge b a=1 4.52285E-15 4.52437E-15 6.8E-09"]
 } -returnCodes error -result {b with a=1: transient ended at 6.8E-09 s, before 6.844e-09 s}
 
+test pincap-3.17 {a transient stopped at the point limit fails} -body {
+    typical [with_line [case complete] {brk_end} "tran simulation interrupted"]
+} -returnCodes error -result {ngspice, line 63: tran simulation interrupted}
+
 test pincap-3.16 {an aborted transient fails} -body {
     typical [with_line [case complete] {brk_end} "tran simulation(s) aborted"]
 } -returnCodes error -result {ngspice, line 63: tran simulation(s) aborted}
@@ -216,6 +220,13 @@ test pincap-5.2 {one transient per pin and held state, on one thread} -body {
         [regexp -all -line {^echo "brk_charge a b=1 } $deck] [regexp -line {^Xdut a b q vdd 0 brk_c2_x1$} $deck]
 } -result {4 1 1 1}
 
+test pincap-5.11 {every transient stops at twice its nominal point count} -body {
+    set deck [brenk::pincap::deck brk_c2_x1 {a b} typ_1p20V_25C {a b q VDD VSS} /x/brk_c2_x1.spice]
+    set stop [dict get [brenk::pincap::timing] stop]
+    list [regexp -all -line {^stop after } $deck] \
+        [regexp -line "^stop after [expr {2 * int(ceil($stop / 1e-12))}]\$" $deck]
+} -result {1 1}
+
 test pincap-5.3 {the slow corner takes its models, supply and temperature} -body {
     set deck [brenk::pincap::deck brk_c2_x1 {a b} slow_1p08V_125C {a b q VDD VSS} /x/brk_c2_x1.spice]
     list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $deck] [regexp -line {^\.lib cornerHBT\.lib hbt_wcs$} $deck] \
@@ -248,7 +259,7 @@ test pincap-5.7 {a kit without an ngspice set-up fails} -setup {
 } -returnCodes error -result {kit nokit has no ngspice set-up at /opt/pdk/nokit/libs.tech/ngspice/.spiceinit}
 
 test pincap-5.8 {a corner whose deck cannot be made is reported, not skipped} -body {
-    brenk::pincap::run_corners brk_c2_x1 {a b} /x/missing.spice typ_1p20V_25C /tmp/brenk_pincap_test_[pid] 10
+    brenk::pincap::run_corners brk_c2_x1 {a b} /x/missing.spice typ_1p20V_25C /tmp/brenk_pincap_test_[pid]
 } -match glob -result {typ_1p20V_25C {error *}}
 
 test pincap-5.9 {inputs, reset and set pins come from the recipe} -body {

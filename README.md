@@ -14,7 +14,9 @@ The circuits follow the thesis "An Investigation of Design Techniques for
 Maximum Power-Efficiency of BiCMOS Circuits in the 1-2V Environment" (chapters
 3 and 5 on DPL gates). The DPL C-element is the thesis's carry multiplexer with
 its carry input tied to its own state. Its select pair comes from two small
-inverters on the stored node, never from the loaded pin.
+inverters on the stored node, never from the loaded pin. A cell of drive 1 has
+the output inverter of the kit's sg13g2_inv_1 (P 1.12 um, N 0.74 um), so that it
+compares with the kit's _1 cells.
 
 ## 1. Use
 
@@ -37,6 +39,11 @@ Two commands do all the work on a fresh machine, from the repository root.
 `make update` copies the rebuilt views over the committed ones in cdl/, lef/,
 lib/ and verilog/. `make probe` times one delay arc over the kit's slew and
 load grid at both corners.
+
+Every run is bounded by counts, never by time. Each ngspice transient stops
+at a set number of time points and the run then fails. Each Magic test file
+runs under a limit on Tcl commands (BRENK_TEST_COMMANDS, 3,000,000 by default),
+past which it stops with status 124.
 
 ## 3. Sign-off
 
