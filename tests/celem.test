@@ -365,19 +365,19 @@ test celem-6.7 {a Magic cell that differs only in case is refused} -setup {
     cellname delete brenk_test_holder -noprompt
 } -result {{brenk: brenk::celem: a cell "user_ctl" already exists in Magic or on its search path and was not made by Brenk} 1}
 
-test celem-6.8 {a user cell with the name of the pSD marker is refused} -setup {
+test celem-6.8 {a user cell with the scratch name of the new cell is refused} -setup {
     load brenk_test_holder -silent
-    load brk_new_psd -silent
+    load brenk_scratch_brk_new -silent
     box values 0 0 1 0.5
     paint m1
 } -body {
     list [refused {*}$c2 -name brk_new] \
-        [expr {"brk_new_psd" in [cellname list allcells]}]
+        [expr {"brenk_scratch_brk_new" in [cellname list allcells]}]
 } -cleanup {
     load brenk_test_holder -silent
-    cellname delete brk_new_psd -noprompt
+    cellname delete brenk_scratch_brk_new -noprompt
     cellname delete brenk_test_holder -noprompt
-} -result {{brenk: brenk::celem: a cell "brk_new_psd" already exists in Magic or on its search path and was not made by Brenk} 1}
+} -result {{brenk: brenk::celem: a cell "brenk_scratch_brk_new" already exists in Magic or on its search path and was not made by Brenk} 1}
 
 # ----------------------------------------------------------------------------
 # Clean-up after a generator error
@@ -391,52 +391,59 @@ test celem-7.1 {an error after drawing leaves nothing behind} -setup {
         set handle [open $path.tmp w]
         puts $handle "MACRO $cell"
         close $handle
-        set ::failed_with [list [fresh_cells $::before] [names]]
+        set ::failed_with [list [fresh_cells $::before] [names] \
+            [cellname list children $cell]]
         error "LEF writer stand-in failed"
     }
 } -body {
-    set code [catch {brenk::celem {*}$c2 -name brk_c2_x1} message]
-    lassign $::failed_with drawn written
+    set code [catch {brenk::celem {*}$c2 -name brk_c2e_x1} message]
+    lassign $::failed_with drawn written children
     list $code $message \
-        [expr {"brk_c2_x1" in $drawn}] \
-        [llength [lsearch -all $drawn sg13_lv_*]] \
-        [expr {"brk_c2_x1.tmp/brk_c2_x1.gds" in $written}] \
-        [expr {"brk_c2_x1.tmp/brk_c2_x1.lef.tmp" in $written}] \
-        [names] [fresh_cells $before] \
-        [lsearch -all -inline [cellname list allcells] *brk_c2_x1] \
-        [dict exists $::brenk::recipes brk_c2_x1] \
-        [dict exists $::brenk::made brk_c2_x1]
+        [expr {"brk_c2e_x1" in $drawn}] \
+        [llength [lsearch -all $children sg13_lv_*]] \
+        [expr {"brk_c2e_x1.tmp/brk_c2e_x1.gds" in $written}] \
+        [expr {"brk_c2e_x1.tmp/brk_c2e_x1.lef.tmp" in $written}] \
+        [lsearch -all -inline [names] brk_c2e_x1*] [fresh_cells $before] \
+        [lsearch -all -inline [cellname list allcells] *brk_c2e_x1] \
+        [dict exists $::brenk::recipes brk_c2e_x1] \
+        [dict exists $::brenk::made brk_c2e_x1]
 } -cleanup {
     restore ::brenk::lef::write
-} -result {1 {brenk: brk_c2_x1: LEF writer stand-in failed} 1 4 1 1 {} {} {} 0 0}
+} -result {1 {brenk: brk_c2e_x1: LEF writer stand-in failed} 1 4 1 1 {} {} {} 0 0}
 
 test celem-7.2 {an error while drawing leaves nothing behind} -setup {
     set before [cellname list allcells]
     set ::failed_with {}
     substitute ::brenk::draw::pins {
-        set ::failed_with [fresh_cells $::before]
+        set ::failed_with [list [fresh_cells $::before] \
+            [cellname list children brenk_scratch_brk_c2d_x1]]
         error "pin stand-in failed"
     }
 } -body {
-    set code [catch {brenk::celem {*}$c2 -name brk_c2_x1} message]
+    set code [catch {brenk::celem {*}$c2 -name brk_c2d_x1} message]
+    lassign $::failed_with drawn children
     list $code $message \
-        [expr {"brenk_scratch_brk_c2_x1" in $::failed_with}] \
-        [llength [lsearch -all $::failed_with sg13_lv_*]] \
-        [names] [fresh_cells $before] \
-        [dict exists $::brenk::recipes brk_c2_x1]
+        [expr {"brenk_scratch_brk_c2d_x1" in $drawn}] \
+        [llength [lsearch -all $children sg13_lv_*]] \
+        [lsearch -all -inline [names] brk_c2d_x1*] [fresh_cells $before] \
+        [dict exists $::brenk::recipes brk_c2d_x1]
 } -cleanup {
     restore ::brenk::draw::pins
-} -result {1 {brenk: brk_c2_x1: pin stand-in failed} 1 4 {} {} 0}
+} -result {1 {brenk: brk_c2d_x1: pin stand-in failed} 1 4 {} {} 0}
 
-test celem-7.3 {the same name then builds with all its files} -body {
-    set made [brenk::celem {*}$c2 -name brk_c2_x1]
-    set children [cellname list children brk_c2_x1]
+test celem-7.3 {a name whose build failed then builds with all its files} -setup {
+    substitute ::brenk::lef::write {error "LEF writer stand-in failed"}
+    catch {brenk::celem {*}$c2 -name brk_c2f_x1}
+    restore ::brenk::lef::write
+} -body {
+    set made [brenk::celem {*}$c2 -name brk_c2f_x1]
+    set children [cellname list children brk_c2f_x1]
     set wanted {}
     foreach suffix {gds mag cdl lef v recipe} {
-        lappend wanted brk_c2_x1/brk_c2_x1.$suffix
+        lappend wanted brk_c2f_x1/brk_c2f_x1.$suffix
     }
     foreach child $children {
-        lappend wanted brk_c2_x1/$child.mag
+        lappend wanted brk_c2f_x1/$child.mag
     }
     set missing {}
     set empty {}
@@ -449,13 +456,13 @@ test celem-7.3 {the same name then builds with all its files} -body {
         }
     }
     set absolute [lsearch -all -inline -regexp \
-        [split [dict get [files] brk_c2_x1/brk_c2_x1.mag] \n] {^use /}]
+        [split [dict get [files] brk_c2f_x1/brk_c2f_x1.mag] \n] {^use /}]
     list $made [llength [lsearch -all $children sg13_lv_*]] $missing $empty \
         [lsearch -all -inline [names] *.tmp*] $absolute \
-        [dict exists $::brenk::recipes brk_c2_x1] \
-        [dict get [::brenk::read_dict [file join $scratch brk_c2_x1 \
-            brk_c2_x1.recipe] recipe] name]
-} -result {brk_c2_x1 4 {} {} {} {} 1 brk_c2_x1}
+        [dict exists $::brenk::recipes brk_c2f_x1] \
+        [dict get [::brenk::read_dict [file join $scratch brk_c2f_x1 \
+            brk_c2f_x1.recipe] recipe] name]
+} -result {brk_c2f_x1 4 {} {} {} {} 1 brk_c2f_x1}
 
 test celem-7.4 {an error beside a built cell keeps that cell whole} -setup {
     build_c2
@@ -468,14 +475,14 @@ test celem-7.4 {an error beside a built cell keeps that cell whole} -setup {
         error "save stand-in failed"
     }
 } -body {
-    set code [catch {brenk::celem {*}$c2 -name brk_c2t_x1} message]
+    set code [catch {brenk::celem {*}$c2 -name brk_c2u_x1} message]
     list $code $message \
-        [expr {"brk_c2t_x1.tmp/brk_c2t_x1.mag" in $::failed_with}] \
+        [expr {"brk_c2u_x1.tmp/brk_c2u_x1.mag" in $::failed_with}] \
         [expr {[state] eq $before}] \
         [expr {[lsort [cellname list children brk_c2_x1]] eq $children}]
 } -cleanup {
     restore ::brenk::save_mag
-} -result {1 {brenk: brk_c2t_x1: save stand-in failed} 1 1 1}
+} -result {1 {brenk: brk_c2u_x1: save stand-in failed} 1 1 1}
 
 test celem-7.5 {a second cell shares the device cells of the first} -setup {
     build_c2
@@ -486,8 +493,8 @@ test celem-7.5 {a second cell shares the device cells of the first} -setup {
     list [expr {[lsearch -all -inline $twin sg13_lv_*]
                 eq [lsearch -all -inline $children sg13_lv_*]}] \
         [expr {[lsort [cellname list children brk_c2_x1]] eq $children}] \
-        [lsort [dict keys $::brenk::recipes]]
-} -result {1 1 {brk_c2_x1 brk_c2t_x1}}
+        [lmap cell {brk_c2_x1 brk_c2t_x1} {dict exists $::brenk::recipes $cell}]
+} -result {1 1 {1 1}}
 
 # ----------------------------------------------------------------------------
 # Names already taken
@@ -516,6 +523,90 @@ test celem-8.4 {inputs named close to internal nets build} -body {
     list $made [dict get $::brenk::recipes brk_c2n_x1 ports] \
         [lsort [lsearch -all -inline [names] brk_c2n_x1/brk_c2n_x1.*]]
 } -result {brk_c2n_x1 {xa xb q VDD VSS} {brk_c2n_x1/brk_c2n_x1.cdl brk_c2n_x1/brk_c2n_x1.gds brk_c2n_x1/brk_c2n_x1.lef brk_c2n_x1/brk_c2n_x1.mag brk_c2n_x1/brk_c2n_x1.recipe brk_c2n_x1/brk_c2n_x1.v}}
+
+# ----------------------------------------------------------------------------
+# Moved build folder
+# ----------------------------------------------------------------------------
+
+# GDS REAL8: sign, excess-64 exponent of 16, 56-bit fraction
+proc real8 {bytes} {
+    binary scan $bytes Wu word
+    set fraction [expr {($word & 0xFFFFFFFFFFFFFF) / double(1 << 56)}]
+    set value [expr {$fraction * 16.0 ** ((($word >> 56) & 0x7F) - 64)}]
+    return [expr {$word >> 63 ? -$value : $value}]
+}
+
+# Bounding boxes of the boundaries on one layer of one structure, in um
+proc gds_boxes {path structure layer datatype} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set metres 0
+    set name ""
+    set kind ""
+    set boxes {}
+    for {set at 0} {$at + 4 <= [string length $data]} {incr at $length} {
+        binary scan $data @${at}Sucu length type
+        if {$length < 4} {
+            error "GDS record of length $length at byte $at"
+        }
+        set body [string range $data [expr {$at + 4}] [expr {$at + $length - 1}]]
+        switch -- $type {
+            3  {set metres [real8 [string range $body 8 15]]}
+            6  {set name [string trimright $body "\0"]}
+            8  {set kind boundary; set shape {}}
+            13 {binary scan $body S shapeLayer; dict set shape layer $shapeLayer}
+            14 {binary scan $body S shapeType; dict set shape type $shapeType}
+            16 {dict set shape xy [binary scan $body I* xy; set xy]}
+            17 {
+                if {$kind eq "boundary" && $name eq $structure
+                        && [dict get $shape layer] == $layer
+                        && [dict get $shape type] == $datatype} {
+                    set xs [lmap {x y} [dict get $shape xy] {set x}]
+                    set ys [lmap {x y} [dict get $shape xy] {set y}]
+                    lappend boxes [lmap value [list [tcl::mathfunc::min {*}$xs] \
+                        [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] \
+                        [tcl::mathfunc::max {*}$ys]] {
+                        format %.3f [expr {$value * $metres * 1e6}]
+                    }]
+                }
+                set kind ""
+            }
+        }
+    }
+    return [lsort $boxes]
+}
+
+test celem-10.1 {a cell whose build folder was moved still writes its pSD strip} -setup {
+    set saved $::brenk::build
+    set first [file join [file dirname $scratch] first_[pid]]
+    set moved [file join [file dirname $scratch] moved_[pid]]
+    file delete -force $first $moved
+    set ::brenk::build $first
+    brenk::celem {*}$c2 -name brk_c2m_x1
+    set ::brenk::build $saved
+    file rename $first $moved
+    set script [file join $moved write.tcl]
+    set handle [open $script w]
+    puts $handle "load [file join $moved brk_c2m_x1 brk_c2m_x1]"
+    puts $handle "gds write [file join $moved out.gds]"
+    puts $handle "exit 0"
+    close $handle
+} -body {
+    set said [exec magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) \
+        ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $script </dev/null 2>@1]
+    list [regexp -all -nocase {can't find|error} $said] \
+        [gds_boxes [file join $moved out.gds] brk_c2m_x1 14 0]
+} -cleanup {
+    set ::brenk::build $saved
+    file delete -force $first $moved
+} -result {0 {{-0.030 -0.180 8.190 0.180} {-0.070 1.760 8.230 3.600}}}
+
+test celem-10.2 {the GDS reader finds no strip where the layer differs} -body {
+    set path [file join $scratch brk_c2_x1 brk_c2_x1.gds]
+    build_c2
+    list [gds_boxes $path brk_c2_x1 14 1] [gds_boxes $path nokit_cell 14 0]
+} -result {{} {}}
 
 # ----------------------------------------------------------------------------
 # Batch runner
@@ -571,9 +662,23 @@ test celem-9.3 {an error before the summary ends with status 3} -body {
     lindex [run broken.test "$head\nerror {broken file}\n$tail"] 0
 } -result 3
 
-test celem-9.4 {a file that hangs is stopped} -body {
-    run hang.test "after 60000\nexit 0" {BRENK_TEST_TIMEOUT=2}
-} -match glob -result {124 {magic.sh: */hang.test stopped after 2 s}}
+test celem-9.4 {a file that loops for ever is stopped at the command limit} -body {
+    run loop.test "while 1 {incr i}\nexit 0" {BRENK_TEST_COMMANDS=100000}
+} -match glob -result {124 {magic.sh: */loop.test stopped after 100000 commands}}
+
+test celem-9.7 {a file of about 3000 commands passes a limit of 30000} -body {
+    run short.test "for {set i 0} {\$i < 1000} {incr i} {set j \$i}\nexit 0" \
+        {BRENK_TEST_COMMANDS=30000}
+} -result {0 {}}
+
+test celem-9.8 {a file of about 3000 commands is stopped at a limit of 300} -body {
+    run short.test "for {set i 0} {\$i < 1000} {incr i} {set j \$i}\nexit 0" \
+        {BRENK_TEST_COMMANDS=300}
+} -match glob -result {124 {magic.sh: */short.test stopped after 300 commands}}
+
+test celem-9.9 {a file that ends without exit ends with status 3} -body {
+    lindex [run open.test "set j 1"] 0
+} -result 3
 
 test celem-9.5 {a missing file ends with an error} -body {
     lindex [run absent.test {}] 0
