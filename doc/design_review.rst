@@ -244,6 +244,11 @@ change given is the one the project builds to.
        typical corner, held q when a was pulled low at 40 % of VDD (lowest
        40.0 %, end 100 %), but lost the event at 25 % and at 10 % (q back to
        0 V). The cell as built holds at 25 % (lowest 25.0 %, end 100 %).
+       tests/bench.test runs the bench on the schematic with the select
+       taken from q (tests/cases/reversal_select_q.cdl), which must report
+       q_low_pct below 15 at both corners (it reports under 0.001 %, q
+       never recovers), and on the built schematic, which must meet both
+       rows.
    * - S3
      - Requests can overtake data in the micropipeline (section 8). The plan
        has no matched delay, and the Icarus test puts no delay on the kit
