@@ -30,7 +30,7 @@ namespace eval ::brenk::char {
 
     # ngspice stops a transient after this many time points, and the log
     # reader then fails the run. At 1000 steps a transient of brk_c2_x1
-    # takes 1019 to 1025 points.
+    # takes 1019 to 1025 points at either corner.
     variable pointLimit 2000
 
     # Before the edge the output may stray from its start level by this
