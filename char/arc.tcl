@@ -138,6 +138,12 @@ proc ::brenk::char::corner {name} {
     return [dict get $corners $name]
 }
 
+# A plain decimal or exponent number, as ngspice prints it. Tcl's own
+# string is double would also take nan and inf.
+proc ::brenk::char::is_number {value} {
+    return [regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $value]
+}
+
 proc ::brenk::char::spice_number {value} {
     return [format %.6g $value]
 }
@@ -298,7 +304,6 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
 # before the edge or did not reach the other rail.
 proc ::brenk::char::read_log {text rows columns vdd outputEdge} {
     variable holdFraction
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 
     set grid {}
     set points {}
@@ -332,7 +337,7 @@ proc ::brenk::char::read_log {text rows columns vdd outputEdge} {
                     }
                 }
                 foreach value [list $delay $transition $hold $final] {
-                    if {![regexp "^$number\$" $value]} {
+                    if {![is_number $value]} {
                         error "line $lineNumber has a value that is not a number: $line"
                     }
                 }

@@ -174,7 +174,6 @@ proc ::brenk::pincap::deck {cell inputs cornerName ports netlistPath} {
 proc ::brenk::pincap::read_log {text inputs vdd} {
     variable highest
     variable edgeAgreement
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     set stop [dict get [timing] stop]
 
     set expected {}
@@ -200,7 +199,7 @@ proc ::brenk::pincap::read_log {text inputs vdd} {
                     error "line $lineNumber repeats $pin with $label"
                 }
                 foreach value [list $rise $fall $last] {
-                    if {![regexp "^$number\$" $value]} {
+                    if {![::brenk::char::is_number $value]} {
                         error "line $lineNumber has a value that is not a number: $line"
                     }
                 }

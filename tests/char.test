@@ -169,6 +169,10 @@ test char-3.7 {a transition of zero fails} -body {
     typical [with_field [case complete] 0 0 4 0]
 } -returnCodes error -match glob -result {line * has a transition that is not positive: *}
 
+test char-3.8 {numbers are plain decimals or exponents, never nan or inf} -body {
+    lmap value {1.2 -3e-4 .5 7. +1E+3 nan inf 1e "" 0x10 1,2} {brenk::char::is_number $value}
+} -result {1 1 1 1 1 0 0 0 0 0 0}
+
 # ----------------------------------------------------------------------------
 # Netlist and set-up
 # ----------------------------------------------------------------------------
