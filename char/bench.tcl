@@ -8,22 +8,17 @@ source [file join [file dirname [file normalize [info script]]] arc.tcl]
 
 namespace eval ::brenk::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-
-    # ngspice stops a transient after this many time points, and the log
-    # reader then fails the run. The reversal bench on brk_c2_x1 takes 6018
-    # points at either corner.
-    variable pointLimit 12000
 }
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-# The bench keeps its own title and body. Sign-off's part (models,
-# temperature, cell netlist and vdd) goes in between, along with a control
-# block that holds ngspice to one thread and the point limit.
+# The bench keeps its own title and body, with sign-off's part (models,
+# temperature, cell netlist and vdd) in between. The bench must hold
+# ngspice to one thread and a point limit itself, because sign-off runs it
+# as written.
 proc ::brenk::bench::prepare {bench cell netlist cornerName folder} {
-    variable pointLimit
     if {![file isfile $bench] || ![file readable $bench]} {
         error "bench deck $bench cannot be read"
     }
@@ -31,15 +26,19 @@ proc ::brenk::bench::prepare {bench cell netlist cornerName folder} {
     set channel [open $bench r]
     set body [split [string map {"\r" ""} [read $channel]] "\n"]
     close $channel
+    foreach {pattern what} {
+        {^\s*set\s+num_threads\s*=\s*1\s*$}  "set num_threads=1"
+        {^\s*stop\s+after\s+[1-9]\d*\s*$}     "stop after N"
+    } {
+        if {![llength [lsearch -all -regexp $body $pattern]]} {
+            error "bench deck $bench has no \"$what\" line"
+        }
+    }
 
     lassign [::brenk::char::setup $cell $netlist $folder] ports copy
     regsub {^\*\s*} [lindex $body 0] {} title
     set lines [::brenk::char::deck_head $title $corner $copy]
     lappend lines ".param vdd = [dict get $corner vdd]"
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "stop after $pointLimit"
-    lappend lines ".endc"
     lappend lines {*}[lrange $body 1 end]
 
     set deckPath [file join [file normalize $folder] [file tail $bench]]
@@ -57,7 +56,6 @@ proc ::brenk::bench::prepare {bench cell netlist cornerName folder} {
 # word after the equals sign, because ngspice adds "at= time" to min and max
 # measurements.
 proc ::brenk::bench::read_log {text expected} {
-    set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     set figures {}
     set lineNumber 0
     foreach line [split $text "\n"] {
@@ -66,7 +64,7 @@ proc ::brenk::bench::read_log {text expected} {
             error "ngspice, line $lineNumber: [string trim $line]"
         }
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)} $line -> name value]} continue
-        if {![regexp "^$number\$" $value]} {
+        if {![::brenk::char::is_number $value]} {
             error "line $lineNumber has a value that is not a number: [string trim $line]"
         }
         if {[dict exists $figures $name]} {

@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char bench.tcl]
+source [file join $root tests helpers.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     brenk_benchtest_[pid]]
@@ -18,8 +19,33 @@ set netlists [dict create \
     built    [file join $root cdl brk_c2_x1.cdl]]
 set corners {typ_1p20V_25C slow_1p08V_125C}
 
-# Sign-off limits, % of VDD
-set limits {q_low_pct 15 q_end_pct 90}
+# Lower limits of the reversal rows, read from the sign-off configuration
+# so that the test cannot drift from it. Only rows with a min are expected.
+proc reversal_limits {path} {
+    set limits {}
+    set row {}
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    foreach line [concat $lines {{[[end]]}}] {
+        if {[regexp {^\s*\[\[(\w+)\]\]} $line]} {
+            if {[dict exists $row figure] && [string match reversal.* [dict get $row figure]]} {
+                if {![dict exists $row min]} {
+                    error "row [dict get $row figure] has no min"
+                }
+                dict set limits [string range [dict get $row figure] 9 end] [dict get $row min]
+            }
+            set row {}
+        } elseif {[regexp {^\s*(figure|min)\s*=\s*"?([^"#\s]+)"?} $line -> key value]} {
+            dict set row $key $value
+        }
+    }
+    if {![dict size $limits]} {
+        error "$path has no reversal rows"
+    }
+    return $limits
+}
+set limits [reversal_limits [file join $root signoff brenk.toml]]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -40,29 +66,15 @@ proc reading {text} {
     brenk::bench::read_log $text {q_low_pct q_end_pct}
 }
 
-# Every line for which the pattern matches, replaced or dropped.
-proc with_line {text pattern {replacement ""}} {
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string match $pattern $line]} {
-            if {$replacement eq ""} continue
-            set line $replacement
-        }
-        lappend lines $line
-    }
-    join $lines "\n"
-}
-
 # The figures that miss their sign-off limit, in the order of the limits.
 proc shortfalls {figures} {
-    set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
     set short {}
     dict for {name limit} $::limits {
         if {![dict exists $figures $name]} {
             error "no figure $name"
         }
         set value [dict get $figures $name]
-        if {![regexp $number $value]} {
+        if {![brenk::char::is_number $value]} {
             error "$name is not a number: $value"
         }
         if {$value < $limit} {
@@ -152,21 +164,38 @@ test bench-2.4 {the deck is the bench with sign-off's part after its title} -bod
     set head [brenk::char::deck_head title [brenk::char::corner slow_1p08V_125C] \
         [file join $folder brk_c2_x1.spice]]
     set expected [list [lindex $bench 0] {*}[lrange $head 1 end] ".param vdd = 1.08" \
-        .control "set num_threads=1" "stop after 12000" .endc {*}[lrange $bench 1 end]]
+        {*}[lrange $bench 1 end]]
     expr {[contents $path] eq "[join $expected "\n"]\n"}
 } -result 1
 
+# A copy of the reversal bench with one line replaced, in the run folder
+proc bench_with {name pattern replacement} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set path [file join $folder bench.sp]
+    set channel [open $path w]
+    puts -nonewline $channel [with_line [contents $::reversal] $pattern $replacement]
+    close $channel
+    return $path
+}
+
 # The transient steps at most 2 ps over 12 ns, so it needs more than 6000
 # points.
-test bench-2.5 {a transient past the point limit fails} -setup {
-    set saved $brenk::bench::pointLimit
-    set brenk::bench::pointLimit 6000
-} -body {
-    brenk::bench::run $reversal brk_c2_x1 [dict get $netlists built] typ_1p20V_25C \
-        [file join $scratch point_limit] {q_low_pct q_end_pct}
-} -cleanup {
-    set brenk::bench::pointLimit $saved
+test bench-2.5 {a transient past the point limit fails} -body {
+    brenk::bench::run [bench_with short_limit {stop after *} "stop after 6000"] \
+        brk_c2_x1 [dict get $netlists built] typ_1p20V_25C \
+        [file join $scratch short_limit run] {q_low_pct q_end_pct}
 } -returnCodes error -match glob -result {ngspice, line *: run simulation interrupted (log in *)}
+
+test bench-2.6 {a bench without a point limit is refused} -body {
+    brenk::bench::prepare [bench_with no_limit {stop after *} "* no limit"] \
+        brk_c2_x1 [dict get $netlists built] typ_1p20V_25C [file join $scratch no_limit run]
+} -returnCodes error -match glob -result {bench deck */bench.sp has no "stop after N" line}
+
+test bench-2.7 {a bench without one thread is refused} -body {
+    brenk::bench::prepare [bench_with no_thread {set num_threads=1} "* threads as ngspice likes"] \
+        brk_c2_x1 [dict get $netlists built] typ_1p20V_25C [file join $scratch no_thread run]
+} -returnCodes error -match glob -result {bench deck */bench.sp has no "set num_threads=1" line}
 
 # ----------------------------------------------------------------------------
 # Log reader
@@ -219,6 +248,28 @@ test bench-3.11 {an empty log fails} -body {
 # ----------------------------------------------------------------------------
 # Sign-off limits of this test
 # ----------------------------------------------------------------------------
+
+test bench-4.0 {the limits come from the sign-off configuration} -body {
+    set limits
+} -result {q_low_pct 15 q_end_pct 90}
+
+test bench-4.9 {a configuration without reversal rows fails} -body {
+    reversal_limits [file join $root signoff brenk.limits.toml]
+} -returnCodes error -match glob -result {*brenk.limits.toml has no reversal rows}
+
+test bench-4.11 {a reversal row without a min fails} -setup {
+    file mkdir $scratch
+    set path [file join $scratch nomin.toml]
+    set channel [open $path w]
+    puts $channel "\[\[spec\]\]\nname = \"c2_reversal_low\"\nfigure = \"reversal.q_low_pct\"\nmax = 15"
+    close $channel
+} -body {
+    reversal_limits $path
+} -returnCodes error -result {row reversal.q_low_pct has no min}
+
+test bench-4.10 {a missing configuration fails} -body {
+    reversal_limits [file join $root signoff nokit.toml]
+} -returnCodes error -match glob -result {couldn't open *nokit.toml*}
 
 test bench-4.1 {q_low_pct just below 15 misses} -body {
     shortfalls {q_low_pct 14.99 q_end_pct 95}

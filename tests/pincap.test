@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char pincap.tcl]
+source [file join $root tests helpers.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -32,19 +33,6 @@ proc charges {rows {end 1}} {
     }
     if {$end} {
         lappend lines brk_end
-    }
-    join $lines "\n"
-}
-
-# Every line for which the pattern matches, replaced or dropped.
-proc with_line {text pattern {replacement ""}} {
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string match $pattern $line]} {
-            if {$replacement eq ""} continue
-            set line $replacement
-        }
-        lappend lines $line
     }
     join $lines "\n"
 }
