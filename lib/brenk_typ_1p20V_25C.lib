@@ -75,13 +75,13 @@ library (brenk_typ_1p20V_25C) {
     }
     pin (a) {
       direction          : "input";
-      capacitance        : 0.003276;
+      capacitance        : 0.003522;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.00377;
+      capacitance        : 0.003995;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }

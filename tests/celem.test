@@ -387,7 +387,7 @@ test celem-7.1 {an error after drawing leaves nothing behind} -setup {
     set before [cellname list allcells]
     set ::failed_with {}
     substitute ::brenk::lef::write {
-        lassign $args cell sites tracks path
+        lassign $args cell sites path
         set handle [open $path.tmp w]
         puts $handle "MACRO $cell"
         close $handle

@@ -18,15 +18,13 @@ proc ::brenk::fail {message} {
     return -code error -errorcode {BRENK} "brenk: $message"
 }
 
-foreach part {options recipe sticks cdl liberty verilog views} {
+foreach part {options recipe sticks cdl lef liberty verilog views} {
     source [file join $::brenk::home $part.tcl]
 }
 
 # Drawing needs Magic; the writers and option checks load anywhere
 if {[info commands ::magic::gencell] ne ""} {
-    foreach part {draw lef} {
-        source [file join $::brenk::home $part.tcl]
-    }
+    source [file join $::brenk::home draw.tcl]
 }
 
 package provide brenk 0.1

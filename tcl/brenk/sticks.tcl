@@ -23,6 +23,9 @@ namespace eval ::brenk::sticks {
 # DPL C-element, two inputs, drive 1 (17 sites)
 # ----------------------------------------------------------------------------
 
+# The b strip is too narrow to hold a Via1, so b has pads on the free
+# Metal2 tracks at 0.96 and 1.92. Pin a reaches up to 0.18 below the rail.
+
 dict set ::brenk::sticks::stick dpl2_x1 {
     sites 17
     levels {B1 0.52 NP 0.925 C1 1.355 C2 1.72 C3 2.085 PP 2.49 T1 2.895
@@ -93,10 +96,12 @@ dict set ::brenk::sticks::stick dpl2_x1 {
         {pc  b 0.645 C3}
         {pc  b 3.195 C3}
         {pin b 0.515 2.005 3.325 2.165}
+        {m1r b 0.815 1.615 1.105 2.19}
+        {m1r b 1.775 1.98 2.065 2.19}
 
         {poly a 1.09 2.77 1.73 3.07}
         {pc  a 1.41 TA}
-        {pin a 1.21 2.84 1.66 3.10}
+        {pin a 1.21 2.84 1.66 3.38}
 
         {m2  x 4.80 NP PP}
         {via x 4.80 NP 4.74 right}

@@ -86,7 +86,6 @@ proc ::brenk::make {recipe} {
         dict set recipe sites [dict get $shape sites]
         dict set recipe width [dict get $shape width]
 
-        set tracks [pin_tracks $recipe]
         foreach {kind path} [list \
                 gds  [file join $staging $name.gds] \
                 cdl  [file join $staging $name.cdl] \
@@ -99,8 +98,7 @@ proc ::brenk::make {recipe} {
                     file rename -force $path.tmp $path
                 }
                 cdl {::brenk::cdl::write $recipe $path}
-                lef {::brenk::lef::write $name [dict get $recipe sites] \
-                         $tracks $path}
+                lef {::brenk::lef::write $name [dict get $recipe sites] $path}
                 v   {::brenk::verilog::write [view_cell $recipe {}] $path}
                 dict {
                     set handle [open $path.tmp w]
@@ -168,43 +166,6 @@ proc ::brenk::save_mag {name folder} {
         save
     }
     load $name -silent
-}
-
-# Metal2 tracks over each signal pin, from the drawn layout
-proc ::brenk::pin_tracks {recipe} {
-    set name [dict get $recipe name]
-    set m2 {}
-    set tracks {}
-    set stick [::brenk::draw::rename_nets \
-                   [::brenk::sticks::get [dict get $recipe stick]] \
-                   [dict get $recipe inputs]]
-    set levels [dict get $stick levels]
-    set pins [dict create]
-    foreach route [dict get $stick routes] {
-        lassign $route kind net
-        set values [lrange $route 2 end]
-        if {$kind eq "m2"} {
-            lassign $values x y1 y2
-            set y1 [::brenk::draw::level $levels $y1]
-            set y2 [::brenk::draw::level $levels $y2]
-            lappend m2 [list [expr {$x - 0.10}] [expr {min($y1, $y2) - 0.145}] \
-                            [expr {$x + 0.10}] [expr {max($y1, $y2) + 0.145}]]
-        } elseif {$kind eq "pin"} {
-            lassign $values x1 y1 x2 y2
-            dict set pins $net [list $x1 [::brenk::draw::level $levels $y1] \
-                                    $x2 [::brenk::draw::level $levels $y2]]
-        }
-    }
-    foreach port [dict get $recipe ports] {
-        if {$port in {VDD VSS}} continue
-        set free [::brenk::lef::free_tracks [dict get $pins $port] \
-                      [dict get $recipe width] $m2]
-        if {![llength $free]} {
-            ::brenk::fail "$name: pin $port has no free Metal2 track"
-        }
-        lappend tracks $port $free
-    }
-    return $tracks
 }
 
 # ----------------------------------------------------------------------------
