@@ -11,7 +11,7 @@ CONFIG   := signoff/brenk.toml
 SOURCES  := brenk.tcl cells/release.tcl $(wildcard tcl/*.tcl tcl/brenk/*.tcl)
 CHAR     := $(wildcard char/*.tcl)
 
-.PHONY: all cells extract char views update probe unit signoff test clean
+.PHONY: all cells extract char views update probe pinaccess unit signoff test clean
 
 all: views
 
@@ -64,6 +64,18 @@ probe: build/extract.stamp
 	    -pin a -edge rise -output q -output_edge rise \
 	    -start "a 0 b 0" -side "b 1" \
 	    -corners "typ_1p20V_25C slow_1p08V_125C" -run $(PROBE_RUN)
+
+# ----------------------------------------------------------------------------
+# OpenROAD pin access of the committed LEF, on the platform's tracks and on
+# the block's
+# ----------------------------------------------------------------------------
+
+THREADS ?= $(shell nproc)
+
+pinaccess:
+	tclsh route/pinaccess.tcl -run build/pinaccess/platform -threads $(THREADS)
+	tclsh route/pinaccess.tcl -tracks route/tracks.tcl -on_track 2 \
+	    -run build/pinaccess/block -threads $(THREADS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off on what was built

@@ -1,0 +1,492 @@
+# ============================================================================
+# pinaccess.tcl   OpenROAD pin access of row cells on a track grid
+# ============================================================================
+
+package require Tcl 8.6
+
+namespace eval ::brenk::pinaccess {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Row template of the kit, nm
+    variable site       480
+    variable height     3780
+
+    # Neighbours on either side, and the filler that sets the x phase
+    variable left       {sg13g2_inv_1 1440}
+    variable right      {sg13g2_nand2_1 1920}
+    variable filler     {sg13g2_fill_1 480}
+    variable layers     Metal2-Metal5
+}
+
+proc ::brenk::pinaccess::nm {value} {
+    return [expr {int(round($value * 1000.0))}]
+}
+
+proc ::brenk::pinaccess::gcd {a b} {
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
+proc ::brenk::pinaccess::platform {} {
+    set flow /opt/orfs/flow
+    if {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne ""} {
+        set flow $::env(FLOW_HOME)
+    }
+    return [file join $flow platforms ihp-sg13g2]
+}
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+# make_tracks lines as {layer {xoffset xpitch yoffset ypitch}} in nm
+proc ::brenk::pinaccess::tracks {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "track file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set grid [dict create]
+    set lineNumber 0
+    foreach line [split $text "\n"] {
+        incr lineNumber
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "make_tracks" || [llength $words] != 10} {
+            error "$path line $lineNumber is not a make_tracks line: [string trim $line]"
+        }
+        set values [dict create]
+        foreach {option value} [lrange $words 2 end] {
+            if {$option ni {-x_offset -x_pitch -y_offset -y_pitch}
+                || ![string is double -strict $value] || $value < 0} {
+                error "$path line $lineNumber has \"$option $value\""
+            }
+            dict set values $option [nm $value]
+        }
+        if {[dict size $values] != 4} {
+            error "$path line $lineNumber lacks an offset or a pitch"
+        }
+        set layer [lindex $words 1]
+        if {[dict exists $grid $layer]} {
+            error "$path line $lineNumber repeats $layer"
+        }
+        dict set grid $layer [list [dict get $values -x_offset] [dict get $values -x_pitch] \
+                                  [dict get $values -y_offset] [dict get $values -y_pitch]]
+    }
+    foreach layer {Metal1 Metal2} {
+        if {![dict exists $grid $layer]} {
+            error "$path has no tracks for $layer"
+        }
+        lassign [dict get $grid $layer] - xpitch - ypitch
+        if {$xpitch <= 0 || $ypitch <= 0} {
+            error "$path gives $layer a pitch of zero"
+        }
+    }
+    return $grid
+}
+
+# Cell names of the release file's generator calls
+proc ::brenk::pinaccess::release_cells {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "release file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*brenk::} $line]} continue
+        if {![regexp {\s-name\s+(\S+)} $line -> name]} {
+            error "release line has no -name: [string trim $line]"
+        }
+        lappend cells $name
+    }
+    if {![llength $cells]} {
+        error "release file $path names no cell"
+    }
+    return $cells
+}
+
+# The macro's text, width in nm and signal pins
+proc ::brenk::pinaccess::macro {path cell} {
+    variable height
+    variable site
+    if {![file isfile $path] || ![file readable $path]} {
+        error "LEF $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split $text "\n"]
+    set first [lsearch -regexp $lines "^MACRO\\s+$cell\\s*\$"]
+    set last [lsearch -regexp $lines "^END\\s+$cell\\s*\$"]
+    if {$first < 0 || $last < $first} {
+        error "LEF $path has no macro $cell"
+    }
+    set body [join [lsearch -all -inline -not -regexp [lrange $lines $first $last] \
+                        {^\s*PROPERTY\s}] "\n"]
+    if {![regexp {(?n)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> width rowHeight]
+        || ![string is double -strict $width] || ![string is double -strict $rowHeight]} {
+        error "macro $cell has no size"
+    }
+    set width [nm $width]
+    if {[nm $rowHeight] != $height || $width <= 0 || $width % $site} {
+        error "macro $cell is not a row cell of CoreSite"
+    }
+    set pins {}
+    set pin ""
+    foreach line [split $body "\n"] {
+        if {[regexp {^\s*PIN\s+(\S+)\s*$} $line -> pin]} continue
+        if {$pin ne "" && [regexp {^\s*USE\s+SIGNAL\s*;} $line]} {
+            lappend pins $pin
+            set pin ""
+        }
+    }
+    if {![llength $pins]} {
+        error "macro $cell has no signal pin"
+    }
+    return [list $body $width $pins]
+}
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+# Phases of the cell against the tracks: x against Metal2, y against
+# Metal1, each orientation in every y phase. Rows start on a track line.
+proc ::brenk::pinaccess::phases {grid} {
+    variable site
+    variable height
+    lassign [dict get $grid Metal2] - xpitch
+    lassign [dict get $grid Metal1] - - - ypitch
+    set xCount [expr {$xpitch / [gcd $site $xpitch]}]
+    set yCount [expr {$ypitch / [gcd $height $ypitch]}]
+    return [list $xCount $yCount]
+}
+
+# Writes cells.lef (one master per cell and placement, so that each master
+# has one unique instance), design.def and run.tcl into the folder.
+# Returns {cell {master {instance orientation pins}} ...}.
+proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
+    variable site
+    variable height
+    variable left
+    variable right
+    variable filler
+    variable layers
+
+    set grid [tracks $tracksPath]
+    lassign [phases $grid] xCount yCount
+    set period [expr {$xCount * $site}]
+    lassign $left leftCell leftWidth
+    lassign $right rightCell rightWidth
+    lassign $filler fillCell fillWidth
+
+    set lefText "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n"
+    set components {}
+    set nets {}
+    set rows {}
+    set plan [dict create]
+    set rowCount [expr {2 * $yCount}]
+    set dieWidth 0
+    set index 0
+    for {set row 0} {$row < $rowCount} {incr row} {
+        set y [expr {$row * $height}]
+        set flipped [expr {($row % 2) ^ ($row >= $yCount)}]
+        set rowOrient [expr {$flipped ? "FS" : "N"}]
+        lappend rows [list $row $y $rowOrient]
+        set x 0
+        foreach cell $cells {
+            lassign [macro [file join $lefFolder $cell.lef] $cell] body width pins
+            for {set phase 0} {$phase < $xCount} {incr phase} {
+                foreach mirror {0 1} {
+                    set master ${cell}__pa$index
+                    set instance u$index
+                    append lefText [regsub -all "(?n)^(MACRO|END|  FOREIGN)(\\s+)$cell\\M" \
+                                        $body "\\1\\2$master"] "\n"
+
+                    lappend components [list l$index $leftCell $x $y $rowOrient]
+                    incr x $leftWidth
+                    while {$x % $period != $phase * $site} {
+                        lappend components [list f${index}_$x $fillCell $x $y $rowOrient]
+                        incr x $fillWidth
+                    }
+                    set orient $rowOrient
+                    if {$mirror} {
+                        set orient [expr {$flipped ? "S" : "FN"}]
+                    }
+                    lappend components [list $instance $master $x $y $orient]
+                    incr x $width
+                    lappend components [list r$index $rightCell $x $y $rowOrient]
+                    incr x $rightWidth
+
+                    foreach pin $pins {
+                        lappend nets [list n${index}_$pin $instance $pin]
+                    }
+                    dict set plan $cell $master [list $instance $orient $pins]
+                    incr index
+                }
+            }
+        }
+        set dieWidth [expr {max($dieWidth, $x)}]
+    }
+    append lefText "END LIBRARY\n"
+
+    set def [list "VERSION 5.8 ;" "DIVIDERCHAR \"/\" ;" "BUSBITCHARS \"\[\]\" ;" \
+                 "DESIGN brenk_pinaccess ;" "UNITS DISTANCE MICRONS 1000 ;" \
+                 "DIEAREA ( 0 0 ) ( $dieWidth [expr {$rowCount * $height}] ) ;"]
+    foreach rowInfo $rows {
+        lassign $rowInfo row y rowOrient
+        lappend def "ROW row$row CoreSite 0 $y $rowOrient DO [expr {$dieWidth / $site}] BY 1 STEP $site 0 ;"
+    }
+    lappend def "COMPONENTS [llength $components] ;"
+    foreach component $components {
+        lassign $component name master x y orient
+        lappend def "  - $name $master + PLACED ( $x $y ) $orient ;"
+    }
+    lappend def "END COMPONENTS" "NETS [llength $nets] ;"
+    foreach net $nets {
+        lassign $net name instance pin
+        lappend def "  - $name ( $instance $pin ) ;"
+    }
+    lappend def "END NETS" "END DESIGN"
+
+    set platform [platform]
+    set script [list \
+        "read_lef [file join $platform lef sg13g2_tech.lef]" \
+        "read_lef [file join $platform lef sg13g2_stdcell.lef]" \
+        "read_lef cells.lef" \
+        "read_def design.def" \
+        "source [file normalize $tracksPath]" \
+        "set_thread_count $threads" \
+        "set_routing_layers -signal $layers" \
+        "pin_access" \
+        "set block \[ord::get_db_block\]" \
+        "foreach inst \[\$block getInsts\] \{" \
+        "    if \{!\[string match *__pa* \[\[\$inst getMaster\] getName\]\]\} continue" \
+        "    puts \"brenk_inst \[\$inst getName\] \[\[\$inst getMaster\] getName\] \[\$inst getLocation\]\"" \
+        "\}" \
+        "foreach ap \[\$block getAccessPoints\] \{" \
+        "    set mterm \[\[\$ap getMPin\] getMTerm\]" \
+        "    set master \[\[\$mterm getMaster\] getName\]" \
+        "    if \{!\[string match *__pa* \$master\]\} continue" \
+        "    puts \"brenk_ap \$master \[\$mterm getName\] \[\$ap getPoint\]\"" \
+        "\}" \
+        "puts brenk_end"]
+
+    file mkdir $folder
+    foreach {name text} [list cells.lef $lefText design.def [join $def "\n"]\n \
+                             run.tcl [join $script "\n"]\n] {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return [list $plan $grid]
+}
+
+# ----------------------------------------------------------------------------
+# Run and log
+# ----------------------------------------------------------------------------
+
+proc ::brenk::pinaccess::run {folder} {
+    if {[catch {exec which openroad}]} {
+        error "openroad is not on PATH"
+    }
+    set here [pwd]
+    cd $folder
+    set code [catch {exec openroad -no_init -exit run.tcl > openroad.log 2>@1} message]
+    cd $here
+    set channel [open [file join $folder openroad.log] r]
+    set log [read $channel]
+    close $channel
+    if {$code} {
+        set first [lsearch -inline -regexp [split $log "\n"] {^\[ERROR|^Error}]
+        if {$first eq ""} {
+            set first [lindex [split [string trim $message] "\n"] 0]
+        }
+        error "openroad failed: $first (log in $folder)"
+    }
+    return $log
+}
+
+# Instances and access points from the log. Any error line fails it, and so
+# does a brenk_ line of the wrong shape or a log without its end line.
+proc ::brenk::pinaccess::read_log {log} {
+    set instances [dict create]
+    set points [dict create]
+    set ended 0
+    set lineNumber 0
+    foreach line [split $log "\n"] {
+        incr lineNumber
+        if {[regexp {^\s*\[ERROR|^\s*Error\M} $line]} {
+            error "openroad, line $lineNumber: [string trim $line]"
+        }
+        if {![regexp {^brenk_} $line]} continue
+        if {$ended} {
+            error "line $lineNumber comes after the end line: $line"
+        }
+        if {$line eq "brenk_end"} {
+            set ended 1
+        } elseif {[regexp {^brenk_inst (\S+) (\S+) (-?\d+) (-?\d+)$} $line -> name master x y]} {
+            if {[dict exists $instances $master]} {
+                error "line $lineNumber places $master twice"
+            }
+            dict set instances $master [list $name $x $y]
+        } elseif {[regexp {^brenk_ap (\S+) (\S+) (-?\d+) (-?\d+)$} $line -> master pin x y]} {
+            dict lappend points $master [list $pin $x $y]
+        } else {
+            error "line $lineNumber cannot be read: $line"
+        }
+    }
+    if {!$ended} {
+        error "log has no end line"
+    }
+    return [list $instances $points]
+}
+
+# ----------------------------------------------------------------------------
+# Counts
+# ----------------------------------------------------------------------------
+
+# Per cell and pin: {least onTrackLeast master placements mean}. Access
+# points are given relative to the placed instance's origin.
+proc ::brenk::pinaccess::count {plan grid instances points} {
+    lassign [dict get $grid Metal2] xoffset xpitch
+    set summary [dict create]
+    dict for {cell masters} $plan {
+        dict for {master info} $masters {
+            lassign $info instance orient pins
+            if {![dict exists $instances $master]} {
+                error "log does not place $master"
+            }
+            lassign [dict get $instances $master] - x0
+            set counts [dict create]
+            set onTrack [dict create]
+            foreach pin $pins {
+                dict set counts $pin 0
+                dict set onTrack $pin 0
+            }
+            if {[dict exists $points $master]} {
+                foreach point [dict get $points $master] {
+                    lassign $point pin x
+                    if {$pin ni $pins} {
+                        error "log gives $master an access point on $pin, which is no signal pin"
+                    }
+                    dict incr counts $pin
+                    if {($x0 + $x - $xoffset) % $xpitch == 0} {
+                        dict incr onTrack $pin
+                    }
+                }
+            }
+            foreach pin $pins {
+                set number [dict get $counts $pin]
+                set onNumber [dict get $onTrack $pin]
+                if {![dict exists $summary $cell $pin]} {
+                    dict set summary $cell $pin [list $number $onNumber $master 1 $number]
+                    continue
+                }
+                lassign [dict get $summary $cell $pin] least onLeast worst placements total
+                if {$number < $least} {
+                    set least $number
+                    set worst $master
+                }
+                set onLeast [expr {min($onLeast, $onNumber)}]
+                dict set summary $cell $pin [list $least $onLeast $worst \
+                    [expr {$placements + 1}] [expr {$total + $number}]]
+            }
+        }
+    }
+    set result [dict create]
+    dict for {cell pinData} $summary {
+        dict for {pin values} $pinData {
+            lassign $values least onLeast worst placements total
+            dict set result $cell $pin [list $least $onLeast $worst $placements \
+                [expr {double($total) / $placements}]]
+        }
+    }
+    return $result
+}
+
+# Failures against the least counts, one line each
+proc ::brenk::pinaccess::judge {result least onTrack} {
+    set failures {}
+    dict for {cell pinData} $result {
+        dict for {pin values} $pinData {
+            lassign $values number onNumber worst
+            if {$number < $least} {
+                lappend failures "$cell pin $pin has $number access points in $worst (at least $least)"
+            }
+            if {$onNumber < $onTrack} {
+                lappend failures "$cell pin $pin has $onNumber access points on a Metal2 track (at least $onTrack)"
+            }
+        }
+    }
+    return $failures
+}
+
+proc ::brenk::pinaccess::check {cells lefFolder tracksPath folder threads least onTrack} {
+    file delete -force $folder
+    lassign [layout $cells $lefFolder $tracksPath $folder $threads] plan grid
+    lassign [read_log [run $folder]] instances points
+    set result [count $plan $grid $instances $points]
+    return [list $result [judge $result $least $onTrack]]
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc ::brenk::pinaccess::main {arguments} {
+    variable root
+    set options [dict create \
+        -cells    [release_cells [file join $root cells release.tcl]] \
+        -lef      [file join $root lef] \
+        -tracks   [file join [platform] make_tracks.tcl] \
+        -run      [file join $root build pinaccess] \
+        -threads  2 \
+        -least    2 \
+        -on_track 0]
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: $arguments"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error "unknown option $option"
+        }
+        dict set options $option $value
+    }
+    foreach option {-threads -least -on_track} {
+        if {![string is integer -strict [dict get $options $option]]
+            || [dict get $options $option] < 0} {
+            error "$option wants a whole number"
+        }
+    }
+    lassign [check [dict get $options -cells] [dict get $options -lef] \
+                 [dict get $options -tracks] [dict get $options -run] \
+                 [dict get $options -threads] [dict get $options -least] \
+                 [dict get $options -on_track]] result failures
+
+    puts [format "%-14s %-4s %10s %6s %9s %8s" cell pin placements least on_track mean]
+    dict for {cell pinData} $result {
+        dict for {pin values} $pinData {
+            lassign $values number onNumber worst placements mean
+            puts [format "%-14s %-4s %10d %6d %9d %8.2f" $cell $pin $placements \
+                      $number $onNumber $mean]
+        }
+    }
+    foreach failure $failures {
+        puts stderr $failure
+    }
+    return [expr {[llength $failures] > 0}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::brenk::pinaccess::main $::argv} failed]} {
+        puts stderr "pinaccess.tcl: $failed"
+        exit 2
+    }
+    exit $failed
+}
