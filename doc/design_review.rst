@@ -167,8 +167,10 @@ Brenk architecture that now holds each fix.
        placed by hand first and the least-area static style is the default
        (sections 2, 3, 5.3).
      - ``signoff`` drc, lvs and lef on brk_c2_x1 and the area goal (below
-       32.66 um2). ``signoff`` routed.
-     - covered for brk_c2_x1. Routed open, row ``brenk:routed``.
+       32.66 um2). tests/pinaccess.test runs OpenROAD's pin access on every
+       release cell. ``signoff`` routed.
+     - covered for brk_c2_x1, whose b pin needed Via1 pads before OpenROAD
+       could reach it in every placement. Routed open, row ``brenk:routed``.
    * - R10
      - About 10,000 characterisation transients do not fit 15 minutes on
        2 cores, and the stage budgets added up to 58 of the 60 minutes.
@@ -186,9 +188,12 @@ Brenk architecture that now holds each fix.
      - moderate
      - The block uses tracks at 0.48 um in x and 0.42 um in y, and every pin
        holds a Via1 on at least one track (section 2).
-     - A tcltest of the LEF writer against the block's track file, and
-       ``signoff`` routed.
-     - open, block not routed. Row ``brenk:routed``.
+     - tests/lef.test on the via fit that the LEF property states.
+       tests/pinaccess.test places every release cell in every phase against
+       route/tracks.tcl and against the platform's file, and checks the
+       stated tracks against OpenROAD's access points. ``signoff`` routed.
+     - covered for the cells, open for the block, which is not routed. Row
+       ``brenk:routed``.
    * - R12
      - The npn13G2 and its keep-out need about 7.32 um by 7.73 um, which is
        taller than two rows, and the NWell of neighbouring cells intrudes.

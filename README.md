@@ -45,7 +45,45 @@ at a set number of time points and the run then fails. Each Magic test file
 runs under a limit on Tcl commands (BRENK_TEST_COMMANDS, 3,000,000 by default),
 past which it stops with status 124.
 
-## 3. Sign-off
+## 3. Routing
+
+Every signal pin is a Metal1 shape that holds a Via1 on at least one vertical
+Metal2 track of the kit's technology LEF. These tracks lie at 0.48 um pitch
+from x = 0, so they fall on whole sites in every placement. The LEF property
+brenkPinTracks lists, per pin, each such track and the range of via centres
+on it, in um inside the cell. For example `b:0.96@1.720-2.085,1.92@2.085`
+gives a Via1 on the track at x = 0.96 um with its centre anywhere from
+y = 1.720 to 2.085 um, and one on the track at x = 1.92 um at y = 2.085 um.
+A via counts when its Metal1 pad (that of Via1_XX or Via1_YX) lies inside the
+pin's metal, one of its Metal2 pads keeps 0.21 um from the cell's Metal2, and
+a Metal2 wire can leave it to the top or the bottom edge of the cell.
+
+A block should lay Metal2 and Metal4 at 0.48 um, as route/tracks.tcl does.
+The ORFS platform's own make_tracks.tcl lays them at 0.42 um, which meets the
+site grid only at every seventh site. On that grid the router still reaches
+every pin, but in some placements only off the tracks, as it does for the
+kit's own cells.
+
+tests/pinaccess.test runs OpenROAD's pin access (`pin_access`, signal
+routing on Metal2 to Metal5) on every cell of cells/release.tcl, placed
+between sg13g2_inv_1 and sg13g2_nand2_1 in every phase against both track
+files: each Metal2 phase in x, each Metal1 phase in y and each of the four
+orientations. That is 224 placements on the platform's tracks and 4 on the
+block's. The test fails on any router error, such as DRT-0073, and on a pin
+with fewer than two access points in any placement, or with fewer than two
+on a Metal2 track on the block's grid. Placements take rows that start on a
+Metal1 track line and cells on whole sites, so a core origin off that grid
+makes phases that the test does not place. `make pinaccess` prints the
+counts, which were as follows for brk_c2_x1. The platform's tracks took
+65 s on 8 cores and 4.4 minutes on 2.
+
+| Pin | Least, platform tracks | Least, block tracks | On a track, block tracks |
+|-----|------------------------|---------------------|--------------------------|
+| a   | 3                      | 12                  | 4                        |
+| b   | 3                      | 4                   | 4                        |
+| q   | 3                      | 5                   | 5                        |
+
+## 4. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make test` runs
