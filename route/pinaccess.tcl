@@ -190,6 +190,10 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
     set nets {}
     set rows {}
     set plan [dict create]
+    set macros [dict create]
+    foreach cell $cells {
+        dict set macros $cell [macro [file join $lefFolder $cell.lef] $cell]
+    }
     set rowCount [expr {2 * $yCount}]
     set dieWidth 0
     set index 0
@@ -200,7 +204,7 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
         lappend rows [list $row $y $rowOrient]
         set x 0
         foreach cell $cells {
-            lassign [macro [file join $lefFolder $cell.lef] $cell] body width pins
+            lassign [dict get $macros $cell] body width pins
             for {set phase 0} {$phase < $xCount} {incr phase} {
                 foreach mirror {0 1} {
                     set master ${cell}__pa$index
@@ -292,7 +296,14 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
 # ----------------------------------------------------------------------------
 
 proc ::brenk::pinaccess::run {folder} {
-    if {[catch {exec which openroad}]} {
+    set found 0
+    foreach directory [split $::env(PATH) :] {
+        if {$directory ne "" && [file executable [file join $directory openroad]]} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
         error "openroad is not on PATH"
     }
     set here [pwd]
