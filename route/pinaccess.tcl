@@ -29,6 +29,16 @@ proc ::brenk::pinaccess::gcd {a b} {
     return $a
 }
 
+proc ::brenk::pinaccess::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$what $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::brenk::pinaccess::platform {} {
     set flow /opt/orfs/flow
     if {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne ""} {
@@ -43,12 +53,7 @@ proc ::brenk::pinaccess::platform {} {
 
 # make_tracks lines as {layer {xoffset xpitch yoffset ypitch}} in nm
 proc ::brenk::pinaccess::tracks {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "track file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "track file"]
     set grid [dict create]
     set lineNumber 0
     foreach line [split $text "\n"] {
@@ -90,12 +95,7 @@ proc ::brenk::pinaccess::tracks {path} {
 
 # Cell names of the release file's generator calls
 proc ::brenk::pinaccess::release_cells {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "release file $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "release file"]
     set cells {}
     foreach line [split $text "\n"] {
         if {![regexp {^\s*brenk::} $line]} continue
@@ -114,12 +114,7 @@ proc ::brenk::pinaccess::release_cells {path} {
 proc ::brenk::pinaccess::macro {path cell} {
     variable height
     variable site
-    if {![file isfile $path] || ![file readable $path]} {
-        error "LEF $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "LEF"]
     set lines [split $text "\n"]
     set first [lsearch -regexp $lines "^MACRO\\s+$cell\\s*\$"]
     set last [lsearch -regexp $lines "^END\\s+$cell\\s*\$"]
