@@ -586,9 +586,8 @@ proc ::brenk::char::run_corners {arc netlist cornerNames runFolder} {
 # Command line
 # ----------------------------------------------------------------------------
 
-# Command-line options over their defaults, with the checks that every
-# characterisation command shares
-proc ::brenk::char::parse_options {options arguments} {
+# Command-line options over their defaults, refusing unknown ones
+proc ::brenk::char::options_over {options arguments} {
     if {[llength $arguments] % 2} {
         error "options come in pairs: [join [dict keys $options]]"
     }
@@ -598,6 +597,12 @@ proc ::brenk::char::parse_options {options arguments} {
         }
         dict set options $key $value
     }
+    return $options
+}
+
+# The same, with the checks that every characterisation command shares
+proc ::brenk::char::parse_options {options arguments} {
+    set options [options_over $options $arguments]
     if {[dict get $options -netlist] eq ""} {
         error "-netlist is required"
     }

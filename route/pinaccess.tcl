@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char arc.tcl]
+
 namespace eval ::brenk::pinaccess {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -455,15 +457,7 @@ proc ::brenk::pinaccess::main {arguments} {
         -threads  2 \
         -least    2 \
         -on_track 0]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: $arguments"
-    }
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            error "unknown option $option"
-        }
-        dict set options $option $value
-    }
+    set options [::brenk::char::options_over $options $arguments]
     foreach option {-threads -least -on_track} {
         if {![string is integer -strict [dict get $options $option]]
             || [dict get $options $option] < 0} {

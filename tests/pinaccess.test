@@ -304,6 +304,22 @@ test pinaccess-5.9 {two points on a track pass and one fails} -body {
 } -result {{c pin b has 1 access points on a Metal2 track (at least 2)}}
 
 # ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+test pinaccess-5.10 {an unknown option is refused} -body {
+    ::brenk::pinaccess::main {-colour red}
+} -returnCodes error -match glob -result {unknown option -colour (known: *)}
+
+test pinaccess-5.11 {a thread count that is no whole number is refused} -body {
+    ::brenk::pinaccess::main {-threads 1.5}
+} -returnCodes error -result {-threads wants a whole number}
+
+test pinaccess-5.12 {a negative least count is refused} -body {
+    ::brenk::pinaccess::main {-least -1}
+} -returnCodes error -result {-least wants a whole number}
+
+# ----------------------------------------------------------------------------
 # OpenROAD
 # ----------------------------------------------------------------------------
 
