@@ -4,18 +4,15 @@
 
 package require Tcl 8.6
 
+if {[info commands ::brenk::table::corner] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] tcl brenk table.tcl]
+}
+if {[info commands ::brenk::files::write] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] tcl brenk files.tcl]
+}
+
 namespace eval ::brenk::char {
     variable kit ihp-sg13g2
-
-    # Liberty grid, ns and pF as in the kit's own tables
-    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads {0.001  0.0234 0.039 0.0648 0.108  0.18  0.3}
-
-    # Corners
-    variable corners {
-        typ_1p20V_25C   {mos mos_tt  hbt hbt_typ  vdd 1.2   temp 25}
-        slow_1p08V_125C {mos mos_ss  hbt hbt_wcs  vdd 1.08  temp 125}
-    }
 
     # Stimulus timing, s
     variable sideStart   0.1e-9
@@ -130,14 +127,6 @@ proc ::brenk::char::ngspice_netlist {text cell} {
 # Deck
 # ----------------------------------------------------------------------------
 
-proc ::brenk::char::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        error "unknown corner $name (known: [join [dict keys $corners] {, }])"
-    }
-    return [dict get $corners $name]
-}
-
 # A plain decimal or exponent number, as ngspice prints it. Tcl's own
 # string is double would also take nan and inf.
 proc ::brenk::char::is_number {value} {
@@ -162,8 +151,6 @@ proc ::brenk::char::deck_head {title corner netlistPath} {
 # arc holds cell, pin, edge, output, output_edge, start and side, where start
 # gives every input's level at time 0 and side the levels it then moves to.
 proc ::brenk::char::deck {arc cornerName ports netlistPath} {
-    variable slews
-    variable loads
     variable sideStart
     variable edgeStart
     variable settleBase
@@ -174,8 +161,10 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     variable slewLow
     variable slewHigh
 
-    set corner [corner $cornerName]
-    set vdd [dict get $corner vdd]
+    set slews  [::brenk::table::slews]
+    set loads  [::brenk::table::loads]
+    set corner [::brenk::table::corner $cornerName]
+    set vdd    [dict get $corner vdd]
     dict with arc {}
 
     if {$edge ni {rise fall} || $output_edge ni {rise fall}} {
@@ -460,6 +449,20 @@ proc ::brenk::char::prepare {arc cornerName netlist folder} {
     return $deckPath
 }
 
+# The first executable file of this name on PATH, or an empty string
+proc ::brenk::char::program {name} {
+    if {![info exists ::env(PATH)]} {
+        return ""
+    }
+    foreach folder [split $::env(PATH) :] {
+        set path [file join [expr {$folder eq "" ? "." : $folder}] $name]
+        if {[file isfile $path] && [file executable $path]} {
+            return [file normalize $path]
+        }
+    }
+    return ""
+}
+
 # Runs every deck as its own ngspice process, all at once, and waits for
 # each. Jobs are {name deckPath ...}; the log lands beside each deck.
 # Returns per name either {ok log seconds} or {error message}. Nothing is
@@ -469,16 +472,23 @@ proc ::brenk::char::run_decks {jobs} {
     variable kit
     variable state
 
-    set ::env(PDK) $kit
-    set ::env(OMP_NUM_THREADS) 1
+    set ngspice [program ngspice]
     array unset state
     set here [pwd]
     foreach {name deckPath} $jobs {
         set state($name,deck) $deckPath
+        if {$ngspice eq ""} {
+            set state($name,result) [list error "ngspice did not start: ngspice is not on PATH"]
+            continue
+        }
 
-        # ngspice reads .spiceinit from its working folder
+        # ngspice reads .spiceinit from its working folder. PDK and the
+        # thread count are set for the child alone, through env, so that
+        # the caller's own environment is left as it was.
         cd [file dirname $deckPath]
-        set code [catch {open |[list ngspice -b [file tail $deckPath] 2>@1] r} channel]
+        set code [catch {
+            open |[list env PDK=$kit OMP_NUM_THREADS=1 $ngspice -b [file tail $deckPath] 2>@1] r
+        } channel]
         cd $here
         if {$code} {
             set state($name,result) [list error "ngspice did not start: $channel"]
@@ -528,8 +538,8 @@ proc ::brenk::char::finish {name} {
 
 # One deck per corner, run at once; the tables of each that passed
 proc ::brenk::char::run_corners {arc netlist cornerNames runFolder} {
-    variable slews
-    variable loads
+    set slews [::brenk::table::slews]
+    set loads [::brenk::table::loads]
 
     set jobs {}
     set results {}
@@ -553,7 +563,7 @@ proc ::brenk::char::run_corners {arc netlist cornerNames runFolder} {
             continue
         }
         set folder [file dirname [dict get $jobs $name]]
-        set vdd [dict get [corner $name] vdd]
+        set vdd [dict get [::brenk::table::corner $name] vdd]
         set edge [dict get $arc output_edge]
         set code [catch {
             read_log $log [llength $slews] [llength $loads] $vdd $edge
@@ -600,20 +610,26 @@ proc ::brenk::char::options_over {options arguments} {
     return $options
 }
 
-# The same, with the checks that every characterisation command shares
+# The same, with the checks that every characterisation command shares.
+# Corners may be given by short name and come back by full name.
 proc ::brenk::char::parse_options {options arguments} {
     set options [options_over $options $arguments]
     if {[dict get $options -netlist] eq ""} {
         error "-netlist is required"
     }
+    set names {}
     foreach name [dict get $options -corners] {
-        corner $name
+        set full [dict get [::brenk::table::corner $name] name]
+        if {$full in $names} {
+            error "corner $full is given twice"
+        }
+        lappend names $full
     }
+    dict set options -corners $names
     return $options
 }
 
 proc ::brenk::char::main {arguments} {
-    variable corners
     set options [dict create \
         -netlist "" \
         -cell    brk_c2_x1 \
@@ -623,7 +639,7 @@ proc ::brenk::char::main {arguments} {
         -output_edge rise \
         -start   {a 0 b 0} \
         -side    {b 1} \
-        -corners [dict keys $corners] \
+        -corners [::brenk::table::names] \
         -run     /tmp/brenk_probe]
     set options [parse_options $options $arguments]
     set netlist [dict get $options -netlist]
@@ -644,11 +660,11 @@ proc ::brenk::char::main {arguments} {
             continue
         }
         set path [file join $run $name result.tcl]
-        set channel [open $path w]
+        set lines {}
         dict for {key value} $result {
-            puts $channel [list $key $value]
+            lappend lines [list $key $value]
         }
-        close $channel
+        ::brenk::files::write $path "[join $lines \n]\n"
         set seconds [dict get $result seconds]
         set points  [dict get $result points]
         puts [format "%-16s %8.1f s  %6.3f s per transient  %s" \

@@ -22,7 +22,7 @@ proc ::brenk::bench::prepare {bench cell netlist cornerName folder} {
     if {![file isfile $bench] || ![file readable $bench]} {
         error "bench deck $bench cannot be read"
     }
-    set corner [::brenk::char::corner $cornerName]
+    set corner [::brenk::table::corner $cornerName]
     set channel [open $bench r]
     set body [split [string map {"\r" ""} [read $channel]] "\n"]
     close $channel
@@ -136,7 +136,7 @@ proc ::brenk::bench::main {arguments} {
         -cell    brk_c2_x1 \
         -netlist "" \
         -figures {q_low_pct q_end_pct} \
-        -corners [dict keys $::brenk::char::corners] \
+        -corners [::brenk::table::names] \
         -run     /tmp/brenk_bench]
     set options [::brenk::char::parse_options $options $arguments]
 

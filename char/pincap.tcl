@@ -82,7 +82,7 @@ proc ::brenk::pincap::deck {cell inputs cornerName ports netlistPath} {
     variable start
     variable step
     variable pointFactor
-    set corner [::brenk::char::corner $cornerName]
+    set corner [::brenk::table::corner $cornerName]
     set vdd [dict get $corner vdd]
     set number ::brenk::char::spice_number
 
@@ -324,7 +324,7 @@ proc ::brenk::pincap::run_corners {cell inputs netlist cornerNames runFolder} {
             continue
         }
         set folder [file dirname [dict get $jobs $name]]
-        set vdd [dict get [::brenk::char::corner $name] vdd]
+        set vdd [dict get [::brenk::table::corner $name] vdd]
         if {[catch {read_log $log $inputs $vdd} pins]} {
             dict set ordered $name [list error "$pins (log in $folder)"]
             continue
@@ -376,7 +376,7 @@ proc ::brenk::pincap::main {arguments} {
         -netlist "" \
         -inputs  "" \
         -out     "" \
-        -corners [dict keys $::brenk::char::corners] \
+        -corners [::brenk::table::names] \
         -run     /tmp/brenk_pincap]
     set options [::brenk::char::parse_options $options $arguments]
     set cell    [dict get $options -cell]
@@ -412,10 +412,7 @@ proc ::brenk::pincap::main {arguments} {
     }
     set command [join [list tclsh char/pincap.tcl {*}$arguments]]
     file mkdir [file dirname $out]
-    set channel [open $out.tmp w]
-    puts -nonewline $channel [data_text $command $measured]
-    close $channel
-    file rename -force $out.tmp $out
+    ::brenk::files::write $out [data_text $command $measured]
     puts "wrote $out"
     return 0
 }

@@ -5,6 +5,17 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require brenk
+if {[info commands ::brenk::files::write] eq ""} {
+    source [file join $root tcl brenk files.tcl]
+}
+
+# Byte for byte, so that a view compares equal to its cell's file
+proc copy {source target} {
+    set channel [open $source rb]
+    set bytes [read $channel]
+    close $channel
+    ::brenk::files::write $target $bytes -binary
+}
 
 set folder [file join $root build views]
 set cells $argv
@@ -13,7 +24,7 @@ if {[catch {
     foreach kind {cdl lef v} target {cdl lef verilog} {
         file mkdir [file join $folder $target]
         foreach cell $cells {
-            file copy -force [file join $root build cells $cell $cell.$kind] \
+            copy [file join $root build cells $cell $cell.$kind] \
                 [file join $folder $target $cell.$kind]
         }
     }

@@ -17,7 +17,7 @@ set reversal [file join $root benches reversal.sp]
 set netlists [dict create \
     select_q [file join $root tests cases reversal_select_q.cdl] \
     built    [file join $root cdl brk_c2_x1.cdl]]
-set corners {typ_1p20V_25C slow_1p08V_125C}
+set corners [brenk::table::names]
 
 # Lower limits of the reversal rows, read from the sign-off configuration
 # so that the test cannot drift from it. Only rows with a min are expected.
@@ -161,7 +161,7 @@ test bench-2.4 {the deck is the bench with sign-off's part after its title} -bod
     set path [brenk::bench::prepare $reversal brk_c2_x1 [dict get $netlists built] \
         slow_1p08V_125C $folder]
     set bench [split [contents $reversal] "\n"]
-    set head [brenk::char::deck_head title [brenk::char::corner slow_1p08V_125C] \
+    set head [brenk::char::deck_head title [brenk::table::corner slow_1p08V_125C] \
         [file join $folder brk_c2_x1.spice]]
     set expected [list [lindex $bench 0] {*}[lrange $head 1 end] ".param vdd = 1.08" \
         {*}[lrange $bench 1 end]]

@@ -8,6 +8,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char arc.tcl]
 
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    brenk_chartest_[pid]]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -206,8 +208,21 @@ test char-4.4 {a kit without an ngspice set-up fails} -setup {
 } -returnCodes error -match glob -result {kit nokit has no ngspice set-up at *}
 
 test char-4.5 {an unknown corner fails} -body {
-    brenk::char::corner nokit_1p20V_25C
+    brenk::table::corner nokit_1p20V_25C
 } -returnCodes error -match glob -result {unknown corner nokit_1p20V_25C *}
+
+test char-4.6 {corners may be given by short name and come back by full name} -body {
+    dict get [brenk::char::parse_options {-netlist x.cdl -corners {}} {-corners {slow typ_1p20V_25C}}] \
+        -corners
+} -result {slow_1p08V_125C typ_1p20V_25C}
+
+test char-4.7 {a corner named twice fails} -body {
+    brenk::char::parse_options {-netlist x.cdl -corners {}} {-corners {typ typ_1p20V_25C}}
+} -returnCodes error -result {corner typ_1p20V_25C is given twice}
+
+test char-4.8 {an unknown corner option fails} -body {
+    brenk::char::parse_options {-netlist x.cdl -corners {}} {-corners {typ fast}}
+} -returnCodes error -result {unknown corner fast (known: typ_1p20V_25C or typ, slow_1p08V_125C or slow)}
 
 # ----------------------------------------------------------------------------
 # Point limit, a 2 by 2 grid of brk_c2_x1's schematic in ngspice
@@ -215,19 +230,18 @@ test char-4.5 {an unknown corner fails} -body {
 
 # A transient with its step limit at tstop/1000 needs at least 1001 points
 proc small_grid {limit} {
-    set saved [list $brenk::char::slews $brenk::char::loads $brenk::char::pointLimit]
-    set brenk::char::slews {0.0186 0.0966}
-    set brenk::char::loads {0.001 0.0234}
+    set saved [list $brenk::table::slews $brenk::table::loads $brenk::char::pointLimit]
+    set brenk::table::slews [lrange [brenk::table::slews] 0 1]
+    set brenk::table::loads [lrange [brenk::table::loads] 0 1]
     set brenk::char::pointLimit $limit
     set arc {cell brk_c2_x1 pin a edge rise output q output_edge rise
              start {a 0 b 0} side {b 1}}
-    set run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-                 brenk_chartest_[pid] $limit]
+    set run [file join $::scratch $limit]
     try {
         set results [brenk::char::run_corners $arc [file join $::root cdl brk_c2_x1.cdl] \
                          typ_1p20V_25C $run]
     } finally {
-        lassign $saved brenk::char::slews brenk::char::loads brenk::char::pointLimit
+        lassign $saved brenk::table::slews brenk::table::loads brenk::char::pointLimit
     }
     lassign [dict get $results typ_1p20V_25C] status result
     if {$status eq "error"} {
@@ -251,7 +265,117 @@ test char-5.3 {a transient just past the point limit fails} -body {
 } -match glob -result {error {ngspice, line *: tran simulation interrupted (log in *)}}
 
 # ----------------------------------------------------------------------------
+# ngspice environment, through a stand-in ngspice first on PATH
+# ----------------------------------------------------------------------------
 
+# The stand-in prints what it was given and where it ran
+proc stand_in {} {
+    set folder [file join $::scratch stand_in]
+    file mkdir [file join $folder bin] [file join $folder run]
+    set program [file join $folder bin ngspice]
+    set channel [open $program w]
+    puts $channel "#!/bin/sh"
+    puts $channel {echo "brk_env PDK=${PDK-unset} OMP_NUM_THREADS=${OMP_NUM_THREADS-unset} $* in $(pwd)"}
+    close $channel
+    file attributes $program -permissions 0755
+    set deck [file join $folder run arc.cir]
+    close [open $deck w]
+    return [list [file join $folder bin] $deck]
+}
+
+proc environment {} {
+    lsort -stride 2 [array get ::env]
+}
+
+test char-6.1 {ngspice alone gets PDK and one thread, the caller keeps its own} -setup {
+    set saved [environment]
+    lassign [stand_in] bin deck
+    set env(PATH) $bin:$env(PATH)
+    set env(PDK) caller_pdk
+    unset -nocomplain env(OMP_NUM_THREADS)
+    set before [environment]
+} -body {
+    set results [brenk::char::run_decks [list only $deck]]
+    lassign [dict get $results only] status log
+    list $status [string trim $log] [expr {[environment] eq $before}]
+} -cleanup {
+    array unset env
+    array set env $saved
+} -result [list ok "brk_env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 -b arc.cir in [file join $scratch stand_in run]" 1]
+
+test char-6.2 {ngspice missing from PATH fails every deck} -setup {
+    set saved [environment]
+    lassign [stand_in] bin deck
+    set env(PATH) [file join $scratch stand_in run]
+} -body {
+    brenk::char::run_decks [list first $deck second $deck]
+} -cleanup {
+    array unset env
+    array set env $saved
+} -result {first {error {ngspice did not start: ngspice is not on PATH}} second {error {ngspice did not start: ngspice is not on PATH}}}
+
+# ----------------------------------------------------------------------------
+# Corner table
+# ----------------------------------------------------------------------------
+
+test char-7.1 {a corner is found by its full and by its short name} -body {
+    list [brenk::table::corner typ_1p20V_25C] [expr {[brenk::table::corner slow] eq
+        [brenk::table::corner slow_1p08V_125C]}]
+} -result {{name typ_1p20V_25C short typ process tt vdd 1.2 temp 25 mos mos_tt hbt hbt_typ} 1}
+
+test char-7.2 {the slow corner} -body {
+    brenk::table::corner slow
+} -result {name slow_1p08V_125C short slow process ss vdd 1.08 temp 125 mos mos_ss hbt hbt_wcs}
+
+test char-7.3 {names in table order, full or short} -body {
+    list [brenk::table::names] [brenk::table::names -short]
+} -result {{typ_1p20V_25C slow_1p08V_125C} {typ slow}}
+
+test char-7.4 {an unknown name form fails} -body {
+    brenk::table::names -long
+} -returnCodes error -result {bad form "-long": must be -full or -short}
+
+test char-7.5 {a name differing only in case is unknown} -body {
+    brenk::table::corner TYP
+} -returnCodes error -result {unknown corner TYP (known: typ_1p20V_25C or typ, slow_1p08V_125C or slow)}
+
+test char-7.6 {a missing name fails} -body {
+    brenk::table::corner
+} -returnCodes error -result {wrong # args: should be "brenk::table::corner name"}
+
+test char-7.7 {the grid is 7 slews by 7 loads and 4 constraint steps} -body {
+    list [llength [brenk::table::slews]] [llength [brenk::table::loads]] \
+        [llength [brenk::table::constraint]] [lindex [brenk::table::slews] end] \
+        [lindex [brenk::table::loads] end]
+} -result {7 7 4 2.5074 0.3}
+
+test char-7.8 {the table loads twice in a bare interpreter} -body {
+    set child [interp create]
+    set path [file join $root tcl brenk table.tcl]
+    $child eval [list source $path]
+    $child eval {set ::brenk::table::slews {}}
+    $child eval [list source $path]
+    set said [$child eval {list [::brenk::table::names] [llength [::brenk::table::slews]] \
+        [info commands ::brenk::char::*]}]
+    interp delete $child
+    set said
+} -result {{typ_1p20V_25C slow_1p08V_125C} 7 {}}
+
+test char-7.9 {a table of broken rows fails} -setup {
+    set saved $brenk::table::corners
+    set brenk::table::corners [lrange $saved 0 end-1]
+} -body {
+    brenk::table::corner typ
+} -cleanup {
+    set brenk::table::corners $saved
+} -returnCodes error -result {corner table does not hold whole rows of 7}
+
+# ----------------------------------------------------------------------------
+
+# Run folders stay for a look when a test failed
 set failed $tcltest::numTests(Failed)
+if {!$failed} {
+    file delete -force $scratch
+}
 cleanupTests
 exit [expr {$failed > 0}]

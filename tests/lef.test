@@ -150,4 +150,6 @@ test lef-3.5 {the writer puts sites and points after the SITE line} -body {
     lrange $lines $at [expr {$at + 2}]
 } -result {{  SITE CoreSite ;} {  PROPERTY brenkSites 4 ;} {  PROPERTY brenkPinTracks "a:0.96@1.105" ;}}
 
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -13,8 +13,9 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-set typical {name typ_1p20V_25C process tt vdd 1.2 temp 25}
-set slow    {name slow_1p08V_125C process ss vdd 1.08 temp 125}
+# The table's corner dicts, with keys the writer does not use
+set typical [brenk::table::corner typ]
+set slow    [brenk::table::corner slow]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -374,6 +375,12 @@ test liberty-3.5 {table templates equal the kit's} -body {
         }
     }
 } -result {1 1 1}
+
+test liberty-3.6 {keys of the corner table the writer does not use change nothing} -body {
+    set bare [dict filter $typical key name process vdd temp]
+    list [dict size $bare] [dict size $typical] [expr {
+        [brenk::liberty::library $bare [release]] eq [brenk::liberty::library $typical [release]]}]
+} -result {4 7 1}
 
 # ----------------------------------------------------------------------------
 # Readers

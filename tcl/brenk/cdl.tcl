@@ -2,6 +2,10 @@
 # cdl.tcl   CDL schematic writer
 # ============================================================================
 
+if {[info commands ::brenk::files::write] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] files.tcl]
+}
+
 namespace eval ::brenk::cdl {}
 
 proc ::brenk::cdl::number {value} {
@@ -33,8 +37,5 @@ proc ::brenk::cdl::text {recipe} {
 }
 
 proc ::brenk::cdl::write {recipe path} {
-    set handle [open $path.tmp w]
-    puts -nonewline $handle [text $recipe]
-    close $handle
-    file rename -force $path.tmp $path
+    ::brenk::files::write $path [text $recipe]
 }

@@ -2,6 +2,10 @@
 # lef.tcl   LEF abstract from Magic, with site and track properties
 # ============================================================================
 
+if {[info commands ::brenk::files::write] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] files.tcl]
+}
+
 # Lengths in nm, so that pad edges compare exactly
 namespace eval ::brenk::lef {
     # Metal2 track grid of the kit's technology LEF
@@ -318,8 +322,5 @@ proc ::brenk::lef::write {cell sites path} {
     set text [read $handle]
     close $handle
     file delete $path.magic
-    set handle [open $path.tmp w]
-    puts -nonewline $handle [annotate $text $cell $sites]
-    close $handle
-    file rename -force $path.tmp $path
+    ::brenk::files::write $path [annotate $text $cell $sites]
 }

@@ -2,16 +2,18 @@
 # liberty.tcl   Liberty library writer for Brenk cells
 # ============================================================================
 
+if {[info commands ::brenk::table::corner] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] table.tcl]
+}
+if {[info commands ::brenk::files::write] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] files.tcl]
+}
+
 namespace eval ::brenk::liberty {
     namespace export library write statetable
 
     # Statetable node, kept out of the port names
     variable node IQ
-
-    # Kit index values, from the sg13g2_stdcell libraries
-    variable slews      {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads      {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    variable constraint {0.0186 0.51636 1.263 2.5074}
 }
 
 # ----------------------------------------------------------------------------
@@ -307,9 +309,9 @@ proc ::brenk::liberty::attributes {indent pairs} {
 }
 
 proc ::brenk::liberty::header {corner} {
-    variable slews
-    variable loads
-    variable constraint
+    set slews      [::brenk::table::slews]
+    set loads      [::brenk::table::loads]
+    set constraint [::brenk::table::constraint]
 
     set name [dict get $corner name]
     set vdd  [number [dict get $corner vdd]]
@@ -454,19 +456,10 @@ proc ::brenk::liberty::library {corner cells} {
 }
 
 # The text is made before the file is opened, so a refused cell leaves no
-# file behind, and a reader never sees a half-written library.
+# file behind.
 proc ::brenk::liberty::write {corner cells path} {
     set text [library $corner $cells]
-    set temporary $path.tmp
-    if {[catch {
-        set channel [open $temporary w]
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $path
-    } message]} {
-        catch {close $channel}
-        file delete -force $temporary
+    if {[catch {::brenk::files::write $path $text} message]} {
         fail "cannot write $path: $message"
     }
     return $path
