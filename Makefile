@@ -6,12 +6,18 @@ SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS    := brk_c2_x1
+RELEASE  := cells/release.tcl
 CONFIG   := signoff/brenk.toml
-SOURCES  := brenk.tcl cells/release.tcl $(wildcard tcl/*.tcl tcl/brenk/*.tcl)
+SOURCES  := brenk.tcl $(wildcard cells/*.tcl tcl/*.tcl tcl/brenk/*.tcl)
 CHAR     := $(wildcard char/*.tcl)
 
-.PHONY: all cells extract char views update probe pinaccess unit signoff test clean
+# Cell names from the release file. The list is read when a recipe uses it,
+# so a broken release file stops only the steps that need the cells. Note
+# that $(shell) drops the exit code, so .SHELLSTATUS is checked instead.
+CELLS     = $(strip $(shell tclsh tcl/release_cells.tcl $(RELEASE)) \
+              $(if $(filter 0,$(.SHELLSTATUS)),,$(error cannot read the cell list from $(RELEASE))))
+
+.PHONY: all cells extract char views update probe pinaccess pending unit signoff test clean
 
 all: views
 
@@ -76,6 +82,13 @@ pinaccess:
 	tclsh route/pinaccess.tcl -run build/pinaccess/platform -threads $(THREADS)
 	tclsh route/pinaccess.tcl -tracks route/tracks.tcl -on_track 2 \
 	    -run build/pinaccess/block -threads $(THREADS)
+
+# ----------------------------------------------------------------------------
+# Pending list from its hand-written rows and the release file
+# ----------------------------------------------------------------------------
+
+pending:
+	tclsh tcl/pending.tcl
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off on what was built

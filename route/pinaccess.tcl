@@ -5,6 +5,7 @@
 package require Tcl 8.6
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] char arc.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl brenk release.tcl]
 
 namespace eval ::brenk::pinaccess {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -97,19 +98,7 @@ proc ::brenk::pinaccess::tracks {path} {
 
 # Cell names of the release file's generator calls
 proc ::brenk::pinaccess::release_cells {path} {
-    set text [read_text $path "release file"]
-    set cells {}
-    foreach line [split $text "\n"] {
-        if {![regexp {^\s*brenk::} $line]} continue
-        if {![regexp {\s-name\s+(\S+)} $line -> name]} {
-            error "release line has no -name: [string trim $line]"
-        }
-        lappend cells $name
-    }
-    if {![llength $cells]} {
-        error "release file $path names no cell"
-    }
-    return $cells
+    return [::brenk::release::cells $path]
 }
 
 # The macro's text, width in nm and signal pins

@@ -171,12 +171,16 @@ test pinaccess-3.8 {the release file names its cells} -body {
 
 test pinaccess-3.9 {a release file without cells fails} -body {
     ::brenk::pinaccess::release_cells [write [file join $scratch 3.9.tcl] "# nothing\n"]
-} -returnCodes error -match glob -result {release file * names no cell}
+} -returnCodes error -match glob -result {brenk: release file * builds no cell}
 
 test pinaccess-3.10 {a generator call without a name fails} -body {
     ::brenk::pinaccess::release_cells [write [file join $scratch 3.10.tcl] \
         "brenk::celem -inputs {a b}\n"]
-} -returnCodes error -result {release line has no -name: brenk::celem -inputs {a b}}
+} -returnCodes error -match glob -result {brenk: release file * line 1: brenk::celem has no -name}
+
+test pinaccess-3.11 {a missing release file fails} -body {
+    ::brenk::pinaccess::release_cells [file join $scratch none_release.tcl]
+} -returnCodes error -match glob -result {brenk: release file * cannot be read}
 
 # ----------------------------------------------------------------------------
 # Logs
@@ -384,4 +388,6 @@ test pinaccess-6.4 {every release cell on the platform's own tracks} -body {
 } -result [list $release {}]
 
 file delete -force $scratch
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,3 @@
+# Brace left open on line 3
+brenk::celem -inputs {a b} -style dpl -drive 1 -name brk_c2_x1
+brenk::celem -inputs {a b -style dpl -drive 2 -name brk_c2_x2
