@@ -81,7 +81,7 @@ library (brenk_slow_1p08V_125C) {
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.003907;
+      capacitance        : 0.003903;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }

@@ -81,7 +81,7 @@ library (brenk_typ_1p20V_25C) {
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.003995;
+      capacitance        : 0.003991;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }

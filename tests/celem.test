@@ -91,6 +91,21 @@ proc refused {args} {
     return $message
 }
 
+# The option dict that the checks return, or their refusal
+proc checked {args} {
+    if {[catch {::brenk::options::celem $args} option]} {
+        return "refused: $option"
+    }
+    set picked {}
+    foreach key {inputs style drive load plus reset set out name} {
+        if {![dict exists $option $key]} {
+            return "no $key in $option"
+        }
+        lappend picked $key [dict get $option $key]
+    }
+    return $picked
+}
+
 # Bounding box of each paint layer
 proc paint_of {cell} {
     load $cell -silent
@@ -154,9 +169,13 @@ test celem-1.7 {a style differing in case is unknown} -body {
     refused -inputs {a b} -style DPL -name brk_c2_x1
 } -match glob -result {brenk: brenk::celem: unknown style "DPL"*}
 
-test celem-1.8 {the static style passes the checks and has no recipe yet} -body {
-    refused -inputs {a b} -style static -name brk_c2_x1
-} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x1*}
+test celem-1.8 {the static style passes the checks} -body {
+    checked -inputs {a b} -style static -name brk_c2_x1
+} -result {inputs {a b} style static drive 1 load {} plus {} reset {} set {} out cmos name brk_c2_x1}
+
+test celem-1.9 {the style is static by default} -body {
+    checked -inputs {a b} -name brk_c2_x1
+} -result {inputs {a b} style static drive 1 load {} plus {} reset {} set {} out cmos name brk_c2_x1}
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -175,12 +194,12 @@ test celem-2.3 {no inputs are refused} -body {
 } -result {brenk: brenk::celem: -inputs needs 2 to 4 names, got 0}
 
 test celem-2.4 {two inputs pass the checks} -body {
-    refused -inputs {a b} -style static -drive 2 -name brk_c2_x2
-} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x2*}
+    checked -inputs {a b} -style static -drive 2 -name brk_c2_x2
+} -result {inputs {a b} style static drive 2 load {} plus {} reset {} set {} out cmos name brk_c2_x2}
 
-test celem-2.5 {four inputs pass the checks and have no recipe yet} -body {
-    refused -inputs {a b c d} -style dpl -name brk_c4_x1
-} -match glob -result {brenk: brenk::celem: no recipe yet for dpl4_x1*}
+test celem-2.5 {four inputs pass the checks} -body {
+    checked -inputs {a b c d} -style dpl -name brk_c4_x1
+} -result {inputs {a b c d} style dpl drive 1 load {} plus {} reset {} set {} out cmos name brk_c4_x1}
 
 test celem-2.6 {inputs differing only in case are refused} -body {
     refused -inputs {a A} -style dpl -name brk_c2_x1
@@ -232,8 +251,8 @@ test celem-3.4 {a repeated plus name is refused} -body {
 } -result {brenk: brenk::celem: -plus "b b" repeats an input}
 
 test celem-3.5 {all but one input as plus inputs pass the checks} -body {
-    refused -inputs {a b c} -style dpl -plus {b c} -name brk_c3p_x1
-} -match glob -result {brenk: brenk::celem: no recipe yet for dpl3_plus_x1*}
+    checked -inputs {a b c} -style dpl -plus {b c} -name brk_c3p_x1
+} -result {inputs {a b c} style dpl drive 1 load {} plus {b c} reset {} set {} out cmos name brk_c3p_x1}
 
 # ----------------------------------------------------------------------------
 # Reset and set
@@ -263,13 +282,17 @@ test celem-4.6 {a reset named q is refused} -body {
     refused {*}$c2 -reset q -name brk_c2r_x1
 } -result {brenk: brenk::celem: reset name "q" clashes with port q}
 
-test celem-4.7 {a reset passes the checks and has no recipe yet} -body {
-    refused {*}$c2 -reset rn -name brk_c2r_x1
-} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_reset_x1*}
+test celem-4.7 {a reset passes the checks} -body {
+    checked {*}$c2 -reset rn -name brk_c2r_x1
+} -result {inputs {a b} style dpl drive 1 load {} plus {} reset rn set {} out cmos name brk_c2r_x1}
 
 test celem-4.8 {a reset and a set of two names pass the checks} -body {
-    refused {*}$c2 -reset rn -set sn -name brk_c2rs_x1
-} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_reset_set_x1*}
+    checked {*}$c2 -reset rn -set sn -name brk_c2rs_x1
+} -result {inputs {a b} style dpl drive 1 load {} plus {} reset rn set sn out cmos name brk_c2rs_x1}
+
+test celem-4.9 {a set alone passes the checks} -body {
+    checked {*}$c2 -set sn -name brk_c2s_x1
+} -result {inputs {a b} style dpl drive 1 load {} plus {} reset {} set sn out cmos name brk_c2s_x1}
 
 # ----------------------------------------------------------------------------
 # Drive, load and output stage
@@ -287,8 +310,8 @@ foreach {index load} {2 0 3 -1e-13 4 abc 5 NaN 6 Inf 7 0x10 8 1e-400 9 {}} {
 }
 
 test celem-5.10 {a small positive load passes the checks} -body {
-    refused -inputs {a b} -style dpl -load 1e-15 -name brk_c2_x1
-} -result {brenk: brenk::celem: sizing by -load is not built yet}
+    checked -inputs {a b} -style dpl -load 1e-15 -name brk_c2_x1
+} -result {inputs {a b} style dpl drive {} load 1e-15 plus {} reset {} set {} out cmos name brk_c2_x1}
 
 foreach {index drive} {11 0 12 3 13 8 14 1.0 15 x 16 {}} {
     test celem-5.$index "a drive of \"$drive\" is refused" -body {
@@ -297,12 +320,12 @@ foreach {index drive} {11 0 12 3 13 8 14 1.0 15 x 16 {}} {
 }
 
 test celem-5.17 {drive 2 passes the checks} -body {
-    refused -inputs {a b} -style dpl -drive 2 -name brk_c2_x2
-} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_x2*}
+    checked -inputs {a b} -style dpl -drive 2 -name brk_c2_x2
+} -result {inputs {a b} style dpl drive 2 load {} plus {} reset {} set {} out cmos name brk_c2_x2}
 
 test celem-5.18 {drive 4 passes the checks} -body {
-    refused -inputs {a b} -style static -drive 4 -name brk_c2_x4
-} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x4*}
+    checked -inputs {a b} -style static -drive 4 -name brk_c2_x4
+} -result {inputs {a b} style static drive 4 load {} plus {} reset {} set {} out cmos name brk_c2_x4}
 
 test celem-5.19 {a BiNMOS output on a static body is refused} -body {
     refused -inputs {a b} -style static -out binmos -name brk_c2b_x1
@@ -313,8 +336,12 @@ test celem-5.20 {an unknown output stage is refused} -body {
 } -match glob -result {brenk: brenk::celem: unknown output stage "ttl"*}
 
 test celem-5.21 {a BiNMOS output on a DPL body passes the checks} -body {
-    refused {*}$c2 -out binmos -name brk_c2b_x1
-} -match glob -result {brenk: brenk::celem: no recipe yet for dpl2_binmos_x1*}
+    checked {*}$c2 -out binmos -name brk_c2b_x1
+} -result {inputs {a b} style dpl drive 1 load {} plus {} reset {} set {} out binmos name brk_c2b_x1}
+
+test celem-5.22 {a BiNMOS output without a style takes the DPL body} -body {
+    checked -inputs {a b} -out binmos -name brk_c2b_x1
+} -result {inputs {a b} style dpl drive 1 load {} plus {} reset {} set {} out binmos name brk_c2b_x1}
 
 # ----------------------------------------------------------------------------
 # Cell names
@@ -327,8 +354,8 @@ foreach {index name} {1 sg13g2_c2_x1 2 Sg13G2_c2_x1 3 SG13G2_} {
 }
 
 test celem-6.4 {a name that only contains the kit prefix passes the checks} -body {
-    refused -inputs {a b} -style static -name brk_sg13g2_c2
-} -match glob -result {brenk: brenk::celem: no recipe yet for static2_x1*}
+    checked -inputs {a b} -style static -name brk_sg13g2_c2
+} -result {inputs {a b} style static drive 1 load {} plus {} reset {} set {} out cmos name brk_sg13g2_c2}
 
 test celem-6.5 {a name that is no plain name is refused} -body {
     refused {*}$c2 -name brk-c2
@@ -496,6 +523,11 @@ test celem-7.5 {a second cell shares the device cells of the first} -setup {
         [lmap cell {brk_c2_x1 brk_c2t_x1} {dict exists $::brenk::recipes $cell}]
 } -result {1 1 {1 1}}
 
+# The refusal comes from the recipe step, after every option check passed
+test celem-7.6 {a combination without a recipe is refused and leaves nothing behind} -body {
+    refused -inputs {a b c d} -style dpl -name brk_c4_x1
+} -match glob -result {brenk: brenk::celem: no recipe yet for dpl4_x1*}
+
 # ----------------------------------------------------------------------------
 # Names already taken
 # ----------------------------------------------------------------------------
@@ -577,7 +609,7 @@ proc gds_boxes {path structure layer datatype} {
     return [lsort $boxes]
 }
 
-test celem-10.1 {a cell whose build folder was moved still writes its pSD strip} -setup {
+test celem-9.1 {a cell whose build folder was moved still writes its pSD strip} -setup {
     set saved $::brenk::build
     set first [file join [file dirname $scratch] first_[pid]]
     set moved [file join [file dirname $scratch] moved_[pid]]
@@ -602,7 +634,7 @@ test celem-10.1 {a cell whose build folder was moved still writes its pSD strip}
     file delete -force $first $moved
 } -result {0 {{-0.030 -0.180 8.190 0.180} {-0.070 1.760 8.230 3.600}}}
 
-test celem-10.2 {the GDS reader finds no strip where the layer differs} -body {
+test celem-9.2 {the GDS reader finds no strip where the layer differs} -body {
     set path [file join $scratch brk_c2_x1 brk_c2_x1.gds]
     build_c2
     list [gds_boxes $path brk_c2_x1 14 1] [gds_boxes $path nokit_cell 14 0]
@@ -650,45 +682,114 @@ proc run {name text {environment {}}} {
     return [list $status [string map {\t " "} [lindex $lines end]]]
 }
 
-test celem-9.1 {a passing file ends with status 0} -body {
+test celem-10.1 {a passing file ends with status 0} -body {
     run pass.test "$head\ntest t-1 {} -body {expr {1 + 1}} -result 2\n$tail"
 } -result {0 {pass.test: Total 1 Passed 1 Skipped 0 Failed 0}}
 
-test celem-9.2 {a failing test ends with status 1} -body {
+test celem-10.2 {a failing test ends with status 1} -body {
     run fail.test "$head\ntest t-1 {} -body {expr {1 + 1}} -result 3\n$tail"
 } -result {1 {fail.test: Total 1 Passed 0 Skipped 0 Failed 1}}
 
-test celem-9.3 {an error before the summary ends with status 3} -body {
+test celem-10.3 {an error before the summary ends with status 3} -body {
     lindex [run broken.test "$head\nerror {broken file}\n$tail"] 0
 } -result 3
 
-test celem-9.4 {a file that loops for ever is stopped at the command limit} -body {
+test celem-10.4 {a file that loops for ever is stopped at the command limit} -body {
     run loop.test "while 1 {incr i}\nexit 0" {BRENK_TEST_COMMANDS=100000}
 } -match glob -result {124 {magic.sh: */loop.test stopped after 100000 commands}}
 
-test celem-9.7 {a file of about 3000 commands passes a limit of 30000} -body {
+test celem-10.5 {a file of about 3000 commands passes a limit of 30000} -body {
     run short.test "for {set i 0} {\$i < 1000} {incr i} {set j \$i}\nexit 0" \
         {BRENK_TEST_COMMANDS=30000}
 } -result {0 {}}
 
-test celem-9.8 {a file of about 3000 commands is stopped at a limit of 300} -body {
+test celem-10.6 {a file of about 3000 commands is stopped at a limit of 300} -body {
     run short.test "for {set i 0} {\$i < 1000} {incr i} {set j \$i}\nexit 0" \
         {BRENK_TEST_COMMANDS=300}
 } -match glob -result {124 {magic.sh: */short.test stopped after 300 commands}}
 
-test celem-9.9 {a file that ends without exit ends with status 3} -body {
+test celem-10.7 {a file that ends without exit ends with status 3} -body {
     lindex [run open.test "set j 1"] 0
 } -result 3
 
-test celem-9.5 {a missing file ends with an error} -body {
+test celem-10.8 {a missing file ends with an error} -body {
     lindex [run absent.test {}] 0
 } -result 1
 
-test celem-9.6 {a missing kit ends with an error} -body {
+test celem-10.9 {a missing kit ends with an error} -body {
     run kit.test "$head\n$tail" {PDK_ROOT=/tmp/nokit}
 } -result {1 {missing kit file: /tmp/nokit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}}
 
 file delete -force $samples
+
+# ----------------------------------------------------------------------------
+# Read-only GDS
+# ----------------------------------------------------------------------------
+
+# A one-rectangle cell written to GDS and then dropped from Magic
+proc tiny_gds {} {
+    set path [file join $::scratch tiny.gds]
+    load brenk_tiny -silent
+    box values 0 0 0.5 0.5
+    paint m1
+    gds write $path
+    load brenk_tiny_other -silent
+    cellname delete brenk_tiny -noprompt
+    cellname delete brenk_tiny_other -noprompt
+    return $path
+}
+
+proc drop_tiny {} {
+    foreach cell {brenk_tiny brenk_tiny_other} {
+        if {$cell in [cellname list allcells]} {
+            catch {cellname delete $cell -noprompt}
+        }
+    }
+}
+
+test celem-11.1 {a read-only GDS read leaves the flag off as it found it} -setup {
+    set path [tiny_gds]
+    gds readonly false
+} -body {
+    brenk::draw::read_gds_readonly $path
+    list [gds readonly] [expr {"brenk_tiny" in [cellname list allcells]}]
+} -cleanup {
+    drop_tiny
+} -result {0 1}
+
+test celem-11.2 {a read-only GDS read leaves the flag on as it found it} -setup {
+    set path [tiny_gds]
+    gds readonly true
+} -body {
+    brenk::draw::read_gds_readonly $path
+    gds readonly
+} -cleanup {
+    gds readonly false
+    drop_tiny
+} -result 1
+
+test celem-11.3 {a read that fails passes its error on and restores the flag} -setup {
+    set path [tiny_gds]
+    gds readonly false
+    substitute gds {
+        if {[lindex $args 0] eq "read"} {
+            error "read failed"
+        }
+        gds_real {*}$args
+    }
+} -body {
+    list [catch {brenk::draw::read_gds_readonly $path} message] $message [gds_real readonly]
+} -cleanup {
+    restore gds
+    drop_tiny
+} -result {1 {read failed} 0}
+
+test celem-11.4 {a missing GDS file is refused and the flag is not touched} -setup {
+    gds readonly false
+} -body {
+    list [catch {brenk::draw::read_gds_readonly [file join $scratch absent.gds]} message] \
+        $message [gds readonly]
+} -match glob -result {1 {brenk: GDS file */absent.gds cannot be read} 0}
 
 # ----------------------------------------------------------------------------
 

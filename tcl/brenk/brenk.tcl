@@ -18,8 +18,16 @@ proc ::brenk::fail {message} {
     return -code error -errorcode {BRENK} "brenk: $message"
 }
 
-foreach part {options recipe sticks cdl lef liberty verilog views} {
+foreach part {table files release options recipe place cdl lef liberty verilog views} {
     source [file join $::brenk::home $part.tcl]
+}
+
+# Cell families, one file each beside the release file
+namespace eval ::brenk::cells {}
+foreach path [lsort [glob -directory [file join $::brenk::root cells] *.tcl]] {
+    if {[file tail $path] ne "release.tcl"} {
+        source $path
+    }
 }
 
 # Drawing needs Magic; the writers and option checks load anywhere

@@ -13,15 +13,6 @@ namespace eval ::brenk::draw {
     variable contact    0.16
     variable tie_pitch  0.48
     variable psd        {1.76 3.60 0.07}
-
-    # wiring, um
-    variable m1_width   0.16
-    variable m2_width   0.20
-    variable via        0.19
-    variable poly_pad   0.30
-    variable gate_half  0.065
-    variable m1_area    0.0925
-
 }
 
 # ----------------------------------------------------------------------------
@@ -32,29 +23,11 @@ proc ::brenk::draw::um {value} {
     return [format %.3f $value]
 }
 
-# Outward to the 5 nm grid
-proc ::brenk::draw::snap {value direction} {
-    if {$direction eq "floor"} {
-        return [expr {floor($value / 0.005 + 1e-6) * 0.005}]
-    }
-    return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
-}
-
 proc ::brenk::draw::rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
-}
-
-proc ::brenk::draw::level {levels value} {
-    if {[dict exists $levels $value]} {
-        return [dict get $levels $value]
-    }
-    if {![string is double -strict $value]} {
-        ::brenk::fail "stick level \"$value\" is not defined"
-    }
-    return $value
 }
 
 # Netlists and GDS readers fold case, so Cell and cell count as one
@@ -72,6 +45,22 @@ proc ::brenk::draw::exists {name} {
         }
     }
     return 0
+}
+
+# The kit's device GDS is read with Magic's read-only flag, so that Magic
+# writes its geometry back unchanged. The flag goes back to its old value on
+# every path, since it would otherwise hold for every later GDS read.
+proc ::brenk::draw::read_gds_readonly {path} {
+    if {![file readable $path]} {
+        ::brenk::fail "GDS file $path cannot be read"
+    }
+    set before [gds readonly]
+    gds readonly true
+    try {
+        gds read $path
+    } finally {
+        gds readonly $before
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -123,7 +112,7 @@ proc ::brenk::draw::psd_hint {width} {
 }
 
 # ----------------------------------------------------------------------------
-# Devices
+# Devices and paint
 # ----------------------------------------------------------------------------
 
 proc ::brenk::draw::device {name model width length x y} {
@@ -140,168 +129,25 @@ proc ::brenk::draw::device {name model width length x y} {
     select clear
 }
 
-# Devices of every chain, and the channel poly that joins a column's gates
-proc ::brenk::draw::chains {chains devices} {
-    variable gate_half
+# Shapes of a plan, in nm. Cuts go last, so that later paint never clips
+# a cut.
+proc ::brenk::draw::paint_plan {plan devices} {
     set table [dict create]
     foreach device $devices {
         dict set table [lindex $device 0] $device
     }
-    foreach chain $chains {
-        set x [dict get $chain x]
-        lassign [dict get $chain n] nwidth ny
-        lassign [dict get $chain p] pwidth py
-        foreach column [dict get $chain columns] {
-            set gate [expr {$x + 0.255}]
-            foreach name $column centre [list $py $ny] {
-                if {![dict exists $table $name]} {
-                    ::brenk::fail "stick names device $name, which the\
-                        recipe lacks"
-                }
-                lassign [dict get $table $name] - model - - - - width length
-                device $name $model $width $length $gate $centre
-                dict unset table $name
-            }
-            set top [expr {$ny + $nwidth / 2.0}]
-            set bottom [expr {$py - $pwidth / 2.0}]
-            rect poly [expr {$gate - $gate_half}] $top \
-                [expr {$gate + $gate_half}] $bottom
-            set x [expr {$x + 0.51}]
+    foreach placed [dict get $plan devices] {
+        lassign $placed name x y
+        lassign [dict get $table $name] - model - - - - width length
+        device $name $model $width $length [expr {$x / 1000.0}] [expr {$y / 1000.0}]
+    }
+    foreach layer {poly m1 m2 pc via1} {
+        foreach shape [dict get $plan $layer] {
+            lassign [lindex $shape 1] x1 y1 x2 y2
+            rect $layer [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}] \
+                [expr {$x2 / 1000.0}] [expr {$y2 / 1000.0}]
         }
     }
-    if {[dict size $table]} {
-        ::brenk::fail "recipe devices [dict keys $table] have no place in\
-            the stick"
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Wiring
-# ----------------------------------------------------------------------------
-
-proc ::brenk::draw::wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    if {$y1 == $y2} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
-    } elseif {$x1 == $x2} {
-        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
-    } else {
-        ::brenk::fail "wire from $x1,$y1 to $x2,$y2 is not straight"
-    }
-}
-
-# Via1 on a track gets its Metal1 end caps along the track. On a diffusion
-# node it stands on the node's pad, widened to hold it.
-proc ::brenk::draw::via {x y node grow} {
-    variable via
-    variable m2_width
-    variable m1_area
-    set half [expr {$via / 2.0}]
-    set long [expr {$half + 0.05}]
-    set short [expr {$half + 0.01}]
-    if {$node eq ""} {
-        rect m1 [expr {$x - $long}] [expr {$y - $short}] \
-            [expr {$x + $long}] [expr {$y + $short}]
-    } else {
-        set x1 [expr {min($x - $short, $node - 0.13)}]
-        set x2 [expr {max($x + $short, $node + 0.13)}]
-        set y1 [expr {$y - $long}]
-        set y2 [expr {$y + $long}]
-        set width [expr {$x2 - $x1}]
-        set height [expr {$y2 - $y1}]
-        # A pad that only carries a via is too small for Metal1's area rule
-        switch -- $grow {
-            up    {set y2 [expr {$y1 + max($height, $m1_area / $width)}]}
-            down  {set y1 [expr {$y2 - max($height, $m1_area / $width)}]}
-            left  {set x1 [expr {$x2 - max($width, $m1_area / $height)}]}
-            right {set x2 [expr {$x1 + max($width, $m1_area / $height)}]}
-            "" {}
-            default {::brenk::fail "via pad cannot grow \"$grow\""}
-        }
-        rect m1 [snap $x1 floor] [snap $y1 floor] [snap $x2 ceil] [snap $y2 ceil]
-    }
-    rect m2 [expr {$x - $m2_width / 2.0}] [expr {$y - $long}] \
-        [expr {$x + $m2_width / 2.0}] [expr {$y + $long}]
-    # Magic cuts Via1 inside a 5 nm border of the via1 area
-    set area [expr {$half + 0.005}]
-    rect via1 [expr {$x - $area}] [expr {$y - $area}] \
-        [expr {$x + $area}] [expr {$y + $area}]
-}
-
-proc ::brenk::draw::poly_contact {x y} {
-    variable poly_pad
-    variable contact
-    set pad [expr {$poly_pad / 2.0}]
-    set half [expr {$contact / 2.0}]
-    rect poly [expr {$x - $pad}] [expr {$y - $pad}] \
-        [expr {$x + $pad}] [expr {$y + $pad}]
-    rect m1 [expr {$x - $half - 0.05}] [expr {$y - $half}] \
-        [expr {$x + $half + 0.05}] [expr {$y + $half}]
-    rect pc [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc ::brenk::draw::routes {levels routes} {
-    variable m1_width
-    variable m2_width
-    variable via
-    set pins {}
-    set contacts {}
-    foreach route $routes {
-        set kind [lindex $route 0]
-        set values [lrange $route 2 end]
-        switch -- $kind {
-            m1 {
-                lassign $values x1 y1 x2 y2 width
-                if {$width eq ""} {set width $m1_width}
-                wire m1 $width $x1 [level $levels $y1] $x2 [level $levels $y2]
-            }
-            m1r {
-                lassign $values x1 y1 x2 y2
-                rect m1 $x1 [level $levels $y1] $x2 [level $levels $y2]
-            }
-            m2 {
-                lassign $values x y1 y2
-                set low [expr {min([level $levels $y1], [level $levels $y2])}]
-                set high [expr {max([level $levels $y1], [level $levels $y2])}]
-                set cap [expr {$via / 2.0 + 0.05}]
-                rect m2 [expr {$x - $m2_width / 2.0}] [expr {$low - $cap}] \
-                    [expr {$x + $m2_width / 2.0}] [expr {$high + $cap}]
-            }
-            via {
-                lassign $values x y node grow
-                lappend contacts [list via $x [level $levels $y] $node $grow]
-            }
-            pc {
-                lassign $values x y
-                lappend contacts [list pc $x [level $levels $y]]
-            }
-            poly {
-                lassign $values x1 y1 x2 y2
-                rect poly $x1 [level $levels $y1] $x2 [level $levels $y2]
-            }
-            pin {
-                lassign $values x1 y1 x2 y2
-                rect m1 $x1 [level $levels $y1] $x2 [level $levels $y2]
-                lappend pins [list [lindex $route 1] $x1 \
-                    [level $levels $y1] $x2 [level $levels $y2]]
-            }
-            default {
-                ::brenk::fail "unknown stick route kind \"$kind\""
-            }
-        }
-    }
-
-    # Contacts go last, so that later paint never clips a cut
-    foreach contact $contacts {
-        switch -- [lindex $contact 0] {
-            via {via {*}[lrange $contact 1 end]}
-            pc  {poly_contact {*}[lrange $contact 1 end]}
-        }
-    }
-    return $pins
 }
 
 # ----------------------------------------------------------------------------
@@ -352,43 +198,27 @@ proc ::brenk::draw::pins {pins ports output width} {
 # Whole cell
 # ----------------------------------------------------------------------------
 
-# Net names in a stick follow the canonical inputs a and b
-proc ::brenk::draw::rename_nets {stick inputs} {
-    set map {}
-    foreach canonical {a b c d} input $inputs {
-        if {$input eq ""} break
-        lappend map $canonical $input ${canonical}_n ${input}_n
-    }
-    set routes {}
-    foreach route [dict get $stick routes] {
-        set net [lindex $route 1]
-        if {[dict exists $map $net]} {
-            set route [lreplace $route 1 1 [dict get $map $net]]
-        }
-        lappend routes $route
-    }
-    dict set stick routes $routes
-    return $stick
-}
-
 proc ::brenk::draw::cell {recipe cellname} {
     variable site
-    set stick [rename_nets [::brenk::sticks::get [dict get $recipe stick]] \
-                   [dict get $recipe inputs]]
-    set width [expr {[dict get $stick sites] * $site}]
+    set family [dict get $recipe family]
+    set plan [::brenk::place::plan $recipe [::brenk::cells::${family}::stick $recipe]]
+    set width [expr {[dict get $plan width] / 1000.0}]
 
     load $cellname -silent
     box values 0 0 0 0
     template $width
     psd_hint $width
-    chains [dict get $stick chains] [dict get $recipe devices]
-    set pins [routes [dict get $stick levels] [dict get $stick routes]]
-    pins $pins [dict get $recipe ports] \
-        [dict get $recipe function output] $width
+    paint_plan $plan [dict get $recipe devices]
+    set pins [lmap pin [dict get $plan pins] {
+        lassign $pin net x1 y1 x2 y2
+        list $net [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}] \
+            [expr {$x2 / 1000.0}] [expr {$y2 / 1000.0}]
+    }]
+    pins $pins [dict get $recipe ports] [dict get $recipe function output] $width
 
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
     select clear
-    return [dict create width $width sites [dict get $stick sites]]
+    return [dict create width $width sites [dict get $plan sites]]
 }

@@ -3,6 +3,7 @@
 # ============================================================================
 
 namespace eval ::brenk::recipe {
+    namespace export device
     variable nmos sg13_lv_nmos
     variable pmos sg13_lv_pmos
     variable length 0.13
@@ -17,63 +18,6 @@ proc ::brenk::recipe::device {name type drain gate source width} {
         return [list $name $nmos $drain $gate $source VSS $width $length]
     }
     return [list $name $pmos $drain $gate $source VDD $width $length]
-}
-
-# ----------------------------------------------------------------------------
-# Output stage
-# ----------------------------------------------------------------------------
-
-# Drive 1 is the output inverter of the kit's sg13g2_inv_1, so that a cell
-# of drive 1 compares with the kit's _1 cells. Returns the N and P widths.
-proc ::brenk::recipe::output_stage {drive} {
-    switch -- $drive {
-        1 {return {0.74 1.12}}
-    }
-    ::brenk::fail "no output stage for drive $drive"
-}
-
-# ----------------------------------------------------------------------------
-# DPL C-element, two inputs
-# ----------------------------------------------------------------------------
-
-# The carry multiplexer of the DPL adder with its carry input tied to its
-# own state: x = qi ? nor(a, b) : nand(a, b), q = not x. The select pair
-# (qi, sn) comes from its own inverters on x, never from the loaded pin q.
-# Taking the select complement from x itself leaves x stuck near 0.6 V
-# until qi flips, because the gate that passes the new level turns off as
-# x moves.
-proc ::brenk::recipe::dpl2 {inputs} {
-    lassign $inputs a b
-    set an ${a}_n
-    set bn ${b}_n
-    set wn  0.40
-    set wp  0.36
-    lassign [output_stage 1] won wop
-    set devices [list \
-        [device MPia p $an $a VDD $wp] \
-        [device MNia n $an $a VSS $wn] \
-        [device MPib p $bn $b VDD $wp] \
-        [device MNib n $bn $b VSS $wn] \
-        [device MPn1 p nand $an $bn $wp] \
-        [device MNn1 n nand $b $an $wn] \
-        [device MPn2 p nand $a $an $wp] \
-        [device MNn2 n nand $bn $bn $wn] \
-        [device MNr1 n nor $an $bn $wn] \
-        [device MPr1 p nor $b $an $wp] \
-        [device MNr2 n nor $a $an $wn] \
-        [device MPr2 p nor $bn $bn $wp] \
-        [device MPm1 p x sn nor $wp] \
-        [device MNm1 n x qi nor $wn] \
-        [device MPm2 p x qi nand $wp] \
-        [device MNm2 n x sn nand $wn] \
-        [device MPs p sn qi VDD $wp] \
-        [device MNs n sn qi VSS $wn] \
-        [device MPf p qi x VDD $wp] \
-        [device MNf n qi x VSS $wn] \
-        [device MPo p q x VDD $wop] \
-        [device MNo n q x VSS $won] \
-    ]
-    return $devices
 }
 
 # ----------------------------------------------------------------------------
@@ -98,13 +42,8 @@ proc ::brenk::recipe::celem {option} {
     }
     append key _x[dict get $option drive]
 
-    switch -- $key {
-        dpl2_x1 {set devices [dpl2 $inputs]}
-        default {
-            ::brenk::fail "brenk::celem: no recipe yet for $key\
-                (built: dpl2_x1)"
-        }
-    }
+    set family [family $key]
+    set devices [::brenk::cells::${family}::recipe $option]
 
     set function [dict create kind celem inputs $inputs \
                       plus [dict get $option plus] \
@@ -112,6 +51,23 @@ proc ::brenk::recipe::celem {option} {
                       set [dict get $option set] output q]
     set ports [concat $inputs [dict get $option reset] [dict get $option set] \
                    q VDD VSS]
-    return [dict create name $name function $function ports $ports \
-                devices $devices stick $key inputs $inputs]
+    set recipe [dict create name $name function $function ports $ports \
+                    devices $devices family $family key $key inputs $inputs \
+                    drive [dict get $option drive]]
+    dict set recipe arcs [::brenk::cells::${family}::arcs $recipe]
+    return $recipe
+}
+
+# The family file under cells/ that builds this variant
+proc ::brenk::recipe::family {key} {
+    set built {}
+    foreach family [lsort [namespace children ::brenk::cells]] {
+        set variants [${family}::variants]
+        if {$key in $variants} {
+            return [namespace tail $family]
+        }
+        lappend built {*}$variants
+    }
+    ::brenk::fail "brenk::celem: no recipe yet for $key\
+        (built: [join [lsort $built] {, }])"
 }

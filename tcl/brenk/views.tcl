@@ -4,10 +4,6 @@
 
 namespace eval ::brenk {
     namespace export celem views
-    variable corners {
-        typ  {name typ_1p20V_25C process tt vdd 1.2 temp 25}
-        slow {name slow_1p08V_125C process ss vdd 1.08 temp 125}
-    }
 }
 
 # ----------------------------------------------------------------------------
@@ -65,10 +61,11 @@ proc ::brenk::terminals {recipe net} {
 }
 
 # Draw under a scratch name and write the files into a staging folder that
-# replaces the cell's folder only when they are all written. On any failure
-# the staging folder goes, and so does every Magic cell that is new since
-# the call began, which covers the device cells gencell made for it. Device
-# cells that existed before are kept because another cell may use them.
+# takes the cell folder's place only when they are all written. On any
+# failure the staging folder goes, and so does every Magic cell that is new
+# since the call began, which covers the device cells gencell made for it.
+# Device cells that existed before are kept because another cell may use
+# them.
 proc ::brenk::make {recipe} {
     variable build
     set name    [dict get $recipe name]
@@ -86,35 +83,20 @@ proc ::brenk::make {recipe} {
         dict set recipe sites [dict get $shape sites]
         dict set recipe width [dict get $shape width]
 
-        foreach {kind path} [list \
-                gds  [file join $staging $name.gds] \
-                cdl  [file join $staging $name.cdl] \
-                lef  [file join $staging $name.lef] \
-                v    [file join $staging $name.v] \
-                dict [file join $staging $name.recipe]] {
-            switch -- $kind {
-                gds {
-                    gds write $path.tmp
-                    file rename -force $path.tmp $path
-                }
-                cdl {::brenk::cdl::write $recipe $path}
-                lef {::brenk::lef::write $name [dict get $recipe sites] $path}
-                v   {::brenk::verilog::write [view_cell $recipe {}] $path}
-                dict {
-                    set handle [open $path.tmp w]
-                    puts $handle "# $name recipe, written by the Brenk generator"
-                    puts $handle [dict remove $recipe devices]
-                    puts $handle [list devices [dict get $recipe devices]]
-                    close $handle
-                    file rename -force $path.tmp $path
-                }
-            }
-        }
+        set base [file join $staging $name]
+        gds write $base.gds.tmp
+        file rename -force $base.gds.tmp $base.gds
+        ::brenk::cdl::write $recipe $base.cdl
+        ::brenk::lef::write $name [dict get $recipe sites] $base.lef
+        ::brenk::verilog::write [view_cell $recipe {}] $base.v
+        ::brenk::files::write $base.recipe [join [list \
+            "# $name recipe, written by the Brenk generator" \
+            [dict remove $recipe devices] \
+            [list devices [dict get $recipe devices]] ""] \n]
 
         save_mag $name $staging
 
-        file delete -force $folder
-        file rename $staging $folder
+        ::brenk::files::swap $staging $folder
         foreach cell [concat [cellname list children $name] $name] {
             cellname filepath $cell $folder
         }
@@ -201,7 +183,6 @@ proc ::brenk::read_dict {path what} {
 # Liberty for each corner from the built recipes and the measured pin
 # capacitances in build/char/CELL.tcl.
 proc ::brenk::views {args} {
-    variable corners
     variable build
     variable root
     set cells {}
@@ -223,15 +204,15 @@ proc ::brenk::views {args} {
     if {![llength $cells]} {
         ::brenk::fail "brenk::views: name at least one cell"
     }
+    set infos {}
     foreach corner $chosen {
-        if {![dict exists $corners $corner]} {
-            ::brenk::fail "brenk::views: unknown corner \"$corner\"\
-                (typ or slow)"
+        if {[catch {::brenk::table::corner $corner} info]} {
+            ::brenk::fail "brenk::views: $info"
         }
+        lappend infos $info
     }
     file mkdir [file join $folder lib]
-    foreach corner $chosen {
-        set info [dict get $corners $corner]
+    foreach info $infos {
         set library {}
         foreach cell $cells {
             set recipe [read_dict [file join $build $cell $cell.recipe] recipe]

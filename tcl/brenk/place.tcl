@@ -1,0 +1,1080 @@
+# ============================================================================
+# place.tcl   Placement and wiring of a symbolic stick, in nm
+# ============================================================================
+
+namespace eval ::brenk::place {
+    # row template
+    variable site        480
+    variable height      3780
+    variable rail        220
+
+    # N and P device centres of each row style
+    variable rows {
+        logic   {n 925  p 2490}
+        output  {n 960  p 2635}
+    }
+
+    # gate matrix, as the kit's device generator draws it
+    variable pitch       510
+    variable gate        255
+    variable gate_half   65
+    variable node_half   130
+    variable node_inset  70
+
+    # Metal1, Metal2, Via1 and poly contacts
+    variable m1_width    160
+    variable m1_space    180
+    variable m1_area     92500
+    variable m2_pitch    480
+    variable m2_width    200
+    variable cut_half    100
+    variable pad_long    145
+    variable pad_short   105
+    variable poly_half   150
+    variable contact     80
+    variable pc_long     130
+
+    # A via pad on an outer track keeps 0.195 um from the rail
+    variable rail_track  300
+
+    # A poly bar above the P row keeps this much from its diffusion
+    variable bar_space   100
+
+    # The outer diffusion nodes keep this much from the cell edge
+    variable edge        300
+
+    # A jumper's Via1 may stand this far beside the node it serves, so that
+    # its pad, widened over the node, keeps 0.235 um from the next node
+    variable reach       90
+
+    # An output pin pad keeps this much from the output devices' diffusion
+    variable pin_inset   110
+}
+
+proc ::brenk::place::fail {message} {
+    return -code error -errorcode {BRENK} "brenk: $message"
+}
+
+# ----------------------------------------------------------------------------
+# Rectangles
+# ----------------------------------------------------------------------------
+
+proc ::brenk::place::snap {value direction} {
+    if {$direction eq "floor"} {
+        return [expr {int(floor($value / 5.0 + 1e-9)) * 5}]
+    }
+    return [expr {int(ceil($value / 5.0 - 1e-9)) * 5}]
+}
+
+# Euclidean gap between two rectangles {x1 y1 x2 y2}; 0 when they touch
+proc ::brenk::place::gap {first second} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {sqrt($dx * $dx + $dy * $dy)}]
+}
+
+proc ::brenk::place::wire {x1 y1 x2 y2 width} {
+    set half [expr {$width / 2}]
+    return [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+}
+
+# True when the rectangle keeps the Metal1 space from every shape of
+# another net
+proc ::brenk::place::clear {rect net} {
+    variable state
+    variable m1_space
+    foreach shape $state(m1) {
+        lassign $shape other box
+        if {$other ne $net && [gap $rect $box] < $m1_space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Shapes of kind "drawn" are painted; rails and node metal come with the
+# row template and the devices, and only guide the routing
+proc ::brenk::place::add {layer net rect {kind drawn}} {
+    variable state
+    lappend state($layer) [list $net $rect $kind]
+}
+
+proc ::brenk::place::drawn {layer} {
+    variable state
+    return [lmap shape $state($layer) {
+        if {[lindex $shape 2] ne "drawn"} continue
+        lrange $shape 0 1
+    }]
+}
+
+# ----------------------------------------------------------------------------
+# Chains
+# ----------------------------------------------------------------------------
+
+# Diffusion nodes of one chain, left to right. Neighbouring devices share a
+# terminal; where they share both, the node between them is the drain of the
+# left one. A lone device has its source on the left.
+proc ::brenk::place::chain_nets {names table} {
+    set devices [lmap name $names {dict get $table $name}]
+    if {[llength $devices] == 1} {
+        lassign [lindex $devices 0] - - drain - source
+        return [list $source $drain]
+    }
+    set shared {}
+    foreach left [lrange $devices 0 end-1] right [lrange $devices 1 end] {
+        lassign $left name - drain - source
+        lassign $right other - rdrain - rsource
+        if {$drain in [list $rdrain $rsource]} {
+            lappend shared $drain
+        } elseif {$source in [list $rdrain $rsource]} {
+            lappend shared $source
+        } else {
+            fail "devices $name and $other share no diffusion node"
+        }
+    }
+    lassign [lindex $devices 0] - - drain - source
+    set nets [list [expr {$drain eq [lindex $shared 0] ? $source : $drain}]]
+    lappend nets {*}$shared
+    lassign [lindex $devices end] - - drain - source
+    lappend nets [expr {$drain eq [lindex $shared end] ? $source : $drain}]
+
+    # Each device must span the two nodes beside it
+    foreach device $devices left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
+        lassign $device name - drain - source
+        if {[lsort [list $drain $source]] ne [lsort [list $left $right]]} {
+            fail "device $name does not continue the diffusion of its chain"
+        }
+    }
+    return $nets
+}
+
+# Every column as {pDevice nDevice}; every chain gets its node nets, gate
+# nets and widths
+proc ::brenk::place::chains {stick devices} {
+    variable rows
+    set table [dict create]
+    foreach device $devices {
+        dict set table [lindex $device 0] $device
+    }
+    set used {}
+    set result {}
+    foreach columns [dict get $stick chains] style [dict get $stick rows] {
+        if {![dict exists $rows $style]} {
+            fail "stick names row style \"$style\" (known: [dict keys $rows])"
+        }
+        set pnames {}
+        set nnames {}
+        set gates {}
+        foreach column $columns {
+            if {[llength $column] != 2} {
+                fail "stick column \"$column\" is not a P and an N device"
+            }
+            lassign $column pname nname
+            foreach name $column {
+                if {![dict exists $table $name]} {
+                    fail "stick names device $name, which the recipe lacks"
+                }
+                if {$name in $used} {
+                    fail "stick places device $name twice"
+                }
+                lappend used $name
+            }
+            set pgate [lindex [dict get $table $pname] 3]
+            set ngate [lindex [dict get $table $nname] 3]
+            if {$pgate ne $ngate} {
+                fail "column $pname $nname has gates $pgate and $ngate"
+            }
+            lappend pnames $pname
+            lappend nnames $nname
+            lappend gates $pgate
+        }
+        foreach side {p n} names [list $pnames $nnames] {
+            set widths [lsort -unique [lmap name $names {lindex [dict get $table $name] 6}]]
+            if {[llength $widths] != 1} {
+                fail "the $side devices of chain [join $names] differ in width"
+            }
+            dict set chain $side [dict create nets [chain_nets $names $table] \
+                width [expr {round([lindex $widths 0] * 1000)}] \
+                centre [dict get $rows $style $side]]
+        }
+        dict set chain columns $columns
+        dict set chain gates $gates
+        dict set chain style $style
+        lappend result $chain
+    }
+    set missing [lsearch -all -inline -not -regexp [dict keys $table] \
+                     "^([join $used |])\$"]
+    if {[llength $missing]} {
+        fail "recipe devices [join $missing] have no place in the stick"
+    }
+    return $result
+}
+
+proc ::brenk::place::nearest_column {x} {
+    variable m2_pitch
+    return [expr {int(round(double($x) / $m2_pitch)) * $m2_pitch}]
+}
+
+# Each chain starts at the first 5 nm step past the one before it at which
+# every node that a jumper serves lies within reach of a Metal2 column
+proc ::brenk::place::positions {chains jumpers} {
+    variable edge
+    variable pitch
+    variable reach
+    variable m2_pitch
+    set starts {}
+    set earliest $edge
+    foreach chain $chains index [lsearch -all $chains *] {
+        set count [llength [dict get $chain columns]]
+        set served [lsort -unique [lmap key $jumpers {
+            lassign $key chainIndex node
+            if {$chainIndex != $index} continue
+            set node
+        }]]
+        set found ""
+        for {set step 0} {$step <= $m2_pitch / 5} {incr step} {
+            set start [expr {$earliest + 5 * $step}]
+            set fits 1
+            foreach node $served {
+                set x [expr {$start + $node * $pitch}]
+                if {abs($x - [nearest_column $x]) > $reach} {
+                    set fits 0
+                    break
+                }
+            }
+            if {$fits} {
+                set found $start
+                break
+            }
+        }
+        if {$found eq ""} {
+            fail "chain [expr {$index + 1}]: no position puts its jumper nodes\
+                within reach of a Metal2 column"
+        }
+        lappend starts $found
+        set earliest [expr {$found + ($count + 1) * $pitch}]
+    }
+    return $starts
+}
+
+
+# ----------------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------------
+
+# Tracks by name. The outer tracks sit a fixed distance from the rails, and
+# the channel tracks around the middle of the logic rows' channel, one via
+# pad and one wire apart.
+proc ::brenk::place::levels {chains} {
+    variable height
+    variable rail
+    variable rail_track
+    variable pad_short
+    variable m1_width
+    variable m1_space
+    variable bar_space
+    variable poly_half
+    set pitch [expr {$pad_short + $m1_width / 2 + $m1_space}]
+    set ntop {}
+    set pbottom {}
+    set ptop {}
+    foreach chain $chains {
+        if {[dict get $chain style] ne "logic"} continue
+        lappend ntop [expr {[dict get $chain n centre] + [dict get $chain n width] / 2}]
+        lappend pbottom [expr {[dict get $chain p centre] - [dict get $chain p width] / 2}]
+        lappend ptop [expr {[dict get $chain p centre] + [dict get $chain p width] / 2}]
+    }
+    if {![llength $ntop]} {
+        fail "stick has no chain in a logic row"
+    }
+    set middle [snap [expr {([tcl::mathfunc::max {*}$ntop] \
+                             + [tcl::mathfunc::min {*}$pbottom]) / 2.0}] ceil]
+    set top [expr {$height - $rail - $rail_track}]
+    return [dict create \
+        B1    [expr {$rail + $rail_track}] \
+        C1    [expr {$middle - $pitch}] \
+        C2    $middle \
+        C3    [expr {$middle + $pitch}] \
+        T1    [expr {$top - $pitch}] \
+        T2    $top \
+        above [expr {[tcl::mathfunc::max {*}$ptop] + $bar_space + $poly_half}]]
+}
+
+# Tracks in the same gap between rows and rails, bottom to top
+proc ::brenk::place::neighbours {track} {
+    foreach group {{B1} {C1 C2 C3} {T1 T2}} {
+        set index [lsearch -exact $group $track]
+        if {$index >= 0} {
+            return [list [lrange $group 0 $index-1] [lrange $group $index+1 end]]
+        }
+    }
+    return {{} {}}
+}
+
+# Track a node of the net goes to: the net's track nearest the node's row
+proc ::brenk::place::target {nets levels net side} {
+    set tracks [value [value $nets $net {}] track {}]
+    if {![llength $tracks]} {
+        return ""
+    }
+    set row [expr {$side eq "p" ? [dict get $levels T1] : [dict get $levels B1]}]
+    set best [lindex $tracks 0]
+    foreach track $tracks {
+        if {abs([dict get $levels $track] - $row) < abs([dict get $levels $best] - $row)} {
+            set best $track
+        }
+    }
+    return $best
+}
+
+proc ::brenk::place::value {table key default} {
+    if {[dict exists $table $key]} {
+        return [dict get $table $key]
+    }
+    return $default
+}
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+# Node metal of a diffusion node, as the device generator draws it
+proc ::brenk::place::node_metal {x centre width} {
+    variable node_half
+    variable node_inset
+    set half [expr {$width / 2 - $node_inset}]
+    return [list [expr {$x - $node_half}] [expr {$centre - $half}] \
+                [expr {$x + $node_half}] [expr {$centre + $half}]]
+}
+
+proc ::brenk::place::cell_width {chains starts} {
+    variable pitch
+    variable edge
+    variable site
+    set right [expr {[lindex $starts end] \
+                         + [llength [dict get [lindex $chains end] columns]] * $pitch + $edge}]
+    return [expr {int(ceil(double($right) / $site)) * $site}]
+}
+
+# Shapes of the whole cell, in nm. Placement and routing repeat until the
+# nodes that need jumpers stay the same, because the chain positions follow
+# those nodes.
+proc ::brenk::place::plan {recipe stick} {
+    variable site
+    variable m2_pitch
+    set chains [chains $stick [dict get $recipe devices]]
+    set levels [levels $chains]
+    set nets [dict get $stick nets]
+    dict for {net spec} $nets {
+        foreach track [value $spec track {}] {
+            if {![dict exists $levels $track] || $track eq "above"} {
+                fail "net $net names track \"$track\" (known: B1 C1 C2 C3 T1 T2)"
+            }
+        }
+    }
+
+    set jumpers {}
+    set settled 0
+    for {set round 0} {$round < 4 && !$settled} {incr round} {
+        set starts [positions $chains $jumpers]
+        set width [cell_width $chains $starts]
+        set found [lsort [route $chains $starts $levels $nets $width 1]]
+        set settled [expr {$found eq $jumpers}]
+        set jumpers $found
+    }
+    if {!$settled} {
+        fail "chain positions and jumpers do not settle"
+    }
+    set plan [route $chains $starts $levels $nets $width 0]
+    foreach column [dict get $plan columns] {
+        if {$column < $m2_pitch || $column > $width - $m2_pitch} {
+            fail "Metal2 column at [expr {$column / 1000.0}] um lies on the cell edge"
+        }
+    }
+    dict set plan width $width
+    dict set plan sites [expr {$width / $site}]
+    return $plan
+}
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+
+# With decideOnly set, returns only the {chain node} keys of the nodes that
+# need a jumper
+proc ::brenk::place::route {chains starts levels nets width decideOnly} {
+    variable state
+    variable height
+    variable rail
+    variable pitch
+    variable gate
+    variable gate_half
+    variable m1_width
+    variable pad_long
+    variable pad_short
+    variable pc_long
+    variable poly_half
+    variable m1_space
+
+    array unset state
+    foreach part {m1 m2 poly pc via1 devices vias pins columns jumpers} {
+        set state($part) {}
+    }
+    set state(features) [dict create]
+    set state(width) $width
+
+    # Rails
+    add m1 VSS [list 0 [expr {-$rail}] $width $rail] template
+    add m1 VDD [list 0 [expr {$height - $rail}] $width [expr {$height + $rail}]] template
+
+    # Devices, gate poly and node metal
+    set nodes {}
+    set gates {}
+    foreach chain $chains start $starts index [lsearch -all $chains *] {
+        set ny [dict get $chain n centre]
+        set py [dict get $chain p centre]
+        set nw [dict get $chain n width]
+        set pw [dict get $chain p width]
+        set x [expr {$start + $gate}]
+        foreach column [dict get $chain columns] net [dict get $chain gates] {
+            lassign $column pname nname
+            lappend state(devices) [list $pname $x $py] [list $nname $x $ny]
+            add poly $net [list [expr {$x - $gate_half}] [expr {$ny + $nw / 2}] \
+                               [expr {$x + $gate_half}] [expr {$py - $pw / 2}]]
+            lappend gates [list $x $net]
+            incr x $pitch
+        }
+        set x $start
+        set number 0
+        foreach pnet [dict get $chain p nets] nnet [dict get $chain n nets] {
+            lappend nodes [list $index $number $x p $pnet $py $pw] \
+                          [list $index $number $x n $nnet $ny $nw]
+            add m1 $pnet [node_metal $x $py $pw] device
+            add m1 $nnet [node_metal $x $ny $nw] device
+            incr x $pitch
+            incr number
+        }
+    }
+
+    # Rail straps
+    foreach node $nodes {
+        lassign $node - - x side net centre width
+        lassign [node_metal $x $centre $width] x1 y1 x2 y2
+        if {$net eq "VDD" && $side eq "p"} {
+            add m1 VDD [list $x1 $y1 $x2 $height]
+        } elseif {$net eq "VSS" && $side eq "n"} {
+            add m1 VSS [list $x1 0 $x2 $y2]
+        } elseif {$net in {VDD VSS}} {
+            fail "$net reaches the [string toupper $side] row at [um $x] um"
+        }
+    }
+
+    gate_contacts $gates $nets $levels
+
+    # Decide each node's way to its track against estimated track lines
+    set saved $state(m1)
+    dict for {key span} [estimate $nodes $nets $levels] {
+        lassign $key net track
+        lassign $span x1 x2
+        set y [dict get $levels $track]
+        add m1 $net [list $x1 [expr {$y - $m1_width / 2}] $x2 [expr {$y + $m1_width / 2}]]
+    }
+    set decisions [decide $nodes $nets $levels]
+    set state(m1) $saved
+    if {$decideOnly} {
+        return [lmap decision $decisions {
+            if {[lindex $decision 0] ne "jumper"} continue
+            lrange [lindex $decision 1] 0 1
+        }]
+    }
+
+    foreach decision $decisions {
+        connect {*}$decision $nets $levels
+    }
+    links $nets $levels
+
+    # Track lines and the Metal1 pads of track vias
+    dict for {key span} [spans] {
+        lassign $key net track
+        lassign $span x1 x2
+        set y [dict get $levels $track]
+        add m1 $net [wire $x1 $y $x2 $y $m1_width]
+    }
+    foreach via $state(vias) {
+        lassign $via net x y node
+        if {$node eq ""} {
+            add m1 $net [list [expr {$x - $pad_long}] [expr {$y - $pad_short}] \
+                             [expr {$x + $pad_long}] [expr {$y + $pad_short}]]
+        }
+    }
+
+    pins $nets $levels $chains
+    node_pads
+    notches $levels
+
+    return [dict create devices $state(devices) m1 [drawn m1] m2 [drawn m2] \
+                poly [drawn poly] pc [drawn pc] via1 [drawn via1] \
+                pins $state(pins) jumpers $state(jumpers) \
+                columns $state(columns) levels $levels starts $starts]
+}
+
+proc ::brenk::place::um {value} {
+    return [format %.3f [expr {$value / 1000.0}]]
+}
+
+proc ::brenk::place::feature {net track x kind {from ""}} {
+    variable state
+    dict lappend state(features) $net [list $track $x $kind $from]
+}
+
+# Left and right ends of each net's features on each track
+proc ::brenk::place::spans {} {
+    variable state
+    set lines [dict create]
+    dict for {net items} $state(features) {
+        foreach item $items {
+            lassign $item track x
+            widen lines [list $net $track] $x $x
+        }
+    }
+    return $lines
+}
+
+proc ::brenk::place::widen {name key x1 x2} {
+    upvar 1 $name table
+    if {[dict exists $table $key]} {
+        lassign [dict get $table $key] old1 old2
+        set x1 [expr {min($x1, $old1)}]
+        set x2 [expr {max($x2, $old2)}]
+    }
+    dict set table $key [list $x1 $x2]
+}
+
+# A poly contact on the track at every gate of the net, or one on a poly
+# bar that joins all its gates, midway between its first two gates
+proc ::brenk::place::gate_contacts {gates nets levels} {
+    variable state
+    variable gate_half
+    variable poly_half
+    set names [lsort -unique [lmap item $gates {lindex $item 1}]]
+    foreach net $names {
+        set spec [value $nets $net {}]
+        set columns [lmap item $gates {
+            if {[lindex $item 1] ne $net} continue
+            lindex $item 0
+        }]
+        set tracks [value $spec track {}]
+        set bar [value $spec bar ""]
+        if {$bar ni {"" above track}} {
+            fail "net $net has bar \"$bar\" (above or track)"
+        }
+        if {$bar eq "" && [llength $tracks] != 1} {
+            fail "net $net drives gates but has no bar and not one track"
+        }
+        if {$bar eq "track" && [llength $tracks] != 1} {
+            fail "net $net has a bar on its track but not one track"
+        }
+        if {$bar eq ""} {
+            foreach x $columns {
+                contact $net $x [dict get $levels $tracks]
+                feature $net $tracks $x contact
+            }
+            continue
+        }
+
+        set x1 [tcl::mathfunc::min {*}$columns]
+        set x2 [tcl::mathfunc::max {*}$columns]
+        foreach item $gates {
+            lassign $item x other
+            if {$other ne $net && $x > $x1 && $x < $x2} {
+                fail "the poly bar of $net crosses the gate of $other"
+            }
+        }
+        set level [expr {$bar eq "above" ? [dict get $levels above] \
+                             : [dict get $levels $tracks]}]
+        add poly $net [list [expr {$x1 - $gate_half}] [expr {$level - $poly_half}] \
+                           [expr {$x2 + $gate_half}] [expr {$level + $poly_half}]]
+        set first [lsort -integer $columns]
+        set middle [snap [expr {([lindex $first 0] + [lindex $first 1]) / 2.0}] ceil]
+        contact $net $middle $level
+        if {$bar eq "above"} {
+            set state(above,$net) [list $middle $level]
+        } else {
+            feature $net $tracks $middle contact
+        }
+    }
+}
+
+proc ::brenk::place::contact {net x y} {
+    variable poly_half
+    variable pc_long
+    variable contact
+    add poly $net [list [expr {$x - $poly_half}] [expr {$y - $poly_half}] \
+                       [expr {$x + $poly_half}] [expr {$y + $poly_half}]]
+    add m1 $net [list [expr {$x - $pc_long}] [expr {$y - $contact}] \
+                     [expr {$x + $pc_long}] [expr {$y + $contact}]]
+    add pc $net [list [expr {$x - $contact}] [expr {$y - $contact}] \
+                     [expr {$x + $contact}] [expr {$y + $contact}]]
+}
+
+# Track lines as far as the contacts and the nodes that will reach them
+proc ::brenk::place::estimate {nodes nets levels} {
+    variable state
+    variable pc_long
+    variable pad_long
+    set table [dict create]
+    dict for {net items} $state(features) {
+        foreach item $items {
+            lassign $item track x
+            widen table [list $net $track] [expr {$x - $pc_long}] [expr {$x + $pc_long}]
+        }
+    }
+    foreach node $nodes {
+        lassign $node - - x side net
+        set track [target $nets $levels $net $side]
+        if {$track ne ""} {
+            widen table [list $net $track] [expr {$x - $pad_long}] [expr {$x + $pad_long}]
+        }
+    }
+    return $table
+}
+
+# Nodes of one net in one column reach the net's track in Metal1 when
+# nothing of another net lies in the way. Otherwise one jumper serves them
+# all. A net with no track joins its N and P node by a strap.
+proc ::brenk::place::decide {nodes nets levels} {
+    variable m1_width
+    set groups [dict create]
+    foreach node $nodes {
+        lassign $node index number x side net
+        if {$net in {VDD VSS}} continue
+        dict lappend groups [list $index $number $net] $node
+    }
+    set decisions {}
+    dict for {key group} $groups {
+        set net [lindex $key 2]
+        set x [lindex $group 0 2]
+        if {![llength [value [value $nets $net {}] track {}]]} {
+            if {[lsort [lmap node $group {lindex $node 3}]] ne {n p}} {
+                fail "net $net has a lone node at [um $x] um and no track"
+            }
+            lappend decisions [list strap $key $group {}]
+            continue
+        }
+        set direct {}
+        foreach node $group {
+            lassign $node - - x side - centre
+            set track [target $nets $levels $net $side]
+            set rect [wire $x $centre $x [dict get $levels $track] $m1_width]
+            dict set direct $side [expr {[clear $rect $net] ? $track : ""}]
+        }
+        set kind [expr {"" in [dict values $direct] ? "jumper" : "direct"}]
+        lappend decisions [list $kind $key $group $direct]
+    }
+    return $decisions
+}
+
+proc ::brenk::place::connect {kind key group direct nets levels} {
+    variable state
+    variable m1_width
+    variable pad_long
+    variable pad_short
+    variable m1_space
+    lassign $key index number net
+    set x [lindex $group 0 2]
+    switch -- $kind {
+        strap {
+            set metals [lmap node $group {
+                lassign $node - - x - - centre width
+                node_metal $x $centre $width
+            }]
+            set y1 [tcl::mathfunc::min {*}[lmap metal $metals {lindex $metal 3}]]
+            set y2 [tcl::mathfunc::max {*}[lmap metal $metals {lindex $metal 1}]]
+            set rect [list [lindex $metals 0 0] $y1 [lindex $metals 0 2] $y2]
+            if {![clear $rect $net]} {
+                fail "net $net: the strap at [um $x] um is blocked"
+            }
+            add m1 $net $rect
+            set state(strap,$net) $group
+        }
+        direct {
+            foreach node $group {
+                lassign $node - - x side - centre
+                vertical $net $x $centre [dict get $direct $side] $levels
+            }
+        }
+        jumper {
+            lappend state(jumpers) [list $index $number]
+            set column [nearest_column $x]
+            set track [target $nets $levels $net [lindex $group 0 3]]
+            set level [dict get $levels $track]
+
+            # A track via this close to a node via would leave a Metal1
+            # gap under the space rule, so that node takes Metal1 instead
+            set ys {}
+            set crowded ""
+            foreach node $group {
+                lassign $node - - nx side - centre
+                lappend ys $centre
+                lappend state(vias) [list $net $column $centre $nx $side]
+                if {abs($level - $centre) < $pad_long + $pad_short + $m1_space} {
+                    set crowded $node
+                }
+            }
+            if {$crowded eq ""} {
+                lappend ys $level
+                lappend state(vias) [list $net $column $level "" ""]
+                feature $net $track $column via
+            } else {
+                lassign $crowded - - nx side - centre
+                if {[dict get $direct $side] eq ""} {
+                    fail "net $net: the track via at [um $column] um crowds a\
+                        node via that has no Metal1 way to the track"
+                }
+                vertical $net $nx $centre $track $levels
+            }
+            jumper $net $column $ys
+        }
+    }
+}
+
+proc ::brenk::place::vertical {net x centre track levels} {
+    variable m1_width
+    set level [dict get $levels $track]
+    add m1 $net [wire $x $centre $x $level $m1_width]
+    feature $net $track $x vertical [expr {$centre < $level ? "below" : "above"}]
+}
+
+proc ::brenk::place::jumper {net column ys} {
+    variable state
+    variable m2_width
+    variable pad_long
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $pad_long}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $pad_long}]
+    if {![free $column $y1 $y2]} {
+        fail "net $net: Metal2 column at [um $column] um is taken"
+    }
+    lappend state(columns) $column
+    add m2 $net [list [expr {$column - $m2_width / 2}] $y1 \
+                     [expr {$column + $m2_width / 2}] $y2]
+}
+
+# A Metal2 column is free between two heights when no jumper on it comes
+# within the Metal2 space
+proc ::brenk::place::free {column y1 y2} {
+    variable state
+    variable m2_width
+    foreach shape $state(m2) {
+        lassign $shape - box
+        lassign $box x1 low x2 high
+        if {$x1 < $column && $x2 > $column && $y1 < $high + 210 && $y2 > $low - 210} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# A net on two tracks gets a jumper between them, on the free column
+# nearest the middle of the stretch the two lines share
+proc ::brenk::place::links {nets levels} {
+    variable state
+    variable m2_pitch
+    variable pad_long
+    set lines [spans]
+    dict for {net spec} $nets {
+        set tracks [value $spec track {}]
+        if {[llength $tracks] < 2} continue
+        if {[llength $tracks] > 2} {
+            fail "net $net names more than two tracks"
+        }
+        foreach track $tracks {
+            if {![dict exists $lines [list $net $track]]} {
+                fail "net $net has nothing on track $track"
+            }
+        }
+        lassign $tracks first second
+        lassign [dict get $lines [list $net $first]] a1 a2
+        lassign [dict get $lines [list $net $second]] b1 b2
+        set low [expr {max($a1, $b1)}]
+        set high [expr {min($a2, $b2)}]
+        set y1 [dict get $levels $first]
+        set y2 [dict get $levels $second]
+        set bottom [expr {min($y1, $y2) - $pad_long}]
+        set top [expr {max($y1, $y2) + $pad_long}]
+        set best ""
+        for {set column [expr {int(ceil(double($low) / $m2_pitch)) * $m2_pitch}]} \
+                {$column <= $high} {incr column $m2_pitch} {
+            if {![free $column $bottom $top]} continue
+            set distance [expr {abs(2 * $column - $low - $high)}]
+            if {$best eq "" || $distance < [lindex $best 1]} {
+                set best [list $column $distance]
+            }
+        }
+        if {$best eq ""} {
+            fail "net $net: no free Metal2 column joins tracks $first and $second"
+        }
+        set column [lindex $best 0]
+        jumper $net $column [list $y1 $y2]
+        foreach track $tracks {
+            lappend state(vias) [list $net $column [dict get $levels $track] "" ""]
+            feature $net $track $column via
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+# A track pin is its track line, with Via1 pads on every free Metal2
+# column along it. A pad pin fills the free Metal1 above its contact up to
+# the rail's space. An output pin is a pad beside the output strap.
+proc ::brenk::place::pins {nets levels chains} {
+    variable state
+    dict for {net spec} $nets {
+        switch -- [value $spec pin ""] {
+            "" {}
+            track  {track_pin $net [value $spec track {}] $levels}
+            pad    {pad_pin $net}
+            output {output_pin $net $chains}
+            default {
+                fail "net $net has pin \"[dict get $spec pin]\" (track, pad or output)"
+            }
+        }
+    }
+}
+
+proc ::brenk::place::track_pin {net tracks levels} {
+    variable state
+    variable m2_pitch
+    variable pad_long
+    variable pad_short
+    variable pc_long
+    variable m1_width
+    if {[llength $tracks] != 1} {
+        fail "net $net: a track pin needs one track"
+    }
+    set level [dict get $levels $tracks]
+    set key [list $net $tracks]
+    set lines [spans]
+    if {![dict exists $lines $key]} {
+        fail "net $net has nothing on its pin track"
+    }
+    lassign [dict get $lines $key] x1 x2
+    set half [expr {$m1_width / 2}]
+    foreach item [dict get $state(features) $net] {
+        lassign $item track x kind
+        if {$track eq $tracks && $kind eq "contact"} {
+            set half [expr {max($half, $pc_long)}]
+        }
+    }
+    set left [expr {$x1 - $half}]
+    set right [expr {$x2 + $half}]
+    lappend state(pins) [list $net $left [expr {$level - $m1_width / 2}] \
+                             $right [expr {$level + $m1_width / 2}]]
+
+    # Via1 pads on free columns, grown over free neighbouring tracks
+    lassign [neighbours $tracks] below above
+    set column [expr {int(ceil(double($left + $pad_long) / $m2_pitch)) * $m2_pitch}]
+    for {} {$column + $pad_long <= $right} {incr column $m2_pitch} {
+        if {$column in $state(columns)} continue
+        set pad [list [expr {$column - $pad_long}] [expr {$level - $pad_short}] \
+                     [expr {$column + $pad_long}] [expr {$level + $pad_short}]]
+        if {![clear $pad $net]} continue
+        foreach track [lreverse $below] {
+            set grown [lreplace $pad 1 1 [expr {[dict get $levels $track] - $pad_short}]]
+            if {![clear $grown $net]} break
+            set pad $grown
+        }
+        foreach track $above {
+            set grown [lreplace $pad 3 3 [expr {[dict get $levels $track] + $pad_short}]]
+            if {![clear $grown $net]} break
+            set pad $grown
+        }
+        add m1 $net $pad
+    }
+}
+
+proc ::brenk::place::pad_pin {net} {
+    variable state
+    variable height
+    variable rail
+    variable m1_space
+    variable contact
+    if {![info exists state(above,$net)]} {
+        fail "net $net: a pad pin needs a poly bar above the P row"
+    }
+    lassign $state(above,$net) x level
+    set y1 [expr {$level - $contact}]
+    set y2 [expr {$height - $rail - $m1_space}]
+    set left [expr {$m1_space / 2}]
+    set right [expr {$state(width) - $m1_space / 2}]
+    foreach shape $state(m1) {
+        lassign $shape other box
+        lassign $box bx1 by1 bx2 by2
+        if {$other eq $net || $by1 >= $y2 + $m1_space || $by2 <= $y1 - $m1_space} {
+            continue
+        }
+        if {$bx2 <= $x} {
+            set left [expr {max($left, $bx2 + $m1_space)}]
+        } elseif {$bx1 >= $x} {
+            set right [expr {min($right, $bx1 - $m1_space)}]
+        } else {
+            fail "net $net: [lindex $shape 0] lies over the pin contact"
+        }
+    }
+    set pad [list $left $y1 $right $y2]
+    if {![clear $pad $net]} {
+        fail "net $net: no room for the pin pad"
+    }
+    add m1 $net $pad
+    lappend state(pins) [list $net {*}$pad]
+}
+
+proc ::brenk::place::output_pin {net chains} {
+    variable state
+    variable pin_inset
+    variable pad_short
+    variable node_half
+    if {![info exists state(strap,$net)]} {
+        fail "net $net: an output pin needs a strap"
+    }
+    set group $state(strap,$net)
+    set x [lindex $group 0 2]
+    set index [lindex $group 0 0]
+    set chain [lindex $chains $index]
+    set y1 [expr {[dict get $chain n centre] + [dict get $chain n width] / 2 + $pin_inset}]
+    set y2 [expr {[dict get $chain p centre] - [dict get $chain p width] / 2 - $pin_inset}]
+    set column [nearest_column $x]
+    set pad [list [expr {$column - $pad_short}] $y1 [expr {$column + $pad_short}] $y2]
+    if {![clear $pad $net]} {
+        fail "net $net: no room for the output pin pad"
+    }
+    add m1 $net $pad
+    lappend state(pins) [list $net [expr {min($column - $pad_short, $x - $node_half)}] $y1 \
+                             [expr {max($column + $pad_short, $x + $node_half)}] $y2]
+}
+
+# ----------------------------------------------------------------------------
+# Via pads on nodes
+# ----------------------------------------------------------------------------
+
+# A pad that carries only a via is too small for the Metal1 area rule. It
+# grows away from the channel, else to the left, else to the right, into
+# the first side that keeps the space to other nets.
+proc ::brenk::place::node_pads {} {
+    variable state
+    variable pad_long
+    variable pad_short
+    variable node_half
+    variable m1_area
+    variable m2_width
+    variable cut_half
+    set bases {}
+    foreach via $state(vias) {
+        lassign $via net x y node side
+        if {$node eq ""} continue
+        set base [list [snap [expr {min($x - $pad_short, $node - $node_half)}] floor] \
+                      [expr {$y - $pad_long}] \
+                      [snap [expr {max($x + $pad_short, $node + $node_half)}] ceil] \
+                      [expr {$y + $pad_long}]]
+        lappend bases [llength $state(m1)]
+        add m1 $net $base
+    }
+    set count 0
+    foreach via $state(vias) {
+        lassign $via net x y node side
+        if {$node ne ""} {
+            set slot [lindex $bases $count]
+            incr count
+            lassign [lindex $state(m1) $slot 1] x1 y1 x2 y2
+            set width [expr {$x2 - $x1}]
+            set height [expr {$y2 - $y1}]
+            if {$width * $height < $m1_area} {
+                set state(m1) [lreplace $state(m1) $slot $slot [list $net {0 0 0 0} drawn]]
+                set grown ""
+                foreach direction [list [expr {$side eq "p" ? "up" : "down"}] left right] {
+                    set tall [expr {max($height, double($m1_area) / $width)}]
+                    set wide [expr {max($width, double($m1_area) / $height)}]
+                    switch -- $direction {
+                        up    {set rect [list $x1 $y1 $x2 [snap [expr {$y1 + $tall}] ceil]]}
+                        down  {set rect [list $x1 [snap [expr {$y2 - $tall}] floor] $x2 $y2]}
+                        left  {set rect [list [snap [expr {$x2 - $wide}] floor] $y1 $x2 $y2]}
+                        right {set rect [list $x1 $y1 [snap [expr {$x1 + $wide}] ceil] $y2]}
+                    }
+                    if {[clear $rect $net]} {
+                        set grown $rect
+                        break
+                    }
+                }
+                if {$grown eq ""} {
+                    fail "net $net: the via pad at [um $x] um has no room to grow\
+                        to the Metal1 area"
+                }
+                set state(m1) [lreplace $state(m1) $slot $slot [list $net $grown drawn]]
+            }
+        }
+        add m2 $net [list [expr {$x - $m2_width / 2}] [expr {$y - $pad_long}] \
+                         [expr {$x + $m2_width / 2}] [expr {$y + $pad_long}]]
+        add via1 $net [list [expr {$x - $cut_half}] [expr {$y - $cut_half}] \
+                           [expr {$x + $cut_half}] [expr {$y + $cut_half}]]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Notches
+# ----------------------------------------------------------------------------
+
+# Where two shapes of a net stand out of a track line on the same side
+# closer than the Metal1 space, the notch between them is filled to the
+# shallower of the two
+proc ::brenk::place::notches {levels} {
+    variable state
+    variable m1_width
+    variable m1_space
+    set fills {}
+    dict for {key span} [spans] {
+        lassign $key net track
+        lassign $span x1 x2
+        set level [dict get $levels $track]
+        set bottom [expr {$level - $m1_width / 2}]
+        set top [expr {$level + $m1_width / 2}]
+        set below {}
+        set above {}
+        foreach shape $state(m1) {
+            lassign $shape other box
+            if {$other ne $net} continue
+            lassign $box bx1 by1 bx2 by2
+            if {$by1 > $top || $by2 < $bottom || $bx2 < $x1 - $m1_space || $bx1 > $x2 + $m1_space} {
+                continue
+            }
+            if {$by1 < $bottom} {
+                lappend below [list $bx1 $bx2 [expr {$bottom - $by1}]]
+            }
+            if {$by2 > $top} {
+                lappend above [list $bx1 $bx2 [expr {$by2 - $top}]]
+            }
+        }
+        foreach side {below above} items [list $below $above] {
+            set items [lsort -integer -index 0 $items]
+            foreach first [lrange $items 0 end-1] second [lrange $items 1 end] {
+                lassign $first - end depth
+                lassign $second start - other
+                set gap [expr {$start - $end}]
+                if {$gap <= 0 || $gap >= $m1_space} continue
+                set depth [expr {min($depth, $other)}]
+                if {$side eq "below"} {
+                    lappend fills [list $net [list $end [expr {$bottom - $depth}] $start $bottom]]
+                } else {
+                    lappend fills [list $net [list $end $top $start [expr {$top + $depth}]]]
+                }
+            }
+        }
+    }
+    foreach fill $fills {
+        add m1 {*}$fill
+    }
+}
