@@ -7,11 +7,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl brenk verilog.tcl]
+source [file join $root tests celem_walk.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     brenk_verilog_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
+set walks 0
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -60,16 +62,46 @@ proc lines_of {text pattern} {
     lsearch -all -inline -regexp [split $text \n] $pattern
 }
 
+# Text with each pair replaced, where every old text occurs exactly once
+proc patched {text pairs} {
+    foreach {old new} $pairs {
+        if {[llength [regexp -all -inline -indices ***=$old $text]] != 1} {
+            error "patch does not apply once: $old"
+        }
+    }
+    string map $pairs $text
+}
+
+proc save {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# The cells that the walks cover, with the levels each is walked at
+proc walk_cells {} {
+    list \
+        [celem brk_c2_x1 {a b}]                {0 1 x} \
+        [celem brk_c2a_x1 {a b} b]             {0 1 x} \
+        [celem brk_c2r_x1 {a b} {} rn]         {0 1 x} \
+        [celem brk_c2s_x1 {a b} {} {} sn]      {0 1 x} \
+        [celem brk_c3_x1 {a b c}]              {0 1 x} \
+        [celem brk_c2rs_x1 {a b} {} rn sn]     {0 1 x} \
+        [celem brk_c4rs_x1 {a b c d} d rn sn]  {0 1}
+}
+
+# Mismatches of a model text against the walk of its cell
+proc walked {cell text {values {0 1 x}}} {
+    set folder [file join $::scratch walk[incr ::walks]]
+    file mkdir $folder
+    set model [save [file join $folder [dict get $cell name].v] $text]
+    walk::check $cell $model $folder $values
+}
+
 # ----------------------------------------------------------------------------
 # Model text
 # ----------------------------------------------------------------------------
-
-test verilog-1.1 {written model equals the expected text} -body {
-    set path [file join $scratch brk_c2_x1.v]
-    brenk::verilog::write [celem brk_c2_x1 {a b}] $path
-    list [expr {[slurp $path] eq [slurp [file join $root tests cases verilog_brk_c2_x1.v]]}] \
-        [file exists $path.tmp]
-} -result {1 0}
 
 test verilog-1.2 {rise and fall terms} -body {
     lmap cell [list \
@@ -77,14 +109,14 @@ test verilog-1.2 {rise and fall terms} -body {
             [celem brk_c2r_x1 {a b} {} rn] \
             [celem brk_c2s_x1 {a b} {} {} sn] \
             [celem brk_c4rs_x1 {a b c d} {c d} rn sn]] {
-        lmap line [lines_of [brenk::verilog::module $cell] {wire +(rise|fall)}] {
+        lmap line [lines_of [brenk::verilog::module $cell] {^    (rise|fall) = }] {
             string trim $line
         }
     }
-} -result {{{wire   rise = a & b;} {wire   fall = ~a;}} {{wire   rise = rn & a & b;} {wire   fall = ~rn | (~a & ~b);}} {{wire   rise = ~sn | (a & b);} {wire   fall = sn & ~a & ~b;}} {{wire   rise = ~sn | (rn & a & b & c & d);} {wire   fall = ~rn | (sn & ~a & ~b);}}}
+} -result {{{rise = a & b;} {fall = ~a;}} {{rise = rn & a & b;} {fall = ~rn | (~a & ~b);}} {{rise = ~sn | (a & b);} {fall = sn & ~a & ~b;}} {{rise = ~sn | (rn & a & b & c & d);} {fall = ~rn | (sn & ~a & ~b);}}}
 
 test verilog-1.3 {ports in the order given, with no supplies} -body {
-    lines_of [brenk::verilog::module [celem brk_hs_x1 {rin aout} {} rn]] {^module|input|output}
+    lines_of [brenk::verilog::module [celem brk_hs_x1 {rin aout} {} rn]] {^(module|  input|  output)}
 } -result {{module brk_hs_x1 (rin, aout, rn, q);} {  input  rin, aout, rn;} {  output q;}}
 
 test verilog-1.4 {timing goes before endmodule and compiles} -body {
@@ -156,6 +188,252 @@ test verilog-3.3 {Yosys reads every model and finds no loop} -body {
     }
     lsearch -all -inline -not [split [string trim $said] \n] {Warning: Latch inferred for signal*}
 } -result {}
+
+# ----------------------------------------------------------------------------
+# Next-state rule and walk
+# ----------------------------------------------------------------------------
+
+test verilog-4.1 {rule for known levels, with plus input, reset and set} -body {
+    set rows {}
+    foreach {cell vectors} [list \
+            [celem brk_c2_x1 {a b}]             {00 01 10 11} \
+            [celem brk_c2a_x1 {a b} b]          {00 01 10 11} \
+            [celem brk_c2rs_x1 {a b} {} rn sn]  {0111 1111 0011 0001 1101 1110 0000}] {
+        foreach q {0 1} {
+            lappend rows [lmap vector $vectors {walk::next $cell $vector $q}]
+        }
+    }
+    return $rows
+} -result {{0 0 0 1} {0 1 1 1} {0 0 0 1} {0 0 1 1} {0 1 0 0 0 1 x} {1 1 0 0 0 1 x}}
+
+# The model states that an x on its rise or fall term makes q x even where q
+# would hold. That is more pessimistic than giving x only where the outcome
+# depends on the x, and these are the points where the two differ.
+test verilog-4.2 {documented x rule against the exact one for brk_c2_x1} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    set differ {}
+    foreach vector [walk::vectors 2 {0 1 x}] {
+        foreach q {0 1 x} {
+            set documented [walk::next $cell $vector $q documented]
+            set exact [walk::next $cell $vector $q exact]
+            if {$documented ne $exact} {
+                lappend differ [list $vector $q $documented $exact]
+            }
+        }
+    }
+    return $differ
+} -result {{0x 0 x 0} {1x 1 x 1} {x0 0 x 0} {x1 1 x 1}}
+
+test verilog-4.3 {walk of brk_c2_x1 takes every vector to every other in every state} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    set steps [walk::walk $cell]
+    set node {xx x}
+    set taken {}
+    foreach step $steps {
+        lassign $step vector q
+        if {$q ne [walk::next $cell $vector [lindex $node 1]]} {
+            error "step $step does not follow from $node"
+        }
+        dict set taken [lindex $node 0] [lindex $node 1] $vector 1
+        set node $step
+    }
+    set full {}
+    dict for {vector states} $taken {
+        dict for {q targets} $states {
+            if {[dict size $targets] == 8} {
+                lappend full $vector$q
+            }
+        }
+    }
+    lsort $full
+} -result {000 010 011 01x 0xx 100 101 10x 111 1xx x0x x1x xxx}
+
+# Without x levels only reset and set both low bring q back to x, so a cell
+# without both cannot revisit the power-up state once it has left it
+test verilog-4.4 {walk at known levels starts from power-up or is refused} -body {
+    set steps [walk::walk [celem brk_c4rs_x1 {a b c d} d rn sn] {0 1}]
+    catch {walk::walk [celem brk_c2_x1 {a b}] {0 1}} message
+    list [lindex $steps 0] [lsearch -all -inline [lmap step $steps {lindex $step 0}] *x*] $message
+} -result {{000000 x} {} {walk: no open edge can be reached from 00 0}}
+
+test verilog-4.5 {walk of single changes of brk_c2_x1 takes every such change} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    set node {xx x}
+    set taken {}
+    set apart {}
+    foreach step [walk::walk $cell {0 1 x} one] {
+        set from [split [lindex $node 0] ""]
+        set to [split [lindex $step 0] ""]
+        dict incr apart [llength [lsearch -all [lmap level $from wanted $to {expr {$level ne $wanted}}] 1]]
+        dict set taken $node [lindex $step 0] 1
+        set node $step
+    }
+    list $apart [dict size $taken] [tcl::mathop::+ {*}[lmap {node targets} $taken {dict size $targets}]]
+} -result {{1 74} 13 52}
+
+test verilog-4.6 {garbled vector, state, rule or change kind is refused} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    lmap command [list \
+            [list walk::next $cell 0z 0] \
+            [list walk::next $cell 01 2] \
+            [list walk::next $cell 011 0] \
+            [list walk::next $cell 01 0 loose] \
+            [list walk::walk $cell {0 1 z}] \
+            [list walk::walk $cell {0 1 x} two]] {
+        catch $command message
+        set message
+    }
+} -result {{walk: vector "0z" or q "0" is not made of 0, 1 and x} {walk: vector "01" or q "2" is not made of 0, 1 and x} {walk: vector "011" does not match ports a b} {walk: unknown rule "loose"} {walk: vector "0z" or q "0" is not made of 0, 1 and x} {walk: unknown change kind "two"}}
+
+# ----------------------------------------------------------------------------
+# Testbench verdict
+# ----------------------------------------------------------------------------
+
+test verilog-5.1 {complete run gives its mismatch count} -body {
+    set finish {walk_tb.v:40: $finish called at 12000 (1ps)}
+    list \
+        [walk::verdict "walk_tb: 12 steps, 0 mismatches\n$finish\n" 12] \
+        [walk::verdict "FAIL step 3: 01 gives q 1, expected 0\nwalk_tb: 12 steps, 1 mismatches\n$finish" 12]
+} -result {0 1}
+
+test verilog-5.2 {garbled or short run output is an error} -body {
+    set finish {walk_tb.v:40: $finish called at 12000 (1ps)}
+    lmap said [list \
+            "" \
+            $finish \
+            "walk_tb: 11 steps, 0 mismatches\n$finish" \
+            "walk_tb: 13 steps, 0 mismatches\n$finish" \
+            "walk_tb: 12 steps, 0 mismatches\nwalk_tb: 12 steps, 0 mismatches" \
+            "walk_tb: 12 steps, 1 mismatches\n$finish" \
+            "walk_tb: walk file incomplete\n$finish" \
+            "walk_tb: 12 steps, 0 mismatches\nVCD warning" \
+            "walk_tb: 12 steps, no mismatches" \
+            "FAIL step 3: 01 gives q 1\nwalk_tb: 12 steps, 1 mismatches"] {
+        catch {walk::verdict $said 12} message
+        set message
+    }
+} -result {{walk: 0 summary lines, not 1} {walk: 0 summary lines, not 1} {walk: 11 steps run, walk has 12} {walk: 13 steps run, walk has 12} {walk: 2 summary lines, not 1} {walk: 0 FAIL lines for 1 mismatches} {walk: unparsed line "walk_tb: walk file incomplete"} {walk: unparsed line "VCD warning"} {walk: unparsed line "walk_tb: 12 steps, no mismatches"} {walk: unparsed line "FAIL step 3: 01 gives q 1"}}
+
+# ----------------------------------------------------------------------------
+# Simulated walks
+# ----------------------------------------------------------------------------
+
+test verilog-6.1 {written brk_c2_x1 follows the walk and leaves no temporary file} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    file mkdir [file join $scratch written]
+    set path [brenk::verilog::write $cell [file join $scratch written brk_c2_x1.v]]
+    list [walk::check $cell $path [file join $scratch written]] [file exists $path.tmp]
+} -result {0 0}
+
+test verilog-6.2 {committed brk_c2_x1 follows the walk} -body {
+    walk::check [celem brk_c2_x1 {a b}] [file join $root verilog brk_c2_x1.v] \
+        [file join $scratch committed]
+} -result 0
+
+test verilog-6.3 {written brk_c2a_x1 follows the walk} -body {
+    set cell [celem brk_c2a_x1 {a b} b]
+    walked $cell [brenk::verilog::module $cell]
+} -result 0
+
+test verilog-6.4 {written brk_c2r_x1 follows the walk} -body {
+    set cell [celem brk_c2r_x1 {a b} {} rn]
+    walked $cell [brenk::verilog::module $cell]
+} -result 0
+
+test verilog-6.5 {written brk_c2s_x1 follows the walk} -body {
+    set cell [celem brk_c2s_x1 {a b} {} {} sn]
+    walked $cell [brenk::verilog::module $cell]
+} -result 0
+
+test verilog-6.6 {written brk_c3_x1 follows the walk} -body {
+    set cell [celem brk_c3_x1 {a b c}]
+    walked $cell [brenk::verilog::module $cell]
+} -result 0
+
+test verilog-6.7 {written model with reset and set follows the walk} -body {
+    set cell [celem brk_c2rs_x1 {a b} {} rn sn]
+    walked $cell [brenk::verilog::module $cell]
+} -result 0
+
+# Six ports at three levels would need about a million steps, so this cell
+# is walked at 0 and 1 only. Verilog-6.7 covers x against reset and set, and
+# verilog-6.9 walks this cell at x one change at a time.
+test verilog-6.8 {written brk_c4rs_x1 follows the walk at known levels} -body {
+    set cell [celem brk_c4rs_x1 {a b c d} d rn sn]
+    walked $cell [brenk::verilog::module $cell] {0 1}
+} -result 0
+
+# One change a step is few enough for every cell to be walked at x as well
+test verilog-6.9 {written models follow every walk of single changes} -body {
+    lmap {cell values} [walk_cells] {
+        walk::check $cell [brenk::verilog::write $cell [file join $scratch [dict get $cell name].v]] \
+            [file join $scratch single_[dict get $cell name]] {0 1 x} one
+    }
+} -result {0 0 0 0 0 0 0}
+
+test verilog-6.10 {every model forms its terms inside the always block} -body {
+    lmap {cell values} [walk_cells] {
+        regexp {\n  always @\* begin\n    rise = [^;\n]+;\n    fall = [^;\n]+;\n} \
+            [brenk::verilog::module $cell]
+    }
+} -result {1 1 1 1 1 1 1}
+
+# Deliberate test bugs in copies of the written text
+test verilog-6.11 {model with rise and fall swapped fails the walk} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    expr {[walked $cell [patched [brenk::verilog::module $cell] {
+        {rise = a & b;}   {rise = ~a & ~b;}
+        {fall = ~a & ~b;} {fall = a & b;}
+    }]] > 0}
+} -result 1
+
+test verilog-6.12 {model without hold fails the walk} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    expr {[walked $cell [patched [brenk::verilog::module $cell] {
+        "else if (rise !== 1'b0 || fall !== 1'b0)" "else"
+    }]] > 0}
+} -result 1
+
+test verilog-6.13 {model that holds on an unknown term fails the walk} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    expr {[walked $cell [patched [brenk::verilog::module $cell] {
+        "    else if (rise !== 1'b0 || fall !== 1'b0)\n      q = 1'bx;\n" ""
+    }]] > 0}
+} -result 1
+
+test verilog-6.14 {model that resets with reset and set both low fails the walk} -body {
+    set cell [celem brk_c2rs_x1 {a b} {} rn sn]
+    expr {[walked $cell [patched [brenk::verilog::module $cell] {
+        "if ((~rn & ~sn) !== 1'b0)\n      q = 1'bx;" "if ((~rn & ~sn) !== 1'b0)\n      q = 1'b0;"
+    }]] > 0}
+} -result 1
+
+test verilog-6.15 {missing model file fails} -body {
+    walk::check [celem brk_c2_x1 {a b}] [file join $scratch absent brk_c2_x1.v] \
+        [file join $scratch absent]
+} -returnCodes error -match glob -result {walk: iverilog: *absent/brk_c2_x1.v: No such file*}
+
+test verilog-6.16 {run that stops before its summary fails} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    set folder [file join $scratch early]
+    set steps [walk::walk $cell]
+    set testbench [walk::bench $cell $steps $folder]
+    save $testbench [patched [slurp $testbench] {
+        "      #1;\n" "      #1;\n      if (step == 20) $finish;\n"
+    }]
+    set model [brenk::verilog::write $cell [file join $folder brk_c2_x1.v]]
+    walk::verdict [walk::simulate $testbench $model] [llength $steps]
+} -returnCodes error -result {walk: 0 summary lines, not 1}
+
+test verilog-6.17 {missing walk file fails} -body {
+    set cell [celem brk_c2_x1 {a b}]
+    set folder [file join $scratch unread]
+    set steps [walk::walk $cell]
+    set testbench [walk::bench $cell $steps $folder]
+    file delete [file join $folder walk.mem]
+    set model [brenk::verilog::write $cell [file join $folder brk_c2_x1.v]]
+    walk::verdict [walk::simulate $testbench $model] [llength $steps]
+} -returnCodes error -match glob -result {walk: unparsed line "ERROR: *walk.mem for reading."}
 
 # ----------------------------------------------------------------------------
 

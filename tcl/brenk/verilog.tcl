@@ -5,6 +5,9 @@
 if {[info commands ::brenk::liberty::function_of] eq ""} {
     source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 }
+if {[info commands ::brenk::files::write] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] files.tcl]
+}
 
 namespace eval ::brenk::verilog {
     namespace export module write
@@ -112,12 +115,12 @@ proc ::brenk::verilog::module {cell {timing ""}} {
         "  input  [join [concat $inputs $reset $set] {, }];" \
         "  output $output;" \
         "  reg    $output;" \
-        "" \
-        "  wire   rise = $rise;" \
-        "  wire   fall = $fall;" \
+        "  reg    rise, fall;" \
         "" \
         "  // $output powers up as x and holds until rise or fall is asserted. An x on" \
-        "  // rise or fall makes $output x, even where $output would hold."]
+        "  // rise or fall makes $output x, even where $output would hold. The terms" \
+        "  // are formed inside the block, so that inputs that change in one time" \
+        "  // step are seen together and no half-applied change is latched."]
     if {$reset ne "" && $set ne ""} {
         lappend lines \
             "  // $reset and $set low together give x, since the cell does not define" \
@@ -132,7 +135,7 @@ proc ::brenk::verilog::module {cell {timing ""}} {
         "  $output = 1'b0;" \
         "else if (rise !== 1'b0 || fall !== 1'b0)" \
         "  $output = 1'bx;"]
-    lappend lines "  always @*"
+    lappend lines "  always @* begin" "    rise = $rise;" "    fall = $fall;"
     if {$reset ne "" && $set ne ""} {
         lappend lines \
             "    if ((~$reset & ~$set) !== 1'b0)" \
@@ -143,6 +146,7 @@ proc ::brenk::verilog::module {cell {timing ""}} {
     foreach line $update {
         lappend lines "    $line"
     }
+    lappend lines "  end"
 
     # Path delays
     if {[string trim $timing] ne ""} {
@@ -155,16 +159,7 @@ proc ::brenk::verilog::module {cell {timing ""}} {
 
 proc ::brenk::verilog::write {cell path {timing ""}} {
     set text [module $cell $timing]
-    set temporary $path.tmp
-    if {[catch {
-        set channel [open $temporary w]
-        fconfigure $channel -translation lf -encoding utf-8
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $path
-    } message]} {
-        catch {close $channel}
-        file delete -force $temporary
+    if {[catch {::brenk::files::write $path $text} message]} {
         fail "cannot write $path: $message"
     }
     return $path
