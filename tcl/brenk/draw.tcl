@@ -1,16 +1,15 @@
 # ============================================================================
-# draw.tcl   Magic drawing of row cells from a stick diagram
+# draw.tcl   Magic drawing of a placed and wired row cell
 # ============================================================================
 
 namespace eval ::brenk::draw {
-    # row template, um
-    variable site       0.48
-    variable height     3.78
-    variable rail       0.22
+    # row template, um; the row itself comes from the placer's values in nm
+    variable height     [expr {$::brenk::place::height / 1000.0}]
+    variable rail       [expr {$::brenk::place::rail / 1000.0}]
+    variable contact    [expr {2 * $::brenk::place::contact / 1000.0}]
     variable tie        0.15
     variable nwell      {1.75 4.17}
     variable well_out   0.24
-    variable contact    0.16
     variable tie_pitch  0.48
     variable psd        {1.76 3.60 0.07}
 }
@@ -199,7 +198,6 @@ proc ::brenk::draw::pins {pins ports output width} {
 # ----------------------------------------------------------------------------
 
 proc ::brenk::draw::cell {recipe cellname} {
-    variable site
     set family [dict get $recipe family]
     set plan [::brenk::place::plan $recipe [::brenk::cells::${family}::stick $recipe]]
     set width [expr {[dict get $plan width] / 1000.0}]
