@@ -49,6 +49,8 @@ namespace eval ::brenk::place {
 
     # An output pin pad keeps this much from the output devices' diffusion
     variable pin_inset   110
+
+    variable plans [dict create]
 }
 
 proc ::brenk::place::fail {message} {
@@ -86,9 +88,15 @@ proc ::brenk::place::wire {x1 y1 x2 y2 width} {
 proc ::brenk::place::clear {rect net} {
     variable state
     variable m1_space
+    lassign $rect x1 y1 x2 y2
     foreach shape $state(m1) {
         lassign $shape other box
-        if {$other ne $net && [gap $rect $box] < $m1_space} {
+        lassign $box bx1 by1 bx2 by2
+        if {$other eq $net || $bx1 - $x2 >= $m1_space || $x1 - $bx2 >= $m1_space
+                || $by1 - $y2 >= $m1_space || $y1 - $by2 >= $m1_space} {
+            continue
+        }
+        if {[gap $rect $box] < $m1_space} {
             return 0
         }
     }
@@ -359,10 +367,20 @@ proc ::brenk::place::cell_width {chains starts} {
     return [expr {int(ceil(double($right) / $site)) * $site}]
 }
 
-# Shapes of the whole cell, in nm. Placement and routing repeat until the
-# nodes that need jumpers stay the same, because the chain positions follow
-# those nodes.
+# Shapes of the whole cell, in nm, kept for the session by devices and
+# stick, since a retry or a renamed copy places the same cell again
 proc ::brenk::place::plan {recipe stick} {
+    variable plans
+    set key [list [dict get $recipe devices] $stick]
+    if {![dict exists $plans $key]} {
+        dict set plans $key [compute $recipe $stick]
+    }
+    return [dict get $plans $key]
+}
+
+# Placement and routing repeat until the nodes that need jumpers stay the
+# same, because the chain positions follow those nodes
+proc ::brenk::place::compute {recipe stick} {
     variable site
     variable m2_pitch
     set chains [chains $stick [dict get $recipe devices]]
