@@ -22,6 +22,10 @@ proc plan {recipe} {
     brenk::place::plan $recipe [brenk::cells::celem_dpl::stick $recipe]
 }
 
+proc plan_of {recipe stick} {
+    brenk::place::plan $recipe $stick
+}
+
 proc refusal {recipe stick} {
     catch {brenk::place::plan $recipe $stick} message
     return $message
@@ -107,6 +111,21 @@ test place-1.10 {input names follow the user's} -body {
         [expr {[lmap pin [dict get $renamed pins] {lrange $pin 1 end}] eq \
                [lmap pin [dict get [c2plan] pins] {lrange $pin 1 end}]}]
 } -result {{r s q} 1}
+
+test place-1.11 {a net's two tracks give the same plan in either order} -body {
+    set swapped [plan_of [recipe] [with_net [stick] nor {track {B1 T1}}]]
+    lmap layer {m1 m2 via1} {
+        expr {[lsort [dict get $swapped $layer]] eq [lsort [dict get [c2plan] $layer]]}
+    }
+} -result {1 1 1}
+
+test place-1.12 {each node takes the track of its net nearest its own row} -body {
+    set levels [dict get [c2plan] levels]
+    set nets {nor {track {T1 B1}} sn {track {B1 C1}}}
+    list [brenk::place::target $nets $levels nor p] [brenk::place::target $nets $levels nor n] \
+        [brenk::place::target {nor {track {B1 T1}}} $levels nor p] \
+        [brenk::place::target $nets $levels sn p] [brenk::place::target $nets $levels x p]
+} -result {T1 B1 T1 C1 {}}
 
 # ----------------------------------------------------------------------------
 # A drive-2 variant

@@ -27,6 +27,7 @@ namespace eval ::brenk::place {
     variable m1_area     92500
     variable m2_pitch    480
     variable m2_width    200
+    variable m2_space    210
     variable cut_half    100
     variable pad_long    145
     variable pad_short   105
@@ -409,7 +410,7 @@ proc ::brenk::place::compute {recipe stick} {
     set plan [route $chains $starts $levels $nets $width 0]
     foreach column [dict get $plan columns] {
         if {$column < $m2_pitch || $column > $width - $m2_pitch} {
-            fail "Metal2 column at [expr {$column / 1000.0}] um lies on the cell edge"
+            fail "Metal2 column at [um $column] um lies on the cell edge"
         }
     }
     dict set plan width $width
@@ -433,9 +434,6 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
     variable m1_width
     variable pad_long
     variable pad_short
-    variable pc_long
-    variable poly_half
-    variable m1_space
 
     array unset state
     foreach part {m1 m2 poly pc via1 devices vias pins columns jumpers} {
@@ -697,7 +695,6 @@ proc ::brenk::place::decide {nodes nets levels} {
 
 proc ::brenk::place::connect {kind key group direct nets levels} {
     variable state
-    variable m1_width
     variable pad_long
     variable pad_short
     variable m1_space
@@ -784,11 +781,12 @@ proc ::brenk::place::jumper {net column ys} {
 # within the Metal2 space
 proc ::brenk::place::free {column y1 y2} {
     variable state
-    variable m2_width
+    variable m2_space
     foreach shape $state(m2) {
         lassign $shape - box
         lassign $box x1 low x2 high
-        if {$x1 < $column && $x2 > $column && $y1 < $high + 210 && $y2 > $low - 210} {
+        if {$x1 < $column && $x2 > $column && $y1 < $high + $m2_space
+                && $y2 > $low - $m2_space} {
             return 0
         }
     }
@@ -851,7 +849,6 @@ proc ::brenk::place::links {nets levels} {
 # column along it. A pad pin fills the free Metal1 above its contact up to
 # the rail's space. An output pin is a pad beside the output strap.
 proc ::brenk::place::pins {nets levels chains} {
-    variable state
     dict for {net spec} $nets {
         switch -- [value $spec pin ""] {
             "" {}
