@@ -96,7 +96,8 @@ Adding a cell means a release call and, for a variant the family does not
 build yet, its entry in the family file. A drive-2 copy of brk_c2_x1, for
 example, is one more row in the drives table of cells/celem_dpl.tcl
 (`2 {n 0.74 p 1.12 fingers 2}`, the two fingers of sg13g2_inv_2) and one more
-call in cells/release.tcl, followed by `make pending`.
+call in cells/release.tcl. `make pending` and `make update` then regenerate
+signoff/pending and the committed views, which go in with the change.
 
 ## 4. Routing
 
