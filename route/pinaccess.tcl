@@ -282,19 +282,13 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
 # ----------------------------------------------------------------------------
 
 proc ::brenk::pinaccess::run {folder} {
-    set found 0
-    foreach directory [split $::env(PATH) :] {
-        if {$directory ne "" && [file executable [file join $directory openroad]]} {
-            set found 1
-            break
-        }
-    }
-    if {!$found} {
+    set openroad [::brenk::char::program openroad]
+    if {$openroad eq ""} {
         error "openroad is not on PATH"
     }
     set here [pwd]
     cd $folder
-    set code [catch {exec openroad -no_init -exit run.tcl > openroad.log 2>@1} message]
+    set code [catch {exec $openroad -no_init -exit run.tcl > openroad.log 2>@1} message]
     cd $here
     set channel [open [file join $folder openroad.log] r]
     set log [read $channel]
