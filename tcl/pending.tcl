@@ -75,7 +75,7 @@ proc ::brenk::pending::parse {path} {
         }
         if {$key eq "planned"
                 && (![regexp {^(\S+)\s+(\S.*)$} $reason -> cell reason]
-                    || ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell])} {
+                    || ![::brenk::release::plain_name $cell])} {
             fail "$where: a planned line wants a cell name and a reason: [string trim $line]"
         }
 

@@ -50,7 +50,7 @@ proc ::brenk::options::check_signal {command what name} {
 # A new cell name: not a kit name, not another recipe's, and not a cell
 # that exists in Magic or on its search path unless Brenk made it.
 proc ::brenk::options::check_name {command name} {
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+    if {![::brenk::release::plain_name $name]} {
         ::brenk::fail "$command: cell name \"$name\" must be letters,\
             digits and underscores"
     }

@@ -54,10 +54,6 @@ namespace eval ::brenk::place {
     variable plans [dict create]
 }
 
-proc ::brenk::place::fail {message} {
-    return -code error -errorcode {BRENK} "brenk: $message"
-}
-
 # ----------------------------------------------------------------------------
 # Rectangles
 # ----------------------------------------------------------------------------
@@ -141,7 +137,7 @@ proc ::brenk::place::chain_nets {names table} {
         } elseif {$source in [list $rdrain $rsource]} {
             lappend shared $source
         } else {
-            fail "devices $name and $other share no diffusion node"
+            ::brenk::fail "devices $name and $other share no diffusion node"
         }
     }
     lassign [lindex $devices 0] - - drain - source
@@ -154,7 +150,7 @@ proc ::brenk::place::chain_nets {names table} {
     foreach device $devices left [lrange $nets 0 end-1] right [lrange $nets 1 end] {
         lassign $device name - drain - source
         if {[lsort [list $drain $source]] ne [lsort [list $left $right]]} {
-            fail "device $name does not continue the diffusion of its chain"
+            ::brenk::fail "device $name does not continue the diffusion of its chain"
         }
     }
     return $nets
@@ -172,29 +168,29 @@ proc ::brenk::place::chains {stick devices} {
     set result {}
     foreach columns [dict get $stick chains] style [dict get $stick rows] {
         if {![dict exists $rows $style]} {
-            fail "stick names row style \"$style\" (known: [dict keys $rows])"
+            ::brenk::fail "stick names row style \"$style\" (known: [dict keys $rows])"
         }
         set pnames {}
         set nnames {}
         set gates {}
         foreach column $columns {
             if {[llength $column] != 2} {
-                fail "stick column \"$column\" is not a P and an N device"
+                ::brenk::fail "stick column \"$column\" is not a P and an N device"
             }
             lassign $column pname nname
             foreach name $column {
                 if {![dict exists $table $name]} {
-                    fail "stick names device $name, which the recipe lacks"
+                    ::brenk::fail "stick names device $name, which the recipe lacks"
                 }
                 if {$name in $used} {
-                    fail "stick places device $name twice"
+                    ::brenk::fail "stick places device $name twice"
                 }
                 lappend used $name
             }
             set pgate [lindex [dict get $table $pname] 3]
             set ngate [lindex [dict get $table $nname] 3]
             if {$pgate ne $ngate} {
-                fail "column $pname $nname has gates $pgate and $ngate"
+                ::brenk::fail "column $pname $nname has gates $pgate and $ngate"
             }
             lappend pnames $pname
             lappend nnames $nname
@@ -203,7 +199,7 @@ proc ::brenk::place::chains {stick devices} {
         foreach side {p n} names [list $pnames $nnames] {
             set widths [lsort -unique [lmap name $names {lindex [dict get $table $name] 6}]]
             if {[llength $widths] != 1} {
-                fail "the $side devices of chain [join $names] differ in width"
+                ::brenk::fail "the $side devices of chain [join $names] differ in width"
             }
             dict set chain $side [dict create nets [chain_nets $names $table] \
                 width [expr {round([lindex $widths 0] * 1000)}] \
@@ -217,7 +213,7 @@ proc ::brenk::place::chains {stick devices} {
     set missing [lsearch -all -inline -not -regexp [dict keys $table] \
                      "^([join $used |])\$"]
     if {[llength $missing]} {
-        fail "recipe devices [join $missing] have no place in the stick"
+        ::brenk::fail "recipe devices [join $missing] have no place in the stick"
     }
     return $result
 }
@@ -260,7 +256,7 @@ proc ::brenk::place::positions {chains jumpers} {
             }
         }
         if {$found eq ""} {
-            fail "chain [expr {$index + 1}]: no position puts its jumper nodes\
+            ::brenk::fail "chain [expr {$index + 1}]: no position puts its jumper nodes\
                 within reach of a Metal2 column"
         }
         lappend starts $found
@@ -297,7 +293,7 @@ proc ::brenk::place::levels {chains} {
         lappend ptop [expr {[dict get $chain p centre] + [dict get $chain p width] / 2}]
     }
     if {![llength $ntop]} {
-        fail "stick has no chain in a logic row"
+        ::brenk::fail "stick has no chain in a logic row"
     }
     set middle [snap [expr {([tcl::mathfunc::max {*}$ntop] \
                              + [tcl::mathfunc::min {*}$pbottom]) / 2.0}] ceil]
@@ -390,7 +386,7 @@ proc ::brenk::place::compute {recipe stick} {
     dict for {net spec} $nets {
         foreach track [value $spec track {}] {
             if {![dict exists $levels $track] || $track eq "above"} {
-                fail "net $net names track \"$track\" (known: B1 C1 C2 C3 T1 T2)"
+                ::brenk::fail "net $net names track \"$track\" (known: B1 C1 C2 C3 T1 T2)"
             }
         }
     }
@@ -405,12 +401,12 @@ proc ::brenk::place::compute {recipe stick} {
         set jumpers $found
     }
     if {!$settled} {
-        fail "chain positions and jumpers do not settle"
+        ::brenk::fail "chain positions and jumpers do not settle"
     }
     set plan [route $chains $starts $levels $nets $width 0]
     foreach column [dict get $plan columns] {
         if {$column < $m2_pitch || $column > $width - $m2_pitch} {
-            fail "Metal2 column at [um $column] um lies on the cell edge"
+            ::brenk::fail "Metal2 column at [um $column] um lies on the cell edge"
         }
     }
     dict set plan width $width
@@ -484,7 +480,7 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
         } elseif {$net eq "VSS" && $side eq "n"} {
             add m1 VSS [list $x1 0 $x2 $y2]
         } elseif {$net in {VDD VSS}} {
-            fail "$net reaches the [string toupper $side] row at [um $x] um"
+            ::brenk::fail "$net reaches the [string toupper $side] row at [um $x] um"
         }
     }
 
@@ -585,13 +581,13 @@ proc ::brenk::place::gate_contacts {gates nets levels} {
         set tracks [value $spec track {}]
         set bar [value $spec bar ""]
         if {$bar ni {"" above track}} {
-            fail "net $net has bar \"$bar\" (above or track)"
+            ::brenk::fail "net $net has bar \"$bar\" (above or track)"
         }
         if {$bar eq "" && [llength $tracks] != 1} {
-            fail "net $net drives gates but has no bar and not one track"
+            ::brenk::fail "net $net drives gates but has no bar and not one track"
         }
         if {$bar eq "track" && [llength $tracks] != 1} {
-            fail "net $net has a bar on its track but not one track"
+            ::brenk::fail "net $net has a bar on its track but not one track"
         }
         if {$bar eq ""} {
             foreach x $columns {
@@ -606,7 +602,7 @@ proc ::brenk::place::gate_contacts {gates nets levels} {
         foreach item $gates {
             lassign $item x other
             if {$other ne $net && $x > $x1 && $x < $x2} {
-                fail "the poly bar of $net crosses the gate of $other"
+                ::brenk::fail "the poly bar of $net crosses the gate of $other"
             }
         }
         set level [expr {$bar eq "above" ? [dict get $levels above] \
@@ -675,7 +671,7 @@ proc ::brenk::place::decide {nodes nets levels} {
         set x [lindex $group 0 2]
         if {![llength [value [value $nets $net {}] track {}]]} {
             if {[lsort [lmap node $group {lindex $node 3}]] ne {n p}} {
-                fail "net $net has a lone node at [um $x] um and no track"
+                ::brenk::fail "net $net has a lone node at [um $x] um and no track"
             }
             lappend decisions [list strap $key $group {}]
             continue
@@ -710,7 +706,7 @@ proc ::brenk::place::connect {kind key group direct nets levels} {
             set y2 [tcl::mathfunc::max {*}[lmap metal $metals {lindex $metal 1}]]
             set rect [list [lindex $metals 0 0] $y1 [lindex $metals 0 2] $y2]
             if {![clear $rect $net]} {
-                fail "net $net: the strap at [um $x] um is blocked"
+                ::brenk::fail "net $net: the strap at [um $x] um is blocked"
             }
             add m1 $net $rect
             set state(strap,$net) $group
@@ -746,7 +742,7 @@ proc ::brenk::place::connect {kind key group direct nets levels} {
             } else {
                 lassign $crowded - - nx side - centre
                 if {[dict get $direct $side] eq ""} {
-                    fail "net $net: the track via at [um $column] um crowds a\
+                    ::brenk::fail "net $net: the track via at [um $column] um crowds a\
                         node via that has no Metal1 way to the track"
                 }
                 vertical $net $nx $centre $track $levels
@@ -770,7 +766,7 @@ proc ::brenk::place::jumper {net column ys} {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - $pad_long}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + $pad_long}]
     if {![free $column $y1 $y2]} {
-        fail "net $net: Metal2 column at [um $column] um is taken"
+        ::brenk::fail "net $net: Metal2 column at [um $column] um is taken"
     }
     lappend state(columns) $column
     add m2 $net [list [expr {$column - $m2_width / 2}] $y1 \
@@ -804,11 +800,11 @@ proc ::brenk::place::links {nets levels} {
         set tracks [value $spec track {}]
         if {[llength $tracks] < 2} continue
         if {[llength $tracks] > 2} {
-            fail "net $net names more than two tracks"
+            ::brenk::fail "net $net names more than two tracks"
         }
         foreach track $tracks {
             if {![dict exists $lines [list $net $track]]} {
-                fail "net $net has nothing on track $track"
+                ::brenk::fail "net $net has nothing on track $track"
             }
         }
         lassign $tracks first second
@@ -830,7 +826,7 @@ proc ::brenk::place::links {nets levels} {
             }
         }
         if {$best eq ""} {
-            fail "net $net: no free Metal2 column joins tracks $first and $second"
+            ::brenk::fail "net $net: no free Metal2 column joins tracks $first and $second"
         }
         set column [lindex $best 0]
         jumper $net $column [list $y1 $y2]
@@ -856,7 +852,7 @@ proc ::brenk::place::pins {nets levels chains} {
             pad    {pad_pin $net}
             output {output_pin $net $chains}
             default {
-                fail "net $net has pin \"[dict get $spec pin]\" (track, pad or output)"
+                ::brenk::fail "net $net has pin \"[dict get $spec pin]\" (track, pad or output)"
             }
         }
     }
@@ -870,13 +866,13 @@ proc ::brenk::place::track_pin {net tracks levels} {
     variable pc_long
     variable m1_width
     if {[llength $tracks] != 1} {
-        fail "net $net: a track pin needs one track"
+        ::brenk::fail "net $net: a track pin needs one track"
     }
     set level [dict get $levels $tracks]
     set key [list $net $tracks]
     set lines [spans]
     if {![dict exists $lines $key]} {
-        fail "net $net has nothing on its pin track"
+        ::brenk::fail "net $net has nothing on its pin track"
     }
     lassign [dict get $lines $key] x1 x2
     set half [expr {$m1_width / 2}]
@@ -920,7 +916,7 @@ proc ::brenk::place::pad_pin {net} {
     variable m1_space
     variable contact
     if {![info exists state(above,$net)]} {
-        fail "net $net: a pad pin needs a poly bar above the P row"
+        ::brenk::fail "net $net: a pad pin needs a poly bar above the P row"
     }
     lassign $state(above,$net) x level
     set y1 [expr {$level - $contact}]
@@ -938,12 +934,12 @@ proc ::brenk::place::pad_pin {net} {
         } elseif {$bx1 >= $x} {
             set right [expr {min($right, $bx1 - $m1_space)}]
         } else {
-            fail "net $net: [lindex $shape 0] lies over the pin contact"
+            ::brenk::fail "net $net: [lindex $shape 0] lies over the pin contact"
         }
     }
     set pad [list $left $y1 $right $y2]
     if {![clear $pad $net]} {
-        fail "net $net: no room for the pin pad"
+        ::brenk::fail "net $net: no room for the pin pad"
     }
     add m1 $net $pad
     lappend state(pins) [list $net {*}$pad]
@@ -955,7 +951,7 @@ proc ::brenk::place::output_pin {net chains} {
     variable pad_short
     variable node_half
     if {![info exists state(strap,$net)]} {
-        fail "net $net: an output pin needs a strap"
+        ::brenk::fail "net $net: an output pin needs a strap"
     }
     set group $state(strap,$net)
     set x [lindex $group 0 2]
@@ -966,7 +962,7 @@ proc ::brenk::place::output_pin {net chains} {
     set column [nearest_column $x]
     set pad [list [expr {$column - $pad_short}] $y1 [expr {$column + $pad_short}] $y2]
     if {![clear $pad $net]} {
-        fail "net $net: no room for the output pin pad"
+        ::brenk::fail "net $net: no room for the output pin pad"
     }
     add m1 $net $pad
     lappend state(pins) [list $net [expr {min($column - $pad_short, $x - $node_half)}] $y1 \
@@ -1026,7 +1022,7 @@ proc ::brenk::place::node_pads {} {
                     }
                 }
                 if {$grown eq ""} {
-                    fail "net $net: the via pad at [um $x] um has no room to grow\
+                    ::brenk::fail "net $net: the via pad at [um $x] um has no room to grow\
                         to the Metal1 area"
                 }
                 set state(m1) [lreplace $state(m1) $slot $slot [list $net $grown drawn]]

@@ -10,6 +10,11 @@ namespace eval ::brenk::release {
     variable line  0
 }
 
+# A cell name as netlists and GDS take it
+proc ::brenk::release::plain_name {name} {
+    return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]
+}
+
 proc ::brenk::release::fail {message} {
     return -code error -errorcode {BRENK} "brenk: $message"
 }
@@ -117,7 +122,7 @@ proc ::brenk::release::record {path command args} {
     }
 
     set name [lindex $names 0]
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+    if {![plain_name $name]} {
         fail "$where: cell name \"$name\" must be letters, digits and underscores"
     }
 
