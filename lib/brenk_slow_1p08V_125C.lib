@@ -75,13 +75,13 @@ library (brenk_slow_1p08V_125C) {
     }
     pin (a) {
       direction          : "input";
-      capacitance        : 0.003417;
+      capacitance        : 0.003239;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.003903;
+      capacitance        : 0.003871;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }

@@ -75,13 +75,13 @@ library (brenk_typ_1p20V_25C) {
     }
     pin (a) {
       direction          : "input";
-      capacitance        : 0.003522;
+      capacitance        : 0.003344;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.003991;
+      capacitance        : 0.003958;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }

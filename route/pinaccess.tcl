@@ -6,18 +6,17 @@ package require Tcl 8.6
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] char arc.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl brenk release.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl brenk rules.tcl]
 
 namespace eval ::brenk::pinaccess {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Row template of the kit, nm
-    variable site       480
-    variable height     3780
+    ::brenk::rules::use {site height}
 
     # Neighbours on either side, and the filler that sets the x phase
-    variable left       {sg13g2_inv_1 1440}
-    variable right      {sg13g2_nand2_1 1920}
-    variable filler     {sg13g2_fill_1 480}
+    variable left       sg13g2_inv_1
+    variable right      sg13g2_nand2_1
+    variable filler     sg13g2_fill_1
     variable layers     Metal2-Metal5
 }
 
@@ -101,6 +100,25 @@ proc ::brenk::pinaccess::release_cells {path} {
     return [::brenk::release::cells $path]
 }
 
+# Width in nm of a kit cell, from the kit's LEF
+proc ::brenk::pinaccess::kit_width {path cell} {
+    variable site
+    set inside 0
+    foreach line [split [read_text $path "kit LEF"] "\n"] {
+        if {[regexp "^MACRO\\s+$cell\\s*\$" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp "^END\\s+$cell\\s*\$" $line]} {
+            break
+        } elseif {$inside && [regexp {^\s*SIZE\s+(\S+)\s+BY\s} $line -> width]} {
+            if {[string is double -strict $width] && [nm $width] > 0 && [nm $width] % $site == 0} {
+                return [nm $width]
+            }
+            break
+        }
+    }
+    error "kit LEF $path gives no width on the site grid for $cell"
+}
+
 # The macro's text, width in nm and signal pins
 proc ::brenk::pinaccess::macro {path cell} {
     variable height
@@ -156,7 +174,8 @@ proc ::brenk::pinaccess::phases {grid} {
 # Writes cells.lef (one master per cell and placement, so that each master
 # has one unique instance), design.def and run.tcl into the folder.
 # Returns {cell {master {instance orientation pins}} ...}.
-proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
+# Only the pins named in only get nets, when it is not empty
+proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads {only {}}} {
     variable site
     variable height
     variable left
@@ -167,9 +186,11 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
     set grid [tracks $tracksPath]
     lassign [phases $grid] xCount yCount
     set period [expr {$xCount * $site}]
-    lassign $left leftCell leftWidth
-    lassign $right rightCell rightWidth
-    lassign $filler fillCell fillWidth
+    set kitLef [file join [platform] lef sg13g2_stdcell.lef]
+    foreach role {left right filler} name {leftCell rightCell fillCell} size {leftWidth rightWidth fillWidth} {
+        set $name [set $role]
+        set $size [kit_width $kitLef [set $role]]
+    }
 
     set lefText "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n"
     set components {}
@@ -191,6 +212,14 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads} {
         set x 0
         foreach cell $cells {
             lassign [dict get $macros $cell] body width pins
+            if {[llength $only]} {
+                foreach pin $only {
+                    if {$pin ni $pins} {
+                        error "macro $cell has no signal pin $pin"
+                    }
+                }
+                set pins [lmap pin $pins {expr {$pin in $only ? $pin : [continue]}}]
+            }
             for {set phase 0} {$phase < $xCount} {incr phase} {
                 foreach mirror {0 1} {
                     set master ${cell}__pa$index
@@ -418,9 +447,9 @@ proc ::brenk::pinaccess::judge {result least onTrack} {
     return $failures
 }
 
-proc ::brenk::pinaccess::check {cells lefFolder tracksPath folder threads least onTrack} {
+proc ::brenk::pinaccess::check {cells lefFolder tracksPath folder threads least onTrack {only {}}} {
     file delete -force $folder
-    lassign [layout $cells $lefFolder $tracksPath $folder $threads] plan grid
+    lassign [layout $cells $lefFolder $tracksPath $folder $threads $only] plan grid
     lassign [read_log [run $folder]] instances points
     set result [count $plan $grid $instances $points]
     return [list $result [judge $result $least $onTrack]]
@@ -439,7 +468,8 @@ proc ::brenk::pinaccess::main {arguments} {
         -run      [file join $root build pinaccess] \
         -threads  2 \
         -least    2 \
-        -on_track 0]
+        -on_track 0 \
+        -pins     {}]
     set options [::brenk::char::options_over $options $arguments]
     foreach option {-threads -least -on_track} {
         if {![string is integer -strict [dict get $options $option]]
@@ -447,19 +477,25 @@ proc ::brenk::pinaccess::main {arguments} {
             error "$option wants a whole number"
         }
     }
+    set start [clock milliseconds]
     lassign [check [dict get $options -cells] [dict get $options -lef] \
                  [dict get $options -tracks] [dict get $options -run] \
                  [dict get $options -threads] [dict get $options -least] \
-                 [dict get $options -on_track]] result failures
+                 [dict get $options -on_track] [dict get $options -pins]] result failures
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     puts [format "%-14s %-4s %10s %6s %9s %8s" cell pin placements least on_track mean]
+    set count 0
     dict for {cell pinData} $result {
         dict for {pin values} $pinData {
             lassign $values number onNumber worst placements mean
             puts [format "%-14s %-4s %10d %6d %9d %8.2f" $cell $pin $placements \
                       $number $onNumber $mean]
         }
+        incr count $placements
     }
+    puts [format "%.1f s for %d placements on %d threads, %.2f s a placement" \
+              $seconds $count [dict get $options -threads] [expr {$seconds / $count}]]
     foreach failure $failures {
         puts stderr $failure
     }

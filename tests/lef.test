@@ -41,6 +41,34 @@ proc macro {pins {m2 {}}} {
     return [join $lines "\n"]
 }
 
+# Whether the union of the rectangles covers the rectangle
+proc covered {rect rects} {
+    lassign $rect x1 y1 x2 y2
+    set edges [list $y1 $y2]
+    foreach other $rects {
+        foreach y [list [lindex $other 1] [lindex $other 3]] {
+            if {$y > $y1 && $y < $y2} {
+                lappend edges $y
+            }
+        }
+    }
+    set edges [lsort -integer -unique $edges]
+    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+        set middle [expr {($low + $high) / 2.0}]
+        set reach $x1
+        foreach other [lsort -integer -index 0 $rects] {
+            lassign $other ox1 oy1 ox2 oy2
+            if {$oy1 < $middle && $oy2 > $middle && $ox1 <= $reach} {
+                set reach [expr {max($reach, $ox2)}]
+            }
+        }
+        if {$reach < $x2} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc access {pins {m2 {}}} {
     ::brenk::lef::access_text [::brenk::lef::access [macro $pins $m2]]
 }
@@ -53,7 +81,7 @@ test lef-1.1 {the committed LEF states the access points of its own shapes} -bod
     set text [contents [file join $root lef brk_c2_x1.lef]]
     regexp {PROPERTY brenkPinTracks "([^"]*)"} $text -> stated
     list [expr {$stated eq [::brenk::lef::access_text [::brenk::lef::access $text]]}] $stated
-} -result {1 {a:1.44@2.945-3.275 b:0.96@1.720-2.085,1.92@2.085 q:7.68@1.585-1.820}}
+} -result {1 {a:1.44@2.945-3.275 b:0.96@1.720-2.085 q:7.68@1.585-1.820}}
 
 test lef-1.2 {a pin exactly as large as the upright Metal1 pad holds one via} -body {
     access {a {{0.855 1.000 1.065 1.290}}}
@@ -149,6 +177,69 @@ test lef-3.5 {the writer puts sites and points after the SITE line} -body {
     set at [lsearch $lines "  SITE CoreSite ;"]
     lrange $lines $at [expr {$at + 2}]
 } -result {{  SITE CoreSite ;} {  PROPERTY brenkSites 4 ;} {  PROPERTY brenkPinTracks "a:0.96@1.105" ;}}
+
+# ----------------------------------------------------------------------------
+# Metal1 obstruction and obsolete statements
+# ----------------------------------------------------------------------------
+
+# A pin at 1000..1290 by 1000..1500 in a cell 8160 wide, halo 400
+set pin {1000 1000 1290 1500}
+
+proc halo {} {
+    set ::brenk::rules::obs_halo
+}
+
+test lef-4.1 {obstruction at exactly the halo becomes coarse, 5 nm nearer stays} -body {
+    list [::brenk::lef::coarse {{1690 1000 1850 1160}} [list $::pin] 8160] \
+        [::brenk::lef::coarse {{1685 1000 1850 1160}} [list $::pin] 8160]
+} -result {{{1690 1000 1850 1160}} {{1685 1000 1850 1160}}}
+
+test lef-4.2 {obstruction within the halo of a side stays as drawn} -body {
+    list [::brenk::lef::coarse {{395 2000 700 2160}} [list $::pin] 8160] \
+        [::brenk::lef::coarse {{3000 2000 7765 2160}} [list $::pin] 8160]
+} -result {{{395 2000 700 2160}} {{3000 2000 7765 2160}}}
+
+test lef-4.3 {coarse rectangles cover every far shape and keep the halo from the pin} -body {
+    set rects {{400 200 3000 360} {1500 1700 1800 1900} {2000 600 2300 900}
+               {2500 2400 7000 2560} {5000 300 5200 3400}}
+    set coarse [::brenk::lef::coarse $rects [list $::pin] 8160]
+    set near {}
+    foreach rect $coarse {
+        if {$rect ni $rects && [::brenk::place::gap $rect $::pin] < [halo]} {
+            lappend near $rect
+        }
+    }
+    list [lmap rect $rects {covered $rect $coarse}] $near
+} -result {{1 1 1 1 1} {}}
+
+test lef-4.4 {the coarse rectangles are the same with the shapes in either order} -body {
+    set rects {{1500 1700 1800 1900} {2000 600 2300 900} {2500 2400 7000 2560}}
+    expr {[lsort [::brenk::lef::coarse $rects [list $::pin] 8160]]
+          eq [lsort [::brenk::lef::coarse [lreverse $rects] [list $::pin] 8160]]}
+} -result 1
+
+test lef-4.5 {the abstract keeps Metal2 and pins and rewrites only Metal1} -body {
+    set text [macro {a {{1.000 1.000 1.290 1.500}}} {{0.380 0.780 0.580 2.635}}]
+    set text [string map [list "  OBS\n      LAYER Metal2 ;" \
+        "  OBS\n      LAYER Metal1 ;\n        RECT 3.000 2.000 3.160 3.000 ;\n      LAYER Metal2 ;"] $text]
+    set out [::brenk::lef::abstract $text]
+    list [regexp {RECT 3.000 2.000 [0-9.]+ 3.000 ;} $out] \
+        [regexp {LAYER Metal2 ;\n        RECT 0.380 0.780 0.580 2.635 ;} $out] \
+        [regexp {PIN a\n.*RECT 1.000 1.000 1.290 1.500 ;} $out]
+} -result {1 1 1}
+
+test lef-4.6 {an obstruction line that is no rectangle fails} -body {
+    ::brenk::lef::abstract "MACRO t\n  SIZE 1.920 BY 3.780 ;\n  OBS\n      LAYER Metal1 ;\n        RECT 1.0 2.0 x 3.0 ;\n  END\nEND t"
+} -returnCodes error -result {LEF line 5 is no rectangle: RECT 1.0 2.0 x 3.0 ;}
+
+test lef-4.7 {NOWIREEXTENSIONATPIN is left out and the rest kept} -body {
+    ::brenk::lef::current "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;"
+} -result {VERSION 5.7 ;
+  DIVIDERCHAR "/" ;}
+
+test lef-4.8 {the committed LEF has no obsolete statement} -body {
+    regexp -line {^\s*NOWIREEXTENSIONATPIN} [contents [file join $root lef brk_c2_x1.lef]]
+} -result 0
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -42,10 +42,12 @@ test pinaccess-1.1 {the platform's tracks are read in nm} -body {
     list [dict get $grid Metal1] [dict get $grid Metal2]
 } -result {{0 480 0 480} {0 420 0 420}}
 
-test pinaccess-1.2 {the block's tracks lie on the site grid} -body {
+test pinaccess-1.2 {the block's Metal2 tracks lie on the rule table's column grid and sites} -body {
     set grid [::brenk::pinaccess::tracks $blockTracks]
-    list [dict get $grid Metal1] [dict get $grid Metal2]
-} -result {{0 480 0 420} {0 480 0 420}}
+    lassign [dict get $grid Metal2] offset pitch
+    list $offset [expr {$pitch == $::brenk::rules::m2_pitch}] \
+        [expr {$::brenk::rules::site % $pitch == 0}]
+} -result {0 1 1}
 
 test pinaccess-1.3 {a missing track file fails} -body {
     ::brenk::pinaccess::tracks [file join $scratch none.tcl]
@@ -124,6 +126,17 @@ test pinaccess-2.4 {each master copy keeps its pins and loses its properties} -b
         [regexp -all {PROPERTY} $text] [regexp -all {(?n)^  PIN } $text]
 } -result {4 4 4 0 20}
 
+test pinaccess-2.5 {only the named pins get nets} -body {
+    set folder [file join $scratch 2.5]
+    ::brenk::pinaccess::layout brk_c2_x1 [file join $root lef] $blockTracks $folder 1 {b}
+    lsort -unique [regexp -all -inline {\( u\d+ \S+ \)} [contents [file join $folder design.def]]]
+} -match regexp -result {^(\{\( u\d+ b \)\} ?)+$}
+
+test pinaccess-2.6 {a named pin that is no signal pin fails} -body {
+    ::brenk::pinaccess::layout brk_c2_x1 [file join $root lef] $blockTracks \
+        [file join $scratch 2.6] 1 {b VDD}
+} -returnCodes error -result {macro brk_c2_x1 has no signal pin VDD}
+
 # ----------------------------------------------------------------------------
 # Macros and the release list
 # ----------------------------------------------------------------------------
@@ -181,6 +194,30 @@ test pinaccess-3.10 {a generator call without a name fails} -body {
 test pinaccess-3.11 {a missing release file fails} -body {
     ::brenk::pinaccess::release_cells [file join $scratch none_release.tcl]
 } -returnCodes error -match glob -result {brenk: release file * cannot be read}
+
+test pinaccess-3.12 {the neighbours' widths come from the kit's LEF} -body {
+    set kit [file join [::brenk::pinaccess::platform] lef sg13g2_stdcell.lef]
+    lmap cell {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_fill_1} {
+        ::brenk::pinaccess::kit_width $kit $cell
+    }
+} -result {1440 1920 480}
+
+test pinaccess-3.13 {a neighbour missing from the kit's LEF fails} -body {
+    ::brenk::pinaccess::kit_width [file join [::brenk::pinaccess::platform] lef \
+        sg13g2_stdcell.lef] nokit_cell
+} -returnCodes error -match glob -result {kit LEF * gives no width on the site grid for nokit_cell}
+
+test pinaccess-3.14 {a neighbour width on the site grid is read and 10 nm off it fails} -body {
+    list [::brenk::pinaccess::kit_width [file join $root tests cases pinaccess_blocked.lef] \
+              brk_blocked_x1] \
+        [catch {::brenk::pinaccess::kit_width [write [file join $scratch 3.14.lef] \
+            [with_line $blockedText "  SIZE *" "  SIZE 1.450 BY 3.780 ;"]] brk_blocked_x1} message] \
+        $message
+} -match glob -result {1440 1 {kit LEF * gives no width on the site grid for brk_blocked_x1}}
+
+test pinaccess-3.15 {a missing kit LEF fails} -body {
+    ::brenk::pinaccess::kit_width [file join $scratch none_kit.lef] sg13g2_inv_1
+} -returnCodes error -match glob -result {kit LEF * cannot be read}
 
 # ----------------------------------------------------------------------------
 # Logs
@@ -381,10 +418,22 @@ test pinaccess-6.5 {the router reaches each pin on the tracks the LEF states} -b
     set mismatches
 } -result {}
 
+# One OpenROAD run per cell, so that each cell's time is printed
 test pinaccess-6.4 {every release cell on the platform's own tracks} -body {
-    lassign [::brenk::pinaccess::check $release [file join $root lef] $platformTracks \
-                 [file join $scratch 6.4] $threads 2 0] result failures
-    list [dict keys $result] $failures
+    set cells {}
+    set all {}
+    foreach cell $release {
+        set start [clock milliseconds]
+        lassign [::brenk::pinaccess::check $cell [file join $root lef] $platformTracks \
+                     [file join $scratch 6.4 $cell] $threads 2 0] result failures
+        set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        set placements [lindex [dict get $result $cell] 1 3]
+        puts [format "timing: pin access of %s on the platform's tracks, %d placements,\
+            %.1f s on %d threads" $cell $placements $seconds $threads]
+        lappend cells {*}[dict keys $result]
+        lappend all {*}$failures
+    }
+    list $cells $all
 } -result [list $release {}]
 
 file delete -force $scratch

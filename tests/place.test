@@ -58,68 +58,282 @@ proc c2plan {} {
     return $::c2plan
 }
 
-# ----------------------------------------------------------------------------
-# brk_c2_x1
-# ----------------------------------------------------------------------------
-
-test place-1.1 {tracks follow the rails and the logic rows' channel} -body {
-    dict get [c2plan] levels
-} -result {B1 520 C1 1355 C2 1720 C3 2085 T1 2895 T2 3260 above 2920}
-
-test place-1.2 {chains start where their jumper nodes reach a column} -body {
-    list [dict get [c2plan] starts] [dict get [c2plan] sites] [dict get [c2plan] width]
-} -result {{390 4230 5760 7290} 17 8160}
-
-test place-1.3 {jumpers stand on the 0.48 um grid, one column each} -body {
-    set columns [lsort -integer [dict get [c2plan] columns]]
-    list $columns [expr {[llength $columns] == [llength [lsort -unique $columns]]}]
-} -result {{480 1440 2400 2880 3360 3840 4320 4800 5760 6720} 1}
-
-test place-1.4 {pins: a pad above a, the b track, a pad beside q} -body {
-    dict get [c2plan] pins
-} -result {{a 1210 2840 1660 3380} {b 515 2005 3325 2165} {q 7575 1440 7930 1965}}
-
-test place-1.5 {pin b has Via1 pads on its two free columns} -body {
-    lmap rect [shapes [c2plan] m1 b] {
-        if {[lindex $rect 2] - [lindex $rect 0] != 290} continue
-        set rect
+# Whether the union of the rectangles covers the rectangle
+proc covered {rect rects} {
+    lassign $rect x1 y1 x2 y2
+    set edges [list $y1 $y2]
+    foreach other $rects {
+        lassign $other - oy1 - oy2
+        foreach y [list $oy1 $oy2] {
+            if {$y > $y1 && $y < $y2} {
+                lappend edges $y
+            }
+        }
     }
-} -result {{815 1615 1105 2190} {1775 1980 2065 2190}}
+    set edges [lsort -integer -unique $edges]
+    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+        set middle [expr {($low + $high) / 2.0}]
+        set reach $x1
+        foreach other [lsort -integer -index 0 $rects] {
+            lassign $other ox1 oy1 ox2 oy2
+            if {$oy1 < $middle && $oy2 > $middle && $ox1 <= $reach} {
+                set reach [expr {max($reach, $ox2)}]
+            }
+        }
+        if {$reach < $x2} {
+            return 0
+        }
+    }
+    return 1
+}
 
-test place-1.6 {nor joins its two tracks on the free column nearest the middle} -body {
-    shapes [c2plan] m2 nor
-} -result {{3740 375 3940 3040} {3740 2750 3940 3040} {3740 375 3940 665}}
+# Metal1 of one net: drawn shapes and the device generator's node metal
+proc metal1 {plan net} {
+    concat [shapes $plan m1 $net] [shapes $plan nodes $net]
+}
 
-test place-1.7 {the notch between the nor via and its vertical is filled} -body {
-    expr {{3985 2790 4150 2815} in [shapes [c2plan] m1 nor]}
+# Track lines of each net: drawn Metal1 one wire high on a track level
+proc lines_of {plan} {
+    set result {}
+    set half [expr {[rule m1_width] / 2}]
+    dict for {track level} [dict get $plan levels] {
+        foreach shape [dict get $plan m1] {
+            lassign $shape net rect
+            lassign $rect x1 y1 x2 y2
+            if {$y1 == $level - $half && $y2 == $level + $half} {
+                dict lappend result $net $rect
+            }
+        }
+    }
+    return $result
+}
+
+proc rule {name} {
+    set ::brenk::rules::$name
+}
+
+# Pairs of shapes of different nets closer than the space
+proc spacing_faults {shapes space} {
+    set faults {}
+    foreach first $shapes index [lsearch -all $shapes *] {
+        foreach second [lrange $shapes $index+1 end] {
+            lassign $first net rect
+            lassign $second other box
+            if {$net ne $other && [brenk::place::gap $rect $box] < $space} {
+                lappend faults [list $net $rect $other $box]
+            }
+        }
+    }
+    return $faults
+}
+
+# Shapes of a net that stand out of one side of its track line with a gap
+# between them narrower than the Metal1 space
+proc notch_faults {plan} {
+    set faults {}
+    foreach {net lines} [lines_of $plan] {
+        foreach line $lines {
+            lassign $line lx1 ly1 lx2 ly2
+            foreach side {below above} {
+                set parts {}
+                foreach rect [shapes $plan m1 $net] {
+                    lassign $rect x1 y1 x2 y2
+                    if {$y1 > $ly2 || $y2 < $ly1 || $x2 < $lx1 - [rule m1_space]
+                            || $x1 > $lx2 + [rule m1_space]} continue
+                    if {($side eq "below" && $y1 < $ly1) || ($side eq "above" && $y2 > $ly2)} {
+                        lappend parts [list $x1 $x2]
+                    }
+                }
+                set parts [lsort -integer -index 0 $parts]
+                foreach first [lrange $parts 0 end-1] second [lrange $parts 1 end] {
+                    set gap [expr {[lindex $second 0] - [lindex $first 1]}]
+                    if {$gap > 0 && $gap < [rule m1_space]} {
+                        lappend faults [list $net $side $first $second]
+                    }
+                }
+            }
+        }
+    }
+    return $faults
+}
+
+# Via1 cuts not inside Metal1 and Metal2 of their own net
+proc via_faults {plan} {
+    set faults {}
+    foreach via [dict get $plan via1] {
+        lassign $via net cut
+        if {![covered $cut [metal1 $plan $net]] || ![covered $cut [shapes $plan m2 $net]]} {
+            lappend faults $via
+        }
+    }
+    return $faults
+}
+
+# ----------------------------------------------------------------------------
+# brk_c2_x1 against the rules
+# ----------------------------------------------------------------------------
+
+test place-1.1 {channel tracks stand one via pad, half a wire and the space apart} -body {
+    set levels [dict get [c2plan] levels]
+    set pitch [expr {[rule pad_short] + [rule m1_width] / 2 + [rule m1_space]}]
+    lmap {upper lower} {C2 C1 C3 C2 T2 T1} {
+        expr {[dict get $levels $upper] - [dict get $levels $lower] == $pitch}
+    }
+} -result {1 1 1}
+
+test place-1.2 {a via pad on an outer track keeps the Metal1 space from its rail} -body {
+    set levels [dict get [c2plan] levels]
+    list [expr {[dict get $levels B1] - [rule pad_short] - [rule rail] >= [rule m1_space]}] \
+        [expr {[rule height] - [rule rail] - [dict get $levels T2] - [rule pad_short] \
+               >= [rule m1_space]}]
+} -result {1 1}
+
+test place-1.3 {the middle track lies within one grid step above the channel's middle} -body {
+    set chains [brenk::place::chains [stick] [dict get [recipe] devices]]
+    set ntop {}
+    set pbottom {}
+    foreach chain $chains {
+        if {[dict get $chain style] ne "logic"} continue
+        lappend ntop [expr {[dict get $chain n centre] + [dict get $chain n width] / 2}]
+        lappend pbottom [expr {[dict get $chain p centre] - [dict get $chain p width] / 2}]
+    }
+    set middle [expr {([tcl::mathfunc::max {*}$ntop] + [tcl::mathfunc::min {*}$pbottom]) / 2.0}]
+    set offset [expr {[dict get [c2plan] levels C2] - $middle}]
+    expr {$offset >= 0 && $offset < [rule grid]}
 } -result 1
 
-test place-1.8 {small node pads grow away from the channel, else left, else right} -body {
-    lmap net {a_n a_n b_n b_n nand x x} y {720 2345 780 2345 780 780 2345} x {1280 1225 2240 2295 2750 4610 4610} {
-        lsearch -inline -all [shapes [c2plan] m1 $net] "$x $y *"
+test place-1.4 {chains start past the edge and past each other, within a whole number of sites} -body {
+    set chains [brenk::place::chains [stick] [dict get [recipe] devices]]
+    set starts [dict get [c2plan] starts]
+    set faults {}
+    set earliest [rule edge]
+    foreach chain $chains start $starts {
+        if {$start < $earliest} {
+            lappend faults "chain at $start starts before $earliest"
+        }
+        set last [expr {$start + [llength [dict get $chain columns]] * [rule pitch]}]
+        set earliest [expr {$last + [rule pitch]}]
     }
-} -result {{{1280 720 1545 1070}} {{1225 2345 1545 2635}} {{2240 780 2560 1070}} {{2295 2345 2560 2695}} {{2750 780 3070 1070}} {{4610 780 4930 1070}} {{4610 2345 4905 2660}}}
+    set width [dict get [c2plan] width]
+    if {$width != [dict get [c2plan] sites] * [rule site] || $width < $last + [rule edge]} {
+        lappend faults "width $width"
+    }
+    set faults
+} -result {}
 
-test place-1.9 {qi reaches its track from the P node, not by a crowded via} -body {
-    list [lsearch -inline -all [shapes [c2plan] m1 qi] {6700 *}] \
-        [llength [lsearch -all -inline [lmap via [dict get [c2plan] via1] {lindex $via 0}] qi]]
-} -result {{{6700 2005 6860 2570}} 2}
+test place-1.5 {every jumper node lies within reach of its column} -body {
+    set faults {}
+    foreach key [dict get [c2plan] jumpers] {
+        lassign $key chain node
+        set x [expr {[lindex [dict get [c2plan] starts] $chain] + $node * [rule pitch]}]
+        set column [brenk::place::nearest_column $x]
+        if {abs($x - $column) > [rule reach]} {
+            lappend faults "node $key at $x"
+        }
+    }
+    list [llength [dict get [c2plan] jumpers]] $faults
+} -match glob -result {[1-9]* {}}
 
-test place-1.10 {input names follow the user's} -body {
+test place-1.6 {Metal2 columns stand on the grid, once each, inside the cell} -body {
+    set columns [dict get [c2plan] columns]
+    set width [dict get [c2plan] width]
+    set faults {}
+    foreach column $columns {
+        if {$column % [rule m2_pitch] || $column < [rule m2_pitch]
+                || $column > $width - [rule m2_pitch]} {
+            lappend faults $column
+        }
+    }
+    list $faults [expr {[llength $columns] == [llength [lsort -unique $columns]]}]
+} -result {{} 1}
+
+test place-1.7 {Metal1 of different nets keeps the Metal1 space} -body {
+    spacing_faults [concat [dict get [c2plan] m1] [dict get [c2plan] nodes]] [rule m1_space]
+} -result {}
+
+test place-1.8 {Metal2 of different nets keeps the Metal2 space} -body {
+    spacing_faults [dict get [c2plan] m2] [rule m2_space]
+} -result {}
+
+test place-1.9 {every Via1 lies in Metal1 and Metal2 of its own net} -body {
+    list [llength [dict get [c2plan] via1]] [via_faults [c2plan]]
+} -match glob -result {[1-9]* {}}
+
+test place-1.10 {each pin is one rectangle of its net's Metal1 holding a Via1 pad on a column} -body {
+    set flat [list [expr {2 * [rule pad_long]}] [expr {2 * [rule pad_short]}]]
+    set result {}
+    foreach pin [dict get [c2plan] pins] {
+        lassign $pin net x1 y1 x2 y2
+        set holds 0
+        for {set column [rule m2_pitch]} {$column < $x2} {incr column [rule m2_pitch]} {
+            foreach pad [list $flat [lreverse $flat]] {
+                lassign $pad w h
+                if {$column - $w / 2 >= $x1 && $column + $w / 2 <= $x2 && $y2 - $y1 >= $h} {
+                    set holds 1
+                }
+            }
+        }
+        lappend result $net [covered [lrange $pin 1 end] [metal1 [c2plan] $net]] $holds
+    }
+    set result
+} -result {a 1 1 b 1 1 q 1 1}
+
+test place-1.11 {a pin is no larger than its Via1 pad and the node metal beside it} -body {
+    lmap pin [dict get [c2plan] pins] {
+        lassign $pin net x1 y1 x2 y2
+        expr {$x2 - $x1 <= 2 * ([rule pad_long] + [rule node_half])}
+    }
+} -result {1 1 1}
+
+test place-1.12 {a net on two tracks is joined by a jumper that spans both} -body {
+    set levels [dict get [c2plan] levels]
+    set spans {}
+    foreach rect [shapes [c2plan] m2 nor] {
+        lassign $rect - y1 - y2
+        lappend spans [expr {$y1 <= [dict get $levels B1] && $y2 >= [dict get $levels T1]}]
+    }
+    expr {1 in $spans}
+} -result 1
+
+test place-1.13 {no two shapes of a net stand out of its track line closer than the space} -body {
+    notch_faults [c2plan]
+} -result {}
+
+# The rule checks above, each against a plan with one shape moved
+test place-1.17 {Metal1 5 nm inside the space of another net is found} -body {
+    set shapes {{a {0 0 100 160}} {b {280 0 400 160}} {b {0 400 100 560}}}
+    list [spacing_faults $shapes 180] [spacing_faults [lreplace $shapes 1 1 {b {275 0 400 160}}] 180]
+} -result {{} {{a {0 0 100 160} b {275 0 400 160}}}}
+
+test place-1.18 {a notch 5 nm under the space is found and one at the space is not} -body {
+    set line {n {0 1640 2000 1800}}
+    set plan [dict create levels {C1 1720} m1 [list $line \
+        {n {0 1500 200 1800}} {n {380 1500 600 1800}}]]
+    set narrow [dict replace $plan m1 [list $line {n {0 1500 200 1800}} {n {375 1500 600 1800}}]]
+    list [notch_faults $plan] [notch_faults $narrow]
+} -result {{} {{n below {0 200} {375 600}}}}
+
+test place-1.19 {a Via1 5 nm out of its Metal2 is found} -body {
+    set plan [dict create via1 {{n {0 0 200 200}}} m1 {{n {-45 -45 245 245}}} nodes {} \
+        m2 {{n {0 -45 200 245}}}]
+    list [via_faults $plan] [via_faults [dict replace $plan m2 {{n {5 -45 200 245}}}]]
+} -result {{} {{n {0 0 200 200}}}}
+
+test place-1.14 {input names follow the user's} -body {
     set renamed [plan [recipe 1 {r s}]]
     list [lmap pin [dict get $renamed pins] {lindex $pin 0}] \
         [expr {[lmap pin [dict get $renamed pins] {lrange $pin 1 end}] eq \
                [lmap pin [dict get [c2plan] pins] {lrange $pin 1 end}]}]
 } -result {{r s q} 1}
 
-test place-1.11 {a net's two tracks give the same plan in either order} -body {
+test place-1.15 {a net's two tracks give the same plan in either order} -body {
     set swapped [plan_of [recipe] [with_net [stick] nor {track {B1 T1}}]]
     lmap layer {m1 m2 via1} {
         expr {[lsort [dict get $swapped $layer]] eq [lsort [dict get [c2plan] $layer]]}
     }
 } -result {1 1 1}
 
-test place-1.12 {each node takes the track of its net nearest its own row} -body {
+test place-1.16 {each node takes the track of its net nearest its own row} -body {
     set levels [dict get [c2plan] levels]
     set nets {nor {track {T1 B1}} sn {track {B1 C1}}}
     list [brenk::place::target $nets $levels nor p] [brenk::place::target $nets $levels nor n] \
@@ -131,16 +345,29 @@ test place-1.12 {each node takes the track of its net nearest its own row} -body
 # A drive-2 variant
 # ----------------------------------------------------------------------------
 
-test place-2.1 {a second output finger widens the cell by one column} -setup {
+test place-2.1 {a second output finger adds a column at the end and shares the x bar} -setup {
     set saved $brenk::cells::celem_dpl::drives
     dict set brenk::cells::celem_dpl::drives 2 {n 0.74 p 1.12 fingers 2}
 } -body {
     set wide [plan [recipe 2]]
-    list [dict get $wide sites] [dict get $wide starts] [lindex [dict get $wide pins] 2] \
-        [lsearch -all -inline [shapes $wide poly x] {* 1570 * 1870}]
+    set start [lindex [dict get $wide starts] end]
+    set gates [lmap finger {0 1} {expr {$start + [rule gate] + $finger * [rule pitch]}}]
+    set spanned [lmap x $gates {
+        set found 0
+        foreach rect [shapes $wide poly x] {
+            lassign $rect x1 - x2
+            if {$x1 <= $x - [rule gate_half] && $x2 >= $x + [rule gate_half]} {
+                set found 1
+            }
+        }
+        set found
+    }]
+    list [expr {[dict get $wide starts] eq [dict get [c2plan] starts]}] \
+        [expr {[dict get $wide width] >= $start + 2 * [rule pitch] + [rule edge]}] \
+        [expr {[dict get $wide sites] >= [dict get [c2plan] sites]}] $spanned
 } -cleanup {
     set brenk::cells::celem_dpl::drives $saved
-} -result {18 {390 4230 5760 7290} {q 7575 1440 7930 1965} {{6460 1570 8120 1870} {6885 1570 7185 1870}}}
+} -result {1 1 1 {1 1}}
 
 # ----------------------------------------------------------------------------
 # Refused sticks

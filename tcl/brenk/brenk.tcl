@@ -18,7 +18,7 @@ proc ::brenk::fail {message} {
     return -code error -errorcode {BRENK} "brenk: $message"
 }
 
-foreach part {table files release options recipe place cdl lef liberty verilog views} {
+foreach part {rules table files release options recipe place cdl lef liberty verilog views} {
     source [file join $::brenk::home $part.tcl]
 }
 

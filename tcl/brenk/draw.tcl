@@ -3,15 +3,7 @@
 # ============================================================================
 
 namespace eval ::brenk::draw {
-    # row template, um; the row itself comes from the placer's values in nm
-    variable height     [expr {$::brenk::place::height / 1000.0}]
-    variable rail       [expr {$::brenk::place::rail / 1000.0}]
-    variable contact    [expr {2 * $::brenk::place::contact / 1000.0}]
-    variable tie        0.15
-    variable nwell      {1.75 4.17}
-    variable well_out   0.24
-    variable tie_pitch  0.48
-    variable psd        {1.76 3.60 0.07}
+    ::brenk::rules::use {height rail contact tie tie_pitch nwell well_out psd}
 }
 
 # ----------------------------------------------------------------------------
@@ -66,14 +58,13 @@ proc ::brenk::draw::read_gds_readonly {path} {
 # Row template: rails, ties, NWell and outline
 # ----------------------------------------------------------------------------
 
+# Width in um; the rules are in nm
 proc ::brenk::draw::template {width} {
-    variable height
-    variable rail
-    variable tie
-    variable nwell
-    variable well_out
-    variable contact
-    variable tie_pitch
+    foreach name {height rail tie well_out tie_pitch} {
+        set $name [::brenk::rules::um [set ::brenk::draw::$name]]
+    }
+    set nwell [lmap value $::brenk::draw::nwell {::brenk::rules::um $value}]
+    set contact [::brenk::rules::um [expr {2 * $::brenk::draw::contact}]]
 
     rect nwell [expr {-$well_out}] [lindex $nwell 0] \
         [expr {$width + $well_out}] [lindex $nwell 1]
@@ -105,7 +96,7 @@ proc ::brenk::draw::template {width} {
 # not divisible by four, but reads the rectangle whole.
 proc ::brenk::draw::psd_hint {width} {
     variable psd
-    lassign $psd y1 y2 overhang
+    lassign [lmap value $psd {::brenk::rules::um $value}] y1 y2 overhang
     property MASKHINTS_PSD [um [expr {-$overhang}]] [um $y1] \
         [um [expr {$width + $overhang}]] [um $y2]
 }
@@ -162,8 +153,8 @@ proc ::brenk::draw::pin {name x1 y1 x2 y2 class use index} {
 }
 
 proc ::brenk::draw::pins {pins ports output width} {
-    variable height
-    variable rail
+    set height [::brenk::rules::um $::brenk::draw::height]
+    set rail [::brenk::rules::um $::brenk::draw::rail]
     set index 1
     set placed [dict create]
     foreach row $pins {
@@ -218,5 +209,6 @@ proc ::brenk::draw::cell {recipe cellname} {
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
     select clear
-    return [dict create width $width sites [dict get $plan sites]]
+    set area [expr {$width * [::brenk::rules::um $::brenk::draw::height]}]
+    return [dict create width $width sites [dict get $plan sites] area $area]
 }

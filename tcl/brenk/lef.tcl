@@ -2,21 +2,23 @@
 # lef.tcl   LEF abstract from Magic, with site and track properties
 # ============================================================================
 
-if {[info commands ::brenk::files::write] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] files.tcl]
+foreach {command part} {::brenk::files::write files ::brenk::rules::use rules} {
+    if {[info commands $command] eq ""} {
+        source [file join [file dirname [file normalize [info script]]] $part.tcl]
+    }
 }
 
-# Lengths in nm, so that pad edges compare exactly
+# Lengths in nm, so that pad edges compare exactly. Via1 pads are those of
+# the kit's Via1_XX and Via1_YX, flat and upright.
 namespace eval ::brenk::lef {
-    # Metal2 track grid of the kit's technology LEF
-    variable pitch     480
+    ::brenk::rules::use {grid m2_pitch m2_width m2_space pad_long pad_short obs_halo}
 
-    # Via1 of the kit's technology LEF (Via1_XX, Via1_YX, Via1_XY)
-    variable m1_pads   {{290 210} {210 290}}
-    variable m2_pads   {{200 290} {290 200}}
-    variable m2_width  200
-    variable m2_space  210
-    variable step      5
+    # Statements that OpenROAD's LEF reader reports as obsolete
+    variable obsolete {NOWIREEXTENSIONATPIN}
+    variable m1_pads [list [list [expr {2 * $pad_long}] [expr {2 * $pad_short}]] \
+                          [list [expr {2 * $pad_short}] [expr {2 * $pad_long}]]]
+    variable m2_pads [list [list $m2_width [expr {2 * $pad_long}]] \
+                          [list [expr {2 * $pad_long}] $m2_width]]
 }
 
 proc ::brenk::lef::nm {value} {
@@ -200,8 +202,8 @@ proc ::brenk::lef::m2_free {y limits} {
 # Via1 counts when one of its Metal1 pads lies inside the pin's metal and
 # its Metal2 side is free.
 proc ::brenk::lef::access {text} {
-    variable pitch
-    variable step
+    variable m2_pitch
+    variable grid
     variable m1_pads
     set shapes [shapes $text]
     lassign [dict get $shapes size] width height
@@ -209,7 +211,7 @@ proc ::brenk::lef::access {text} {
     set result [dict create]
     dict for {pin rects} [dict get $shapes pins] {
         set points {}
-        for {set x $pitch} {$x < $width} {incr x $pitch} {
+        for {set x $m2_pitch} {$x < $width} {incr x $m2_pitch} {
             set heights {}
             set limits {}
             foreach pad $m1_pads {
@@ -218,7 +220,7 @@ proc ::brenk::lef::access {text} {
                         set limits [m2_limits $x $m2 $height]
                     }
                     lassign $range low high
-                    for {set y $low} {$y <= $high} {incr y $step} {
+                    for {set y $low} {$y <= $high} {incr y $grid} {
                         if {[m2_free $y $limits]} {
                             lappend heights $y
                         }
@@ -229,7 +231,7 @@ proc ::brenk::lef::access {text} {
             foreach y [lsort -integer -unique $heights] {
                 if {$first eq ""} {
                     set first $y
-                } elseif {$y != $last + $step} {
+                } elseif {$y != $last + $grid} {
                     lappend points [list $x $first $last]
                     set first $y
                 }
@@ -280,9 +282,125 @@ proc ::brenk::lef::routing_only {text} {
     return [join $out \n]
 }
 
+proc ::brenk::lef::current {text} {
+    variable obsolete
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)} $line -> word] && $word in $obsolete} continue
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# ----------------------------------------------------------------------------
+# Metal1 obstruction
+# ----------------------------------------------------------------------------
+
+# Metal1 obstruction within the halo of a signal pin or of a cell side is
+# kept as drawn. The rest is written as one rectangle per free stretch of
+# each slab between halo edges, the bounding box of the shapes there. OpenROAD's
+# pin access checks every candidate via against every obstruction
+# rectangle of the instance, so the count of rectangles sets its time.
+proc ::brenk::lef::coarse {rects pins width} {
+    variable obs_halo
+    set halos [lmap pin $pins {
+        lassign $pin x1 y1 x2 y2
+        list [expr {$x1 - $obs_halo}] [expr {$y1 - $obs_halo}] \
+             [expr {$x2 + $obs_halo}] [expr {$y2 + $obs_halo}]
+    }]
+    set left $obs_halo
+    set right [expr {$width - $obs_halo}]
+    set kept {}
+    set far {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set near [expr {$x1 < $left || $x2 > $right}]
+        foreach halo $halos {
+            lassign $halo hx1 hy1 hx2 hy2
+            if {$x1 < $hx2 && $hx1 < $x2 && $y1 < $hy2 && $hy1 < $y2} {
+                set near 1
+                break
+            }
+        }
+        lappend [expr {$near ? "kept" : "far"}] $rect
+    }
+
+    # Slabs in x at every halo edge; in a slab a halo spans the full width
+    set edges [list $left $right]
+    foreach halo $halos {
+        foreach x [list [lindex $halo 0] [lindex $halo 2]] {
+            if {$x > $left && $x < $right} {
+                lappend edges $x
+            }
+        }
+    }
+    set edges [lsort -integer -unique $edges]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set bands [lmap halo $halos {
+            lassign $halo hx1 hy1 hx2 hy2
+            if {$hx1 >= $b || $hx2 <= $a} continue
+            list $hy1 $hy2
+        }]
+        set stretches [dict create]
+        foreach rect $far {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 >= $b || $x2 <= $a} continue
+            set key [llength [lmap band $bands {
+                if {[lindex $band 1] > $y1} continue
+                set band
+            }]]
+            set box [list [expr {max($a, $x1)}] $y1 [expr {min($b, $x2)}] $y2]
+            if {[dict exists $stretches $key]} {
+                lassign [dict get $stretches $key] bx1 by1 bx2 by2
+                set box [list [expr {min($bx1, [lindex $box 0])}] [expr {min($by1, $y1)}] \
+                             [expr {max($bx2, [lindex $box 2])}] [expr {max($by2, $y2)}]]
+            }
+            dict set stretches $key $box
+        }
+        lappend kept {*}[dict values $stretches]
+    }
+    return $kept
+}
+
+# The OBS group with its Metal1 rectangles abstracted. Every rectangle has
+# been read as numbers by shapes before.
+proc ::brenk::lef::abstract {text} {
+    set shapes [shapes $text]
+    set width [lindex [dict get $shapes size] 0]
+    set pins [concat {*}[dict values [dict get $shapes pins]]]
+    set out {}
+    set inside 0
+    set layer ""
+    set rects {}
+    foreach line [split $text \n] {
+        if {[regexp {^  OBS\s*$} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp {^\s+LAYER\s+(\S+)\s*;} $line -> layer]} {
+        } elseif {$inside && $layer eq "Metal1"
+                  && [regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list [nm $x1] [nm $y1] [nm $x2] [nm $y2]]
+            if {[llength $rects] == 1} {
+                lappend out @metal1@
+            }
+            continue
+        } elseif {$inside && [regexp {^  END\s*$} $line]} {
+            set inside 0
+        }
+        lappend out $line
+    }
+    set lines [lmap rect [coarse $rects $pins $width] {
+        format "        RECT %.3f %.3f %.3f %.3f ;" {*}[lmap value $rect {expr {$value / 1000.0}}]
+    }]
+    set at [lsearch -exact $out @metal1@]
+    if {$at >= 0} {
+        set out [lreplace $out $at $at {*}$lines]
+    }
+    return [join $out \n]
+}
+
 # Insert site count and pin access points as macro properties
 proc ::brenk::lef::annotate {text cell sites} {
-    set text [routing_only $text]
+    set text [abstract [current [routing_only $text]]]
     set access [access $text]
     dict for {pin points} $access {
         if {![llength $points]} {
@@ -317,7 +435,7 @@ proc ::brenk::lef::annotate {text cell sites} {
 }
 
 proc ::brenk::lef::write {cell sites path} {
-    lef write $path.magic
+    lef write $path.magic -pinonly
     set handle [open $path.magic]
     set text [read $handle]
     close $handle

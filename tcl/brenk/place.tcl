@@ -3,53 +3,12 @@
 # ============================================================================
 
 namespace eval ::brenk::place {
-    # row template
-    variable site        480
-    variable height      3780
-    variable rail        220
-
-    # N and P device centres of each row style
-    variable rows {
-        logic   {n 925  p 2490}
-        output  {n 960  p 2635}
+    ::brenk::rules::use {
+        grid site height rail rows pitch gate gate_half node_half node_inset
+        m1_width m1_space m1_area m2_pitch m2_width m2_space cut_half
+        pad_long pad_short poly_half contact pc_long rail_track bar_space
+        edge reach pin_inset
     }
-
-    # gate matrix, as the kit's device generator draws it
-    variable pitch       510
-    variable gate        255
-    variable gate_half   65
-    variable node_half   130
-    variable node_inset  70
-
-    # Metal1, Metal2, Via1 and poly contacts
-    variable m1_width    160
-    variable m1_space    180
-    variable m1_area     92500
-    variable m2_pitch    480
-    variable m2_width    200
-    variable m2_space    210
-    variable cut_half    100
-    variable pad_long    145
-    variable pad_short   105
-    variable poly_half   150
-    variable contact     80
-    variable pc_long     130
-
-    # A via pad on an outer track keeps 0.195 um from the rail
-    variable rail_track  300
-
-    # A poly bar above the P row keeps this much from its diffusion
-    variable bar_space   100
-
-    # The outer diffusion nodes keep this much from the cell edge
-    variable edge        300
-
-    # A jumper's Via1 may stand this far beside the node it serves, so that
-    # its pad, widened over the node, keeps 0.235 um from the next node
-    variable reach       90
-
-    # An output pin pad keeps this much from the output devices' diffusion
-    variable pin_inset   110
 
     variable plans [dict create]
 }
@@ -59,10 +18,11 @@ namespace eval ::brenk::place {
 # ----------------------------------------------------------------------------
 
 proc ::brenk::place::snap {value direction} {
+    variable grid
     if {$direction eq "floor"} {
-        return [expr {int(floor($value / 5.0 + 1e-9)) * 5}]
+        return [expr {int(floor($value / double($grid) + 1e-9)) * $grid}]
     }
-    return [expr {int(ceil($value / 5.0 - 1e-9)) * 5}]
+    return [expr {int(ceil($value / double($grid) - 1e-9)) * $grid}]
 }
 
 # Euclidean gap between two rectangles {x1 y1 x2 y2}; 0 when they touch
@@ -230,6 +190,7 @@ proc ::brenk::place::positions {chains jumpers} {
     variable pitch
     variable reach
     variable m2_pitch
+    variable grid
     set starts {}
     set earliest $edge
     foreach chain $chains index [lsearch -all $chains *] {
@@ -240,8 +201,8 @@ proc ::brenk::place::positions {chains jumpers} {
             set node
         }]]
         set found ""
-        for {set step 0} {$step <= $m2_pitch / 5} {incr step} {
-            set start [expr {$earliest + 5 * $step}]
+        for {set step 0} {$step <= $m2_pitch / $grid} {incr step} {
+            set start [expr {$earliest + $grid * $step}]
             set fits 1
             foreach node $served {
                 set x [expr {$start + $node * $pitch}]
@@ -527,8 +488,12 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
     node_pads
     notches $levels
 
+    set nodes [lmap shape $state(m1) {
+        if {[lindex $shape 2] ne "device"} continue
+        lrange $shape 0 1
+    }]
     return [dict create devices $state(devices) m1 [drawn m1] m2 [drawn m2] \
-                poly [drawn poly] pc [drawn pc] via1 [drawn via1] \
+                poly [drawn poly] pc [drawn pc] via1 [drawn via1] nodes $nodes \
                 pins $state(pins) jumpers $state(jumpers) \
                 columns $state(columns) levels $levels starts $starts]
 }
@@ -841,9 +806,10 @@ proc ::brenk::place::links {nets levels} {
 # Pins
 # ----------------------------------------------------------------------------
 
-# A track pin is its track line, with Via1 pads on every free Metal2
-# column along it. A pad pin fills the free Metal1 above its contact up to
-# the rail's space. An output pin is a pad beside the output strap.
+# Each pin is one rectangle of its net's Metal1 that holds a Via1. A track
+# pin is the tallest Via1 pad on a free Metal2 column along its track. A pad
+# pin is a Via1 pad over its contact, up to the rail's space. An output pin
+# is a pad beside the output strap.
 proc ::brenk::place::pins {nets levels chains} {
     dict for {net spec} $nets {
         switch -- [value $spec pin ""] {
@@ -884,11 +850,10 @@ proc ::brenk::place::track_pin {net tracks levels} {
     }
     set left [expr {$x1 - $half}]
     set right [expr {$x2 + $half}]
-    lappend state(pins) [list $net $left [expr {$level - $m1_width / 2}] \
-                             $right [expr {$level + $m1_width / 2}]]
 
     # Via1 pads on free columns, grown over free neighbouring tracks
     lassign [neighbours $tracks] below above
+    set best ""
     set column [expr {int(ceil(double($left + $pad_long) / $m2_pitch)) * $m2_pitch}]
     for {} {$column + $pad_long <= $right} {incr column $m2_pitch} {
         if {$column in $state(columns)} continue
@@ -905,8 +870,22 @@ proc ::brenk::place::track_pin {net tracks levels} {
             if {![clear $grown $net]} break
             set pad $grown
         }
-        add m1 $net $pad
+        lassign $pad px1 py1 px2 py2
+        set area [expr {($px2 - $px1) * ($py2 - $py1)}]
+        if {$best eq "" || $area > [lindex $best 0]} {
+            set best [list $area $pad]
+        }
     }
+
+    # The pin is the tallest pad alone, because every other candidate that
+    # OpenROAD's pin access weighs along a long pin costs it time in every
+    # placement
+    if {$best eq ""} {
+        ::brenk::fail "net $net: no free Metal2 column along its pin track"
+    }
+    set pad [lindex $best 1]
+    add m1 $net $pad
+    lappend state(pins) [list $net {*}$pad]
 }
 
 proc ::brenk::place::pad_pin {net} {
@@ -915,6 +894,8 @@ proc ::brenk::place::pad_pin {net} {
     variable rail
     variable m1_space
     variable contact
+    variable pad_long
+    variable pc_long
     if {![info exists state(above,$net)]} {
         ::brenk::fail "net $net: a pad pin needs a poly bar above the P row"
     }
@@ -937,12 +918,20 @@ proc ::brenk::place::pad_pin {net} {
             ::brenk::fail "net $net: [lindex $shape 0] lies over the pin contact"
         }
     }
-    set pad [list $left $y1 $right $y2]
-    if {![clear $pad $net]} {
-        ::brenk::fail "net $net: no room for the pin pad"
+
+    # A Via1 pad on the column nearest the contact, joined to the contact.
+    # The pin is the pad alone, since a pin wider than the pad gives
+    # OpenROAD more candidate vias to try.
+    set column [nearest_column $x]
+    set x1 [expr {min($column - $pad_long, $x - $pc_long)}]
+    set x2 [expr {max($column + $pad_long, $x + $pc_long)}]
+    set pad [list $x1 $y1 $x2 $y2]
+    if {$x1 < $left || $x2 > $right || ![clear $pad $net]} {
+        ::brenk::fail "net $net: no room for the pin pad at [um $column] um"
     }
     add m1 $net $pad
-    lappend state(pins) [list $net {*}$pad]
+    lappend state(pins) [list $net [expr {$column - $pad_long}] $y1 \
+                             [expr {$column + $pad_long}] $y2]
 }
 
 proc ::brenk::place::output_pin {net chains} {
