@@ -4,4 +4,4 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] tcl]
 package require brenk
-namespace import ::brenk::celem ::brenk::views
+namespace import ::brenk::celem ::brenk::mutex ::brenk::hsctl ::brenk::views

@@ -74,8 +74,12 @@ proc fresh_cells {before} {
 
 # The refusal message of a call, or what went wrong with it
 proc refused {args} {
+    return [answer brenk::celem {*}$args]
+}
+
+proc answer {command args} {
     set before [state]
-    set code [catch {brenk::celem {*}$args} message options]
+    set code [catch {$command {*}$args} message options]
     set after [state]
     if {!$code} {
         return "accepted as $message"
@@ -524,9 +528,9 @@ test celem-7.5 {a second cell shares the device cells of the first} -setup {
 } -result {1 1 {1 1}}
 
 # The refusal comes from the recipe step, after every option check passed
-test celem-7.6 {a combination without a recipe is refused and leaves nothing behind} -body {
+test celem-7.6 {four inputs are refused as not built and leave nothing behind} -body {
     refused -inputs {a b c d} -style dpl -name brk_c4_x1
-} -match glob -result {brenk: brenk::celem: no recipe yet for dpl4_x1*}
+} -result {brenk: brenk::celem: four inputs are not built yet}
 
 # ----------------------------------------------------------------------------
 # Names already taken
@@ -790,6 +794,294 @@ test celem-11.4 {a missing GDS file is refused and the flag is not touched} -set
     list [catch {brenk::draw::read_gds_readonly [file join $scratch absent.gds]} message] \
         $message [gds readonly]
 } -match glob -result {1 {brenk: GDS file */absent.gds cannot be read} 0}
+
+# ----------------------------------------------------------------------------
+# Options not built yet
+# ----------------------------------------------------------------------------
+
+# Paths whose contents differ between two file listings, or that only one has
+proc changed {before after} {
+    set paths {}
+    foreach path [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
+        if {![dict exists $before $path] || ![dict exists $after $path]
+                || [dict get $before $path] ne [dict get $after $path]} {
+            lappend paths $path
+        }
+    }
+    return $paths
+}
+
+foreach {index options said} {
+    1  {-inputs {a b} -style dpl -plus b}     {-plus is not built yet}
+    2  {-inputs {a b} -style static}          {-style static is not built yet}
+    3  {-inputs {a b}}                        {-style static is not built yet}
+    4  {-inputs {a b} -style dpl -reset rn}   {-reset is not built yet}
+    5  {-inputs {a b} -style dpl -set sn}     {-set is not built yet}
+    6  {-inputs {a b} -out binmos}            {-out binmos is not built yet}
+    7  {-inputs {a b} -style dpl -drive 2}    {-drive 2 is not built yet}
+    8  {-inputs {a b} -style dpl -drive 4}    {-drive 4 is not built yet}
+    9  {-inputs {a b} -style dpl -load 1e-14} {-load is not built yet}
+    10 {-inputs {a b c} -style dpl}           {three inputs are not built yet}
+    11 {-inputs {a b c} -reset rn -out binmos -drive 4}
+       {-out binmos, three inputs, -reset and -drive 4 are not built yet}
+} {
+    test celem-12.$index "options $options are refused as not built" -body {
+        refused {*}$options -name brk_c2z_x1
+    } -result "brenk: brenk::celem: $said"
+}
+
+test celem-12.12 {the built combination beside them builds with empty plus, reset and set} -setup {
+    set before [state]
+} -body {
+    set made [brenk::celem -inputs {a b} -style dpl -drive 1 -plus {} -reset {} \
+                  -set {} -out cmos -name brk_c2w_x1]
+    set after [state]
+    list $made [dict get $::brenk::recipes brk_c2w_x1 key] \
+        [lsearch -all -inline -not -glob [changed [dict get $before files] \
+            [dict get $after files]] brk_c2w_x1/*] \
+        [dict keys [dict remove [dict get $after recipes] \
+            {*}[dict keys [dict get $before recipes]]]]
+} -result {brk_c2w_x1 dpl2_x1 {} brk_c2w_x1}
+
+# ----------------------------------------------------------------------------
+# Commands not built yet
+# ----------------------------------------------------------------------------
+
+test celem-13.1 {the mutex and latch controller commands are imported} -body {
+    list [namespace origin mutex] [namespace origin hsctl]
+} -result {::brenk::mutex ::brenk::hsctl}
+
+test celem-13.2 {a mutex with checked options is refused as not built} -body {
+    answer brenk::mutex -drive 4 -name brk_mutex2_x1
+} -result {brenk: brenk::mutex is not built yet}
+
+test celem-13.3 {a mutex of default drive is refused as not built} -body {
+    answer brenk::mutex -name brk_mutex2_x1
+} -result {brenk: brenk::mutex is not built yet}
+
+test celem-13.4 {a latch controller with a reset is refused as not built} -body {
+    answer brenk::hsctl -reset rn -drive 1 -name brk_hsctl_x1
+} -result {brenk: brenk::hsctl is not built yet}
+
+test celem-13.5 {a latch controller without a reset is refused as not built} -body {
+    answer brenk::hsctl -name brk_hsctl_x1
+} -result {brenk: brenk::hsctl is not built yet}
+
+test celem-13.6 {a mutex option of another command is refused} -body {
+    answer brenk::mutex -inputs {r1 r2} -name brk_mutex2_x1
+} -result {brenk: brenk::mutex: unknown option "-inputs" (known: -drive -name)}
+
+test celem-13.7 {a set on the latch controller is refused} -body {
+    answer brenk::hsctl -set sn -name brk_hsctl_x1
+} -result {brenk: brenk::hsctl: unknown option "-set" (known: -reset -drive -name)}
+
+test celem-13.8 {an odd number of mutex words is refused} -body {
+    answer brenk::mutex -drive 1 -name
+} -match glob -result {brenk: brenk::mutex: options come in pairs*}
+
+test celem-13.9 {a mutex option given twice is refused} -body {
+    answer brenk::mutex -drive 1 -drive 2 -name brk_mutex2_x1
+} -result {brenk: brenk::mutex: option "-drive" given twice}
+
+test celem-13.10 {a mutex without a name is refused} -body {
+    answer brenk::mutex -drive 1
+} -result {brenk: brenk::mutex: -name is required}
+
+foreach {index command drive} {11 brenk::mutex 3 12 brenk::hsctl 0 13 brenk::mutex {}} {
+    test celem-13.$index "$command with a drive of \"$drive\" is refused" -body {
+        answer $command -drive $drive -name brk_ctl_x1
+    } -result "brenk: $command: -drive \"$drive\" must be 1, 2 or 4"
+}
+
+test celem-13.14 {a kit name for a mutex is refused} -body {
+    answer brenk::mutex -name sg13g2_mutex2_1
+} -result {brenk: brenk::mutex: cell name "sg13g2_mutex2_1" is reserved for the kit}
+
+test celem-13.15 {a latch controller name that another recipe holds is refused} -setup {
+    build_c2
+} -body {
+    answer brenk::hsctl -reset rn -name BRK_C2_X1
+} -result {brenk: brenk::hsctl: cell name "BRK_C2_X1" is already used by another recipe (brk_c2_x1)}
+
+foreach {index reset port} {16 rin rin 17 Lt lt 18 vdd VDD 19 rout rout} {
+    test celem-13.$index "a latch controller reset named $reset is refused" -body {
+        answer brenk::hsctl -reset $reset -name brk_hsctl_x1
+    } -result "brenk: brenk::hsctl: reset name \"$reset\" clashes with port $port"
+}
+
+test celem-13.20 {a latch controller reset that is no plain name is refused} -body {
+    answer brenk::hsctl -reset r-n -name brk_hsctl_x1
+} -match glob -result {brenk: brenk::hsctl: reset name "r-n" must be*}
+
+test celem-13.21 {a mutex named as a Magic cell that Brenk did not make is refused} -setup {
+    load user_mutex -silent
+    box values 0 0 1 0.5
+    paint m1
+} -body {
+    list [answer brenk::mutex -name user_mutex] \
+        [expr {"user_mutex" in [cellname list allcells]}]
+} -cleanup {
+    load brenk_test_holder -silent
+    cellname delete user_mutex -noprompt
+    cellname delete brenk_test_holder -noprompt
+} -result {{brenk: brenk::mutex: a cell "user_mutex" already exists in Magic or on its search path and was not made by Brenk} 1}
+
+# ----------------------------------------------------------------------------
+# Rebuild in a new session
+# ----------------------------------------------------------------------------
+
+set sessions [file join [file dirname $scratch] session_[pid]]
+file delete -force $sessions
+file mkdir $sessions
+set magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] \
+    ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+# Exit status of a new Magic session that builds the cells of each option
+# list on the test's build folder, and its lines that start with brenk: or
+# session:, with the build folder shown as SCRATCH. Magic exits 0 after a
+# script error, so the script reports and sets its own status.
+proc new_session {calls} {
+    set body [list [list source [file join $::root brenk.tcl]] \
+                  [list set ::brenk::build $::scratch]]
+    foreach options $calls {
+        lappend body [list brenk::celem {*}$options]
+    }
+    set script [file join $::sessions session.tcl]
+    set handle [open $script w]
+    puts $handle [list set body [join $body \n]]
+    puts $handle {
+        if {[catch $body message]} {
+            puts "session: failed: $message"
+            exit 1
+        }
+        puts "session: recipes [dict keys $::brenk::recipes]"
+        exit 0
+    }
+    close $handle
+
+    set status 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc $script \
+                    </dev/null 2>@1} said options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return [list error $said]
+        }
+        set status [lindex $code 2]
+    }
+    set lines [lsearch -all -inline -regexp [split $said \n] {^(brenk|session):}]
+    return [list $status [string map [list [file normalize $::scratch] SCRATCH] $lines]]
+}
+
+# Paths outside the cell folder that changed, and whether the folder holds
+# the same file names as before
+proc around {before after cell} {
+    set outside [lsearch -all -inline -not -glob [changed $before $after] $cell/*]
+    set names [lmap files [list $before $after] {
+        lsearch -all -inline -glob [dict keys $files] $cell/*
+    }]
+    return [list $outside [expr {[lindex $names 0] eq [lindex $names 1]}]]
+}
+
+proc recipe_inputs {cell} {
+    dict get [::brenk::read_dict [file join $::scratch $cell $cell.recipe] recipe] \
+        inputs
+}
+
+test celem-14.1 {a new session builds a new name and prints its folder} -setup {
+    file delete -force [file join $scratch brk_c2k_x1]
+    set before [state]
+} -body {
+    set ran [new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}]
+    set after [state]
+    list $ran [lindex [around [dict get $before files] [dict get $after files] \
+                           brk_c2k_x1] 0] \
+        [expr {[dict remove $before files] eq [dict remove $after files]}] \
+        [recipe_inputs brk_c2k_x1]
+} -result {{0 {{brenk: brk_c2k_x1 written to SCRATCH/brk_c2k_x1} {session: recipes brk_c2k_x1}}} {} 1 {a b}}
+
+test celem-14.2 {the same recipe in a new session is rebuilt in place without a note} -setup {
+    if {![file exists [file join $scratch brk_c2k_x1 brk_c2k_x1.recipe]]} {
+        new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}
+    }
+    set before [state]
+} -body {
+    set ran [new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}]
+    set after [state]
+    set recipe brk_c2k_x1/brk_c2k_x1.recipe
+    list $ran [around [dict get $before files] [dict get $after files] brk_c2k_x1] \
+        [expr {[dict get $before files $recipe] eq [dict get $after files $recipe]}] \
+        [expr {[dict remove $before files] eq [dict remove $after files]}]
+} -result {{0 {{brenk: brk_c2k_x1 written to SCRATCH/brk_c2k_x1} {session: recipes brk_c2k_x1}}} {{} 1} 1 1}
+
+test celem-14.3 {a different recipe under the same name in a new session replaces it with a note} -setup {
+    if {![file exists [file join $scratch brk_c2k_x1 brk_c2k_x1.recipe]]} {
+        new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}
+    }
+    set before [state]
+} -body {
+    set ran [new_session {{-inputs {a c} -style dpl -drive 1 -name brk_c2k_x1}}]
+    set after [state]
+    list $ran [around [dict get $before files] [dict get $after files] brk_c2k_x1] \
+        [recipe_inputs brk_c2k_x1] \
+        [expr {[dict remove $before files] eq [dict remove $after files]}]
+} -result {{0 {{brenk: brk_c2k_x1 written to SCRATCH/brk_c2k_x1, replacing a build of a different recipe} {session: recipes brk_c2k_x1}}} {{} 1} {a c} 1}
+
+test celem-14.4 {a folder without a recipe file counts as a different build} -setup {
+    file delete -force [file join $scratch brk_c2k_x1]
+    file mkdir [file join $scratch brk_c2k_x1]
+    set handle [open [file join $scratch brk_c2k_x1 notes.txt] w]
+    puts $handle "left by hand"
+    close $handle
+    set before [state]
+} -body {
+    set ran [new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}]
+    set after [state]
+    list $ran [lindex [around [dict get $before files] [dict get $after files] \
+                           brk_c2k_x1] 0] \
+        [dict exists [dict get $after files] brk_c2k_x1/notes.txt] \
+        [recipe_inputs brk_c2k_x1]
+} -result {{0 {{brenk: brk_c2k_x1 written to SCRATCH/brk_c2k_x1, replacing a build of a different recipe} {session: recipes brk_c2k_x1}}} {} 0 {a b}}
+
+test celem-14.5 {a garbled recipe file counts as a different build} -setup {
+    if {![file exists [file join $scratch brk_c2k_x1 brk_c2k_x1.recipe]]} {
+        new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}
+    }
+    set handle [open [file join $scratch brk_c2k_x1 brk_c2k_x1.recipe] a]
+    puts $handle "garbled \{"
+    close $handle
+    set before [state]
+} -body {
+    set ran [new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}]
+    set after [state]
+    list $ran [around [dict get $before files] [dict get $after files] brk_c2k_x1] \
+        [recipe_inputs brk_c2k_x1]
+} -result {{0 {{brenk: brk_c2k_x1 written to SCRATCH/brk_c2k_x1, replacing a build of a different recipe} {session: recipes brk_c2k_x1}}} {{} 1} {a b}}
+
+test celem-14.6 {a name used twice in one new session is refused the second time} -setup {
+    if {![file exists [file join $scratch brk_c2k_x1 brk_c2k_x1.recipe]]} {
+        new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}
+    }
+    set before [state]
+} -body {
+    set ran [new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}
+                          {-inputs {a c} -style dpl -drive 1 -name brk_c2k_x1}}]
+    set after [state]
+    list $ran [around [dict get $before files] [dict get $after files] brk_c2k_x1] \
+        [recipe_inputs brk_c2k_x1]
+} -result {{1 {{brenk: brk_c2k_x1 written to SCRATCH/brk_c2k_x1} {session: failed: brenk: brenk::celem: cell name "brk_c2k_x1" is already used by another recipe (brk_c2k_x1)}}} {{} 1} {a b}}
+
+test celem-14.7 {a failed build in a new session says so and keeps the old folder} -setup {
+    if {![file exists [file join $scratch brk_c2k_x1 brk_c2k_x1.recipe]]} {
+        new_session {{-inputs {a b} -style dpl -drive 1 -name brk_c2k_x1}}
+    }
+    set before [state]
+} -body {
+    set ran [new_session {{-inputs {a b} -style dpl -drive 2 -name brk_c2k_x1}}]
+    set after [state]
+    list $ran [changed [dict get $before files] [dict get $after files]]
+} -result {{1 {{session: failed: brenk: brenk::celem: -drive 2 is not built yet}}} {}}
+
+file delete -force $sessions
 
 # ----------------------------------------------------------------------------
 

@@ -16,7 +16,7 @@ command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
 [ -f "$magicrc" ] || { echo "missing kit file: $magicrc" >&2; exit 1; }
 
 # Tcl commands the test file may run before it is stopped. celem.test
-# needs between 350,000 and 400,000.
+# needs between 535,000 and 550,000.
 limit=${BRENK_TEST_COMMANDS:-3000000}
 
 # Magic would load a .test argument as a layout, so the file is sourced from

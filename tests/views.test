@@ -1,5 +1,5 @@
 # ============================================================================
-# views.test   Option checks of brenk::views
+# views.test   Checks of brenk::views and of unbuilt recipes
 # ============================================================================
 
 package require tcltest 2
@@ -12,6 +12,79 @@ package require brenk
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     brenk_views_test_[pid]]
 file delete -force $scratch
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# Every file and folder under a folder, with its contents
+proc tree {top} {
+    if {![file exists $top]} {
+        return absent
+    }
+    set found {}
+    set queue [list $top]
+    while {[llength $queue]} {
+        set queue [lassign $queue folder]
+        set paths [concat [glob -nocomplain -directory $folder *] \
+                       [glob -nocomplain -directory $folder -types hidden *]]
+        foreach path [lsort -unique $paths] {
+            if {[file tail $path] in {. ..}} continue
+            set relative [string range $path [string length $top/] end]
+            if {[file isdirectory $path]} {
+                lappend found $relative/ {}
+                lappend queue $path
+            } else {
+                set handle [open $path rb]
+                lappend found $relative [read $handle]
+                close $handle
+            }
+        }
+    }
+    return $found
+}
+
+proc put {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A scratch project: build/cells and build/char under its own root, with
+# the given cells built and the given cells characterised
+proc project {built measured} {
+    set top [file join $::scratch project]
+    file delete -force $top
+    foreach cell $built {
+        set option [dict create inputs {a b} style dpl drive 1 load {} plus {} \
+                        reset {} set {} out cmos name $cell]
+        set recipe [::brenk::recipe::celem $option]
+        dict set recipe area 9.0720
+        put [file join $top build cells $cell $cell.recipe] \
+            "# $cell recipe\n[dict remove $recipe devices]\n"
+    }
+    foreach cell $measured {
+        put [file join $top build char $cell.tcl] \
+            "pincap_typ_1p20V_25C {a 0.0021 b 0.0019}\npincap_slow_1p08V_125C {a 0.0022 b 0.0020}\n"
+    }
+    return $top
+}
+
+# The answer of brenk::views in a scratch project, and whether the project
+# tree stayed as it was
+proc views_in {top args} {
+    set saved [list $::brenk::root $::brenk::build]
+    set ::brenk::root $top
+    set ::brenk::build [file join $top build cells]
+    set before [tree $top]
+    try {
+        set code [catch {brenk::views {*}$args} message]
+    } finally {
+        lassign $saved ::brenk::root ::brenk::build
+    }
+    return [list $code $message [expr {[tree $top] eq $before}]]
+}
 
 # ----------------------------------------------------------------------------
 # Refusals
@@ -36,7 +109,219 @@ test views-1.4 {a cell with no recipe file is refused and no library is written}
         [glob -nocomplain -directory [file join $scratch lib] *]
 } -cleanup {
     set ::brenk::build $saved
-} -match glob -result {1 {brenk: recipe */nokit_cell/nokit_cell.recipe is missing} {}}
+} -match glob -result {1 {brenk: brenk::views: cell nokit_cell must be built first (no recipe file */nokit_cell/nokit_cell.recipe)} {}}
+
+test views-1.5 {an unbuilt cell leaves no library folder under -dir} -setup {
+    set top [project {} {}]
+    set out [file join $top out]
+} -body {
+    list {*}[views_in $top nokit_cell -corners typ -dir $out] [file exists $out]
+} -result [list 1 "brenk: brenk::views: cell nokit_cell must be built first (no recipe file [file normalize $scratch]/project/build/cells/nokit_cell/nokit_cell.recipe)" 1 0]
+
+test views-1.6 {an unbuilt cell leaves no build/views folder without -dir} -setup {
+    set top [project {} {}]
+} -body {
+    list {*}[views_in $top nokit_cell] [file exists [file join $top build views]]
+} -result [list 1 "brenk: brenk::views: cell nokit_cell must be built first (no recipe file [file normalize $scratch]/project/build/cells/nokit_cell/nokit_cell.recipe)" 1 0]
+
+test views-1.7 {an unbuilt cell after a built one leaves no folder} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+} -body {
+    views_in $top brk_c2_x1 nokit_cell -corners typ -dir [file join $top out]
+} -match glob -result {1 {brenk: brenk::views: cell nokit_cell must be built first *} 1}
+
+test views-1.8 {a built cell without characterisation data leaves no folder} -setup {
+    set top [project brk_c2_x1 {}]
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+} -result [list 1 "brenk: brenk::views: cell brk_c2_x1 must be characterised first (no file [file normalize $scratch]/project/build/char/brk_c2_x1.tcl)" 1]
+
+test views-1.9 {a built and characterised cell writes its library} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+} -body {
+    lassign [views_in $top brk_c2_x1 -corners typ -dir [file join $top out]] \
+        code message
+    list $code $message [dict keys [tree [file join $top out]]]
+} -result {0 brk_c2_x1 {lib/ lib/brenk_typ_1p20V_25C.lib}}
+
+test views-1.10 {a garbled recipe file is refused with the command name} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+    put [file join $top build cells brk_c2_x1 brk_c2_x1.recipe] "name brk_c2_x1\nbroken \{\n"
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+} -result [list 1 "brenk: brenk::views: recipe [file join $scratch project build cells \
+    brk_c2_x1 brk_c2_x1.recipe] has a line that is no dict: broken \{" 1]
+
+test views-1.11 {characterisation data without the corner is refused} -setup {
+    set top [project brk_c2_x1 {}]
+    put [file join $top build char brk_c2_x1.tcl] "pincap_typ_1p20V_25C {a 0.0021 b 0.0019}\n"
+} -body {
+    list [views_in $top brk_c2_x1 -corners typ -dir [file join $top out]] \
+        [views_in $top brk_c2_x1 -corners {typ slow} -dir [file join $top out]]
+} -result {{0 brk_c2_x1 0} {1 {brenk: brenk::views: brk_c2_x1 has no pincap_slow_1p08V_125C} 1}}
+
+foreach {index words said} {
+    12 {brk_c2_x1 -dir}                 {option "-dir" needs a value}
+    13 {brk_c2_x1 -corners}             {option "-corners" needs a value}
+    14 {brk_c2_x1 -dir {}}              {-dir names no folder}
+    15 {brk_c2_x1 -corners {}}          {-corners names no corner}
+    16 {../brk_c2_x1}                   {cell name "../brk_c2_x1" must be letters, digits and underscores}
+    17 {brk_c2_x1 BRK_C2_X1}            {cell BRK_C2_X1 is named twice}
+} {
+    test views-1.$index "the words $words are refused and leave no folder" -setup {
+        set top [project brk_c2_x1 brk_c2_x1]
+    } -body {
+        views_in $top {*}$words
+    } -result [list 1 "brenk: brenk::views: $said" 1]
+}
+
+test views-1.18 {a -dir that is a file is refused and left alone} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+    put [file join $top out] "a file\n"
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+} -match glob -result {1 {brenk: brenk::views: can't create directory *} 1}
+
+test views-1.19 {a recipe without an area is refused and leaves no folder} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+    put [file join $top build cells brk_c2_x1 brk_c2_x1.recipe] \
+        "name brk_c2_x1 function {kind celem inputs {a b} plus {} reset {} set {} output q}\n"
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+} -result [list 1 "brenk: brenk::views: recipe [file join $scratch project build cells \
+    brk_c2_x1 brk_c2_x1.recipe] has no area" 1]
+
+test views-1.20 {characterisation data that the Liberty writer refuses leaves no folder} -setup {
+    set top [project brk_c2_x1 {}]
+    put [file join $top build char brk_c2_x1.tcl] "pincap_typ_1p20V_25C {a 0.0021}\n"
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+} -result {1 {brenk: brenk::views: brk_c2_x1: pincap has no value for input b} 1}
+
+# ----------------------------------------------------------------------------
+# Options not built yet
+# ----------------------------------------------------------------------------
+
+# The refusal of the recipe step, with stand-in families beside the real
+# ones for the length of one test
+proc recipe_answer {command option} {
+    if {[catch {::brenk::recipe::$command $option} message]} {
+        return $message
+    }
+    return "built by [dict get $message family]"
+}
+
+proc celem_option {args} {
+    dict merge {inputs {a b} style dpl drive 1 load {} plus {} reset {} set {}
+                out cmos name brk_test_x1} $args
+}
+
+proc stand_in {family variants} {
+    namespace eval ::brenk::cells::$family {}
+    proc ::brenk::cells::${family}::variants {} [list return $variants]
+}
+
+proc drop_stand_ins {} {
+    foreach family [namespace children ::brenk::cells nokit_*] {
+        namespace delete $family
+    }
+}
+
+test views-2.1 {the real families build two DPL inputs at drive 1} -body {
+    dict get [::brenk::recipe::celem [celem_option]] key
+} -result dpl2_x1
+
+test views-2.2 {a value that no family builds is named in the options' words} -body {
+    list [recipe_answer celem [celem_option style static]] \
+        [recipe_answer celem [celem_option inputs {a b c}]] \
+        [recipe_answer celem [celem_option plus b]] \
+        [recipe_answer celem [celem_option drive {} load 1e-14]] \
+        [recipe_answer celem [celem_option style static reset rn]]
+} -result {{brenk: brenk::celem: -style static is not built yet} {brenk: brenk::celem: three inputs are not built yet} {brenk: brenk::celem: -plus is not built yet} {brenk: brenk::celem: -load is not built yet} {brenk: brenk::celem: -style static and -reset are not built yet}}
+
+test views-2.3 {values built apart but not together are named as a combination} -setup {
+    stand_in nokit_static static2_x2
+} -body {
+    list [recipe_answer celem [celem_option style static]] \
+        [recipe_answer celem [celem_option drive 2]] \
+        [recipe_answer celem [celem_option style static drive 4]]
+} -cleanup {
+    drop_stand_ins
+} -result {{brenk: brenk::celem: -style static with -drive 1 is not built yet} {brenk: brenk::celem: -style dpl with -drive 2 is not built yet} {brenk: brenk::celem: -drive 4 is not built yet}}
+
+test views-2.4 {a flag that is off is named as without} -setup {
+    stand_in nokit_static {static2_plus_x1 static2_x2}
+} -body {
+    list [recipe_answer celem [celem_option style static]] \
+        [::brenk::recipe::family brenk::celem static2_plus_x1]
+} -cleanup {
+    drop_stand_ins
+} -result {{brenk: brenk::celem: -style static with -drive 1 without -plus is not built yet} nokit_static}
+
+test views-2.5 {every built variant with a flag makes its absence unbuilt} -setup {
+    namespace delete ::brenk::cells::celem_dpl
+    stand_in nokit_reset {dpl2_reset_x1}
+} -body {
+    recipe_answer celem [celem_option]
+} -cleanup {
+    drop_stand_ins
+    source [file join $root cells celem_dpl.tcl]
+} -result {brenk: brenk::celem: a cell without -reset is not built yet}
+
+test views-2.6 {a command that no family builds is refused by its name} -body {
+    list [recipe_answer mutex {drive 1 name brk_mutex2_x1}] \
+        [recipe_answer hsctl {reset rn drive 1 name brk_hsctl_x1}]
+} -result {{brenk: brenk::mutex is not built yet} {brenk: brenk::hsctl is not built yet}}
+
+test views-2.7 {a command that a family builds is refused past its variants} -setup {
+    stand_in nokit_latch {hsctl_reset_x1}
+} -body {
+    list [recipe_answer hsctl {reset {} drive 1 name brk_hsctl_x1}] \
+        [recipe_answer hsctl {reset rn drive 2 name brk_hsctl_x1}] \
+        [recipe_answer mutex {drive 1 name brk_mutex2_x1}]
+} -cleanup {
+    drop_stand_ins
+} -result {{brenk: brenk::hsctl: a cell without -reset is not built yet} {brenk: brenk::hsctl: -drive 2 is not built yet} {brenk: brenk::mutex is not built yet}}
+
+test views-2.8 {a command that a family builds takes its ports and function from it} -setup {
+    stand_in nokit_mutex {mutex_x1}
+    proc ::brenk::cells::nokit_mutex::ports {option} {return {r1 r2 g1 g2 VDD VSS}}
+    proc ::brenk::cells::nokit_mutex::function {option} {return {kind mutex}}
+    proc ::brenk::cells::nokit_mutex::recipe {option} {return {}}
+    proc ::brenk::cells::nokit_mutex::arcs {recipe} {return {}}
+} -body {
+    set recipe [::brenk::recipe::mutex {drive 1 name brk_mutex2_x1}]
+    lmap key {name family key ports function drive} {dict get $recipe $key}
+} -cleanup {
+    drop_stand_ins
+} -result {brk_mutex2_x1 nokit_mutex mutex_x1 {r1 r2 g1 g2 VDD VSS} {kind mutex} 1}
+
+foreach {index variant said} {
+    9  domino2_x1          {has an unknown body "domino2"}
+    10 dpl2                {ends in no size (x1 or load)}
+    11 dpl2_x               {ends in no size (x1 or load)}
+    12 dpl2_reset_plus_x1  {has flag "plus" out of place}
+    13 dpl2_plus_plus_x1   {has flag "plus" out of place}
+    14 hsctl_set_x1        {has flag "set" out of place}
+    15 {}                  {has an unknown body ""}
+} {
+    test views-2.$index "a garbled family variant \"$variant\" fails every request" -setup {
+        stand_in nokit_garbled [list $variant]
+    } -body {
+        list [recipe_answer celem [celem_option]] \
+            [recipe_answer mutex {drive 1 name brk_mutex2_x1}]
+    } -cleanup {
+        drop_stand_ins
+    } -result [lrepeat 2 "brenk: recipe key \"$variant\" $said"]
+}
+
+test views-2.16 {a variant that two families list is refused} -setup {
+    stand_in nokit_twin dpl2_x1
+} -body {
+    recipe_answer celem [celem_option]
+} -cleanup {
+    drop_stand_ins
+} -result {brenk: recipe key "dpl2_x1" is listed by families celem_dpl and nokit_twin}
 
 # ----------------------------------------------------------------------------
 

@@ -3,7 +3,9 @@
 # ============================================================================
 
 namespace eval ::brenk::options {
+    # Fixed ports that a user-named signal may not take
     variable reserved {q VDD VSS}
+    variable latch    {rin aout rout lt VDD VSS}
 }
 
 # ----------------------------------------------------------------------------
@@ -67,6 +69,37 @@ proc ::brenk::options::check_name {command name} {
             }
         }
     }
+}
+
+proc ::brenk::options::check_drive {command drive} {
+    if {$drive ni {1 2 4}} {
+        ::brenk::fail "$command: -drive \"$drive\" must be 1, 2 or 4"
+    }
+}
+
+# A reset or set name beside the cell's fixed ports
+proc ::brenk::options::check_control {command what control ports} {
+    foreach port $ports {
+        if {[string equal -nocase $control $port]} {
+            ::brenk::fail "$command: $what name \"$control\" clashes\
+                with port $port"
+        }
+    }
+    check_signal $command "$what name" $control
+}
+
+# The -name of a new cell. Netlists compare cell names without case.
+proc ::brenk::options::check_new_name {command name} {
+    if {$name eq ""} {
+        ::brenk::fail "$command: -name is required"
+    }
+    foreach used [dict keys $::brenk::recipes] {
+        if {[string equal -nocase $name $used]} {
+            ::brenk::fail "$command: cell name \"$name\" is already used by\
+                another recipe ($used)"
+        }
+    }
+    check_name $command $name
 }
 
 # ----------------------------------------------------------------------------
@@ -133,8 +166,8 @@ proc ::brenk::options::celem {arguments} {
         }
     } elseif {![dict exists $given drive]} {
         set drive 1
-    } elseif {$drive ni {1 2 4}} {
-        ::brenk::fail "$command: -drive \"$drive\" must be 1, 2 or 4"
+    } else {
+        check_drive $command $drive
     }
 
     # plus inputs
@@ -171,30 +204,37 @@ proc ::brenk::options::celem {arguments} {
                     an input"
             }
         }
-        foreach port $::brenk::options::reserved {
-            if {[string equal -nocase $control $port]} {
-                ::brenk::fail "$command: $what name \"$control\" clashes\
-                    with port $port"
-            }
-        }
-        check_signal $command "$what name" $control
+        check_control $command $what $control $::brenk::options::reserved
     }
 
     # name
     set name [dict get $option name]
-    if {$name eq ""} {
-        ::brenk::fail "$command: -name is required"
-    }
-
-    # Netlists compare cell names without case
-    foreach used [dict keys $::brenk::recipes] {
-        if {[string equal -nocase $name $used]} {
-            ::brenk::fail "$command: cell name \"$name\" is already used by\
-                another recipe ($used)"
-        }
-    }
-    check_name $command $name
+    check_new_name $command $name
 
     return [dict create inputs $inputs style $style drive $drive load $load \
                 plus $plus reset $reset set $set out $out name $name]
+}
+
+# ----------------------------------------------------------------------------
+# brenk::mutex and brenk::hsctl
+# ----------------------------------------------------------------------------
+
+proc ::brenk::options::mutex {arguments} {
+    set command brenk::mutex
+    lassign [parse $command $arguments {drive 1 name {}}] option
+    check_drive $command [dict get $option drive]
+    check_new_name $command [dict get $option name]
+    return $option
+}
+
+proc ::brenk::options::hsctl {arguments} {
+    set command brenk::hsctl
+    lassign [parse $command $arguments {reset {} drive 1 name {}}] option
+    if {[dict get $option reset] ne ""} {
+        check_control $command reset [dict get $option reset] \
+            $::brenk::options::latch
+    }
+    check_drive $command [dict get $option drive]
+    check_new_name $command [dict get $option name]
+    return $option
 }

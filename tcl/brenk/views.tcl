@@ -3,11 +3,11 @@
 # ============================================================================
 
 namespace eval ::brenk {
-    namespace export celem views
+    namespace export celem mutex hsctl views
 }
 
 # ----------------------------------------------------------------------------
-# brenk::celem
+# Cell commands
 # ----------------------------------------------------------------------------
 
 proc ::brenk::celem {args} {
@@ -15,6 +15,16 @@ proc ::brenk::celem {args} {
     set recipe [::brenk::recipe::celem $option]
     check_nets $option $recipe
     return [make $recipe]
+}
+
+proc ::brenk::mutex {args} {
+    set option [::brenk::options::mutex $args]
+    return [make [::brenk::recipe::mutex $option]]
+}
+
+proc ::brenk::hsctl {args} {
+    set option [::brenk::options::hsctl $args]
+    return [make [::brenk::recipe::hsctl $option]]
 }
 
 # A port named like an internal net (x, or a_n beside a) would be joined to
@@ -78,7 +88,7 @@ proc ::brenk::make {recipe} {
         file mkdir $staging
         set shape [::brenk::draw::cell $recipe $scratch]
         cellname rename $scratch $name
-        set area [expr {[dict get $shape width] * $::brenk::draw::height}]
+        set area [dict get $shape area]
         dict set recipe area [format %.4f $area]
         dict set recipe sites [dict get $shape sites]
         dict set recipe width [dict get $shape width]
@@ -89,13 +99,15 @@ proc ::brenk::make {recipe} {
         ::brenk::cdl::write $recipe $base.cdl
         ::brenk::lef::write $name [dict get $recipe sites] $base.lef
         ::brenk::verilog::write [view_cell $recipe {}] $base.v
-        ::brenk::files::write $base.recipe [join [list \
+        set text [join [list \
             "# $name recipe, written by the Brenk generator" \
             [dict remove $recipe devices] \
             [list devices [dict get $recipe devices]] ""] \n]
+        ::brenk::files::write $base.recipe $text
 
         save_mag $name $staging
 
+        set replaced [replaces $folder $name $text]
         ::brenk::files::swap $staging $folder
         foreach cell [concat [cellname list children $name] $name] {
             cellname filepath $cell $folder
@@ -111,7 +123,29 @@ proc ::brenk::make {recipe} {
     }
     dict set ::brenk::recipes $name $recipe
     dict set ::brenk::made $name 1
+
+    set said "brenk: $name written to [file normalize $folder]"
+    if {$replaced} {
+        append said ", replacing a build of a different recipe"
+    }
+    puts stdout $said
     return $name
+}
+
+# A new session builds over the folder of an earlier one. It is a
+# different build when its recipe file is missing or differs from TEXT.
+proc ::brenk::replaces {folder name text} {
+    if {![file exists $folder]} {
+        return 0
+    }
+    set path [file join $folder $name.recipe]
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        return 1
+    }
+    fconfigure $channel -translation lf -encoding utf-8
+    set old [read $channel]
+    close $channel
+    return [expr {$old ne $text}]
 }
 
 # Delete every Magic cell not in the list, parents ahead of their children.
@@ -185,47 +219,119 @@ proc ::brenk::read_dict {path what} {
 proc ::brenk::views {args} {
     variable build
     variable root
+    set command brenk::views
     set cells {}
     set chosen {typ slow}
     set folder [file join $root build views]
+
+    # Words
     while {[llength $args]} {
         set args [lassign $args word]
         switch -- $word {
-            -corners {set args [lassign $args chosen]}
-            -dir     {set args [lassign $args folder]}
+            -corners - -dir {
+                if {![llength $args]} {
+                    ::brenk::fail "$command: option \"$word\" needs a value"
+                }
+                set args [lassign $args value]
+                if {$word eq "-dir"} {
+                    set folder $value
+                } else {
+                    set chosen $value
+                }
+            }
             default {
                 if {[string index $word 0] eq "-"} {
-                    ::brenk::fail "brenk::views: unknown option \"$word\""
+                    ::brenk::fail "$command: unknown option \"$word\""
+                }
+                if {![::brenk::release::plain_name $word]} {
+                    ::brenk::fail "$command: cell name \"$word\" must be\
+                        letters, digits and underscores"
+                }
+                foreach cell $cells {
+                    if {[string equal -nocase $cell $word]} {
+                        ::brenk::fail "$command: cell $word is named twice"
+                    }
                 }
                 lappend cells $word
             }
         }
     }
     if {![llength $cells]} {
-        ::brenk::fail "brenk::views: name at least one cell"
+        ::brenk::fail "$command: name at least one cell"
     }
+    if {$folder eq ""} {
+        ::brenk::fail "$command: -dir names no folder"
+    }
+    if {![llength $chosen]} {
+        ::brenk::fail "$command: -corners names no corner"
+    }
+
+    # Corners
     set infos {}
     foreach corner $chosen {
         if {[catch {::brenk::table::corner $corner} info]} {
-            ::brenk::fail "brenk::views: $info"
+            ::brenk::fail "$command: $info"
         }
         lappend infos $info
     }
-    file mkdir [file join $folder lib]
-    foreach info $infos {
-        set library {}
+
+    # Every input is read and every library made before a folder is, so
+    # that a refusal leaves nothing behind
+    set libraries {}
+    set code [catch {
+        set inputs [dict create]
         foreach cell $cells {
-            set recipe [read_dict [file join $build $cell $cell.recipe] recipe]
-            set data [read_dict [file join $root build char $cell.tcl] \
-                          "characterisation data"]
-            set key pincap_[dict get $info name]
-            if {![dict exists $data $key]} {
-                ::brenk::fail "brenk::views: $cell has no $key"
+            set recipeFile [file join $build $cell $cell.recipe]
+            if {![file exists $recipeFile]} {
+                ::brenk::fail "$command: cell $cell must be built first\
+                    (no recipe file [file normalize $recipeFile])"
             }
-            lappend library [view_cell $recipe [dict get $data $key]]
+            set charFile [file join $root build char $cell.tcl]
+            if {![file exists $charFile]} {
+                ::brenk::fail "$command: cell $cell must be characterised\
+                    first (no file [file normalize $charFile])"
+            }
+            set recipe [read_dict $recipeFile recipe]
+            foreach key {area function} {
+                if {![dict exists $recipe $key]} {
+                    ::brenk::fail "$command: recipe $recipeFile has no $key"
+                }
+            }
+            set data [read_dict $charFile "characterisation data"]
+            foreach info $infos {
+                set key pincap_[dict get $info name]
+                if {![dict exists $data $key]} {
+                    ::brenk::fail "$command: $cell has no $key"
+                }
+            }
+            dict set inputs $cell [list $recipe $data]
         }
-        ::brenk::liberty::write $info $library \
-            [file join $folder lib brenk_[dict get $info name].lib]
+        foreach info $infos {
+            set key pincap_[dict get $info name]
+            set library [lmap cell $cells {
+                lassign [dict get $inputs $cell] recipe data
+                view_cell $recipe [dict get $data $key]
+            }]
+            dict set libraries brenk_[dict get $info name].lib \
+                [::brenk::liberty::library $info $library]
+        }
+    } message]
+    if {!$code} {
+        set code [catch {
+            file mkdir [file join $folder lib]
+            dict for {file text} $libraries {
+                ::brenk::files::write [file join $folder lib $file] $text
+            }
+        } message]
+    }
+
+    # Errors of the lower layers get the command's name
+    if {$code} {
+        regsub {^brenk: } $message {} message
+        if {![string match "$command: *" $message]} {
+            set message "$command: $message"
+        }
+        return -code error -errorcode {BRENK} "brenk: $message"
     }
     return $cells
 }
