@@ -17,7 +17,7 @@ CHAR     := $(wildcard char/*.tcl)
 CELLS     = $(strip $(shell tclsh tcl/release_cells.tcl $(RELEASE)) \
               $(if $(filter 0,$(.SHELLSTATUS)),,$(error cannot read the cell list from $(RELEASE))))
 
-.PHONY: all cells extract char views update probe pinaccess pending unit signoff test clean
+.PHONY: all cells extract char views update probe pinaccess pinaccess-times pending unit signoff test clean
 
 all: views
 
@@ -83,6 +83,17 @@ pinaccess:
 	tclsh route/pinaccess.tcl -tracks route/tracks.tcl -on_track 2 \
 	    -run build/pinaccess/block -threads $(THREADS)
 
+# Time of each cell on the platform's tracks, whole and one pin at a time
+pinaccess-times:
+	@for cell in $(CELLS); do \
+	    pins=$$(awk '/^  PIN /{pin=$$2} /USE SIGNAL/{print pin}' lef/$$cell.lef); \
+	    for pin in all $$pins; do \
+	        echo "$$cell, pins: $$pin"; \
+	        tclsh route/pinaccess.tcl -cells $$cell -run build/pinaccess/times \
+	            -threads $(THREADS) $$([ $$pin = all ] || echo "-pins $$pin") | tail -n 1 || exit 1; \
+	    done; \
+	done
+
 # ----------------------------------------------------------------------------
 # Pending list from its hand-written rows and the release file
 # ----------------------------------------------------------------------------
@@ -94,15 +105,12 @@ pending:
 # Tests and sign-off on what was built
 # ----------------------------------------------------------------------------
 
+# Each file's result is printed as it ends, and its whole output goes to
+# build/unit.out. celem.test needs Magic and runs through tests/magic.sh.
 UNIT := $(filter-out tests/celem.test,$(wildcard tests/*.test))
 
 unit:
-	@mkdir -p build; status=0; : > build/unit.out; \
-	for test in $(UNIT); do tclsh $$test >> build/unit.out 2>&1 || status=1; done; \
-	tests/magic.sh tests/celem.test >> build/unit.out 2>&1 || status=1; \
-	cat build/unit.out; \
-	awk '/Total/ {p += $$5; f += $$9} END {print p " passed, " f " failed"}' build/unit.out; \
-	exit $$status
+	@tests/unit.sh build/unit.out $(UNIT) -with tests/magic.sh tests/celem.test
 
 signoff:
 	@test -f build/views.stamp || { echo "run make views first" >&2; exit 1; }

@@ -1,0 +1,6 @@
+# ============================================================================
+# readme_extra.tcl   The release with a cell outside the first nine
+# ============================================================================
+
+brenk::celem -inputs {a b} -style dpl -drive 1 -name brk_c2_x1
+brenk::celem -inputs {a b c d} -name brk_c4_x1

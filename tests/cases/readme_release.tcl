@@ -1,0 +1,6 @@
+# ============================================================================
+# readme_release.tcl   The release with brk_c2_x2 added
+# ============================================================================
+
+brenk::celem -inputs {a b} -style dpl -drive 1 -name brk_c2_x1
+brenk::celem -inputs {a b} -style dpl -drive 2 -name brk_c2_x2
