@@ -16,7 +16,12 @@ A second review of the plan, again by reading it, found four more cases, S1 to
 S4. Nothing was simulated for them, so the delays quoted there are estimates.
 Each case was accepted and the plan was changed.
 
-This record keeps both sets under their ids. Every entry gives the failing
+A third review covered the family files, the build folders and the test
+budget, and gave five findings, F1 to F5. A review of the built code, done by
+using it as a new user would and by timing a clean clone on 2 cores, gave
+eight more, P1 to P8.
+
+This record keeps all sets under their ids. Every entry gives the failing
 case, the fix the plan took, the test or run that covers it and a status.
 An entry that is open names the row of the sign-off pending list that holds
 it, and the entry and the row change together when the covering test lands.
@@ -40,15 +45,15 @@ Each entry carries one of the statuses below.
    * - rejected
      - The finding did not hold. The entry names the replay that showed it.
 
-In the first issue only brk_c2_x1, the DPL C-element, is built, together with
-the generator's refusals. Every other cell, the block, the faults and the
+Today only brk_c2_x1, the DPL C-element, is built, together with the
+generator's refusals. Every other cell, the block, the faults and the
 project benches are open.
 
 3. Findings
 ===========
 
-The findings of the design review are listed below with the section of the
-Brenk architecture that now holds each fix.
+The findings of the design review are listed below. Each row states the
+failing case and the fix that the design now carries.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +73,7 @@ Brenk architecture that now holds each fix.
      - serious
      - The phase of every stage is stated. Node x is the complement of q, the
        BiNMOS base node is an inverter of x, and every loop has an even number
-       of inversions (sections 4.1, 4.8).
+       of inversions.
      - ``signoff`` logic on brk_c2_x1 at both corners, whose vector walk
        includes the hold at a = 1, b = 0. The same check on brk_c2bn_x4.
      - covered for brk_c2_x1. Open for brk_c2bn_x4, row
@@ -81,7 +86,7 @@ Brenk architecture that now holds each fix.
      - serious
      - The multiplexer is the carry form cout = cin ? (a + b) : (a b) with
        cin = q. The select moves only after q, when both data terms already
-       hold the new value (section 4.1).
+       hold the new value.
      - Carry form built in brk_c2_x1. A bench from (1,1,1) and (0,0,0) with
        input ramps of 18.6 ps and 2507 ps, q within 10 % of its rail.
      - open. The bench comes with the static cells, row
@@ -93,7 +98,7 @@ Brenk architecture that now holds each fix.
        which is the first vector of ``signoff``.
      - serious
      - Reset and set act on the terms that drive x, so x has one driver in
-       every state (section 4.4).
+       every state.
      - ``signoff`` logic and arcs on brk_c2r_x1 and brk_c2s_x1 at the slow
        corner. A supply-current row with the control held against the inputs.
      - open, cells not built. Rows ``brenk:lvs:brk_c2r_x1``,
@@ -106,7 +111,7 @@ Brenk architecture that now holds each fix.
        Output q falls from a at step 3, rises from a at step 5, falls from b
        at step 7 and rises from b at step 9. The finding misread step 6.
      - A tcltest that replays the vectors and asserts all four edges, one
-       pair from each input (section 10).
+       pair from each input.
      - rejected. The replay tcltest is open, row ``own:study:vectors``.
    * - R5
      - Magic's npn generator writes GDS that the kit's deck refuses, and its B
@@ -115,8 +120,7 @@ Brenk architecture that now holds each fix.
        contact fault cannot be told apart.
      - serious
      - The npn13G2 comes from the kit's KLayout PCell or from sg13g2_pr.gds,
-       read after ``gds readonly true``. The README states the exception
-       (section 4.8).
+       read after ``gds readonly true``. The README states the exception.
      - ``signoff`` drc and lvs on brk_c2bn_x4.
      - open, brk_c2bn_x4 not built. Rows ``brenk:drc:brk_c2bn_x4`` and
        ``brenk:lvs:brk_c2bn_x4``.
@@ -128,7 +132,7 @@ Brenk architecture that now holds each fix.
      - serious
      - A fault build regenerates only its cell's layout and CDL, the committed
        Liberty and Verilog are judged, and ``fails`` names that cell. A build
-       step removes the base contact from the built GDS copy (section 10).
+       step removes the base contact from the built GDS copy.
      - ``signoff`` faults, and a tcltest that a fault build never starts the
        characteriser.
      - open, no fault planted yet. Rows ``own:fault:c2a_inputs_swapped`` to
@@ -140,8 +144,7 @@ Brenk architecture that now holds each fix.
      - serious
      - A bench sweeps the request skew from -20 ps to 20 ps, down to 1 ps, at
        both corners, with locked rows for overlap and resolution time. The
-       model resolves a tie to r1 and the block test forces a tie
-       (section 4.6).
+       model resolves a tie to r1 and the block test forces a tie.
      - Specification rows mutex_grant_overlap and mutex_resolve_time, and the
        block test.
      - open, mutex not built. Rows ``brenk:spec:mutex_grant_overlap``,
@@ -152,7 +155,7 @@ Brenk architecture that now holds each fix.
        load. A failed call left the half-drawn cell in Magic.
      - moderate
      - Each case is refused by name. On error the cell, its subcells and its
-       recipe are deleted from Magic as well as from disk (section 5.1).
+       recipe are deleted from Magic as well as from disk.
      - tests/celem.test, one case per refusal and a forced generator error
        followed by a retry under the same name.
      - covered
@@ -164,8 +167,7 @@ Brenk architecture that now holds each fix.
      - serious
      - Metal2 is limited to vertical jumpers on the grid with one free track
        over each pin. Release cells use explicit stick recipes, brk_c2_x1 is
-       placed by hand first and the least-area static style is the default
-       (sections 2, 3, 5.3).
+       placed by hand first and the least-area static style is the default.
      - ``signoff`` drc, lvs and lef on brk_c2_x1 and the area goal (below
        32.66 um2). tests/pinaccess.test runs OpenROAD's pin access on every
        release cell. ``signoff`` routed.
@@ -177,7 +179,7 @@ Brenk architecture that now holds each fix.
      - serious
      - One arc is timed in the first issue. Constraint searches run in a
        seeded stage of their own, .ci/run prints stage times and the budgets
-       keep 15 minutes of margin (sections 7, 11).
+       keep 9 minutes of margin.
      - Stage times printed by .ci/run. The characteriser budget is set from
        the timing probe of one brk_c2_x1 arc.
      - covered
@@ -187,7 +189,7 @@ Brenk architecture that now holds each fix.
        is false at the others.
      - moderate
      - The block uses tracks at 0.48 um in x and 0.42 um in y, and every pin
-       holds a Via1 on at least one track (section 2).
+       holds a Via1 on at least one track.
      - tests/lef.test on the via fit that the LEF property states.
        tests/pinaccess.test places every release cell in every phase against
        route/tracks.tcl and against the platform's file, and checks the
@@ -199,8 +201,7 @@ Brenk architecture that now holds each fix.
        taller than two rows, and the NWell of neighbouring cells intrudes.
      - moderate
      - The block starts at three rows. Two rows with VSS on both edges are
-       used only after a clean deck run with kit cells on all four sides
-       (section 2).
+       used only after a clean deck run with kit cells on all four sides.
      - ``signoff`` drc on brk_c2bn_x4, and a deck run of the block among kit
        cells.
      - open, brk_c2bn_x4 not built. Row ``brenk:drc:brk_c2bn_x4``.
@@ -208,8 +209,7 @@ Brenk architecture that now holds each fix.
 4. Cases from a second review of the plan
 =========================================
 
-The cases of the second review are listed below, again with the sections
-of the Brenk architecture they concern. Each was accepted, and the plan
+The cases of the second review are listed below. Each was accepted, and the plan
 change given is the one the project builds to.
 
 .. list-table::
@@ -222,8 +222,8 @@ change given is the one the project builds to.
      - Covered by
      - Status
    * - S1
-     - The latch controller acknowledges before its latch has closed
-       (section 4.7). With 0.3 pF on lt, lt would fall an estimated several
+     - The latch controller acknowledges before its latch has closed.
+       With 0.3 pF on lt, lt would fall an estimated several
        hundred picoseconds after rout rises, and a four-phase sender may
        change its data once acknowledged, while the latch is still
        transparent.
@@ -234,8 +234,8 @@ change given is the one the project builds to.
        datasheet.
      - open, not built. Row ``brenk:lvs:brk_hsctl_x1``.
    * - S2
-     - The C-elements take their held state from the loaded output pin
-       (sections 4.1, 4.2). The state then moves as slowly as a loaded q
+     - The C-elements take their held state from the loaded output pin.
+       The state then moves as slowly as a loaded q
        edge, and an input that reverses during that edge can pull the cell
        back and lose the event.
      - The state is fed back from a second, unloaded inverter on x (net qi),
@@ -255,7 +255,7 @@ change given is the one the project builds to.
        never recovers), and on the built schematic, which must meet both
        rows.
    * - S3
-     - Requests can overtake data in the micropipeline (section 8). The plan
+     - Requests can overtake data in the micropipeline. The plan
        has no matched delay, and the Icarus test puts no delay on the kit
        latches or the wires, so it cannot show the race.
      - Each stage has a matched delay in its request path, and the block test
@@ -264,9 +264,176 @@ change given is the one the project builds to.
      - open, not built. Row ``own:block:matched_delay``.
    * - S4
      - A cell name that matches the user's own layout is accepted, and that
-       layout can be lost (section 5.1).
+       layout can be lost.
      - The generator refuses any name that exists in Magic or on its search
        path unless Brenk made it. It draws under a temporary name and deletes
        only that name on error.
      - tests/celem.test
      - covered
+
+5. Cell families, build folders and the test budget
+===================================================
+
+The findings of the third review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 24 18 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - F1
+     - Pin access of brk_c2_x1 on the platform's tracks took 4 min 14 s on
+       2 cores for 224 placements, so eight row cells would need about
+       16 minutes against a test stage of 8 minutes, 6 of them for pin
+       access.
+     - serious
+     - Placements may be merged only under a test that shows, for every
+       cell, that they give the same access points. Pins are drawn no longer
+       than their access points need.
+     - The ``timing:`` line of tests/pinaccess.test in the test stage, and
+       P1 below.
+     - open, row ``own:tests:budget``. No placement is merged.
+   * - F2
+     - A refusal of a build folder that holds a different recipe breaks
+       every recipe fault, because ``signoff`` plants the fault in a copy of
+       the project and its build, and the fault build is then refused.
+     - serious
+     - There is no such refusal. A new session builds over the folder in
+       place and says that it replaced a different recipe.
+     - tests/celem.test (celem-14.2 to 14.5, each in a second Magic
+       process), and ``signoff`` faults on c2a_inputs_swapped and
+       mutex_filter_device.
+     - covered for the rebuild. The faults are open, rows
+       ``own:fault:c2a_inputs_swapped`` and ``own:fault:mutex_filter_device``.
+   * - F3
+     - A crash between the two renames of the write-then-rename step leaves
+       only CELL.old, so a folder check that reads CELL alone would pass a
+       different recipe.
+     - moderate
+     - Moot once F2 dropped the refusal. The old folder stays whole until the
+       new one is complete.
+     - tests/files.test, the cases of the folder swap.
+     - covered
+   * - F4
+     - The family contract had no kind or outline. brk_c2bn_x4 is a block
+       with an npn13G2 read from GDS, the LEF writer fails on a macro with no
+       site, the pin-access test stops on any height but 3.78 um, and the
+       CDL writer could not give the npn13G2 with Nx.
+     - serious
+     - A family states its kind (row or block), device parameters by kit
+       device and, for a block, its own drawing procedure. Only row cells
+       enter the pin-access test.
+     - ``signoff`` lef, lvs and drc on brk_c2bn_x4, and the pin-access
+       test's cell list.
+     - open, brk_c2bn_x4 not built. Rows ``brenk:lef:brk_c2bn_x4``,
+       ``brenk:lvs:brk_c2bn_x4`` and ``brenk:drc:brk_c2bn_x4``.
+   * - F5
+     - A family check written like the kit's device checks would clamp a bad
+       value with a warning, so ``-drive 3`` would give a drive-1 cell named
+       _x3 with no error.
+     - moderate
+     - A family check raises a ``brenk:`` error and never corrects a value.
+       The defaults of -style and -out stay in the command layer.
+     - tests/celem.test, the refusals of -drive (celem-5.11 to 5.16).
+     - covered for the DPL family, open for the families not built yet.
+
+6. Findings on the built code
+=============================
+
+The findings below were made on a clean clone at the state before this
+record's P entries were mended. The times were taken with
+``taskset -c 0,1 .ci/run`` and with route/pinaccess.tcl on 2 threads under
+``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 29 18 16
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - OpenROAD pin access of brk_c2_x1 took about 263 s of the 278 s test
+       stage, so eight row cells would take about 35 minutes. Most of it was
+       spent on pin b, a whole track line (149 s of a 242 s run).
+     - Each pin is one rectangle that holds a Via1 pad, written with Magic's
+       ``lef write -pinonly``. The LEF keeps Metal1 obstruction as drawn only
+       within 0.4 um of a pin or a cell side and writes the rest as a few
+       rectangles, which left all 4,108 access points of the 224 placements
+       unchanged. The run took 46.7 s on 2 cores.
+     - The ``timing:`` line of tests/pinaccess.test, and the times in the
+       README's routing section.
+     - open, row ``own:tests:budget``, since 46.7 s is above the 45 s share
+       of brk_c2_x1.
+   * - P2
+     - The test stage printed nothing until it ended, for 7.5 minutes in one
+       run.
+     - tests/unit.sh prints each file's result and time as the file ends, and
+       fails the stage on a file without its result line.
+     - tests/unit.test
+     - covered
+   * - P3
+     - OpenROAD read lef/brk_c2_x1.lef with the warning ODB-0220
+       (LEFPARS-2008, NOWIREEXTENSIONATPIN is obsolete), which the kit's
+       sg13g2_stdcell.lef does not give.
+     - The LEF writer leaves the statement out.
+     - tests/lefread.test, which fails on any warning or error that the
+       kit's own LEF does not give, with a case LEF that keeps the
+       statement.
+     - covered
+   * - P4
+     - At the Magic prompt a different recipe was built over an old folder
+       without a word, the command never said where it wrote, brenk::views
+       left an empty lib folder for a cell never built and gave no command
+       name, options not built yet were refused with internal recipe keys,
+       and brenk::mutex was an invalid command name.
+     - The command prints the folder it wrote and notes a replaced build of a
+       different recipe. brenk::views checks every input before it makes a
+       folder. Options and commands not built yet are refused in the words
+       of the options.
+     - tests/celem.test (celem-12, 13 and 14) and tests/views.test, each
+       case comparing the file tree before and after.
+     - covered
+   * - P5
+     - A Verilog header with its ports reordered was caught only by the
+       comparison of committed and rebuilt views, so the same change in the
+       Verilog writer would pass.
+     - The port order of every committed Verilog model is compared with its
+       CDL subcircuit.
+     - tests/ports.test, with reordered, short and long case files.
+     - covered
+   * - P6
+     - Geometry numbers were typed in several files (the Metal2 pitch, width
+       and space in the placer and the LEF writer, the row height in the
+       placer and the pin-access test, the drawing's own micron values, an
+       unnamed 5 nm grid).
+     - One rule table, tcl/brenk/rules.tcl, read by the placer, the drawing,
+       the LEF writer and the pin-access test. The kit neighbours' widths in
+       the pin-access test come from the kit's LEF.
+     - The layout, CDL and LEF of brk_c2_x1 built from the table before the
+       pin change were the same as before it (GDS compared by KLayout's
+       layout diff). tests/place.test checks the plan against the rules.
+     - covered
+   * - P7
+     - Two comments were false. One gave the widened via pad 0.235 um from
+       the next node, where the plan gives 0.185 um. One named
+       char/data/CELL.tcl for build/char/CELL.tcl.
+     - Both comments mended.
+     - Read, no test.
+     - covered
+   * - P8
+     - This record pointed into a plan document that is not in the
+       repository, and the README gave a pin-access time without the run that
+       made it.
+     - Each failing case is stated here in full, and every figure in the
+       README and in doc/ names its run.
+     - Read, no test.
+     - covered
+

@@ -25,16 +25,73 @@ A cell is asked for at the Magic prompt.
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc brenk.tcl
     brenk::celem -inputs {a b} -style dpl -drive 1 -name brk_c2_x1
 
-The command returns the cell name and writes build/cells/brk_c2_x1/ with the
-layout (.mag and .gds), CDL, LEF and Verilog. Bad options raise a Tcl error
-whose message starts with `brenk:`, and leave no cell or file behind.
+The command returns the cell name and writes the folder build/cells/CELL/
+under the repository root (the package's own root, whatever the current
+folder of Magic is). The folder holds the layout (.mag, .gds and the .mag
+files of the device subcells), the CDL, LEF and Verilog views, and the recipe
+file. The command prints the folder that it wrote, as below, and adds
+", replacing a build of a different recipe" when the folder held a build made
+from other options or an older generator.
 
-## 2. Set-up and tests
+    brenk: brk_c2_x1 written to /path/to/brenk/build/cells/brk_c2_x1
+
+Within one Magic session a name that another recipe holds is refused. A new
+session builds over the folder in place. Bad options raise a Tcl error whose
+message starts with `brenk:`, and leave no cell or file behind. A command or
+option of the first release that is not built yet is refused in the same way,
+in the words of the options, for example `brenk: brenk::celem: -plus is not
+built yet` or `brenk: brenk::mutex is not built yet`.
+
+The Liberty view is written by a second command, once the cell has been
+extracted and characterised (`make char` writes build/char/CELL.tcl).
+
+    brenk::views brk_c2_x1 -corners {typ slow} -dir build/views
+
+It writes one library per corner, DIR/lib/brenk_CORNER.lib (by default in
+build/views/lib), for all the cells named. A cell that is not built or not
+characterised is refused before any file or folder is made.
+
+Magic reads only the first script file on its command line, and it exits
+with status 0 when a script raises an error. A batch script must therefore
+catch the error and call `exit 1` itself, as tcl/make_cells.tcl does.
+
+## 2. Cells
+
+The first release contains the nine cells below. Besides its signal ports,
+every cell has the supply pins VDD and VSS. The ports of a built cell are
+given in the order of its CDL subcircuit and Verilog header. A cell that is
+not built yet has its planned rows in signoff/pending and no committed views.
+
+| Cell          | Function                                     | Ports               | Built         |
+|---------------|----------------------------------------------|---------------------|---------------|
+| brk_c2_x1     | two-input C-element, DPL, drive 1            | a b q               | built         |
+| brk_c2_x2     | two-input C-element, DPL, drive 2            | a b q               | not built yet |
+| brk_c2a_x1    | asymmetric C-element, b is a plus input      | a b q               | not built yet |
+| brk_c2r_x1    | C-element with active-low reset              | a b rn q            | not built yet |
+| brk_c2s_x1    | C-element with active-low set                | a b sn q            | not built yet |
+| brk_c3_x1     | three-input C-element                        | a b c q             | not built yet |
+| brk_mutex2_x1 | mutual-exclusion element (Seitz)             | r1 r2 g1 g2         | not built yet |
+| brk_hsctl_x1  | four-phase latch controller                  | rin aout rn rout lt | not built yet |
+| brk_c2bn_x4   | two-input C-element, BiNMOS output, drive 4  | a b q               | not built yet |
+
+Every cell but brk_c2bn_x4 fits one CoreSite row. brk_c2bn_x4 is a block whose
+outline is a whole number of rows and sites, because the npn13G2 does not fit
+in one row. A cell is built when cells/release.tcl makes it, and
+tests/readme.test fails when this table disagrees with that file or with
+signoff/pending.
+
+## 3. Set-up and tests
 
 Two commands do all the work on a fresh machine, from the repository root.
 
     make views      # cells, extraction, characterisation, Liberty and copies in build/views
     make test       # own tests, then the sign-off run on what was built
+
+The test stage (tests/unit.sh) prints each test file's result line and time
+as the file ends, with the `timing:` lines that a file prints, and keeps the
+whole output in build/unit.out. A file fails the stage when a test fails, when
+it ends without its result line (a crash, or the command limit below) or when
+it exits with an error.
 
 `make update` copies the rebuilt views over the committed ones in cdl/, lef/,
 lib/ and verilog/. `make probe` times one delay arc over the kit's slew and
@@ -56,7 +113,7 @@ at a set number of time points and the run then fails. Each Magic test file
 runs under a limit on Tcl commands (BRENK_TEST_COMMANDS, 3,000,000 by default),
 past which it stops with status 124.
 
-## 3. Cell families
+## 4. Cell families
 
 Each cell family has one file under cells/ (today cells/celem_dpl.tcl, the
 DPL C-element). The file holds the family's recipe, its symbolic stick and
@@ -79,18 +136,26 @@ chain (logic or output), and for each net the entries below.
 |-------|---------|
 | track | the Metal1 track by name: B1 below the N row, C1 to C3 in the channel, T1 and T2 above the P row. A net on two tracks gets a jumper between them |
 | bar   | `above`: the net's gates share a poly bar above the P row; `track`: a poly bar on the net's track |
-| pin   | `track`: the pin is the track line; `pad`: the free Metal1 above the bar's contact; `output`: a pad beside the N-to-P strap |
+| pin   | `track`: the tallest Via1 pad on a free column along the net's track; `pad`: a Via1 pad over the bar's contact, up to the rail's space; `output`: a pad beside the N-to-P strap |
 
-tcl/brenk/place.tcl turns a stick into shapes, in nm. Each chain is placed
-at the first 5 nm step past the chain before it at which every node that needs
-a Metal2 jumper lies within 0.09 um of a 0.48 um column. A node reaches its
-net's track by a Metal1 vertical when nothing of another net lies within the
-Metal1 space of it. Otherwise one jumper serves the nodes of that net in that
-column. Tracks lie 0.30 um from the rails and 0.365 um apart (a via pad, a
-wire and the Metal1 space). Rail straps, poly contacts, Via1 pads on free
-columns along track pins, the Metal1 area of small via pads and the notches
-between a via pad and a vertical follow from the same named values.
-tcl/brenk/draw.tcl paints the result in Magic.
+Every geometry number is kept once, in nm, in the rule table
+tcl/brenk/rules.tcl: the row template, the device rows, the gate matrix,
+Metal1, Metal2, Via1 and contact sizes and spaces, the 5 nm grid and the
+halo of the LEF obstruction. The placer, the drawing, the LEF writer and the
+pin-access test all read it.
+
+tcl/brenk/place.tcl turns a stick into shapes. Each chain is placed at the
+first grid step past the chain before it at which every node that needs a
+Metal2 jumper lies within reach (0.09 um) of a 0.48 um column. A node reaches
+its net's track by a Metal1 vertical when nothing of another net lies within
+the Metal1 space of it. Otherwise one jumper serves the nodes of that net in
+that column. Tracks lie 0.30 um from the rails and 0.365 um apart (a via pad,
+a wire and the Metal1 space). Rail straps, poly contacts, pin pads, the
+Metal1 area of small via pads and the notches between a via pad and a
+vertical follow from the same rules. tcl/brenk/draw.tcl paints the result in
+Magic. tests/place.test checks the plan of brk_c2_x1 against the rules (the
+Metal1 and Metal2 spaces between nets, Via1 enclosure, notches, track
+spacing, jumper reach and pins), not against fixed coordinates.
 
 Adding a cell means a release call and, for a variant the family does not
 build yet, its entry in the family file. A drive-2 copy of brk_c2_x1, for
@@ -99,18 +164,35 @@ example, is one more row in the drives table of cells/celem_dpl.tcl
 call in cells/release.tcl. `make pending` and `make update` then regenerate
 signoff/pending and the committed views, which go in with the change.
 
-## 4. Routing
+## 5. Routing
 
-Every signal pin is a Metal1 shape that holds a Via1 on at least one vertical
-Metal2 track of the kit's technology LEF. These tracks lie at 0.48 um pitch
-from x = 0, so they fall on whole sites in every placement. The LEF property
-brenkPinTracks lists, per pin, each such track and the range of via centres
-on it, in um inside the cell. For example `b:0.96@1.720-2.085,1.92@2.085`
+Every signal pin is one Metal1 rectangle that holds a Via1 on at least one
+vertical Metal2 track of the kit's technology LEF. These tracks lie at
+0.48 um pitch from x = 0, so they fall on whole sites in every placement. The
+LEF property brenkPinTracks lists, per pin, each such track and the range of
+via centres on it, in um inside the cell. For example `b:0.96@1.720-2.085`
 gives a Via1 on the track at x = 0.96 um with its centre anywhere from
-y = 1.720 to 2.085 um, and one on the track at x = 1.92 um at y = 2.085 um.
-A via counts when its Metal1 pad (that of Via1_XX or Via1_YX) lies inside the
-pin's metal, one of its Metal2 pads keeps 0.21 um from the cell's Metal2, and
-a Metal2 wire can leave it to the top or the bottom edge of the cell.
+y = 1.720 to 2.085 um. A via counts when its Metal1 pad (that of Via1_XX or
+Via1_YX) lies inside the pin, one of its Metal2 pads keeps 0.21 um from the
+cell's Metal2, and a Metal2 wire can leave it to the top or the bottom edge of
+the cell.
+
+The LEF is written by Magic with `lef write -pinonly`, so a pin is its label
+rectangle alone and the rest of its net's metal is obstruction. The writer
+then leaves out the NOWIREEXTENSIONATPIN statement, which OpenROAD reports as
+obsolete, and keeps the Metal1 obstruction as drawn only within 0.4 um of a
+signal pin or of a cell side (a Via1 pad centred on a pin edge stands
+0.145 um out of it, and the widest Metal1 space is 0.22 um). Further out it is
+written as the bounding rectangles of the shapes between the halo edges. The
+block routes from Metal2 up, so Metal1 over the middle of a cell is not
+needed. OpenROAD's pin access checks every candidate via against every
+obstruction rectangle of the cell, and the abstract cut its time for
+brk_c2_x1 from 182 s to 47 s on 2 cores with the same 4,108 access points in
+all 224 placements (the two runs of route/pinaccess.tcl on the platform's
+tracks, one on this LEF and one on the same LEF with Magic's obstruction,
+compared point by point). tests/lefread.test reads every committed LEF into
+OpenROAD after the kit's and fails on any warning that the kit's own LEF does
+not give.
 
 A block should lay Metal2 and Metal4 at 0.48 um, as route/tracks.tcl does.
 The ORFS platform's own make_tracks.tcl lays them at 0.42 um, which meets the
@@ -123,21 +205,39 @@ routing on Metal2 to Metal5) on every cell of cells/release.tcl, placed
 between sg13g2_inv_1 and sg13g2_nand2_1 in every phase against both track
 files: each Metal2 phase in x, each Metal1 phase in y and each of the four
 orientations. That is 224 placements on the platform's tracks and 4 on the
-block's. The test fails on any router error, such as DRT-0073, and on a pin
-with fewer than two access points in any placement, or with fewer than two
-on a Metal2 track on the block's grid. Placements take rows that start on a
-Metal1 track line and cells on whole sites, so a core origin off that grid
-makes phases that the test does not place. `make pinaccess` prints the
-counts, which were as follows for brk_c2_x1. The platform's tracks took
-65 s on 8 cores and 4.4 minutes on 2.
+block's. No placement is merged with another. The test fails on any router
+error, such as DRT-0073, and on a pin with fewer than two access points in
+any placement, or with fewer than two on a Metal2 track on the block's grid.
+Placements take rows that start on a Metal1 track line and cells on whole
+sites, so a core origin off that grid makes phases that the test does not
+place. The test prints the time of each cell on the platform's tracks as a
+`timing:` line in the test stage. `make pinaccess` prints the counts, and
+`make pinaccess-times` the time of each cell, whole and one pin at a time.
+
+The counts for brk_c2_x1 were as follows in `make pinaccess`.
 
 | Pin | Least, platform tracks | Least, block tracks | On a track, block tracks |
 |-----|------------------------|---------------------|--------------------------|
-| a   | 3                      | 12                  | 4                        |
-| b   | 3                      | 4                   | 4                        |
-| q   | 3                      | 5                   | 5                        |
+| a   | 3                      | 10                  | 4                        |
+| b   | 3                      | 6                   | 6                        |
+| q   | 3                      | 4                   | 4                        |
 
-## 5. Sign-off
+The times below were measured with route/pinaccess.tcl under
+`taskset -c 0,1` on 2 threads (the runs that `make pinaccess-times THREADS=2`
+makes), once on the LEF of the earlier layout (pin b the whole track line
+with two via pads, pin a the whole pad, Magic's obstruction) and once on the
+committed LEF.
+
+| Run on the platform's tracks | Earlier LEF | Committed LEF |
+|------------------------------|-------------|---------------|
+| pin a alone                  | 33.3 s      | 13.8 s        |
+| pin b alone                  | 148.7 s     | 15.5 s        |
+| pin q alone                  | 1.4 s       | 2.8 s         |
+| all pins, 224 placements     | 242.4 s     | 46.7 s        |
+| all pins, per placement      | 1.08 s      | 0.21 s        |
+| block's tracks, 4 placements | 3.0 s       | 0.8 s         |
+
+## 6. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make test` runs
