@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl brenk brenk.tcl]
+source [file join $root tests helpers.tcl]
 
 proc contents {path} {
     set channel [open $path r]
@@ -39,34 +40,6 @@ proc macro {pins {m2 {}}} {
     }
     lappend lines "END t" "END LIBRARY"
     return [join $lines "\n"]
-}
-
-# Whether the union of the rectangles covers the rectangle
-proc covered {rect rects} {
-    lassign $rect x1 y1 x2 y2
-    set edges [list $y1 $y2]
-    foreach other $rects {
-        foreach y [list [lindex $other 1] [lindex $other 3]] {
-            if {$y > $y1 && $y < $y2} {
-                lappend edges $y
-            }
-        }
-    }
-    set edges [lsort -integer -unique $edges]
-    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
-        set middle [expr {($low + $high) / 2.0}]
-        set reach $x1
-        foreach other [lsort -integer -index 0 $rects] {
-            lassign $other ox1 oy1 ox2 oy2
-            if {$oy1 < $middle && $oy2 > $middle && $ox1 <= $reach} {
-                set reach [expr {max($reach, $ox2)}]
-            }
-        }
-        if {$reach < $x2} {
-            return 0
-        }
-    }
-    return 1
 }
 
 proc access {pins {m2 {}}} {

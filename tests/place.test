@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require brenk
+source [file join $root tests helpers.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -56,35 +57,6 @@ proc c2plan {} {
         set ::c2plan [plan [recipe]]
     }
     return $::c2plan
-}
-
-# Whether the union of the rectangles covers the rectangle
-proc covered {rect rects} {
-    lassign $rect x1 y1 x2 y2
-    set edges [list $y1 $y2]
-    foreach other $rects {
-        lassign $other - oy1 - oy2
-        foreach y [list $oy1 $oy2] {
-            if {$y > $y1 && $y < $y2} {
-                lappend edges $y
-            }
-        }
-    }
-    set edges [lsort -integer -unique $edges]
-    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
-        set middle [expr {($low + $high) / 2.0}]
-        set reach $x1
-        foreach other [lsort -integer -index 0 $rects] {
-            lassign $other ox1 oy1 ox2 oy2
-            if {$oy1 < $middle && $oy2 > $middle && $ox1 <= $reach} {
-                set reach [expr {max($reach, $ox2)}]
-            }
-        }
-        if {$reach < $x2} {
-            return 0
-        }
-    }
-    return 1
 }
 
 # Metal1 of one net: drawn shapes and the device generator's node metal
@@ -440,6 +412,10 @@ test place-3.12 {a chain whose jumper nodes drift past reach of every column} -b
     refusal [dict create devices $devices] [dict create chains [list $columns] rows logic nets $nets]
 } -match glob -result {brenk: *}
 
+test place-3.13 {a track pin whose track has no free column} -body {
+    refusal [recipe] [with_net [stick] nand {track T2 pin track}]
+} -result {brenk: net nand: no free Metal2 column along its pin track}
+
 # ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
@@ -461,6 +437,17 @@ test place-4.3 {clear holds at exactly the Metal1 space and fails 5 nm closer} -
     list [brenk::place::clear {280 0 300 100} a] [brenk::place::clear {275 0 300 100} a] \
         [brenk::place::clear {275 0 300 100} VSS]
 } -result {1 0 1}
+
+test place-4.4 {a pad pin fits with another net at the Metal1 space and not 5 nm nearer} -body {
+    set result {}
+    foreach edge {1765 1760} {
+        array unset brenk::place::state
+        array set brenk::place::state [list m1 [list [list n [list $edge 2700 1925 3400] drawn]] \
+            width 8160 above,a {1410 2920} pins {}]
+        lappend result [catch {brenk::place::pad_pin a} message] $message
+    }
+    set result
+} -result {0 {{a 1295 2840 1585 3380}} 1 {brenk: net a: no room for the pin pad at 1.440 um}}
 
 # ----------------------------------------------------------------------------
 

@@ -298,9 +298,9 @@ proc ::brenk::lef::current {text} {
 
 # Metal1 obstruction within the halo of a signal pin or of a cell side is
 # kept as drawn. The rest is written as one rectangle per free stretch of
-# each slab between halo edges, the bounding box of the shapes there. OpenROAD's
-# pin access checks every candidate via against every obstruction
-# rectangle of the instance, so the count of rectangles sets its time.
+# each slab between halo edges, the bounding box of the shapes there.
+# OpenROAD's pin access checks every candidate via against every
+# obstruction rectangle of the instance, so their count sets its time.
 proc ::brenk::lef::coarse {rects pins width} {
     variable obs_halo
     set halos [lmap pin $pins {
@@ -376,6 +376,7 @@ proc ::brenk::lef::abstract {text} {
         if {[regexp {^  OBS\s*$} $line]} {
             set inside 1
         } elseif {$inside && [regexp {^\s+LAYER\s+(\S+)\s*;} $line -> layer]} {
+            # layer noted
         } elseif {$inside && $layer eq "Metal1"
                   && [regexp {^\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> x1 y1 x2 y2]} {
             lappend rects [list [nm $x1] [nm $y1] [nm $x2] [nm $y2]]

@@ -237,6 +237,12 @@ committed LEF.
 | all pins, per placement      | 1.08 s      | 0.21 s        |
 | block's tracks, 4 placements | 3.0 s       | 0.8 s         |
 
+In the test stage of `taskset -c 0,1 .ci/run` on a clean clone, the
+`timing:` line gave 49.1 s for brk_c2_x1 on the platform's tracks, and the
+whole test stage took 76 s (278 s before the change). The share of one cell
+is 45 s, so that eight row cells fit the 6 minutes of pin access in the test
+budget, and the row own:tests:budget of signoff/pending holds the excess.
+
 ## 6. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
