@@ -367,12 +367,12 @@ record's P entries were mended. The times were taken with
        ``lef write -pinonly``. The LEF keeps Metal1 obstruction as drawn only
        within 0.4 um of a pin or a cell side and writes the rest as a few
        rectangles, which left all 4,108 access points of the 224 placements
-       unchanged. The run took 46.7 s on 2 cores, and 49.1 s in the test
-       stage of a clean clone's ``taskset -c 0,1 .ci/run``.
+       unchanged. The run took 46.7 s on 2 cores, and 49.1 s and 52.7 s in
+       the test stages of two clean clones' ``taskset -c 0,1 .ci/run``.
      - The ``timing:`` line of tests/pinaccess.test, and the times in the
        README's routing section.
-     - open, row ``own:tests:budget``, since 49.1 s is above the 45 s share
-       of brk_c2_x1.
+     - open, row ``own:tests:budget``, since 49.1 s to 52.7 s is above the
+       45 s share of brk_c2_x1.
    * - P2
      - The test stage printed nothing until it ended, for 7.5 minutes in one
        run.

@@ -237,9 +237,10 @@ committed LEF.
 | all pins, per placement      | 1.08 s      | 0.21 s        |
 | block's tracks, 4 placements | 3.0 s       | 0.8 s         |
 
-In the test stage of `taskset -c 0,1 .ci/run` on a clean clone, the
-`timing:` line gave 49.1 s for brk_c2_x1 on the platform's tracks, and the
-whole test stage took 76 s (278 s before the change). The share of one cell
+In the test stages of two runs of `taskset -c 0,1 .ci/run` on clean clones,
+the `timing:` line gave 49.1 s and 52.7 s for brk_c2_x1 on the platform's
+tracks, and the whole test stage took 76 s and 78 s (278 s before the
+change). The share of one cell
 is 45 s, so that eight row cells fit the 6 minutes of pin access in the test
 budget, and the row own:tests:budget of signoff/pending holds the excess.
 
