@@ -67,10 +67,10 @@ proc ::brenk::place::add {layer net rect {kind drawn}} {
     lappend state($layer) [list $net $rect $kind]
 }
 
-proc ::brenk::place::drawn {layer} {
+proc ::brenk::place::drawn {layer {kind drawn}} {
     variable state
     return [lmap shape $state($layer) {
-        if {[lindex $shape 2] ne "drawn"} continue
+        if {[lindex $shape 2] ne $kind} continue
         lrange $shape 0 1
     }]
 }
@@ -488,12 +488,8 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
     node_pads
     notches $levels
 
-    set nodes [lmap shape $state(m1) {
-        if {[lindex $shape 2] ne "device"} continue
-        lrange $shape 0 1
-    }]
     return [dict create devices $state(devices) m1 [drawn m1] m2 [drawn m2] \
-                poly [drawn poly] pc [drawn pc] via1 [drawn via1] nodes $nodes \
+                poly [drawn poly] pc [drawn pc] via1 [drawn via1] nodes [drawn m1 device] \
                 pins $state(pins) jumpers $state(jumpers) \
                 columns $state(columns) levels $levels starts $starts]
 }

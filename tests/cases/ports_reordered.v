@@ -9,23 +9,5 @@ module brk_c2_x1 (q, b, a);
   input  a, b;
   output q;
   reg    q;
-  reg    rise, fall;
-
-  // q powers up as x and holds until rise or fall is asserted. An x on
-  // rise or fall makes q x, even where q would hold. The terms
-  // are formed inside the block, so that inputs that change in one time
-  // step are seen together and no half-applied change is latched.
-  always @* begin
-    rise = a & b;
-    fall = ~a & ~b;
-    if (rise === 1'b1)
-      q = 1'b1;
-    else if (fall === 1'b1)
-      q = 1'b0;
-    else if (rise !== 1'b0 || fall !== 1'b0)
-      q = 1'bx;
-  end
-
 endmodule
 
-`endcelldefine
