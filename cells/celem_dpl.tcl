@@ -20,6 +20,14 @@ proc ::brenk::cells::celem_dpl::variants {} {
     return [lmap drive [dict keys $drives] {string cat dpl2_x $drive}]
 }
 
+proc ::brenk::cells::celem_dpl::ports {option} {
+    ::brenk::recipe::celem_ports $option
+}
+
+proc ::brenk::cells::celem_dpl::function {option} {
+    ::brenk::recipe::celem_function $option
+}
+
 proc ::brenk::cells::celem_dpl::output_names {drive} {
     variable drives
     set names {}

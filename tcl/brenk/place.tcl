@@ -336,8 +336,6 @@ proc ::brenk::place::plan {recipe stick} {
     return [dict get $plans $key]
 }
 
-# Placement and routing repeat until the nodes that need jumpers stay the
-# same, because the chain positions follow those nodes
 proc ::brenk::place::compute {recipe stick} {
     variable site
     variable m2_pitch
@@ -352,10 +350,33 @@ proc ::brenk::place::compute {recipe stick} {
         }
     }
 
+    # An output pin whose pad finds no room beside its strap is tried once
+    # more with its node, like a jumper node, within reach of a Metal2
+    # column
+    if {[catch {arrange $chains $levels $nets {}} plan options]} {
+        if {[dict get $options -errorcode] ne {BRENK OUTPUT}} {
+            return -options $options $plan
+        }
+        set plan [arrange $chains $levels $nets [outputs $chains $nets]]
+    }
+    set width [dict get $plan width]
+    foreach column [dict get $plan columns] {
+        if {$column < $m2_pitch || $column > $width - $m2_pitch} {
+            ::brenk::fail "Metal2 column at [um $column] um lies on the cell edge"
+        }
+    }
+    dict set plan sites [expr {$width / $site}]
+    return $plan
+}
+
+# Placement and routing repeat until the nodes that need jumpers stay the
+# same, because the chain positions follow those nodes. The EXTRA nodes
+# must lie within reach of a Metal2 column too.
+proc ::brenk::place::arrange {chains levels nets extra} {
     set jumpers {}
     set settled 0
     for {set round 0} {$round < 4 && !$settled} {incr round} {
-        set starts [positions $chains $jumpers]
+        set starts [positions $chains [concat $jumpers $extra]]
         set width [cell_width $chains $starts]
         set found [lsort [route $chains $starts $levels $nets $width 1]]
         set settled [expr {$found eq $jumpers}]
@@ -365,14 +386,26 @@ proc ::brenk::place::compute {recipe stick} {
         ::brenk::fail "chain positions and jumpers do not settle"
     }
     set plan [route $chains $starts $levels $nets $width 0]
-    foreach column [dict get $plan columns] {
-        if {$column < $m2_pitch || $column > $width - $m2_pitch} {
-            ::brenk::fail "Metal2 column at [um $column] um lies on the cell edge"
+    dict set plan width $width
+    return $plan
+}
+
+# {chain node} of every node whose P and N side both carry an output net
+proc ::brenk::place::outputs {chains nets} {
+    set found {}
+    dict for {net spec} $nets {
+        if {[value $spec pin ""] ne "output"} continue
+        foreach chain $chains index [lsearch -all $chains *] {
+            set number 0
+            foreach pnet [dict get $chain p nets] nnet [dict get $chain n nets] {
+                if {$pnet eq $net && $nnet eq $net} {
+                    lappend found [list $index $number]
+                }
+                incr number
+            }
         }
     }
-    dict set plan width $width
-    dict set plan sites [expr {$width / $site}]
-    return $plan
+    return $found
 }
 
 # ----------------------------------------------------------------------------
@@ -393,7 +426,7 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
     variable pad_short
 
     array unset state
-    foreach part {m1 m2 poly pc via1 devices vias pins columns jumpers} {
+    foreach part {m1 m2 poly pc via1 devices vias pins columns jumpers lone} {
         set state($part) {}
     }
     set state(features) [dict create]
@@ -445,7 +478,7 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
         }
     }
 
-    gate_contacts $gates $nets $levels
+    gate_contacts $gates $nodes $nets $levels
 
     # Decide each node's way to its track against estimated track lines
     set saved $state(m1)
@@ -486,6 +519,7 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
 
     pins $nets $levels $chains
     node_pads
+    lone_pads
     notches $levels
 
     return [dict create devices $state(devices) m1 [drawn m1] m2 [drawn m2] \
@@ -528,10 +562,11 @@ proc ::brenk::place::widen {name key x1 x2} {
 
 # A poly contact on the track at every gate of the net, or one on a poly
 # bar that joins all its gates, midway between its first two gates
-proc ::brenk::place::gate_contacts {gates nets levels} {
+proc ::brenk::place::gate_contacts {gates nodes nets levels} {
     variable state
     variable gate_half
     variable poly_half
+    variable gate
     set names [lsort -unique [lmap item $gates {lindex $item 1}]]
     foreach net $names {
         set spec [value $nets $net {}]
@@ -558,6 +593,33 @@ proc ::brenk::place::gate_contacts {gates nets levels} {
             continue
         }
 
+        # A lone gate takes its contact above the P row straight over the
+        # gate. On a track, its bar ends in a contact over the supply node
+        # beside it, since a contact beside an output node would touch the
+        # node's strap.
+        set first [lsort -integer $columns]
+        if {[llength $columns] == 1 && $bar eq "above"} {
+            set middle $columns
+        } elseif {[llength $columns] == 1} {
+            set middle ""
+            foreach side {-1 1} {
+                set x [expr {$columns + $side * $gate}]
+                set supplies [lmap node $nodes {
+                    if {[lindex $node 2] != $x} continue
+                    expr {[lindex $node 4] in {VDD VSS}}
+                }]
+                if {$supplies eq {1 1}} {
+                    set middle $x
+                    break
+                }
+            }
+            if {$middle eq ""} {
+                ::brenk::fail "net $net: the bar to its lone gate has no supply node beside it"
+            }
+            lappend columns $middle
+        } else {
+            set middle [snap [expr {([lindex $first 0] + [lindex $first 1]) / 2.0}] ceil]
+        }
         set x1 [tcl::mathfunc::min {*}$columns]
         set x2 [tcl::mathfunc::max {*}$columns]
         foreach item $gates {
@@ -570,8 +632,6 @@ proc ::brenk::place::gate_contacts {gates nets levels} {
                              : [dict get $levels $tracks]}]
         add poly $net [list [expr {$x1 - $gate_half}] [expr {$level - $poly_half}] \
                            [expr {$x2 + $gate_half}] [expr {$level + $poly_half}]]
-        set first [lsort -integer $columns]
-        set middle [snap [expr {([lindex $first 0] + [lindex $first 1]) / 2.0}] ceil]
         contact $net $middle $level
         if {$bar eq "above"} {
             set state(above,$net) [list $middle $level]
@@ -621,16 +681,26 @@ proc ::brenk::place::estimate {nodes nets levels} {
 proc ::brenk::place::decide {nodes nets levels} {
     variable m1_width
     set groups [dict create]
+    set counts [dict create]
     foreach node $nodes {
         lassign $node index number x side net
         if {$net in {VDD VSS}} continue
         dict lappend groups [list $index $number $net] $node
+        dict incr counts $net
     }
     set decisions {}
     dict for {key group} $groups {
         set net [lindex $key 2]
         set x [lindex $group 0 2]
-        if {![llength [value [value $nets $net {}] track {}]]} {
+        set tracks [value [value $nets $net {}] track {}]
+
+        # A node between two series devices is joined by its diffusion
+        # alone, and gets a pad after the routing
+        if {![llength $tracks] && [dict get $counts $net] == 1} {
+            lappend decisions [list lone $key $group {}]
+            continue
+        }
+        if {![llength $tracks]} {
             if {[lsort [lmap node $group {lindex $node 3}]] ne {n p}} {
                 ::brenk::fail "net $net has a lone node at [um $x] um and no track"
             }
@@ -658,6 +728,9 @@ proc ::brenk::place::connect {kind key group direct nets levels} {
     lassign $key index number net
     set x [lindex $group 0 2]
     switch -- $kind {
+        lone {
+            lappend state(lone) [lindex $group 0]
+        }
         strap {
             set metals [lmap node $group {
                 lassign $node - - x - - centre width
@@ -676,6 +749,9 @@ proc ::brenk::place::connect {kind key group direct nets levels} {
             foreach node $group {
                 lassign $node - - x side - centre
                 vertical $net $x $centre [dict get $direct $side] $levels
+            }
+            if {[llength $group] == 2} {
+                set state(strap,$net) $group
             }
         }
         jumper {
@@ -826,6 +902,7 @@ proc ::brenk::place::track_pin {net tracks levels} {
     variable pad_long
     variable pad_short
     variable pc_long
+    variable contact
     variable m1_width
     if {[llength $tracks] != 1} {
         ::brenk::fail "net $net: a track pin needs one track"
@@ -847,15 +924,45 @@ proc ::brenk::place::track_pin {net tracks levels} {
     set left [expr {$x1 - $half}]
     set right [expr {$x2 + $half}]
 
-    # Via1 pads on free columns, grown over free neighbouring tracks
+    # Via1 pads on free columns, grown over free neighbouring tracks. A
+    # line too short for a pad, as of a lone gate contact, takes a pad on a
+    # column beside it, stretched over the line, and a lone pad is widened
+    # to the Metal1 area.
     lassign [neighbours $tracks] below above
     set best ""
+    set candidates {}
     set column [expr {int(ceil(double($left + $pad_long) / $m2_pitch)) * $m2_pitch}]
     for {} {$column + $pad_long <= $right} {incr column $m2_pitch} {
-        if {$column in $state(columns)} continue
-        set pad [list [expr {$column - $pad_long}] [expr {$level - $pad_short}] \
-                     [expr {$column + $pad_long}] [expr {$level + $pad_short}]]
-        if {![clear $pad $net]} continue
+        lappend candidates $column
+    }
+    set stretch [expr {![llength $candidates]}]
+    if {$stretch} {
+        set first [expr {int(floor(double($left - $pad_long) / $m2_pitch)) * $m2_pitch}]
+        set last [expr {int(ceil(double($right + $pad_long) / $m2_pitch)) * $m2_pitch}]
+        for {set column $first} {$column <= $last} {incr column $m2_pitch} {
+            lappend candidates $column
+        }
+    }
+    # A stretched pad may stand off its track by as much as keeps its edge
+    # on the contact's, to clear a via pad on the next track
+    set shift [expr {$stretch ? $pad_short - $contact : 0}]
+    foreach column $candidates {
+        if {$column in $state(columns) || $column < $m2_pitch
+                || $column > $state(width) - $m2_pitch} continue
+        set pad ""
+        foreach offset [list 0 $shift -$shift] {
+            set rect [list [expr {$column - $pad_long}] [expr {$level + $offset - $pad_short}] \
+                          [expr {$column + $pad_long}] [expr {$level + $offset + $pad_short}]]
+            if {$stretch} {
+                lset rect 0 [expr {min($column - $pad_long, $left)}]
+                lset rect 2 [expr {max($column + $pad_long, $right)}]
+            }
+            if {[clear $rect $net]} {
+                set pad $rect
+                break
+            }
+        }
+        if {$pad eq ""} continue
         foreach track [lreverse $below] {
             set grown [lreplace $pad 1 1 [expr {[dict get $levels $track] - $pad_short}]]
             if {![clear $grown $net]} break
@@ -866,10 +973,14 @@ proc ::brenk::place::track_pin {net tracks levels} {
             if {![clear $grown $net]} break
             set pad $grown
         }
+        if {$stretch} {
+            set pad [widen_pad $pad $net]
+            if {$pad eq ""} continue
+        }
         lassign $pad px1 py1 px2 py2
         set area [expr {($px2 - $px1) * ($py2 - $py1)}]
         if {$best eq "" || $area > [lindex $best 0]} {
-            set best [list $area $pad]
+            set best [list $area $pad $column]
         }
     }
 
@@ -879,9 +990,35 @@ proc ::brenk::place::track_pin {net tracks levels} {
     if {$best eq ""} {
         ::brenk::fail "net $net: no free Metal2 column along its pin track"
     }
-    set pad [lindex $best 1]
+    lassign $best - pad column
     add m1 $net $pad
-    lappend state(pins) [list $net {*}$pad]
+    lassign $pad px1 py1 px2 py2
+    lappend state(pins) [list $net [expr {max($px1, $column - $pad_long)}] $py1 \
+                             [expr {min($px2, $column + $pad_long)}] $py2]
+}
+
+# A pad widened in steps of the grid, to both sides and then to either, until
+# it meets the Metal1 area; empty when it cannot
+proc ::brenk::place::widen_pad {pad net} {
+    variable m1_area
+    variable grid
+    lassign $pad x1 y1 x2 y2
+    set height [expr {$y2 - $y1}]
+    set width [snap [expr {double($m1_area) / $height}] ceil]
+    set extra [expr {$width - ($x2 - $x1)}]
+    if {$extra <= 0} {
+        return $pad
+    }
+    set half [snap [expr {$extra / 2.0}] ceil]
+    foreach rect [list \
+            [list [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2] \
+            [list [expr {$x1 - $extra}] $y1 $x2 $y2] \
+            [list $x1 $y1 [expr {$x2 + $extra}] $y2]] {
+        if {[clear $rect $net]} {
+            return $rect
+        }
+    }
+    return ""
 }
 
 proc ::brenk::place::pad_pin {net} {
@@ -936,7 +1073,7 @@ proc ::brenk::place::output_pin {net chains} {
     variable pad_short
     variable node_half
     if {![info exists state(strap,$net)]} {
-        ::brenk::fail "net $net: an output pin needs a strap"
+        ::brenk::fail "net $net: an output pin needs its N and P node in one column"
     }
     set group $state(strap,$net)
     set x [lindex $group 0 2]
@@ -947,7 +1084,8 @@ proc ::brenk::place::output_pin {net chains} {
     set column [nearest_column $x]
     set pad [list [expr {$column - $pad_short}] $y1 [expr {$column + $pad_short}] $y2]
     if {![clear $pad $net]} {
-        ::brenk::fail "net $net: no room for the output pin pad"
+        return -code error -errorcode {BRENK OUTPUT} \
+            "brenk: net $net: no room for the output pin pad"
     }
     add m1 $net $pad
     lappend state(pins) [list $net [expr {min($column - $pad_short, $x - $node_half)}] $y1 \
@@ -1017,6 +1155,46 @@ proc ::brenk::place::node_pads {} {
                          [expr {$x + $m2_width / 2}] [expr {$y + $pad_long}]]
         add via1 $net [list [expr {$x - $cut_half}] [expr {$y - $cut_half}] \
                            [expr {$x + $cut_half}] [expr {$y + $cut_half}]]
+    }
+}
+
+# The node metal of a node joined by diffusion alone is too small for the
+# Metal1 area rule. It widens as far as the shapes beside it allow, then
+# lengthens away from the channel, else into it.
+proc ::brenk::place::lone_pads {} {
+    variable state
+    variable m1_area
+    variable node_half
+    variable grid
+    foreach node $state(lone) {
+        lassign $node - - x side net centre width
+        lassign [node_metal $x $centre $width] x1 y1 x2 y2
+        set height [expr {$y2 - $y1}]
+        if {($x2 - $x1) * $height >= $m1_area} continue
+        set pad ""
+        set away [expr {$side eq "p" ? "up" : "down"}]
+        set toward [expr {$side eq "p" ? "down" : "up"}]
+        foreach direction [list $away $toward] {
+            set half [snap [expr {double($m1_area) / $height / 2}] ceil]
+            for {} {$half >= $node_half && $pad eq ""} {incr half -$grid} {
+                set length [snap [expr {double($m1_area) / (2 * $half)}] ceil]
+                if {$direction eq "up"} {
+                    set rect [list [expr {$x - $half}] $y1 [expr {$x + $half}] \
+                                  [expr {max($y2, $y1 + $length)}]]
+                } else {
+                    set rect [list [expr {$x - $half}] [expr {min($y1, $y2 - $length)}] \
+                                  [expr {$x + $half}] $y2]
+                }
+                if {[clear $rect $net]} {
+                    set pad $rect
+                }
+            }
+        }
+        if {$pad eq ""} {
+            ::brenk::fail "net $net: the lone node at [um $x] um has no room\
+                for its Metal1 area"
+        }
+        add m1 $net $pad
     }
 }
 

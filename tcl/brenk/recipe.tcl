@@ -26,7 +26,6 @@ proc ::brenk::recipe::device {name type drain gate source width} {
 
 proc ::brenk::recipe::celem {option} {
     set inputs [dict get $option inputs]
-    set name   [dict get $option name]
     set key    "[dict get $option style][llength $inputs]"
     foreach what {plus reset set} {
         if {[dict get $option $what] ne ""} {
@@ -38,24 +37,21 @@ proc ::brenk::recipe::celem {option} {
     }
     append key _[size $option]
 
-    set family [family brenk::celem $key]
-    set devices [::brenk::cells::${family}::recipe $option]
-
-    set function [dict create kind celem inputs $inputs \
-                      plus [dict get $option plus] \
-                      reset [dict get $option reset] \
-                      set [dict get $option set] output q]
-    set ports [concat $inputs [dict get $option reset] [dict get $option set] \
-                   q VDD VSS]
-    set recipe [dict create name $name function $function ports $ports \
-                    devices $devices family $family key $key inputs $inputs \
-                    drive [dict get $option drive]]
-    dict set recipe arcs [::brenk::cells::${family}::arcs $recipe]
-    return $recipe
+    return [assemble [family brenk::celem $key] $key $option]
 }
 
-# The C-element's ports and function follow from its options. The other
-# commands take theirs from the family file.
+# Ports and function of every C-element family
+proc ::brenk::recipe::celem_ports {option} {
+    concat [dict get $option inputs] [dict get $option reset] \
+        [dict get $option set] q VDD VSS
+}
+
+proc ::brenk::recipe::celem_function {option} {
+    dict create kind celem inputs [dict get $option inputs] \
+        plus [dict get $option plus] reset [dict get $option reset] \
+        set [dict get $option set] output q
+}
+
 proc ::brenk::recipe::mutex {option} {
     set key mutex_[size $option]
     return [assemble [family brenk::mutex $key] $key $option]
@@ -77,6 +73,9 @@ proc ::brenk::recipe::assemble {family key option} {
                     ports [${space}::ports $option] \
                     devices [${space}::recipe $option] \
                     family $family key $key drive [dict get $option drive]]
+    if {[dict exists $option inputs]} {
+        dict set recipe inputs [dict get $option inputs]
+    }
     dict set recipe arcs [${space}::arcs $recipe]
     return $recipe
 }

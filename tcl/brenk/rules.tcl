@@ -18,10 +18,12 @@ namespace eval ::brenk::rules {
     variable well_out    240
     variable psd         {1760 3600 70}
 
-    # N and P device centres of each row style
+    # N and P device centres of each row style. A split output stage is two
+    # fingers of half width, which leave the channel tracks clear.
     variable rows {
         logic   {n 925  p 2490}
         output  {n 960  p 2635}
+        split   {n 925  p 2590}
     }
 
     # Gate matrix, as the kit's device generator draws it

@@ -1,0 +1,192 @@
+# ============================================================================
+# celem_static.tcl   Static C-element family: recipe, stick and arcs
+# ============================================================================
+
+namespace eval ::brenk::cells::celem_static {
+    # Output stage by drive, in two fingers each. Drive 1 has the widths of
+    # the kit's sg13g2_inv_1 in all.
+    variable drives {
+        1   {n 0.37  p 0.56}
+    }
+
+    # Logic devices. These widths keep the channel contacts 70 nm from the
+    # diffusion of the logic rows.
+    variable wn 0.40
+    variable wp 0.36
+}
+
+proc ::brenk::cells::celem_static::variants {} {
+    return {static2_plus_x1 static2_reset_x1}
+}
+
+proc ::brenk::cells::celem_static::ports {option} {
+    ::brenk::recipe::celem_ports $option
+}
+
+proc ::brenk::cells::celem_static::function {option} {
+    ::brenk::recipe::celem_function $option
+}
+
+# ----------------------------------------------------------------------------
+# Recipe
+# ----------------------------------------------------------------------------
+
+# Asymmetric: x = not (a (b + q)), so q rises on a and b and falls on a
+# alone. The plus input and the feedback share the foot of the pull-down.
+proc ::brenk::cells::celem_static::plus {option} {
+    variable wn
+    variable wp
+    namespace import -force ::brenk::recipe::device
+    set plus [dict get $option plus]
+    set main [lsearch -inline -exact -not [dict get $option inputs] $plus]
+    return [list \
+        [device MNa n x $main pd $wn] \
+        [device MNb n VSS $plus pd $wn] \
+        [device MNq n pd q VSS $wn] \
+        [device MPa p x $main VDD $wp] \
+        [device MPb p pu $plus VDD $wp] \
+        [device MPq p x q pu $wp]]
+}
+
+# Resettable: x = not (rn (a b + q a + q b)), each product in its own
+# series pair so that every inner node is a single diffusion. rn is in
+# series with the whole pull-down and in parallel with the pull-up, so a
+# low rn leaves x one driver whatever a and b are.
+proc ::brenk::cells::celem_static::reset {option} {
+    variable wn
+    variable wp
+    namespace import -force ::brenk::recipe::device
+    lassign [dict get $option inputs] a b
+    set rn [dict get $option reset]
+    return [list \
+        [device MNr n r $rn VSS $wn] \
+        [device MNbq n nbq $b r $wn] \
+        [device MNqb n x q nbq $wn] \
+        [device MNqa n naq q x $wn] \
+        [device MNaq n r $a naq $wn] \
+        [device MNab n nab $a r $wn] \
+        [device MNba n x $b nab $wn] \
+        [device MPr p VDD $rn x $wp] \
+        [device MPbq p pbq $b VDD $wp] \
+        [device MPqb p x q pbq $wp] \
+        [device MPqa p paq q x $wp] \
+        [device MPaq p VDD $a paq $wp] \
+        [device MPab p pab $a VDD $wp] \
+        [device MPba p x $b pab $wp]]
+}
+
+# The output inverter is two fingers either side of a shared source
+proc ::brenk::cells::celem_static::recipe {option} {
+    variable drives
+    namespace import -force ::brenk::recipe::device
+    set stage [dict get $drives [dict get $option drive]]
+    set logic [expr {[dict get $option reset] ne "" ? [reset $option] : [plus $option]}]
+    return [list {*}$logic \
+        [device MPo p VDD x q [dict get $stage p]] \
+        [device MNo n VSS x q [dict get $stage n]] \
+        [device MPo2 p q x VDD [dict get $stage p]] \
+        [device MNo2 n q x VSS [dict get $stage n]]]
+}
+
+# ----------------------------------------------------------------------------
+# Stick
+# ----------------------------------------------------------------------------
+
+# Inputs take their contacts on C2, or on C1 where a bar joins two gates
+# over a supply node. The output stage sits at one end, with its gates
+# joined over its source.
+proc ::brenk::cells::celem_static::stick {recipe} {
+    set option [dict get $recipe function]
+    set output {{MPo MNo} {MPo2 MNo2}}
+    if {[dict get $option reset] ne ""} {
+        lassign [dict get $recipe inputs] a b
+        set rn [dict get $option reset]
+        set chains [list $output \
+            {{MPr MNr} {MPbq MNbq} {MPqb MNqb} {MPqa MNqa} {MPaq MNaq} {MPab MNab} {MPba MNba}}]
+        set nets [dict create \
+            $a  {track C1 bar track pin track} \
+            $b  {track C2 pin track} \
+            $rn {track C2 pin track} \
+            q   {track C1 bar track pin output} \
+            x   {track C3 bar track} \
+            r   {track B1}]
+        return [dict create chains $chains rows {split logic} nets $nets]
+    }
+    set plus [dict get $option plus]
+    set main [lsearch -inline -exact -not [dict get $recipe inputs] $plus]
+    set chains [list {{MPa MNa}} {{MPb MNb} {MPq MNq}} $output]
+    set nets [dict create \
+        $main {track C2 pin track} \
+        $plus {track C2 pin track} \
+        q     {track C2 pin output} \
+        x     {track C3 bar track} \
+        pd    {track C1}]
+    return [dict create chains $chains rows {logic logic split} nets $nets]
+}
+
+# ----------------------------------------------------------------------------
+# Timing arcs
+# ----------------------------------------------------------------------------
+
+# q rises from each input once the others are high, and falls from each
+# main input once the other main inputs are low. A plus input may stand at
+# either level while q falls, so each such arc comes at both. A reset
+# falls with every input high.
+proc ::brenk::cells::celem_static::arcs {recipe} {
+    set function [dict get $recipe function]
+    set inputs [dict get $function inputs]
+    set plus [dict get $function plus]
+    set reset [dict get $function reset]
+    set idle [expr {$reset eq "" ? {} : [list $reset 1]}]
+    set arcs {}
+
+    foreach pin $inputs {
+        set start $idle
+        set side $idle
+        foreach input $inputs {
+            dict set start $input [expr {$input ne $pin}]
+            if {$input ne $pin} {
+                dict set side $input 1
+            }
+        }
+        lappend arcs [dict create pin $pin edge rise output q output_edge rise \
+                          start $start side $side]
+    }
+
+    set main [lmap input $inputs {
+        if {$input in $plus} continue
+        set input
+    }]
+    set levels [expr {[llength $plus] ? {0 1} : {0}}]
+    foreach pin $main {
+        foreach level $levels {
+            set start $idle
+            set side $idle
+            foreach input $inputs {
+                if {$input eq $pin} {
+                    dict set start $input 1
+                } elseif {$input in $plus} {
+                    dict set start $input $level
+                    dict set side $input $level
+                } else {
+                    dict set start $input 0
+                    dict set side $input 0
+                }
+            }
+            lappend arcs [dict create pin $pin edge fall output q output_edge fall \
+                              start $start side $side]
+        }
+    }
+
+    if {$reset ne ""} {
+        set start [list $reset 1]
+        set side {}
+        foreach input $inputs {
+            dict set start $input 1
+            dict set side $input 1
+        }
+        lappend arcs [dict create pin $reset edge fall output q output_edge fall \
+                          start $start side $side]
+    }
+    return $arcs
+}
