@@ -59,6 +59,18 @@ update: build/views.stamp
 	cp build/views/verilog/*.v verilog/
 
 # ----------------------------------------------------------------------------
+# One cell for a fault build
+# ----------------------------------------------------------------------------
+
+# Layout and CDL of one release cell, rebuilt in place in build/cells/CELL
+# with no extraction, characterisation or views, so that a planted fault is
+# judged against the committed Liberty and Verilog
+.PHONY: cell
+cell:
+	@test -n '$(CELL)' || { echo "usage: make cell CELL=NAME" >&2; exit 2; }
+	BRENK_CELL='$(CELL)' $(MAGIC) tcl/make_cell.tcl </dev/null
+
+# ----------------------------------------------------------------------------
 # Timing probe: one arc over the kit grid at both corners
 # ----------------------------------------------------------------------------
 

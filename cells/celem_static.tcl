@@ -131,7 +131,7 @@ proc ::brenk::cells::celem_static::stick {recipe} {
 # q rises from each input once the others are high, and falls from each
 # main input once the other main inputs are low. A plus input may stand at
 # either level while q falls, so each such arc comes at both. A reset
-# falls with every input high.
+# moves q with every input high.
 proc ::brenk::cells::celem_static::arcs {recipe} {
     set function [dict get $recipe function]
     set inputs [dict get $function inputs]
@@ -179,14 +179,15 @@ proc ::brenk::cells::celem_static::arcs {recipe} {
     }
 
     if {$reset ne ""} {
-        set start [list $reset 1]
         set side {}
         foreach input $inputs {
-            dict set start $input 1
             dict set side $input 1
         }
-        lappend arcs [dict create pin $reset edge fall output q output_edge fall \
-                          start $start side $side]
+        foreach edge {fall rise} from {1 0} {
+            lappend arcs [dict create pin $reset edge $edge output q \
+                              output_edge $edge start [dict merge $side [list $reset $from]] \
+                              side $side]
+        }
     }
     return $arcs
 }

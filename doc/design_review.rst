@@ -89,8 +89,10 @@ failing case and the fix that the design now carries.
        hold the new value.
      - Carry form built in brk_c2_x1. A bench from (1,1,1) and (0,0,0) with
        input ramps of 18.6 ps and 2507 ps, q within 10 % of its rail.
-     - open. The bench comes with the static cells, row
-       ``own:bench:glitch``.
+     - Carry form covered for brk_c2_x1 by ``signoff`` logic. The bench
+       benches/glitch.sp walks brk_c2_x1, brk_c2a_x1 and brk_c2r_x1 through
+       every held state and single input change at both ramps, as the spec
+       row ``celem_glitch``.
    * - R3
      - Reset opened only the feedback path. With rn = 0 and a = b = 1 both
        the data gate and the reset device drive x, so q sits mid-rail or a DC
@@ -101,8 +103,12 @@ failing case and the fix that the design now carries.
        every state.
      - ``signoff`` logic and arcs on brk_c2r_x1 and brk_c2s_x1 at the slow
        corner. A supply-current row with the control held against the inputs.
-     - open, cells not built. Rows ``brenk:lvs:brk_c2r_x1``,
-       ``brenk:lvs:brk_c2s_x1`` and the other rows of both cells.
+     - brk_c2r_x1 built with rn in series with the pull-down and in
+       parallel with the pull-up of x, and ``signoff`` logic passes on it at
+       both corners. The supply current with rn low against a = b = 1 is
+       the bench benches/reset_current.sp. Arcs wait for the characteriser,
+       rows ``brenk:arcs:brk_c2r_x1/*/run``. brk_c2s_x1 is not built, rows
+       ``brenk:lvs:brk_c2s_x1`` and the others of the cell.
    * - R4
      - The finding held that the study's vector pair moves q from input a
        only.
@@ -135,7 +141,11 @@ failing case and the fix that the design now carries.
        step removes the base contact from the built GDS copy.
      - ``signoff`` faults, and a tcltest that a fault build never starts the
        characteriser.
-     - open, no fault planted yet. Rows ``own:fault:c2a_inputs_swapped`` to
+     - ``make cell CELL=NAME`` rebuilds one cell's layout and CDL only, and
+       tests/faults.test shows that it starts neither extraction nor the
+       characteriser. The faults c2_feedback_cut (caught by lvs) and
+       c2a_inputs_swapped (caught by logic) are planted. The base-contact
+       and filter faults are open, rows ``own:fault:c2bn_base_contact`` and
        ``own:fault:mutex_filter_device``.
    * - R7
      - ``signoff`` changes one input at a time, so no check raises both mutex

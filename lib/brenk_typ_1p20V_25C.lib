@@ -92,4 +92,90 @@ library (brenk_typ_1p20V_25C) {
       related_ground_pin : "VSS";
     }
   }
+
+  cell (brk_c2a_x1) {
+    area : 16.3296;
+    pg_pin (VDD) {
+      pg_type      : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type      : primary_ground;
+      voltage_name : "VSS";
+    }
+    statetable ("a b", "IQ") {
+      table : "H H : - : H ,\
+               L - : - : L ,\
+               H L : - : N ";
+    }
+    pin (IQ) {
+      direction     : "internal";
+      internal_node : "IQ";
+    }
+    pin (a) {
+      direction          : "input";
+      capacitance        : 0.001528;
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (b) {
+      direction          : "input";
+      capacitance        : 0.001336;
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (q) {
+      direction          : "output";
+      state_function     : "IQ";
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+  }
+
+  cell (brk_c2r_x1) {
+    area : 23.5872;
+    pg_pin (VDD) {
+      pg_type      : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type      : primary_ground;
+      voltage_name : "VSS";
+    }
+    statetable ("a b rn", "IQ") {
+      table : "- - L : - : L ,\
+               H H H : - : H ,\
+               L L H : - : L ,\
+               H L H : - : N ,\
+               L H H : - : N ";
+    }
+    pin (IQ) {
+      direction     : "internal";
+      internal_node : "IQ";
+    }
+    pin (a) {
+      direction          : "input";
+      capacitance        : 0.00239;
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (b) {
+      direction          : "input";
+      capacitance        : 0.003137;
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (rn) {
+      direction          : "input";
+      capacitance        : 0.00174;
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (q) {
+      direction          : "output";
+      state_function     : "IQ";
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+  }
 }

@@ -812,10 +812,10 @@ proc changed {before after} {
 }
 
 foreach {index options said} {
-    1  {-inputs {a b} -style dpl -plus b}     {-plus is not built yet}
-    2  {-inputs {a b} -style static}          {-style static is not built yet}
-    3  {-inputs {a b}}                        {-style static is not built yet}
-    4  {-inputs {a b} -style dpl -reset rn}   {-reset is not built yet}
+    1  {-inputs {a b} -style dpl -plus b}     {-style dpl with -plus is not built yet}
+    2  {-inputs {a b} -style static}          {-style static without -plus or -reset is not built yet}
+    3  {-inputs {a b}}                        {-style static without -plus or -reset is not built yet}
+    4  {-inputs {a b} -style dpl -reset rn}   {-style dpl with -reset is not built yet}
     5  {-inputs {a b} -style dpl -set sn}     {-set is not built yet}
     6  {-inputs {a b} -out binmos}            {-out binmos is not built yet}
     7  {-inputs {a b} -style dpl -drive 2}    {-drive 2 is not built yet}
@@ -823,7 +823,7 @@ foreach {index options said} {
     9  {-inputs {a b} -style dpl -load 1e-14} {-load is not built yet}
     10 {-inputs {a b c} -style dpl}           {three inputs are not built yet}
     11 {-inputs {a b c} -reset rn -out binmos -drive 4}
-       {-out binmos, three inputs, -reset and -drive 4 are not built yet}
+       {-out binmos, three inputs and -drive 4 are not built yet}
 } {
     test celem-12.$index "options $options are refused as not built" -body {
         refused {*}$options -name brk_c2z_x1

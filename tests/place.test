@@ -417,6 +417,138 @@ test place-3.13 {a track pin whose track has no free column} -body {
 } -result {brenk: net nand: no free Metal2 column along its pin track}
 
 # ----------------------------------------------------------------------------
+# Static cells
+# ----------------------------------------------------------------------------
+
+proc static_recipe {args} {
+    brenk::recipe::celem [brenk::options::celem [list -inputs {a b} {*}$args]]
+}
+
+proc static_plan {args} {
+    set recipe [static_recipe {*}$args]
+    brenk::place::plan $recipe [brenk::cells::celem_static::stick $recipe]
+}
+
+# Metal1 area of each net that has one diffusion node, from the node metal
+# and every drawn shape that touches it
+proc lone_areas {plan recipe} {
+    set nodes {}
+    foreach device [dict get $recipe devices] {
+        lassign $device - - drain - source
+        dict incr nodes $drain
+        dict incr nodes $source
+    }
+    set result {}
+    foreach net [lsort [dict keys $nodes]] {
+        if {[dict get $nodes $net] != 2 || $net in {VDD VSS q x}} continue
+        set rects [metal1 $plan $net]
+        set xs {}
+        set ys {}
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
+        }
+        set xs [lsort -integer -unique $xs]
+        set ys [lsort -integer -unique $ys]
+        set area 0
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            foreach bottom [lrange $ys 0 end-1] top [lrange $ys 1 end] {
+                if {[covered [list $left $bottom $right $top] $rects]} {
+                    incr area [expr {($right - $left) * ($top - $bottom)}]
+                }
+            }
+        }
+        lappend result $net [expr {$area >= [rule m1_area]}]
+    }
+    return $result
+}
+
+test place-5.1 {the static cells keep the Metal1, Metal2, via and notch rules} -body {
+    lmap options {{-plus b -name brk_c2a_x1} {-reset rn -name brk_c2r_x1}} {
+        set plan [static_plan {*}$options]
+        list [llength [spacing_faults [concat [dict get $plan m1] [dict get $plan nodes]] \
+                  [rule m1_space]]] \
+            [llength [spacing_faults [dict get $plan m2] [rule m2_space]]] \
+            [llength [via_faults $plan]] [llength [notch_faults $plan]] [dict get $plan sites]
+    }
+} -result {{0 0 0 0 9} {0 0 0 0 13}}
+
+test place-5.2 {every node joined by diffusion alone meets the Metal1 area} -body {
+    lmap options {{-plus b -name brk_c2a_x1} {-reset rn -name brk_c2r_x1}} {
+        set recipe [static_recipe {*}$options]
+        lone_areas [static_plan {*}$options] $recipe
+    }
+} -result {{pu 1} {nab 1 naq 1 nbq 1 pab 1 paq 1 pbq 1}}
+
+test place-5.3 {a lone node pad grows beside a shape at the Metal1 space and fails 5 nm nearer} -body {
+    # The node metal at 2.65 um is 0.22 um high, so its pad must be 0.43 um
+    # wide; shapes above and below leave it no more height
+    set result {}
+    foreach edge {395 390} {
+        array unset brenk::place::state
+        array set brenk::place::state [list m1 [list \
+            [list other [list 0 2380 [expr {2650 - $edge}] 2600] drawn] \
+            [list other [list [expr {2650 + $edge}] 2380 6000 2600] drawn] \
+            {other {0 2780 6000 2900} drawn} {other {0 2000 6000 2200} drawn}] \
+            lone {{0 0 2650 p pu 2490 360}}]
+        lappend result [catch {brenk::place::lone_pads}]
+    }
+    set result
+} -result {0 1}
+
+test place-5.4 {a pin pad widens to the Metal1 area, or gives up 5 nm short of room} -body {
+    # 0.21 um high needs 0.445 um wide, which fits only to the right
+    set result {}
+    foreach edge {905 900} {
+        array unset brenk::place::state
+        array set brenk::place::state [list m1 [list {other {0 0 100 210} drawn} \
+            [list other [list $edge 0 1000 210] drawn]]]
+        lappend result [brenk::place::widen_pad {280 0 600 210} a]
+    }
+    set result
+} -result {{280 0 725 210} {}}
+
+test place-5.5 {a lone gate's bar ends over the supply node beside it, or is refused} -body {
+    set recipe [static_recipe -plus b -name brk_c2a_x1]
+    set stick [brenk::cells::celem_static::stick $recipe]
+    set plan [brenk::place::plan $recipe $stick]
+    set output [lindex [dict get $plan starts] end]
+    set contacts [lmap shape [dict get $plan pc] {
+        if {[lindex $shape 0] ne "x"} continue
+        expr {([lindex $shape 1 0] + [lindex $shape 1 2]) / 2 - $output}
+    }]
+    # Without the output stage's shared source, no neighbour is a supply
+    set devices [lmap device [dict get $recipe devices] {
+        if {[lindex $device 0] eq "MNo2"} {lset device 4 nobody}
+        set device
+    }]
+    list $contacts [refusal [dict replace $recipe devices $devices] \
+        [dict replace $stick chains [list {{MPa MNa}} {{MPb MNb} {MPq MNq}} {{MPo2 MNo2}} {{MPo MNo}}] \
+             rows {logic logic split split}]]
+} -match glob -result {510 {brenk: *}}
+
+test place-5.6 {an output pin without room is tried again with its node on a column} -body {
+    set recipe [static_recipe -reset rn -name brk_c2r_x1]
+    set stick [brenk::cells::celem_static::stick $recipe]
+    set chains [brenk::place::chains $stick [dict get $recipe devices]]
+    set plan [brenk::place::plan $recipe $stick]
+    set x [lindex [dict get $plan starts] 0]
+    list [brenk::place::outputs $chains [dict get $stick nets]] \
+        [expr {abs($x - [brenk::place::nearest_column $x]) <= [rule reach]}]
+} -result {{{0 0} {0 2}} 1}
+
+test place-5.7 {the split output row leaves its diffusion 70 nm from the channel contacts} -body {
+    set levels [dict get [static_plan -plus b -name brk_c2a_x1] levels]
+    set stage [dict get $brenk::cells::celem_static::drives 1]
+    set row [dict get [rule rows] split]
+    set ntop [expr {[dict get $row n] + round([dict get $stage n] * 1000) / 2}]
+    set pbottom [expr {[dict get $row p] - round([dict get $stage p] * 1000) / 2}]
+    list [expr {[dict get $levels C1] - [rule poly_half] - $ntop}] \
+        [expr {$pbottom - [dict get $levels C3] - [rule poly_half]}]
+} -result {95 75}
+
+# ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
 

@@ -73,12 +73,13 @@ run_file() {
     fi
 
     # A failing file shows its own output, which build/unit.out also keeps.
-    # Lines a test prints as timing: go to the stage log in any case.
+    # Lines a test prints as timing: or miss: go to the stage log in any
+    # case.
     if [[ -n $fault ]]; then
         cat "$part"
         failing+=("$name")
     else
-        grep '^timing: ' "$part"
+        grep -E '^(timing|miss): ' "$part"
     fi
     echo "$verdict ($seconds s)"
 }

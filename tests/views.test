@@ -231,15 +231,20 @@ test views-2.1 {the real families build two DPL inputs at drive 1} -body {
     dict get [::brenk::recipe::celem [celem_option]] key
 } -result dpl2_x1
 
-test views-2.2 {a value that no family builds is named in the options' words} -body {
+test views-2.2 {a value that no family builds is named in the options' words} -setup {
+    namespace delete ::brenk::cells::celem_static
+} -body {
     list [recipe_answer celem [celem_option style static]] \
         [recipe_answer celem [celem_option inputs {a b c}]] \
         [recipe_answer celem [celem_option plus b]] \
         [recipe_answer celem [celem_option drive {} load 1e-14]] \
         [recipe_answer celem [celem_option style static reset rn]]
+} -cleanup {
+    source [file join $root cells celem_static.tcl]
 } -result {{brenk: brenk::celem: -style static is not built yet} {brenk: brenk::celem: three inputs are not built yet} {brenk: brenk::celem: -plus is not built yet} {brenk: brenk::celem: -load is not built yet} {brenk: brenk::celem: -style static and -reset are not built yet}}
 
 test views-2.3 {values built apart but not together are named as a combination} -setup {
+    namespace delete ::brenk::cells::celem_static
     stand_in nokit_static static2_x2
 } -body {
     list [recipe_answer celem [celem_option style static]] \
@@ -247,25 +252,29 @@ test views-2.3 {values built apart but not together are named as a combination} 
         [recipe_answer celem [celem_option style static drive 4]]
 } -cleanup {
     drop_stand_ins
+    source [file join $root cells celem_static.tcl]
 } -result {{brenk: brenk::celem: -style static with -drive 1 is not built yet} {brenk: brenk::celem: -style dpl with -drive 2 is not built yet} {brenk: brenk::celem: -drive 4 is not built yet}}
 
 test views-2.4 {a flag that is off is named as without} -setup {
+    namespace delete ::brenk::cells::celem_static
     stand_in nokit_static {static2_plus_x1 static2_x2}
 } -body {
     list [recipe_answer celem [celem_option style static]] \
         [::brenk::recipe::family brenk::celem static2_plus_x1]
 } -cleanup {
     drop_stand_ins
+    source [file join $root cells celem_static.tcl]
 } -result {{brenk: brenk::celem: -style static with -drive 1 without -plus is not built yet} nokit_static}
 
 test views-2.5 {every built variant with a flag makes its absence unbuilt} -setup {
-    namespace delete ::brenk::cells::celem_dpl
+    namespace delete ::brenk::cells::celem_dpl ::brenk::cells::celem_static
     stand_in nokit_reset {dpl2_reset_x1}
 } -body {
     recipe_answer celem [celem_option]
 } -cleanup {
     drop_stand_ins
     source [file join $root cells celem_dpl.tcl]
+    source [file join $root cells celem_static.tcl]
 } -result {brenk: brenk::celem: a cell without -reset is not built yet}
 
 test views-2.6 {a command that no family builds is refused by its name} -body {

@@ -66,8 +66,8 @@ not built yet has its planned rows in signoff/pending and no committed views.
 |---------------|----------------------------------------------|---------------------|---------------|
 | brk_c2_x1     | two-input C-element, DPL, drive 1            | a b q               | built         |
 | brk_c2_x2     | two-input C-element, DPL, drive 2            | a b q               | not built yet |
-| brk_c2a_x1    | asymmetric C-element, b is a plus input      | a b q               | not built yet |
-| brk_c2r_x1    | C-element with active-low reset              | a b rn q            | not built yet |
+| brk_c2a_x1    | asymmetric C-element, b is a plus input      | a b q               | built         |
+| brk_c2r_x1    | C-element with active-low reset              | a b rn q            | built         |
 | brk_c2s_x1    | C-element with active-low set                | a b sn q            | not built yet |
 | brk_c3_x1     | three-input C-element                        | a b c q             | not built yet |
 | brk_mutex2_x1 | mutual-exclusion element (Seitz)             | r1 r2 g1 g2         | not built yet |
@@ -88,14 +88,20 @@ Two commands do all the work on a fresh machine, from the repository root.
     make test       # own tests, then the sign-off run on what was built
 
 The test stage (tests/unit.sh) prints each test file's result line and time
-as the file ends, with the `timing:` lines that a file prints, and keeps the
+as the file ends, with the `timing:` and `miss:` lines that a file prints. A
+`miss:` line is a known failure that has its own row in signoff/pending, such
+as a pin with fewer access points than the pin-access test asks. The stage
+keeps the
 whole output in build/unit.out. A file fails the stage when a test fails, when
 it ends without its result line (a crash, or the command limit below) or when
 it exits with an error.
 
 `make update` copies the rebuilt views over the committed ones in cdl/, lef/,
 lib/ and verilog/. `make probe` times one delay arc over the kit's slew and
-load grid at both corners.
+load grid at both corners. `make cell CELL=NAME` rebuilds the layout and CDL
+of one release cell in build/cells/NAME and nothing else. It is the build of
+the planted faults in signoff/brenk.toml, which are judged against the
+committed Liberty and Verilog.
 
 The cells to build are listed once, in cells/release.tcl. The Makefile and the
 pin-access test read that list by running the file in a safe Tcl interpreter,
@@ -115,28 +121,42 @@ past which it stops with status 124.
 
 ## 4. Cell families
 
-Each cell family has one file under cells/ (today cells/celem_dpl.tcl, the
-DPL C-element). The file holds the family's recipe, its symbolic stick and
-its timing arcs, as procedures of the namespace ::brenk::cells::FAMILY with the
-fixed names below. The package loads every file of cells/ except the release
-file.
+Each cell family has one file under cells/. cells/celem_dpl.tcl is the DPL
+C-element (brk_c2_x1), and cells/celem_static.tcl the static C-element with a
+plus input (brk_c2a_x1) or an active-low reset (brk_c2r_x1). The file holds
+the family's ports, function, recipe, symbolic stick and timing arcs, as
+procedures of the namespace ::brenk::cells::FAMILY with the fixed names below.
+The package loads every file of cells/ except the release file.
 
 | Procedure | Returns |
 |-----------|---------|
-| variants  | the recipe keys the family builds, such as dpl2_x1 |
+| variants  | the recipe keys the family builds, such as dpl2_x1 or static2_reset_x1 |
+| ports     | the ports in the order of the CDL subcircuit and the Verilog header |
+| function  | the function that the Liberty statetable and the Verilog model are written from |
 | recipe    | the device list for a checked option dict |
 | stick     | the symbolic stick for a recipe |
 | arcs      | the delay arcs of a recipe, each with its start and side levels |
 
+In the static cells the stored node x is driven by series and parallel
+devices, and q is an inverter of x. brk_c2a_x1 makes x = not (a (b + q)), so
+q falls on a alone. brk_c2r_x1 makes x = not (rn (a b + a q + b q)), with each
+product in its own series pair, so that every inner node is a single
+diffusion. There rn is an NMOS in series with the whole pull-down and a PMOS
+in parallel with the pull-up, so a low rn leaves x one driver whatever a and
+b are. The output inverter has the widths of sg13g2_inv_1 in two fingers
+either side of a shared source (row style split), which keeps the channel
+tracks clear through the output stage.
+
 A stick holds no coordinate. It gives the columns of P and N devices that
 share a gate, one list per chain of shared diffusion, the row style of each
-chain (logic or output), and for each net the entries below.
+chain (logic, output or split), and for each net the entries below. A net with
+a single diffusion node, between two series devices, needs no entry.
 
 | Entry | Meaning |
 |-------|---------|
 | track | the Metal1 track by name: B1 below the N row, C1 to C3 in the channel, T1 and T2 above the P row. A net on two tracks gets a jumper between them |
-| bar   | `above`: the net's gates share a poly bar above the P row; `track`: a poly bar on the net's track |
-| pin   | `track`: the tallest Via1 pad on a free column along the net's track; `pad`: a Via1 pad over the bar's contact, up to the rail's space; `output`: a pad beside the N-to-P strap |
+| bar   | `above`: the net's gates share a poly bar above the P row; `track`: a poly bar on the net's track. A lone gate takes its contact above its own column, or on the track over the supply node beside it |
+| pin   | `track`: the tallest Via1 pad on a free column along the net's track, or for a lone contact a pad on the column beside it, stretched over the contact and widened to the Metal1 area; `pad`: a Via1 pad over the bar's contact, up to the rail's space; `output`: a pad beside the N-to-P strap |
 
 Every geometry number is kept once, in nm, in the rule table
 tcl/brenk/rules.tcl: the row template, the device rows, the gate matrix,
@@ -152,8 +172,11 @@ the Metal1 space of it. Otherwise one jumper serves the nodes of that net in
 that column. Tracks lie 0.30 um from the rails and 0.365 um apart (a via pad,
 a wire and the Metal1 space). Rail straps, poly contacts, pin pads, the
 Metal1 area of small via pads and the notches between a via pad and a
-vertical follow from the same rules. tcl/brenk/draw.tcl paints the result in
-Magic. tests/place.test checks the plan of brk_c2_x1 against the rules (the
+vertical follow from the same rules. The node metal of a single diffusion
+node is widened, then lengthened, to the Metal1 area. An output pin without
+room for its pad is placed again with its node within reach of a column.
+tcl/brenk/draw.tcl paints the result in Magic. tests/place.test checks the
+plans of brk_c2_x1, brk_c2a_x1 and brk_c2r_x1 against the rules (the
 Metal1 and Metal2 spaces between nets, Via1 enclosure, notches, track
 spacing, jumper reach and pins), not against fixed coordinates.
 
