@@ -1,15 +1,15 @@
-* glitch.sp   C-element hold and switch under fast and slow ramps
+* glitch.sp   C-element hold and switch at fast and slow ramps
 
-* Each cell walks through every held state and, from each, every single
-* input change, one change per step. The walk runs once with 18.6 ps and
-* once with 2507 ps input ramps (0 to 100 %). A step that must hold may move
-* q away from its rail. A step that must switch must bring q to within 10 %
-* of the new rail in its last 0.5 ns. Either departure is counted, so a
-* switch that never happens reads as a large departure and not as no glitch.
+* Each cell walks from every held state through every single input change,
+* one change per step, once with 18.6 ps and once with 2507 ps ramps (0 to
+* 100 %). Where q must hold, its departure from the rail is taken over the
+* whole step. Where q must switch, it is taken over the last 0.5 ns of the
+* step against the new rail, so a switch that never happens reads about
+* 100 % and cannot pass as a quiet hold.
 *
-* The walk tables give the level of each pin after every step, with the
-* start in column 0, and tests/bench.test checks that they cover every
-* held state and change and that q follows the cell's function. The input
+* The walk tables give the level of every pin after each step, with the
+* start in column 0. tests/bench.test checks that they cover every held
+* state and change and that the q rows follow the cell functions. The input
 * sources are rebuilt from the tables for each ramp.
 
 .param load = 1f
@@ -33,14 +33,15 @@ Cc2r q_c2r 0 {load}
 
 .control
 set num_threads=1
-* the slow walk takes about 3000 points; more means a failed run
-stop after 8000
+* each transient takes about 1200 points; more means a failed run
+stop after 4000
 
 * ----------------------------------------------------------------------------
 * Walks
 * ----------------------------------------------------------------------------
 
-*                     step  0 1 2 3 4 5 6 7 8 9 0 1 2 3 4 5 6 7 8 9 0 1 2 3 4 5 6 7 8 9 0 1 2 3 4 5 6 7 8 9 0
+*                                               1                   2                   3                   4
+* step                      0 1 2 3 4 5 6 7 8 9 0 1 2 3 4 5 6 7 8 9 0 1 2 3 4 5 6 7 8 9 0 1 2 3 4 5 6 7 8 9 0
 compose walk_a_c2    values 0 1 1 1 1 0 0 0 0 0 1 0 1 1 0 1 0
 compose walk_b_c2    values 0 0 1 0 1 1 0 1 0 1 1 1 1 0 0 0 0
 compose walk_q_c2    values 0 0 1 1 1 1 0 0 0 0 1 1 1 1 0 0 0
@@ -58,13 +59,15 @@ compose walk_q_c2r   values 0 0 0 1 1 0 0 0 0 1 1 1 1 0 0 1 1 0 0 0 0 0 0 0 0 0 
 * Runs
 * ----------------------------------------------------------------------------
 
-* A step is its ramp plus the settle time. A switched q is checked over the
-* last part of its step (the window).
+* A step is its ramp and then the settle time
 let settle = 1.5n
 let window = 0.5n
 let vsupply = @vdd[dc]
 
-* Every result starts negative, so a figure that no step reached fails
+* Results start below zero, so a figure that no step reached cannot pass.
+* Every vector that the loops keep is made here, before the first run,
+* because a vector first made after a run belongs to that run's plot and
+* is lost when the plot is destroyed.
 let checks = 0
 let worst = -1
 let worst_fast = -1
@@ -106,7 +109,8 @@ foreach ramp 18.6p 2.5074n
   let tmax = period / 20
   tran $&tmax $&tstop 0 $&tmax
 
-  * Departure of q from its rail, step by step
+  * Departure of q, step by step. Braces do not expand in an if line, so
+  * each cell's result is copied to a plain vector before the comparison.
   foreach cell c2 c2a c2r
     let expected = walk_q_{$cell}
     let best = worst_{$cell}

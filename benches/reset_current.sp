@@ -1,9 +1,13 @@
-* reset_current.sp   brk_c2r_x1 supply current with rn held against a = b = 1
+* reset_current.sp   brk_c2r_x1 supply current while reset holds against the inputs
 
 * q starts high with a = b = 1, and rn then falls and stays low. Reset acts
-* on the terms that drive x, so once q is low no device fights another and
-* VDD supplies leakage alone. A cell whose low rn only opened the feedback
-* would leave the a b pull-down fighting the reset device here.
+* on the terms that drive x, so once q is low no device fights another. A
+* cell whose low rn only opened the feedback would leave the a b pull-down
+* fighting the reset device, and VDD would supply tens of microamperes.
+*
+* Over the window VDD still charges the stack node under the reset device
+* through subthreshold current, 15 nA to 22 nA at the two corners, while
+* the DC leakage is below 1 nA. Both are far below the limit.
 
 .param load = 1f
 .param ramp = 18.6p
@@ -21,8 +25,8 @@ Cq   q   0 {load}
 
 .control
 set num_threads=1
-* the transient takes about 200 points; more means a failed run
-stop after 2000
+* the transient takes about 1500 points; more means a failed run
+stop after 3000
 run
 
 * Settled window
