@@ -1,4 +1,4 @@
-* glitch_no_rise.cdl   brk_c2_x1 whose x pull-down is cut, so q never rises
+* glitch_no_rise.cdl   brk_c2_x1 whose x pull-down never reaches VSS
 .SUBCKT brk_c2_x1 a b q VDD VSS
 *.PININFO a:I b:I q:O VDD:B VSS:B
 MNab x a nab VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
