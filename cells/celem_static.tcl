@@ -10,9 +10,11 @@ namespace eval ::brenk::cells::celem_static {
     }
 
     # Logic devices. These widths keep the channel contacts 70 nm from the
-    # diffusion of the logic rows.
-    variable wn 0.40
-    variable wp 0.36
+    # diffusion of the logic rows. The resettable cell's P devices fill a
+    # raised row, where a node between two of them meets the Metal1 area.
+    variable wn     0.40
+    variable wp     0.36
+    variable raised 0.50
 }
 
 proc ::brenk::cells::celem_static::variants {} {
@@ -32,7 +34,9 @@ proc ::brenk::cells::celem_static::function {option} {
 # ----------------------------------------------------------------------------
 
 # Asymmetric: x = not (a (b + q)), so q rises on a and b and falls on a
-# alone. The plus input and the feedback share the foot of the pull-down.
+# alone. The plus input and the feedback share the foot of the pull-down,
+# and the plus input's column has no VDD node, so that it takes a tall pin
+# above the P row.
 proc ::brenk::cells::celem_static::plus {option} {
     variable wn
     variable wp
@@ -40,50 +44,53 @@ proc ::brenk::cells::celem_static::plus {option} {
     set plus [dict get $option plus]
     set main [lsearch -inline -exact -not [dict get $option inputs] $plus]
     return [list \
-        [device MNa n x $main pd $wn] \
-        [device MNb n VSS $plus pd $wn] \
-        [device MNq n pd q VSS $wn] \
+        [device MNa n pd $main VSS $wn] \
+        [device MNq n x q pd $wn] \
+        [device MNb n pd $plus x $wn] \
         [device MPa p x $main VDD $wp] \
-        [device MPb p pu $plus VDD $wp] \
-        [device MPq p x q pu $wp]]
+        [device MPq p pu q VDD $wp] \
+        [device MPb p x $plus pu $wp]]
 }
 
 # Resettable: x = not (rn (a b + q a + q b)), each product in its own
 # series pair so that every inner node is a single diffusion. rn is in
 # series with the whole pull-down and in parallel with the pull-up, so a
-# low rn leaves x one driver whatever a and b are.
+# low rn leaves x one driver whatever a and b are. The pairs alternate
+# between x and the reset foot r, and a and b each have an x-side device
+# with no VDD node beside it, which leaves room for a tall pin above the P
+# row.
 proc ::brenk::cells::celem_static::reset {option} {
     variable wn
-    variable wp
+    variable raised
     namespace import -force ::brenk::recipe::device
     lassign [dict get $option inputs] a b
     set rn [dict get $option reset]
     return [list \
-        [device MNr n r $rn VSS $wn] \
-        [device MNbq n nbq $b r $wn] \
-        [device MNqb n x q nbq $wn] \
-        [device MNqa n naq q x $wn] \
-        [device MNaq n r $a naq $wn] \
-        [device MNab n nab $a r $wn] \
-        [device MNba n x $b nab $wn] \
-        [device MPr p VDD $rn x $wp] \
-        [device MPbq p pbq $b VDD $wp] \
-        [device MPqb p x q pbq $wp] \
-        [device MPqa p paq q x $wp] \
-        [device MPaq p VDD $a paq $wp] \
-        [device MPab p pab $a VDD $wp] \
-        [device MPba p x $b pab $wp]]
+        [device MNbq n nbq $b x $wn] \
+        [device MNqb n r q nbq $wn] \
+        [device MNqa n naq q r $wn] \
+        [device MNaq n x $a naq $wn] \
+        [device MNab n nab $a x $wn] \
+        [device MNba n r $b nab $wn] \
+        [device MNr n VSS $rn r $wn] \
+        [device MPbq p pbq $b x $raised] \
+        [device MPqb p VDD q pbq $raised] \
+        [device MPqa p paq q VDD $raised] \
+        [device MPaq p x $a paq $raised] \
+        [device MPab p pab $a x $raised] \
+        [device MPba p VDD $b pab $raised] \
+        [device MPr p x $rn VDD $raised]]
 }
 
-# The output inverter is two fingers either side of a shared source
+# The output inverter is two fingers either side of the output node
 proc ::brenk::cells::celem_static::recipe {option} {
     variable drives
     namespace import -force ::brenk::recipe::device
     set stage [dict get $drives [dict get $option drive]]
     set logic [expr {[dict get $option reset] ne "" ? [reset $option] : [plus $option]}]
     return [list {*}$logic \
-        [device MPo p VDD x q [dict get $stage p]] \
-        [device MNo n VSS x q [dict get $stage n]] \
+        [device MPo p q x VDD [dict get $stage p]] \
+        [device MNo n q x VSS [dict get $stage n]] \
         [device MPo2 p q x VDD [dict get $stage p]] \
         [device MNo2 n q x VSS [dict get $stage n]]]
 }
@@ -92,9 +99,10 @@ proc ::brenk::cells::celem_static::recipe {option} {
 # Stick
 # ----------------------------------------------------------------------------
 
-# Inputs take their contacts on C2, or on C1 where a bar joins two gates
-# over a supply node. The output stage sits at one end, with its gates
-# joined over its source.
+# Every input pin holds a Via1 at two heights at least: a pad above the P
+# row, or a track pad grown over the next track. The output stage sits at
+# one end, its gates joined by a bar whose contact stands over the source
+# on the logic side.
 proc ::brenk::cells::celem_static::stick {recipe} {
     set option [dict get $recipe function]
     set output {{MPo MNo} {MPo2 MNo2}}
@@ -102,26 +110,26 @@ proc ::brenk::cells::celem_static::stick {recipe} {
         lassign [dict get $recipe inputs] a b
         set rn [dict get $option reset]
         set chains [list $output \
-            {{MPr MNr} {MPbq MNbq} {MPqb MNqb} {MPqa MNqa} {MPaq MNaq} {MPab MNab} {MPba MNba}}]
+            {{MPbq MNbq} {MPqb MNqb} {MPqa MNqa} {MPaq MNaq} {MPab MNab} {MPba MNba} {MPr MNr}}]
         set nets [dict create \
-            $a  {track C1 bar track pin track} \
-            $b  {track C2 pin track} \
+            $a  {track C1 bar track pin above} \
+            $b  {track C2 pin above} \
             $rn {track C2 pin track} \
             q   {track C1 bar track pin output} \
-            x   {track C3 bar track} \
+            x   {track C3 bar track contact right} \
             r   {track B1}]
-        return [dict create chains $chains rows {split logic} nets $nets]
+        return [dict create chains $chains rows {split raised} nets $nets]
     }
     set plus [dict get $option plus]
     set main [lsearch -inline -exact -not [dict get $recipe inputs] $plus]
-    set chains [list {{MPa MNa}} {{MPb MNb} {MPq MNq}} $output]
+    set chains [list {{MPa MNa} {MPq MNq} {MPb MNb}} $output]
     set nets [dict create \
         $main {track C2 pin track} \
-        $plus {track C2 pin track} \
-        q     {track C2 pin output} \
-        x     {track C3 bar track} \
-        pd    {track C1}]
-    return [dict create chains $chains rows {logic logic split} nets $nets]
+        $plus {bar above pin pad} \
+        q     {track C1 pin output} \
+        x     {track C3 bar track contact left} \
+        pd    {track B1}]
+    return [dict create chains $chains rows {logic split} nets $nets]
 }
 
 # ----------------------------------------------------------------------------

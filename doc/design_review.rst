@@ -19,7 +19,7 @@ Each case was accepted and the plan was changed.
 A third review covered the family files, the build folders and the test
 budget, and gave five findings, F1 to F5. A review of the built code, done by
 using it as a new user would and by timing a clean clone on 2 cores, gave
-eight more, P1 to P8.
+eight more, P1 to P8. Building the static cells gave six, B1 to B6.
 
 This record keeps all sets under their ids. Every entry gives the failing
 case, the fix the plan took, the test or run that covers it and a status.
@@ -45,9 +45,10 @@ Each entry carries one of the statuses below.
    * - rejected
      - The finding did not hold. The entry names the replay that showed it.
 
-Today only brk_c2_x1, the DPL C-element, is built, together with the
-generator's refusals. Every other cell, the block, the faults and the
-project benches are open.
+Today brk_c2_x1 (the DPL C-element), brk_c2a_x1 and brk_c2r_x1 (the static
+C-elements) are built, together with the generator's refusals, two planted
+faults and the glitch and reset-current benches. The other cells, the block
+and the remaining faults and benches are open.
 
 3. Findings
 ===========
@@ -446,5 +447,73 @@ record's P entries were mended. The times were taken with
      - Each failing case is stated here in full, and every figure in the
        README and in doc/ names its run.
      - Read, no test.
+     - covered
+
+7. Findings while building the static cells
+===========================================
+
+The cases below came up while the static cells were drawn and signed off.
+Each was found by a ``signoff`` run, by the pin-access test or by a search
+over stick choices with the placer, run outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 29 18 16
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - The output inverter of drive 1 (0.74 um and 1.12 um) covers the
+       channel tracks C1 and C3 with its own diffusion, so a contact there
+       fails Cnt.j and Gat.c and a line there touches its node metal. No
+       net but x could pass the output stage.
+     - The static cells split the output inverter into two fingers of half
+       width either side of the output node (row style split), which keeps
+       all three channel tracks clear.
+     - ``signoff`` drc and abutment on brk_c2a_x1 and brk_c2r_x1, and
+       place-5.7.
+     - covered
+   * - B2
+     - An input pin that was one Via1 pad on one track gave OpenROAD one
+       access point in some placements, against the two that
+       tests/pinaccess.test asks.
+     - Pins a and b stand above the P row on a gate with no VDD node beside
+       it (pin kind ``above``), and every other input pin spans two tracks.
+     - pinaccess-6.3 and 6.4, and place-5.9 and 5.11.
+     - covered
+   * - B3
+     - The placer drew the track lines of two nets over one stretch of a
+       track without a word, which shorts them. The layout search found such
+       plans.
+     - Every plan is checked for Metal1 of two nets inside the space, and
+       refused.
+     - place-5.8, and place-1.7 and 5.1 on the built plans.
+     - covered
+   * - B4
+     - The node between two series devices has only its contact metal,
+       0.068 um2 for a 0.40 um N device and 0.057 um2 for a 0.36 um P device,
+       under the 0.09 um2 of M1.d.
+     - Such a node metal is widened, then lengthened, to the area. The P
+       devices of brk_c2r_x1 are 0.5 um wide in a raised row, where the node
+       metal meets the area on its own.
+     - place-5.2 and 5.3, and ``signoff`` drc.
+     - covered
+   * - B5
+     - The first c2_feedback_cut patch left a bar contact that broke the
+       Metal1 space. Once the placer refused such plans (B3), the fault's
+       build failed, which ``signoff`` counts as no catch.
+     - The patch now leaves out the Via1 between the select inverter's N
+       node and the jumper of qi, which keeps every space and cuts the net.
+     - ``signoff`` faults.
+     - covered
+   * - B6
+     - The glitch bench counts any distance of q from its rail. On brk_c2r_x1
+       an 18.6 ps step of b couples into q while it holds high, which takes
+       part of the 10 % margin at the slow corner.
+     - None in the limit. The figure is kept in the record of each run.
+     - spec row ``celem_glitch``.
      - covered
 

@@ -9,18 +9,18 @@ MACRO brk_c2a_x1
   CLASS CORE ;
   FOREIGN brk_c2a_x1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.320 BY 3.780 ;
+  SIZE 3.840 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
-  PROPERTY brenkSites 9 ;
-  PROPERTY brenkPinTracks "a:0.48@1.720 b:1.44@1.720 q:3.84@1.365-2.055" ;
+  PROPERTY brenkSites 8 ;
+  PROPERTY brenkPinTracks "a:0.48@1.355-1.720 b:1.44@2.945-3.275 q:2.88@1.365-2.055" ;
   PIN a
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.098800 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.615 0.625 1.825 ;
+        RECT 0.335 1.250 0.625 1.825 ;
     END
   END a
   PIN b
@@ -29,17 +29,17 @@ MACRO brk_c2a_x1
     ANTENNAGATEAREA 0.098800 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 1.615 1.585 1.825 ;
+        RECT 1.295 2.840 1.585 3.380 ;
     END
   END b
   PIN q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.098800 ;
-    ANTENNADIFFAREA 0.632400 ;
+    ANTENNADIFFAREA 0.353400 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.735 1.220 4.010 2.200 ;
+        RECT 2.775 1.220 2.985 2.200 ;
     END
   END q
   PIN VDD
@@ -48,7 +48,7 @@ MACRO brk_c2a_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 4.320 4.000 ;
+        RECT 0.000 3.560 3.840 4.000 ;
     END
   END VDD
   PIN VSS
@@ -57,38 +57,36 @@ MACRO brk_c2a_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 4.320 0.220 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.230 2.380 0.490 3.560 ;
-        RECT 3.290 2.380 3.550 3.560 ;
-        RECT 3.800 2.380 4.060 2.800 ;
-        RECT 0.790 2.165 0.950 2.345 ;
-        RECT 3.850 2.200 4.010 2.380 ;
-        RECT 0.790 2.005 3.550 2.165 ;
-        RECT 0.315 1.615 0.335 1.825 ;
-        RECT 0.625 1.615 0.765 1.825 ;
-        RECT 1.585 1.615 1.765 1.825 ;
-        RECT 2.015 1.640 3.735 1.800 ;
-        RECT 0.280 1.275 2.480 1.435 ;
-        RECT 0.280 1.055 0.440 1.275 ;
-        RECT 0.230 0.795 0.490 1.055 ;
-        RECT 1.300 1.055 1.460 1.275 ;
-        RECT 3.850 1.040 4.010 1.220 ;
-        RECT 3.290 0.220 3.550 1.040 ;
-        RECT 3.800 0.810 4.060 1.040 ;
-        RECT 0.740 2.345 0.895 2.635 ;
-        RECT 0.740 0.780 0.895 1.070 ;
-        RECT 0.895 2.345 1.025 2.635 ;
-        RECT 0.895 0.780 1.025 1.070 ;
-        RECT 1.025 2.345 1.985 3.560 ;
-        RECT 1.025 0.220 1.985 1.070 ;
-        RECT 1.985 0.220 3.040 2.800 ;
+        RECT 0.200 2.380 0.460 2.600 ;
+        RECT 0.710 2.380 0.970 3.560 ;
+        RECT 1.585 2.840 1.735 3.380 ;
+        RECT 1.150 2.380 1.550 2.615 ;
+        RECT 1.730 2.380 1.990 2.600 ;
+        RECT 2.240 2.380 2.500 3.560 ;
+        RECT 2.750 2.380 3.010 2.800 ;
+        RECT 3.260 2.380 3.520 3.560 ;
+        RECT 0.250 2.165 0.410 2.380 ;
+        RECT 2.800 2.200 2.960 2.380 ;
+        RECT 0.250 2.005 2.500 2.165 ;
+        RECT 0.625 1.250 0.715 1.825 ;
+        RECT 0.965 1.275 2.775 1.435 ;
+        RECT 0.200 0.220 0.460 1.055 ;
+        RECT 0.710 0.795 0.970 1.055 ;
+        RECT 2.800 1.040 2.960 1.220 ;
+        RECT 2.240 0.220 2.500 1.040 ;
+        RECT 2.750 0.810 3.010 1.040 ;
+        RECT 3.260 0.220 3.520 1.040 ;
+        RECT 0.760 0.440 0.895 0.795 ;
+        RECT 0.895 0.440 1.025 0.795 ;
+        RECT 1.025 0.440 1.985 2.380 ;
+        RECT 1.985 0.795 1.990 1.055 ;
       LAYER Metal2 ;
-        RECT 0.860 0.780 1.060 2.635 ;
-        RECT 2.780 0.780 2.980 2.735 ;
+        RECT 1.340 0.780 1.540 2.230 ;
   END
 END brk_c2a_x1
 END LIBRARY

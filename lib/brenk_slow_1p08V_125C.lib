@@ -94,7 +94,7 @@ library (brenk_slow_1p08V_125C) {
   }
 
   cell (brk_c2a_x1) {
-    area : 16.3296;
+    area : 14.5152;
     pg_pin (VDD) {
       pg_type      : primary_power;
       voltage_name : "VDD";
@@ -114,13 +114,13 @@ library (brenk_slow_1p08V_125C) {
     }
     pin (a) {
       direction          : "input";
-      capacitance        : 0.001477;
+      capacitance        : 0.001467;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.00129;
+      capacitance        : 0.001215;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
@@ -133,7 +133,7 @@ library (brenk_slow_1p08V_125C) {
   }
 
   cell (brk_c2r_x1) {
-    area : 23.5872;
+    area : 21.7728;
     pg_pin (VDD) {
       pg_type      : primary_power;
       voltage_name : "VDD";
@@ -155,19 +155,19 @@ library (brenk_slow_1p08V_125C) {
     }
     pin (a) {
       direction          : "input";
-      capacitance        : 0.002297;
+      capacitance        : 0.002433;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.003058;
+      capacitance        : 0.003492;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (rn) {
       direction          : "input";
-      capacitance        : 0.001682;
+      capacitance        : 0.001694;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }

@@ -94,7 +94,7 @@ library (brenk_typ_1p20V_25C) {
   }
 
   cell (brk_c2a_x1) {
-    area : 16.3296;
+    area : 14.5152;
     pg_pin (VDD) {
       pg_type      : primary_power;
       voltage_name : "VDD";
@@ -114,13 +114,13 @@ library (brenk_typ_1p20V_25C) {
     }
     pin (a) {
       direction          : "input";
-      capacitance        : 0.001528;
+      capacitance        : 0.001522;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.001336;
+      capacitance        : 0.001246;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
@@ -133,7 +133,7 @@ library (brenk_typ_1p20V_25C) {
   }
 
   cell (brk_c2r_x1) {
-    area : 23.5872;
+    area : 21.7728;
     pg_pin (VDD) {
       pg_type      : primary_power;
       voltage_name : "VDD";
@@ -155,19 +155,19 @@ library (brenk_typ_1p20V_25C) {
     }
     pin (a) {
       direction          : "input";
-      capacitance        : 0.00239;
+      capacitance        : 0.002501;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (b) {
       direction          : "input";
-      capacitance        : 0.003137;
+      capacitance        : 0.003579;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }
     pin (rn) {
       direction          : "input";
-      capacitance        : 0.00174;
+      capacitance        : 0.001759;
       related_power_pin  : "VDD";
       related_ground_pin : "VSS";
     }

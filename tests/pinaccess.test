@@ -381,37 +381,15 @@ test pinaccess-6.2 {openroad missing from PATH fails} -body {
     set message
 } -result {openroad is not on PATH}
 
-# Pins known to give one access point where two are asked, each with its
-# own row in signoff/pending. Their failures are printed as misses and do
-# not fail the test; any other failure does.
-set misses {brk_c2a_x1 {a b} brk_c2r_x1 {a b rn}}
-
-proc unlisted {failures} {
-    lmap failure $failures {
-        if {[regexp {^(\S+) pin (\S+) } $failure -> cell pin] && [dict exists $::misses $cell]
-                && $pin in [dict get $::misses $cell]} {
-            puts "miss: $failure"
-            continue
-        }
-        set failure
-    }
-}
-
-test pinaccess-6.6 {a failure of a listed pin is a miss, any other is kept} -body {
-    unlisted [list "brk_c2a_x1 pin a has 1 access points in x__pa0 (at least 2)" \
-                  "brk_c2a_x1 pin q has 1 access points in x__pa0 (at least 2)" \
-                  "brk_c2_x1 pin a has 1 access points in x__pa0 (at least 2)" \
-                  "openroad failed"]
-} -result {{brk_c2a_x1 pin q has 1 access points in x__pa0 (at least 2)} {brk_c2_x1 pin a has 1 access points in x__pa0 (at least 2)} {openroad failed}}
-
 test pinaccess-6.3 {every release cell on the block's tracks} -body {
     lassign [::brenk::pinaccess::check $release [file join $root lef] $blockTracks \
                  [file join $scratch 6.3] $threads 2 2] result failures
-    list [dict keys $result] [unlisted $failures]
+    list [dict keys $result] $failures
 } -result [list $release {}]
 
-# The router's on-track points of the unmirrored placement against the
-# tracks that the LEF property states, as a second computation of them
+# The router's on-track points of each cell's first, unmirrored placement
+# against the tracks that the LEF property states, as a second computation
+# of them. Placements are numbered across all cells.
 test pinaccess-6.5 {the router reaches each pin on the tracks the LEF states} -body {
     set folder [file join $scratch 6.5]
     ::brenk::pinaccess::check $release [file join $root lef] $blockTracks $folder $threads 2 2
@@ -425,8 +403,9 @@ test pinaccess-6.5 {the router reaches each pin on the tracks the LEF states} -b
             lassign [split $item :] pin list
             set tracks [lsort -unique [lmap point [split $list ,] {lindex [split $point @] 0}]]
             set reached {}
-            lassign [dict get $instances ${cell}__pa0] - x0
-            foreach point [dict get $points ${cell}__pa0] {
+            set first [lindex [lsort -dictionary [dict keys $instances ${cell}__pa*]] 0]
+            lassign [dict get $instances $first] - x0
+            foreach point [dict get $points $first] {
                 lassign $point name x
                 if {$name eq $pin && ($x0 + $x) % 480 == 0} {
                     lappend reached [format %.2f [expr {$x / 1000.0}]]
@@ -454,7 +433,7 @@ test pinaccess-6.4 {every release cell on the platform's own tracks} -body {
         puts [format "timing: pin access of %s on the platform's tracks, %d placements,\
             %.1f s on %d threads" $cell $placements $seconds $threads]
         lappend cells {*}[dict keys $result]
-        lappend all {*}[unlisted $failures]
+        lappend all {*}$failures
     }
     list $cells $all
 } -result [list $release {}]

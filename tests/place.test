@@ -389,7 +389,7 @@ test place-3.10 {a node net with one node and no track} -body {
 
 test place-3.11 {an unknown pin kind} -body {
     refusal [recipe] [with_net [stick] q {pin side}]
-} -result {brenk: net q has pin "side" (track, pad or output)}
+} -result {brenk: net q has pin "side" (track, pad, above or output)}
 
 test place-3.12 {a chain whose jumper nodes drift past reach of every column} -body {
     # Nine nodes at 0.51 um drift 0.24 um against the 0.48 um columns
@@ -472,7 +472,7 @@ test place-5.1 {the static cells keep the Metal1, Metal2, via and notch rules} -
             [llength [spacing_faults [dict get $plan m2] [rule m2_space]]] \
             [llength [via_faults $plan]] [llength [notch_faults $plan]] [dict get $plan sites]
     }
-} -result {{0 0 0 0 9} {0 0 0 0 13}}
+} -result {{0 0 0 0 8} {0 0 0 0 12}}
 
 test place-5.2 {every node joined by diffusion alone meets the Metal1 area} -body {
     lmap options {{-plus b -name brk_c2a_x1} {-reset rn -name brk_c2r_x1}} {
@@ -509,7 +509,7 @@ test place-5.4 {a pin pad widens to the Metal1 area, or gives up 5 nm short of r
     set result
 } -result {{280 0 725 210} {}}
 
-test place-5.5 {a lone gate's bar ends over the supply node beside it, or is refused} -body {
+test place-5.5 {a bar marked left ends over the supply node left of its gates, or is refused} -body {
     set recipe [static_recipe -plus b -name brk_c2a_x1]
     set stick [brenk::cells::celem_static::stick $recipe]
     set plan [brenk::place::plan $recipe $stick]
@@ -518,25 +518,22 @@ test place-5.5 {a lone gate's bar ends over the supply node beside it, or is ref
         if {[lindex $shape 0] ne "x"} continue
         expr {([lindex $shape 1 0] + [lindex $shape 1 2]) / 2 - $output}
     }]
-    # Without the output stage's shared source, no neighbour is a supply
-    set devices [lmap device [dict get $recipe devices] {
-        if {[lindex $device 0] eq "MNo2"} {lset device 4 nobody}
-        set device
-    }]
-    list $contacts [refusal [dict replace $recipe devices $devices] \
-        [dict replace $stick chains [list {{MPa MNa}} {{MPb MNb} {MPq MNq}} {{MPo2 MNo2}} {{MPo MNo}}] \
-             rows {logic logic split split}]]
-} -match glob -result {510 {brenk: *}}
+    # Left of the gate of a stands x over VSS, no supply on both rows
+    list $contacts [refusal $recipe [with_net $stick a {track C2 bar track contact left}]] \
+        [refusal $recipe [with_net $stick a {track C2 bar track contact aside}]]
+} -result {0 {brenk: net a: the bar to its gates has no supply node beside them} {brenk: net a has contact "aside" (middle, left or right)}}
 
 test place-5.6 {an output pin without room is tried again with its node on a column} -body {
     set recipe [static_recipe -reset rn -name brk_c2r_x1]
     set stick [brenk::cells::celem_static::stick $recipe]
     set chains [brenk::place::chains $stick [dict get $recipe devices]]
+    set levels [brenk::place::levels $chains]
+    catch {brenk::place::arrange $chains $levels [dict get $stick nets] {}} message options
     set plan [brenk::place::plan $recipe $stick]
-    set x [lindex [dict get $plan starts] 0]
-    list [brenk::place::outputs $chains [dict get $stick nets]] \
+    set x [expr {[lindex [dict get $plan starts] 0] + [rule pitch]}]
+    list [dict get $options -errorcode] [brenk::place::outputs $chains [dict get $stick nets]] \
         [expr {abs($x - [brenk::place::nearest_column $x]) <= [rule reach]}]
-} -result {{{0 0} {0 2}} 1}
+} -result {{BRENK OUTPUT} {{0 1}} 1}
 
 test place-5.7 {the split output row leaves its diffusion 70 nm from the channel contacts} -body {
     set levels [dict get [static_plan -plus b -name brk_c2a_x1] levels]
@@ -547,6 +544,52 @@ test place-5.7 {the split output row leaves its diffusion 70 nm from the channel
     list [expr {[dict get $levels C1] - [rule poly_half] - $ntop}] \
         [expr {$pbottom - [dict get $levels C3] - [rule poly_half]}]
 } -result {95 75}
+
+test place-5.8 {Metal1 of two nets 5 nm inside the space is refused, at the space it is not} -body {
+    list [catch {brenk::place::clash {{a {0 0 100 160}} {b {280 0 400 160}} {a {0 170 100 330}}}}] \
+        [catch {brenk::place::clash {{a {0 0 100 160}} {b {275 0 400 160}}}} message] $message
+} -result {0 1 {brenk: nets a and b come closer than the Metal1 space at 0.000 um}}
+
+test place-5.9 {a pin above the P row takes a gate with no VDD node beside it, or is refused} -body {
+    set recipe [static_recipe -reset rn -name brk_c2r_x1]
+    set stick [brenk::cells::celem_static::stick $recipe]
+    set plan [brenk::place::plan $recipe $stick]
+    set above [dict get $plan levels above]
+    set tall [lmap pin [dict get $plan pins] {
+        lassign $pin net x1 y1 x2 y2
+        if {$net ni {a b}} continue
+        expr {$y1 >= $above - [rule contact] && $y2 - $y1 >= 2 * [rule pad_short]}
+    }]
+    # Every gate of rn has VDD beside it
+    list $tall [refusal $recipe [with_net $stick rn {track C2 pin above}]]
+} -result {{1 1} {brenk: net rn: no gate has room for a pin above the P row}}
+
+test place-5.10 {a track line of one contact alone meets the Metal1 area} -body {
+    set plan [static_plan -reset rn -name brk_c2r_x1]
+    set level [dict get $plan levels C1]
+    set areas {}
+    foreach rect [shapes $plan m1 a] {
+        lassign $rect x1 y1 x2 y2
+        if {$y1 < $level && $y2 > $level} {
+            lappend areas [expr {($x2 - $x1) * ($y2 - $y1) >= [rule m1_area]}]
+        }
+    }
+    expr {1 in $areas}
+} -result 1
+
+test place-5.11 {every input pin of the static cells spans two tracks or stands above the P row} -body {
+    lmap options {{-plus b -name brk_c2a_x1} {-reset rn -name brk_c2r_x1}} {
+        set plan [static_plan {*}$options]
+        set levels [dict get $plan levels]
+        lmap pin [dict get $plan pins] {
+            lassign $pin net x1 y1 x2 y2
+            if {$net eq "q"} continue
+            expr {($y1 <= [dict get $levels C1] && $y2 >= [dict get $levels C2])
+                  || ($y1 <= [dict get $levels C2] && $y2 >= [dict get $levels C3])
+                  || $y1 >= [dict get $levels above] - [rule contact]}
+        }
+    }
+} -result {{1 1} {1 1 1}}
 
 # ----------------------------------------------------------------------------
 # Geometry helpers

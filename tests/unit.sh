@@ -73,13 +73,12 @@ run_file() {
     fi
 
     # A failing file shows its own output, which build/unit.out also keeps.
-    # Lines a test prints as timing: or miss: go to the stage log in any
-    # case.
+    # Lines a test prints as timing: go to the stage log in any case.
     if [[ -n $fault ]]; then
         cat "$part"
         failing+=("$name")
     else
-        grep -E '^(timing|miss): ' "$part"
+        grep '^timing: ' "$part"
     fi
     echo "$verdict ($seconds s)"
 }

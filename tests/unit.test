@@ -112,9 +112,9 @@ test unit-2.2 {a runner that is not installed fails its files} -body {
     verdicts unit_pass.test -with brenk_no_runner unit_pass.test
 } -result {1 {{unit_pass.test: Total 2 Passed 2 Skipped 0 Failed 0 (- s)} {unit_pass.test: no Total line, exit status 127 (- s)} {2 passed, 0 failed} {failing test files: unit_pass.test}}}
 
-test unit-2.6 {a passing file's timing and miss lines reach the stage log and its other output does not} -body {
+test unit-2.6 {a passing file's timing lines reach the stage log and its other output does not} -body {
     stage unit_timing.test
-} -result {0 {{timing: stand-in run, 1.5 s} {miss: stand-in pin with one access point} {unit_timing.test: Total 1 Passed 1 Skipped 0 Failed 0 (- s)} {1 passed, 0 failed}}}
+} -result {0 {{timing: stand-in run, 1.5 s} {unit_timing.test: Total 1 Passed 1 Skipped 0 Failed 0 (- s)} {1 passed, 0 failed}}}
 
 test unit-2.3 {a stage without test files fails} -body {
     verdicts -with tclsh

@@ -248,7 +248,7 @@ proc ::brenk::place::levels {chains} {
     set pbottom {}
     set ptop {}
     foreach chain $chains {
-        if {[dict get $chain style] ne "logic"} continue
+        if {[dict get $chain style] ni {logic raised}} continue
         lappend ntop [expr {[dict get $chain n centre] + [dict get $chain n width] / 2}]
         lappend pbottom [expr {[dict get $chain p centre] - [dict get $chain p width] / 2}]
         lappend ptop [expr {[dict get $chain p centre] + [dict get $chain p width] / 2}]
@@ -360,6 +360,7 @@ proc ::brenk::place::compute {recipe stick} {
         set plan [arrange $chains $levels $nets [outputs $chains $nets]]
     }
     set width [dict get $plan width]
+    clash [concat [dict get $plan m1] [dict get $plan nodes]]
     foreach column [dict get $plan columns] {
         if {$column < $m2_pitch || $column > $width - $m2_pitch} {
             ::brenk::fail "Metal2 column at [um $column] um lies on the cell edge"
@@ -367,6 +368,22 @@ proc ::brenk::place::compute {recipe stick} {
     }
     dict set plan sites [expr {$width / $site}]
     return $plan
+}
+
+# Metal1 of two nets closer than the space would short them or break the
+# rule, as where two nets share a stretch of one track
+proc ::brenk::place::clash {shapes} {
+    variable m1_space
+    foreach first $shapes index [lsearch -all $shapes *] {
+        lassign $first net rect
+        foreach second [lrange $shapes $index+1 end] {
+            lassign $second other box
+            if {$net ne $other && [gap $rect $box] < $m1_space} {
+                ::brenk::fail "nets $net and $other come closer than the Metal1\
+                    space at [um [lindex $rect 0]] um"
+            }
+        }
+    }
 }
 
 # Placement and routing repeat until the nodes that need jumpers stay the
@@ -465,6 +482,9 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
         }
     }
 
+    set state(gates) $gates
+    set state(nodes) $nodes
+
     # Rail straps
     foreach node $nodes {
         lassign $node - - x side net centre width
@@ -518,6 +538,7 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
     }
 
     pins $nets $levels $chains
+    short_lines $levels
     node_pads
     lone_pads
     notches $levels
@@ -594,16 +615,25 @@ proc ::brenk::place::gate_contacts {gates nodes nets levels} {
         }
 
         # A lone gate takes its contact above the P row straight over the
-        # gate. On a track, its bar ends in a contact over the supply node
-        # beside it, since a contact beside an output node would touch the
-        # node's strap.
+        # gate. Otherwise the contact sits midway between the first two
+        # gates, or, for a lone gate on a track or a bar marked left or
+        # right, on the track over the supply node beside the first gate or
+        # the last, since a contact beside an output node would touch its
+        # strap.
         set first [lsort -integer $columns]
+        set place [value $spec contact middle]
+        if {$place ni {middle left right}} {
+            ::brenk::fail "net $net has contact \"$place\" (middle, left or right)"
+        }
+        set left [expr {[lindex $first 0] - $gate}]
+        set right [expr {[lindex $first end] + $gate}]
         if {[llength $columns] == 1 && $bar eq "above"} {
             set middle $columns
-        } elseif {[llength $columns] == 1} {
+        } elseif {[llength $columns] == 1 || $place ne "middle"} {
             set middle ""
-            foreach side {-1 1} {
-                set x [expr {$columns + $side * $gate}]
+            set sides [expr {$place eq "right" ? [list $right] : $place eq "left" ? [list $left]
+                             : [list $left $right]}]
+            foreach x $sides {
                 set supplies [lmap node $nodes {
                     if {[lindex $node 2] != $x} continue
                     expr {[lindex $node 4] in {VDD VSS}}
@@ -614,7 +644,7 @@ proc ::brenk::place::gate_contacts {gates nodes nets levels} {
                 }
             }
             if {$middle eq ""} {
-                ::brenk::fail "net $net: the bar to its lone gate has no supply node beside it"
+                ::brenk::fail "net $net: the bar to its gates has no supply node beside them"
             }
             lappend columns $middle
         } else {
@@ -888,9 +918,10 @@ proc ::brenk::place::pins {nets levels chains} {
             "" {}
             track  {track_pin $net [value $spec track {}] $levels}
             pad    {pad_pin $net}
+            above  {above_pin $net $levels}
             output {output_pin $net $chains}
             default {
-                ::brenk::fail "net $net has pin \"[dict get $spec pin]\" (track, pad or output)"
+                ::brenk::fail "net $net has pin \"[dict get $spec pin]\" (track, pad, above or output)"
             }
         }
     }
@@ -997,6 +1028,42 @@ proc ::brenk::place::track_pin {net tracks levels} {
                              [expr {min($px2, $column + $pad_long)}] $py2]
 }
 
+# A track line that is one gate contact alone, as where a net takes its
+# pin above the P row, is widened to the Metal1 area
+proc ::brenk::place::short_lines {levels} {
+    variable state
+    variable pc_long
+    variable pad_short
+    variable m1_area
+    dict for {key span} [spans] {
+        lassign $key net track
+        lassign $span x1 x2
+        if {$x1 != $x2} continue
+        set kinds [lmap item [dict get $state(features) $net] {
+            if {[lindex $item 0] ne $track} continue
+            lindex $item 2
+        }]
+        if {[lsort -unique $kinds] ne "contact"} continue
+        set pinned 0
+        foreach pin $state(pins) {
+            lassign $pin other px1 py1 px2 py2
+            set level [dict get $levels $track]
+            if {$other eq $net && $px1 <= $x1 && $px2 >= $x1 && $py1 <= $level && $py2 >= $level} {
+                set pinned 1
+            }
+        }
+        if {$pinned} continue
+        set level [dict get $levels $track]
+        set pad [widen_pad [list [expr {$x1 - $pc_long}] [expr {$level - $pad_short}] \
+                                [expr {$x1 + $pc_long}] [expr {$level + $pad_short}]] $net]
+        if {$pad eq ""} {
+            ::brenk::fail "net $net: the lone contact at [um $x1] um has no room for\
+                the Metal1 area"
+        }
+        add m1 $net $pad
+    }
+}
+
 # A pad widened in steps of the grid, to both sides and then to either, until
 # it meets the Metal1 area; empty when it cannot
 proc ::brenk::place::widen_pad {pad net} {
@@ -1019,6 +1086,35 @@ proc ::brenk::place::widen_pad {pad net} {
         }
     }
     return ""
+}
+
+# A net contacted on a track may take its pin above the P row instead,
+# through a second contact on the poly of one of its gates, as a pad pin
+# does. The gate must have no VDD node beside it, whose strap would cross
+# the pad, and the first gate from the left with room is taken.
+proc ::brenk::place::above_pin {net levels} {
+    variable state
+    variable gate
+    set level [dict get $levels above]
+    foreach item [lsort -integer -index 0 $state(gates)] {
+        lassign $item x other
+        if {$other ne $net} continue
+        set beside [lmap node $state(nodes) {
+            lassign $node - - nx side nnet
+            if {$side ne "p" || abs($nx - $x) != $gate} continue
+            set nnet
+        }]
+        if {"VDD" in $beside} continue
+        set saved [array get state]
+        contact $net $x $level
+        set state(above,$net) [list $x $level]
+        if {![catch {pad_pin $net}]} {
+            return
+        }
+        array unset state
+        array set state $saved
+    }
+    ::brenk::fail "net $net: no gate has room for a pin above the P row"
 }
 
 proc ::brenk::place::pad_pin {net} {

@@ -19,9 +19,12 @@ namespace eval ::brenk::rules {
     variable psd         {1760 3600 70}
 
     # N and P device centres of each row style. A split output stage is two
-    # fingers of half width, which leave the channel tracks clear.
+    # fingers of half width, which leave the channel tracks clear. A raised
+    # row holds 0.5 um P devices with the logic row's bottom edge, so that a
+    # node between two of them meets the Metal1 area on its own.
     variable rows {
         logic   {n 925  p 2490}
+        raised  {n 925  p 2560}
         output  {n 960  p 2635}
         split   {n 925  p 2590}
     }

@@ -1,5 +1,5 @@
 # ============================================================================
-# unit_timing.test   A passing test that prints timing and miss lines
+# unit_timing.test   A passing test that prints a timing line
 # ============================================================================
 
 package require tcltest 2
@@ -7,7 +7,6 @@ namespace import ::tcltest::*
 
 test case-3.1 {timed} -body {
     puts "timing: stand-in run, 1.5 s"
-    puts "miss: stand-in pin with one access point"
     puts "other output"
     expr {2 * 3}
 } -result 6

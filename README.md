@@ -88,10 +88,7 @@ Two commands do all the work on a fresh machine, from the repository root.
     make test       # own tests, then the sign-off run on what was built
 
 The test stage (tests/unit.sh) prints each test file's result line and time
-as the file ends, with the `timing:` and `miss:` lines that a file prints. A
-`miss:` line is a known failure that has its own row in signoff/pending, such
-as a pin with fewer access points than the pin-access test asks. The stage
-keeps the
+as the file ends, with the `timing:` lines that a file prints, and keeps the
 whole output in build/unit.out. A file fails the stage when a test fails, when
 it ends without its result line (a crash, or the command limit below) or when
 it exits with an error.
@@ -143,20 +140,36 @@ q falls on a alone. brk_c2r_x1 makes x = not (rn (a b + a q + b q)), with each
 product in its own series pair, so that every inner node is a single
 diffusion. There rn is an NMOS in series with the whole pull-down and a PMOS
 in parallel with the pull-up, so a low rn leaves x one driver whatever a and
-b are. The output inverter has the widths of sg13g2_inv_1 in two fingers
-either side of a shared source (row style split), which keeps the channel
-tracks clear through the output stage.
+b are. Its P devices are 0.5 um wide in a raised row, so that every inner P
+node meets the Metal1 area with its own contact metal. The output inverter
+has the widths of sg13g2_inv_1 in two fingers either side of the output node
+(row style split), which keeps the channel tracks clear through the output
+stage. The pins a and b of both cells stand above the P row on a gate with
+no VDD node beside it, and every other input pin spans two tracks, so that
+each pin offers the router at least two Via1 places.
+
+The table below gives the size of each built cell against the 18-site
+C-element made of sg13g2_xor2_1 and sg13g2_mux2_1 (32.66 um2). The areas
+are those that `signoff run signoff/brenk.toml` reports (CELL.area_um2).
+
+| Cell       | Devices | Sites | Area (um2) | Against 18 sites |
+|------------|---------|-------|------------|------------------|
+| brk_c2_x1  | 22      | 17    | 30.845     | 0.94             |
+| brk_c2a_x1 | 10      | 8     | 14.515     | 0.44             |
+| brk_c2r_x1 | 18      | 12    | 21.773     | 0.67             |
 
 A stick holds no coordinate. It gives the columns of P and N devices that
 share a gate, one list per chain of shared diffusion, the row style of each
-chain (logic, output or split), and for each net the entries below. A net with
-a single diffusion node, between two series devices, needs no entry.
+chain (logic, raised, output or split), and for each net the entries below.
+A net with a single diffusion node, between two series devices, needs no
+entry.
 
 | Entry | Meaning |
 |-------|---------|
 | track | the Metal1 track by name: B1 below the N row, C1 to C3 in the channel, T1 and T2 above the P row. A net on two tracks gets a jumper between them |
 | bar   | `above`: the net's gates share a poly bar above the P row; `track`: a poly bar on the net's track. A lone gate takes its contact above its own column, or on the track over the supply node beside it |
-| pin   | `track`: the tallest Via1 pad on a free column along the net's track, or for a lone contact a pad on the column beside it, stretched over the contact and widened to the Metal1 area; `pad`: a Via1 pad over the bar's contact, up to the rail's space; `output`: a pad beside the N-to-P strap |
+| contact | where a bar on a track takes its contact: `middle` (the default) between its first two gates, `left` or `right` over the supply node beside its gates, as for the split output stage |
+| pin   | `track`: the tallest Via1 pad on a free column along the net's track, or for a lone contact a pad on the column beside it, stretched over the contact and widened to the Metal1 area; `pad`: a Via1 pad over the bar's contact, up to the rail's space; `above`: a second contact on the poly of a gate with no VDD node beside it, with a pad as for `pad`; `output`: a pad beside the N-to-P strap |
 
 Every geometry number is kept once, in nm, in the rule table
 tcl/brenk/rules.tcl: the row template, the device rows, the gate matrix,
@@ -173,8 +186,10 @@ that column. Tracks lie 0.30 um from the rails and 0.365 um apart (a via pad,
 a wire and the Metal1 space). Rail straps, poly contacts, pin pads, the
 Metal1 area of small via pads and the notches between a via pad and a
 vertical follow from the same rules. The node metal of a single diffusion
-node is widened, then lengthened, to the Metal1 area. An output pin without
-room for its pad is placed again with its node within reach of a column.
+node, and a track line that is one contact alone, is widened, then
+lengthened, to the Metal1 area. An output pin without room for its pad is
+placed again with its node within reach of a column. A plan in which Metal1
+of two nets comes closer than the space is refused.
 tcl/brenk/draw.tcl paints the result in Magic. tests/place.test checks the
 plans of brk_c2_x1, brk_c2a_x1 and brk_c2r_x1 against the rules (the
 Metal1 and Metal2 spaces between nets, Via1 enclosure, notches, track
