@@ -150,7 +150,8 @@ each pin offers the router at least two Via1 places.
 
 The table below gives the size of each built cell against the 18-site
 C-element made of sg13g2_xor2_1 and sg13g2_mux2_1 (32.66 um2). The areas
-are those that `signoff run signoff/brenk.toml` reports (CELL.area_um2).
+are those that `signoff run signoff/brenk.toml` reports (CELL.area_um2), and
+each equals the sites times 0.48 um times 3.78 um.
 
 | Cell       | Devices | Sites | Area (um2) | Against 18 sites |
 |------------|---------|-------|------------|------------------|
@@ -252,13 +253,22 @@ place. The test prints the time of each cell on the platform's tracks as a
 `timing:` line in the test stage. `make pinaccess` prints the counts, and
 `make pinaccess-times` the time of each cell, whole and one pin at a time.
 
-The counts for brk_c2_x1 were as follows in `make pinaccess`.
+The counts were as follows, for brk_c2_x1 in `make pinaccess` and for the
+static cells in route/pinaccess.tcl runs of one cell each on the committed
+LEF.
 
-| Pin | Least, platform tracks | Least, block tracks | On a track, block tracks |
-|-----|------------------------|---------------------|--------------------------|
-| a   | 3                      | 10                  | 4                        |
-| b   | 3                      | 6                   | 6                        |
-| q   | 3                      | 4                   | 4                        |
+| Cell       | Pin | Least, platform tracks | Least, block tracks | On a track, block tracks |
+|------------|-----|------------------------|---------------------|--------------------------|
+| brk_c2_x1  | a   | 3                      | 10                  | 4                        |
+| brk_c2_x1  | b   | 3                      | 6                   | 6                        |
+| brk_c2_x1  | q   | 3                      | 4                   | 4                        |
+| brk_c2a_x1 | a   | 3                      | 6                   | 6                        |
+| brk_c2a_x1 | b   | 3                      | 7                   | 7                        |
+| brk_c2a_x1 | q   | 3                      | 3                   | 3                        |
+| brk_c2r_x1 | a   | 3                      | 14                  | 6                        |
+| brk_c2r_x1 | b   | 3                      | 14                  | 6                        |
+| brk_c2r_x1 | rn  | 3                      | 6                   | 6                        |
+| brk_c2r_x1 | q   | 3                      | 3                   | 3                        |
 
 The times below were measured with route/pinaccess.tcl under
 `taskset -c 0,1` on 2 threads (the runs that `make pinaccess-times THREADS=2`
@@ -278,9 +288,11 @@ committed LEF.
 In the test stages of two runs of `taskset -c 0,1 .ci/run` on clean clones,
 the `timing:` line gave 49.1 s and 52.7 s for brk_c2_x1 on the platform's
 tracks, and the whole test stage took 76 s and 78 s (278 s before the
-change). The share of one cell
-is 45 s, so that eight row cells fit the 6 minutes of pin access in the test
-budget, and the row own:tests:budget of signoff/pending holds the excess.
+change). With the static cells built, a later clean-clone run gave 48.3 s for
+brk_c2_x1, 39.4 s for brk_c2a_x1 and 114.6 s for brk_c2r_x1, and a test stage
+of 241 s. The share of one cell is 45 s, so that eight row cells fit the 6
+minutes of pin access in the test budget, and the row own:tests:budget of
+signoff/pending holds the excess.
 
 ## 6. Sign-off
 
@@ -294,3 +306,32 @@ signoff/brenk.limits.toml. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in signoff/pending,
 which is the one list of what is not met or not built yet, each row with its
 reason.
+
+The configuration adds the project's own benches and planted faults. The
+benches are ngspice decks in benches/ that `signoff` runs at both corners on
+the extracted netlists, and each figure below is bounded by a row of
+signoff/brenk.toml.
+
+| Bench         | Figure      | Limit        | What it measures |
+|---------------|-------------|--------------|------------------|
+| reversal      | q_low_pct   | at least 15 % of VDD | lowest q of brk_c2_x1 when a is pulled back low during a loaded rise |
+| reversal      | q_end_pct   | at least 90 % of VDD | q of brk_c2_x1 11 ns after that reversal |
+| glitch        | worst_pct   | at most 10 % of VDD  | largest departure of q from the rail it must hold, or short of the rail it must reach, over every held state and single input change of the three C-elements, at input ramps of 18.6 ps and 2507 ps |
+| reset_current | idd_ua      | at most 1 uA | supply current of brk_c2r_x1 with rn low against a = b = 1 |
+
+The last run of `signoff run signoff/brenk.toml` gave a glitch figure of
+5.46 % at the typical corner and 7.08 % at the slow one, and a reset current
+of 0.014 uA and 0.017 uA. The reset current is mostly the charge of the node
+under the reset device in the measured window. The bench's schematic runs
+give a steady leakage of 0.09 nA and 0.48 nA, against the tens of
+microamperes that a reset fighting the inputs draws (71.6 uA at the typical
+corner in the bench's failing case).
+
+Each planted fault is a patch in tests/faults/ that `signoff` applies to a
+copy of the project, followed by `make cell CELL=NAME`, and that must turn a
+passing item into a failing one.
+
+| Fault              | Planted as | Caught by |
+|--------------------|------------|-----------|
+| c2_feedback_cut    | the select qi of brk_c2_x1 cut in the layout by a missing Via1 | lvs:brk_c2_x1 |
+| c2a_inputs_swapped | a and b of brk_c2a_x1 swapped in its recipe and stick | logic:brk_c2a_x1 |
