@@ -321,11 +321,9 @@ signoff/brenk.toml.
 
 The last run of `signoff run signoff/brenk.toml` gave a glitch figure of
 5.46 % at the typical corner and 7.08 % at the slow one, and a reset current
-of 0.014 uA and 0.017 uA. The reset current is mostly the charge of the node
-under the reset device in the measured window. The bench's schematic runs
-give a steady leakage of 0.09 nA and 0.48 nA, against the tens of
-microamperes that a reset fighting the inputs draws (71.6 uA at the typical
-corner in the bench's failing case).
+of 0.014 uA and 0.017 uA. A reset that fights the inputs draws tens of
+microamperes instead, as the bench's failing case in
+tests/cases/reset_feedback_only.cdl does (71.6 uA at the typical corner).
 
 Each planted fault is a patch in tests/faults/ that `signoff` applies to a
 copy of the project, followed by `make cell CELL=NAME`, and that must turn a
