@@ -1044,16 +1044,17 @@ proc ::brenk::place::short_lines {levels} {
             lindex $item 2
         }]
         if {[lsort -unique $kinds] ne "contact"} continue
+
+        # A pin pad on the track is stretched over the contact already
+        set level [dict get $levels $track]
         set pinned 0
         foreach pin $state(pins) {
-            lassign $pin other px1 py1 px2 py2
-            set level [dict get $levels $track]
-            if {$other eq $net && $px1 <= $x1 && $px2 >= $x1 && $py1 <= $level && $py2 >= $level} {
+            lassign $pin other - py1 - py2
+            if {$other eq $net && $py1 <= $level && $py2 >= $level} {
                 set pinned 1
             }
         }
         if {$pinned} continue
-        set level [dict get $levels $track]
         set pad [widen_pad [list [expr {$x1 - $pc_long}] [expr {$level - $pad_short}] \
                                 [expr {$x1 + $pc_long}] [expr {$level + $pad_short}]] $net]
         if {$pad eq ""} {
