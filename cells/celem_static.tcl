@@ -34,9 +34,10 @@ proc ::brenk::cells::celem_static::function {option} {
 # ----------------------------------------------------------------------------
 
 # Asymmetric: x = not (a (b + q)), so q rises on a and b and falls on a
-# alone. The plus input and the feedback share the foot of the pull-down,
-# and the plus input's column has no VDD node, so that it takes a tall pin
-# above the P row.
+# alone. The plus input and the feedback stand in parallel over the main
+# input's device in the pull-down and in series in the pull-up, and the
+# plus input's column has no VDD node, so that it takes a tall pin above
+# the P row.
 proc ::brenk::cells::celem_static::plus {option} {
     variable wn
     variable wp

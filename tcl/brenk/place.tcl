@@ -582,7 +582,7 @@ proc ::brenk::place::widen {name key x1 x2} {
 }
 
 # A poly contact on the track at every gate of the net, or one on a poly
-# bar that joins all its gates, midway between its first two gates
+# bar that joins all its gates, placed as told below
 proc ::brenk::place::gate_contacts {gates nodes nets levels} {
     variable state
     variable gate_half
@@ -933,7 +933,6 @@ proc ::brenk::place::track_pin {net tracks levels} {
     variable pad_long
     variable pad_short
     variable pc_long
-    variable contact
     variable m1_width
     if {[llength $tracks] != 1} {
         ::brenk::fail "net $net: a track pin needs one track"
@@ -974,26 +973,16 @@ proc ::brenk::place::track_pin {net tracks levels} {
             lappend candidates $column
         }
     }
-    # A stretched pad may stand off its track by as much as keeps its edge
-    # on the contact's, to clear a via pad on the next track
-    set shift [expr {$stretch ? $pad_short - $contact : 0}]
     foreach column $candidates {
         if {$column in $state(columns) || $column < $m2_pitch
                 || $column > $state(width) - $m2_pitch} continue
-        set pad ""
-        foreach offset [list 0 $shift -$shift] {
-            set rect [list [expr {$column - $pad_long}] [expr {$level + $offset - $pad_short}] \
-                          [expr {$column + $pad_long}] [expr {$level + $offset + $pad_short}]]
-            if {$stretch} {
-                lset rect 0 [expr {min($column - $pad_long, $left)}]
-                lset rect 2 [expr {max($column + $pad_long, $right)}]
-            }
-            if {[clear $rect $net]} {
-                set pad $rect
-                break
-            }
+        set pad [list [expr {$column - $pad_long}] [expr {$level - $pad_short}] \
+                     [expr {$column + $pad_long}] [expr {$level + $pad_short}]]
+        if {$stretch} {
+            lset pad 0 [expr {min($column - $pad_long, $left)}]
+            lset pad 2 [expr {max($column + $pad_long, $right)}]
         }
-        if {$pad eq ""} continue
+        if {![clear $pad $net]} continue
         foreach track [lreverse $below] {
             set grown [lreplace $pad 1 1 [expr {[dict get $levels $track] - $pad_short}]]
             if {![clear $grown $net]} break
