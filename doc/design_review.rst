@@ -19,7 +19,8 @@ Each case was accepted and the plan was changed.
 A third review covered the family files, the build folders and the test
 budget, and gave five findings, F1 to F5. A review of the built code, done by
 using it as a new user would and by timing a clean clone on 2 cores, gave
-eight more, P1 to P8. Building the static cells gave six, B1 to B6.
+eight more, P1 to P8. Building the static cells gave six, B1 to B6, and
+building the mutex gave five, M1 to M5.
 
 This record keeps all sets under their ids. Every entry gives the failing
 case, the fix the plan took, the test or run that covers it and a status.
@@ -46,9 +47,10 @@ Each entry carries one of the statuses below.
      - The finding did not hold. The entry names the replay that showed it.
 
 Today brk_c2_x1 (the DPL C-element), brk_c2a_x1 and brk_c2r_x1 (the static
-C-elements) are built, together with the generator's refusals, two planted
-faults and the glitch and reset-current benches. The other cells, the block
-and the remaining faults and benches are open.
+C-elements) and brk_mutex2_x1 are built, together with the generator's
+refusals, three planted faults and the glitch, reset-current and mutex
+benches. The other cells, the block and the remaining faults and benches are
+open.
 
 3. Findings
 ===========
@@ -145,9 +147,9 @@ failing case and the fix that the design now carries.
      - ``make cell CELL=NAME`` rebuilds one cell's layout and CDL only, and
        tests/faults.test shows that it starts neither extraction nor the
        characteriser. The faults c2_feedback_cut (caught by lvs) and
-       c2a_inputs_swapped (caught by logic) are planted. The base-contact
-       and filter faults are open, rows ``own:fault:c2bn_base_contact`` and
-       ``own:fault:mutex_filter_device``.
+       c2a_inputs_swapped (caught by logic) are planted, and so is
+       mutex_filter_device (caught by logic). The base-contact fault is
+       open, row ``own:fault:c2bn_base_contact``.
    * - R7
      - ``signoff`` changes one input at a time, so no check raises both mutex
        requests together. A Verilog model whose tie row holds both grants low
@@ -156,10 +158,11 @@ failing case and the fix that the design now carries.
      - A bench sweeps the request skew from -20 ps to 20 ps, down to 1 ps, at
        both corners, with locked rows for overlap and resolution time. The
        model resolves a tie to r1 and the block test forces a tie.
-     - Specification rows mutex_grant_overlap and mutex_resolve_time, and the
-       block test.
-     - open, mutex not built. Rows ``brenk:spec:mutex_grant_overlap``,
-       ``brenk:spec:mutex_resolve_time`` and ``brenk:routed``.
+     - Specification rows mutex_grant_overlap and mutex_resolve_time on the
+       bench benches/mutex.sp, tests/verilog.test (verilog-7.1 to 7.5, ties
+       from one and from two processes), and the block test.
+     - covered for the bench and the model. The block test is open, row
+       ``brenk:routed``.
    * - R8
      - The generator accepted -plus with every input, input names that differ
        only in case, a reset named like an input, -drive with -load and a zero
@@ -319,8 +322,7 @@ The findings of the third review are listed below.
      - tests/celem.test (celem-14.2 to 14.5, each in a second Magic
        process), and ``signoff`` faults on c2a_inputs_swapped and
        mutex_filter_device.
-     - covered for the rebuild. The faults are open, rows
-       ``own:fault:c2a_inputs_swapped`` and ``own:fault:mutex_filter_device``.
+     - covered. ``signoff`` faults catch both.
    * - F3
      - A crash between the two renames of the write-then-rename step leaves
        only CELL.old, so a folder check that reads CELL alone would pass a
@@ -517,3 +519,69 @@ over stick choices with the placer, run outside the repository.
      - spec row ``celem_glitch``.
      - covered
 
+8. Findings while building the mutex
+====================================
+
+The cases below came up while brk_mutex2_x1 was sized, drawn and signed
+off. They were found by prototype ngspice runs of the schematic, by the
+pin-access test and by searches over stick choices with the placer, run
+outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 29 18 16
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - A grant taken straight from the four-transistor filter charges
+       0.3 pF through two PMOS in series, the filter's and the NAND gate's,
+       and misses 90 % of VDD within 2 ns by several nanoseconds. With an
+       inverter of sg13g2_inv_1 widths after the filter the slow corner
+       still needs about 3 ns.
+     - Each filter drives an inverter, which drives an output stage of
+       four fingers of 1.22 um and 0.74 um in a wide row, the widest P
+       device whose poly and implant keep the kit's spaces to the well tie.
+     - spec row ``mutex_resolve_time``, and tests/bench.test (mutex-1.6 and
+       mutex-1.7, a weak stage on either grant).
+     - covered
+   * - M2
+     - When r1 falls while r2 waits, g1 falls and g2 rises through 0.3 pF
+       at once, one NAND delay apart, and min(g1, g2) reaches about 38 % of
+       VDD on the extracted cell (40 % on the schematic). The Seitz element
+       orders its internal nodes, not its loaded outputs.
+     - None in the cell. The bench prints the figure as ``handover_pct``,
+       which no specification row bounds, and the block must not read
+       both grants as one select during a handover.
+     - benches/mutex.sp (handover_pct, printed in each run).
+     - open, not bound by the specification. The block of issue 9 is to
+       show that its clients do not depend on it.
+   * - M3
+     - The extracted layout favours r2 by about 3.5 ps at the slow corner
+       and 2.5 ps at the typical one, so the two 1 mV ties at zero skew are
+       not the slowest runs. The slowest is the 1 ps step next to the
+       balance point, and a skew closer to that point resolves later
+       still, as in any arbiter.
+     - None. The sweep follows the specification's 1 ps steps, and the
+       report gives the skew of the slowest run.
+     - benches/mutex.sp (slowest_skew_ps).
+     - covered as specified
+   * - M4
+     - ngspice's ``reset`` clears a ``stop after`` point limit, so a deck
+       that calls ``alterparam`` and ``reset`` in a loop runs every
+       transient after the first without a limit.
+     - The mutex decks set the limit again after each ``reset``.
+     - tests/bench.test (mutex-1.9, a limit of 500 points fails).
+     - covered
+   * - M5
+     - The input pins r1 and r2 lie between the lines of n1 and n2 on C1
+       and C3, so a pad on C2 holds one Via1 height only, and OpenROAD found
+       one access point for each in some placements.
+     - A pin pad that cannot grow over another track spans two free
+       columns, and the latch half that holds r1 is set apart by one column
+       so that r1 finds two. The cell is 26 sites wide instead of 25.
+     - tests/place.test (place-6.2, place-6.3) and tests/pinaccess.test.
+     - covered

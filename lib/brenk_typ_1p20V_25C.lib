@@ -178,4 +178,57 @@ library (brenk_typ_1p20V_25C) {
       related_ground_pin : "VSS";
     }
   }
+
+  cell (brk_mutex2_x1) {
+    area : 47.1744;
+    pg_pin (VDD) {
+      pg_type      : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type      : primary_ground;
+      voltage_name : "VSS";
+    }
+    statetable ("r1 r2", "IG1 IG2") {
+      table : "L L : - - : L L ,\
+               H L : - - : H L ,\
+               L H : - - : L H ,\
+               H H : L L : H L ,\
+               H H : H L : N N ,\
+               H H : L H : N N ,\
+               H H : H H : X X ";
+    }
+    pin (IG1) {
+      direction     : "internal";
+      internal_node : "IG1";
+    }
+    pin (IG2) {
+      direction     : "internal";
+      internal_node : "IG2";
+    }
+    pin (r1) {
+      direction          : "input";
+      capacitance        : 0.00249;
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (r2) {
+      direction          : "input";
+      capacitance        : 0.002229;
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (g1) {
+      direction          : "output";
+      state_function     : "IG1";
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+    pin (g2) {
+      direction          : "output";
+      state_function     : "IG2";
+      related_power_pin  : "VDD";
+      related_ground_pin : "VSS";
+    }
+  }
 }

@@ -924,6 +924,208 @@ test glitch-4.11 {two rows on one figure fail} -setup {
 } -returnCodes error -match glob -result {*twice.toml has 2 rows on glitch.worst_pct}
 
 # ----------------------------------------------------------------------------
+# Mutex bench and its second simulation
+# ----------------------------------------------------------------------------
+
+set mutexDeck    [file join $root benches mutex.sp]
+set mutexSecond  [file join $root tests cases mutex_second.sp]
+set mutexLimits  [file join $root signoff brenk.limits.toml]
+set overlapLimit [spec_max $mutexLimits mutex.overlap_pct_vdd]
+set resolveLimit [spec_max $mutexLimits mutex.resolve_ns]
+
+proc mutex_over {figures} {
+    over_limits $figures [list overlap_pct_vdd $::overlapLimit resolve_ns $::resolveLimit]
+}
+
+# A copy of the mutex deck with lines replaced, in the scratch folder
+proc mutex_with {name args} {
+    set text [contents $::mutexDeck]
+    foreach {pattern replacement} $args {
+        set text [with_line $text $pattern $replacement]
+    }
+    set path [file join $::scratch decks $name.sp]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Every run of the mutex deck and of the second deck, as the deck, the
+# netlist and the corner
+proc mutex_runs {} {
+    set schematic [file join $::root cdl brk_mutex2_x1.cdl]
+    set cases [file join $::root tests cases]
+    set noGrant [mutex_with no_grant {let threshold = *} "let threshold = 2 * vsupply" \
+                     {while index lt *} "while index lt 1"]
+    return [list \
+        "mutex built typ"    [list $::mutexDeck $schematic typ_1p20V_25C] \
+        "mutex built slow"   [list $::mutexDeck $schematic slow_1p08V_125C] \
+        "mutex filter slow"  [list $::mutexDeck [file join $cases mutex_no_filter.cdl] \
+                                  slow_1p08V_125C] \
+        "mutex weak_g1 slow" [list $::mutexDeck [file join $cases mutex_weak_g1.cdl] \
+                                  slow_1p08V_125C] \
+        "mutex weak_g2 slow" [list $::mutexDeck [file join $cases mutex_weak_g2.cdl] \
+                                  slow_1p08V_125C] \
+        "mutex short_limit"  [list [mutex_with short_limit {*stop after *} "  stop after 500"] \
+                                  $schematic typ_1p20V_25C] \
+        "mutex no_grant"     [list $noGrant $schematic typ_1p20V_25C] \
+        "second typ"         [list $::mutexSecond $schematic typ_1p20V_25C] \
+        "second slow"        [list $::mutexSecond $schematic slow_1p08V_125C]]
+}
+
+# The runs in one batch on first use, with the figures printed for the log
+proc mutex_figures {name} {
+    global mutexOutcomes
+    if {![info exists mutexOutcomes]} {
+        set batch {}
+        dict for {key run} [mutex_runs] {
+            lassign $run deck netlist corner
+            set folder [file join $::scratch [string map {" " _} $key]]
+            dict set batch $key [list $deck brk_mutex2_x1 $netlist $corner $folder]
+        }
+        set started [clock milliseconds]
+        set mutexOutcomes [brenk::bench::run_set $batch {}]
+        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        dict for {key outcome} $mutexOutcomes {
+            puts [format "%-20s %s" $key [lindex $outcome 1]]
+        }
+        puts [format "%d mutex runs in %.1f s" [dict size $mutexOutcomes] $seconds]
+    }
+    lassign [dict get $mutexOutcomes $name] status result
+    if {$status eq "error"} {
+        error $result
+    }
+    return $result
+}
+
+proc ratio {first second} {
+    expr {double($first) / $second}
+}
+
+test mutex-1.1 {the limits come from the locked specification} -body {
+    list $overlapLimit $resolveLimit
+} -result {10 2.0}
+
+test mutex-1.2 {the schematic holds at the typical corner} -body {
+    mutex_over [mutex_figures "mutex built typ"]
+} -result {}
+
+test mutex-1.3 {the schematic holds at the slow corner} -body {
+    mutex_over [mutex_figures "mutex built slow"]
+} -result {}
+
+test mutex-1.4 {the deck makes 42 runs, and each request wins some} -body {
+    set figures [mutex_figures "mutex built slow"]
+    list [dict get $figures runs] \
+        [expr {[dict get $figures r1_wins] > 0 && [dict get $figures r1_wins] < 42}]
+} -result {42 1}
+
+test mutex-1.5 {a filter of skewed inverters misses the overlap at the slow corner} -body {
+    mutex_over [mutex_figures "mutex filter slow"]
+} -result overlap_pct_vdd
+
+test mutex-1.6 {a weak g1 stage misses the resolve time in the runs r1 wins} -body {
+    set figures [mutex_figures "mutex weak_g1 slow"]
+    dict with figures {}
+    list [mutex_over $figures] [expr {$resolve_ns == $r1_resolve_ns}] \
+        [expr {$r1_resolve_ns > $r2_resolve_ns}]
+} -result {resolve_ns 1 1}
+
+test mutex-1.7 {a weak g2 stage misses the resolve time in the runs r2 wins} -body {
+    set figures [mutex_figures "mutex weak_g2 slow"]
+    dict with figures {}
+    list [mutex_over $figures] [expr {$resolve_ns == $r2_resolve_ns}] \
+        [expr {$r2_resolve_ns > $r1_resolve_ns}]
+} -result {resolve_ns 1 1}
+
+test mutex-1.8 {each figure is the larger of the two winners' figures} -body {
+    set wrong {}
+    foreach key {{mutex built typ} {mutex built slow} {mutex filter slow}
+                 {mutex weak_g1 slow} {mutex weak_g2 slow}} {
+        set figures [mutex_figures $key]
+        dict with figures {}
+        if {$overlap_pct_vdd != max($r1_overlap_pct, $r2_overlap_pct)
+                || $resolve_ns != max($r1_resolve_ns, $r2_resolve_ns)} {
+            lappend wrong $key
+        }
+    }
+    set wrong
+} -result {}
+
+test mutex-1.9 {a transient past the point limit fails} -body {
+    mutex_figures "mutex short_limit"
+} -returnCodes error -match glob -result {ngspice, line *interrupted* (log in *)}
+
+test mutex-1.10 {a run in which no grant passes 90 % of VDD fails} -body {
+    mutex_figures "mutex no_grant"
+} -returnCodes error -match glob -result {ngspice, line *: Error: *no_grant_passes* (log in *)}
+
+# The second deck repeats the bench's runs at skew 20 ps and at the tie
+# with r2 1 mV low, measured with meas trig and targ at a 1 ps step. The
+# time from h1 at 50 % to g1 at 90 % is compared with the integral of
+# C dV / I over the DC current of the output stage's P fingers.
+test mutex-2.1 {the second simulation gives the bench's resolve times within 2 %} -body {
+    set wrong {}
+    foreach corner {typ slow} {
+        set bench [mutex_figures "mutex built $corner"]
+        set second [mutex_figures "second $corner"]
+        foreach {figure other} {far_resolve_ns second_far_ns tie_resolve_ns second_tie_ns} {
+            set ratio [ratio [dict get $bench $figure] [dict get $second $other]]
+            if {abs($ratio - 1) > 0.02} {
+                lappend wrong "$corner $figure [format %.3f $ratio]"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test mutex-2.2 {the output stage takes up to 1.5 times the hand figure, never less} -body {
+    set wrong {}
+    foreach corner {typ slow} {
+        set second [mutex_figures "second $corner"]
+        set ratio [ratio [dict get $second second_stage_ns] [dict get $second hand_stage_ns]]
+        if {$ratio < 1 || $ratio > 1.5} {
+            lappend wrong "$corner [format %.3f $ratio]"
+        }
+    }
+    set wrong
+} -result {}
+
+test mutex-3.1 {overlap_pct_vdd just above 10 misses} -body {
+    mutex_over {overlap_pct_vdd 10.01 resolve_ns 1}
+} -result overlap_pct_vdd
+
+test mutex-3.2 {overlap_pct_vdd of exactly 10 holds} -body {
+    mutex_over {overlap_pct_vdd 10 resolve_ns 1}
+} -result {}
+
+test mutex-3.3 {resolve_ns just above 2 misses} -body {
+    mutex_over {overlap_pct_vdd 1 resolve_ns 2.001}
+} -result resolve_ns
+
+test mutex-3.4 {resolve_ns just below 2 holds} -body {
+    mutex_over {overlap_pct_vdd 1 resolve_ns 1.999}
+} -result {}
+
+test mutex-3.5 {both figures over their limits both miss, in either order} -body {
+    list [mutex_over {overlap_pct_vdd 50 resolve_ns 5}] \
+        [mutex_over {resolve_ns 5 overlap_pct_vdd 50}]
+} -result {{overlap_pct_vdd resolve_ns} {overlap_pct_vdd resolve_ns}}
+
+test mutex-3.6 {a missing figure fails} -body {
+    mutex_over {overlap_pct_vdd 1}
+} -returnCodes error -result {no figure resolve_ns}
+
+test mutex-3.7 {a garbled figure fails} -body {
+    mutex_over {overlap_pct_vdd 1 resolve_ns 1.2ns}
+} -returnCodes error -result {resolve_ns is not a number: 1.2ns}
+
+test mutex-3.8 {a figure that no run reached fails} -body {
+    mutex_over {overlap_pct_vdd -1 resolve_ns 1}
+} -returnCodes error -result {overlap_pct_vdd is negative: -1}
+
+# ----------------------------------------------------------------------------
 
 # Run folders stay for a look when a test failed
 set failed $tcltest::numTests(Failed)

@@ -851,13 +851,13 @@ test celem-13.1 {the mutex and latch controller commands are imported} -body {
     list [namespace origin mutex] [namespace origin hsctl]
 } -result {::brenk::mutex ::brenk::hsctl}
 
-test celem-13.2 {a mutex with checked options is refused as not built} -body {
+test celem-13.2 {a mutex with checked options is refused past the built drive} -body {
     answer brenk::mutex -drive 4 -name brk_mutex2_x1
-} -result {brenk: brenk::mutex is not built yet}
+} -result {brenk: brenk::mutex: -drive 4 is not built yet}
 
-test celem-13.3 {a mutex of default drive is refused as not built} -body {
+test celem-13.3 {a mutex of default drive is built} -body {
     answer brenk::mutex -name brk_mutex2_x1
-} -result {brenk: brenk::mutex is not built yet}
+} -result {accepted as brk_mutex2_x1}
 
 test celem-13.4 {a latch controller with a reset is refused as not built} -body {
     answer brenk::hsctl -reset rn -drive 1 -name brk_hsctl_x1

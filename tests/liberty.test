@@ -419,6 +419,86 @@ test liberty-4.3 {Yosys reads every variant, with its ports} -body {
 } -result {{} {brk_c2_x1 {a b q} brk_c2a_x1 {a b q} brk_c2r_x1 {a b q rn} brk_c2s_x1 {a b q sn} brk_c3_x1 {a b c q} brk_c4p_x1 {a b c d q} brk_c4rs_x1 {a b c d q rn sn}}}
 
 # ----------------------------------------------------------------------------
+# Cells with their statetable given as rows
+# ----------------------------------------------------------------------------
+
+# The mutex as its family gives it, with pin capacitances
+proc mutex {} {
+    dict create name brk_mutex2_x1 area 47.174 pincap {r1 0.002 r2 0.0022} \
+        function [dict create kind table inputs {r1 r2} nodes {IG1 IG2} \
+            outputs {g1 IG1 g2 IG2} rows {
+                {L L : - - : L L} {H L : - - : H L} {L H : - - : L H}
+                {H H : L L : H L} {H H : H L : N N} {H H : L H : N N}
+                {H H : H H : X X}}]
+}
+
+proc mutex_with {path value} {
+    change [mutex] [concat function $path] $value
+}
+
+test liberty-5.1 {a table cell keeps its rows as given} -body {
+    brenk::liberty::statetable [mutex]
+} -result {{L L : - - : L L} {H L : - - : H L} {L H : - - : L H} {H H : L L : H L} {H H : H L : N N} {H H : L H : N N} {H H : H H : X X}}
+
+test liberty-5.2 {a table cell has one internal pin for each node and an output on each} -body {
+    set text [brenk::liberty::library $typical [list [mutex]]]
+    list [regexp -inline {statetable \("[^"]*", "[^"]*"\)} $text] \
+        [regexp -all -inline -line {^    pin \((\w+)\)} $text] \
+        [regexp -all -inline {state_function *: "\w+"} $text]
+} -result {{{statetable ("r1 r2", "IG1 IG2")}} {{    pin (IG1)} IG1 {    pin (IG2)} IG2 {    pin (r1)} r1 {    pin (r2)} r2 {    pin (g1)} g1 {    pin (g2)} g2} {{state_function     : "IG1"} {state_function     : "IG2"}}}
+
+test liberty-5.3 {OpenSTA reads the table cell with no complaint} -body {
+    set path [file join $scratch mutex.lib]
+    brenk::liberty::write $slow [concat [release] [list [mutex]]] $path
+    set said [opensta $path]
+    list [regexp -all -line -nocase {^\[?(warning|error)} $said] [regexp -inline {CELLS \d+} $said]
+} -result {0 {{CELLS 8}}}
+
+test liberty-5.4 {Yosys reads the table cell with its ports} -body {
+    set path [file join $scratch mutex_yosys.lib]
+    set boxes [file join $scratch mutex_boxes.v]
+    brenk::liberty::write $typical [list [mutex]] $path
+    set said [exec yosys -q -p "read_liberty -lib $path; write_verilog -blackboxes $boxes" 2>@1]
+    list $said [regexp -inline -line {^module \w+\(.*\);$} [slurp $boxes]]
+} -result {{} {{module brk_mutex2_x1(r1, r2, g1, g2);}}}
+
+test liberty-5.5 {two rows that one vector and state can match are refused} -body {
+    refusal [mutex_with rows {{L L : - - : L L} {L - : - - : L H} {H - : - - : H L}}]
+} -returnCodes error -result {brenk: brk_mutex2_x1: rows "L L : - -" and "L - : - -" overlap}
+
+test liberty-5.6 {rows one column apart are taken} -body {
+    llength [brenk::liberty::statetable [mutex_with rows {{L - : - - : L L} {H - : - - : H L}}]]
+} -result 2
+
+test liberty-5.7 {a row with a column short, a level out of place or no colons is refused} -body {
+    list [catch {refusal [mutex_with rows {{L : - - : L L}}]} said] $said \
+        [catch {refusal [mutex_with rows {{L L : - - : L N} {H L : N - : H L}}]} said] $said \
+        [catch {refusal [mutex_with rows {{L L - - L L}}]} said] $said
+} -result {1 {brenk: brk_mutex2_x1: row "L : - - : L L" does not hold 2 inputs and 2 nodes} 1 {brenk: brk_mutex2_x1: row "H L : N - : H L" holds "N" where L, H, - may stand} 1 {brenk: brk_mutex2_x1: row "L L - - L L" is not three groups parted by colons}}
+
+test liberty-5.8 {an output following no node, an odd outputs list and a missing key are refused} -body {
+    list [catch {refusal [mutex_with outputs {g1 IG3 g2 IG2}]} said] $said \
+        [catch {refusal [mutex_with outputs {g1 IG1 g2}]} said] $said \
+        [catch {refusal [change [mutex] function [dict remove [dict get [mutex] function] rows]]} said] $said
+} -result {1 {brenk: brk_mutex2_x1: output g1 follows "IG3", which is no node} 1 {brenk: brk_mutex2_x1: outputs must pair each output with its node} 1 {brenk: function of brk_mutex2_x1 has no key rows}}
+
+test liberty-5.9 {names used twice, reserved or unknown keys are refused} -body {
+    list [catch {refusal [mutex_with nodes {IG1 r1}]} said] $said \
+        [catch {refusal [mutex_with inputs {r1 VDD}]} said] $said \
+        [catch {refusal [mutex_with plus {r1}]} said] $said
+} -result {1 {brenk: brk_mutex2_x1: name "r1" is used twice} 1 {brenk: brk_mutex2_x1: port name "VDD" is reserved} 1 {brenk: brk_mutex2_x1: unknown function key "plus"}}
+
+test liberty-5.10 {the pin capacitances of a table cell are its inputs'} -body {
+    list [catch {refusal [change [mutex] pincap {r1 0.002}]} said] $said \
+        [catch {refusal [change [mutex] pincap {r1 0.002 r2 0.002 g1 0.001}]} said] $said
+} -result {1 {brenk: brk_mutex2_x1: pincap has no value for input r2} 1 {brenk: brk_mutex2_x1: pincap names g1, which is no input}}
+
+test liberty-5.11 {the output pins of both kinds of function} -body {
+    list [brenk::liberty::output_pins [dict get [mutex] function]] \
+        [brenk::liberty::output_pins [dict get [celem x {a b}] function]]
+} -result {{g1 g2} q}
+
+# ----------------------------------------------------------------------------
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

@@ -368,8 +368,8 @@ test place-3.5 {devices that share no diffusion in one chain} -body {
 } -result {brenk: devices MPib and MPm1 share no diffusion node}
 
 test place-3.6 {an unknown row style} -body {
-    refusal [recipe] [dict replace [stick] rows {logic logic logic wide}]
-} -match glob -result {brenk: stick names row style "wide"*}
+    refusal [recipe] [dict replace [stick] rows {logic logic logic tall}]
+} -match glob -result {brenk: stick names row style "tall"*}
 
 test place-3.7 {an unknown track} -body {
     refusal [recipe] [with_net [stick] sn {track C4}]
@@ -590,6 +590,154 @@ test place-5.11 {every input pin of the static cells spans two tracks or stands 
         }
     }
 } -result {{1 1} {1 1 1}}
+
+# ----------------------------------------------------------------------------
+# Mutex
+# ----------------------------------------------------------------------------
+
+proc mutex_recipe {} {
+    brenk::recipe::mutex {drive 1 name brk_mutex2_x1}
+}
+
+proc mutex_stick {} {
+    brenk::cells::mutex::stick [mutex_recipe]
+}
+
+proc mutex_plan {{stick ""}} {
+    if {$stick eq ""} {
+        set stick [mutex_stick]
+    }
+    brenk::place::plan [mutex_recipe] $stick
+}
+
+# The recipe and stick of the mutex without one device of a column
+proc mutex_without {device column} {
+    set recipe [mutex_recipe]
+    dict set recipe devices [lsearch -all -inline -not -index 0 [dict get $recipe devices] $device]
+    set stick [mutex_stick]
+    set chains [dict get $stick chains]
+    foreach chain $chains index [lsearch -all $chains *] {
+        set at [lsearch -exact $chain [lindex $column 0]]
+        if {$at >= 0} {
+            lset chains $index $at [lindex $column 1]
+        }
+    }
+    dict set stick chains $chains
+    list $recipe $stick
+}
+
+# Free Metal2 columns inside a pin, at least a via pad from its ends
+proc pin_columns {plan net} {
+    set columns {}
+    foreach pin [dict get $plan pins] {
+        lassign $pin other x1 y1 x2 y2
+        if {$other ne $net} continue
+        for {set column 0} {$column <= [dict get $plan width]} {incr column [rule m2_pitch]} {
+            if {$column - [rule pad_long] >= $x1 && $column + [rule pad_long] <= $x2
+                    && $column ni [dict get $plan columns]} {
+                lappend columns $column
+            }
+        }
+    }
+    return $columns
+}
+
+test place-6.1 {the mutex keeps the Metal1, Metal2, via and notch rules} -body {
+    set plan [mutex_plan]
+    list [llength [spacing_faults [concat [dict get $plan m1] [dict get $plan nodes]] \
+              [rule m1_space]]] \
+        [llength [spacing_faults [dict get $plan m2] [rule m2_space]]] \
+        [llength [via_faults $plan]] [llength [notch_faults $plan]] [dict get $plan sites]
+} -result {0 0 0 0 26}
+
+test place-6.2 {every mutex input pin holds Via1 pads on two free columns} -body {
+    set plan [mutex_plan]
+    lmap net {r1 r2} {llength [pin_columns $plan $net]}
+} -result {2 2}
+
+test place-6.3 {without the chain set apart, r1 keeps one pad on one column} -body {
+    set plan [mutex_plan [dict remove [mutex_stick] apart]]
+    list [dict get $plan sites] [llength [pin_columns $plan r1]] [llength [pin_columns $plan r2]]
+} -result {25 1 2}
+
+test place-6.4 {a chain set apart starts one Metal2 column later} -body {
+    set apart [dict get [mutex_plan] starts]
+    set close [dict get [mutex_plan [dict remove [mutex_stick] apart]] starts]
+    lmap first $apart second $close {expr {$first - $second}}
+} -result {0 0 0 480 480 480}
+
+test place-6.5 {a chain set apart that is the first, past the last or no number is refused} -body {
+    lmap index {0 6 x} {
+        refusal [mutex_recipe] [dict replace [mutex_stick] apart [list $index]]
+    }
+} -result {{brenk: stick sets apart chain "0" (1 to 5)} {brenk: stick sets apart chain "6" (1 to 5)} {brenk: stick sets apart chain "x" (1 to 5)}}
+
+# b0 (n1) and a3 (n2) have a node with a clear way, b2 (n1) has its P node
+# alone and no way
+test place-6.6 {with jumper node, a node with a clear way reaches the track in Metal1} -body {
+    set plan [mutex_plan]
+    set levels [dict get $plan levels]
+    set found {}
+    foreach {net track} {n1 C1 n2 C3} {
+        set level [dict get $levels $track]
+        set onTrack 0
+        foreach via [shapes $plan via1 $net] {
+            lassign $via x1 y1 x2 y2
+            if {($y1 + $y2) / 2 == $level} {
+                incr onTrack
+            }
+        }
+        lappend found $net [llength [shapes $plan via1 $net]] $onTrack
+    }
+    set found
+} -result {n1 4 1 n2 2 0}
+
+# With a via on the track, the pads beside the jumpers of b0 and a3 leave
+# the pins on C2 no free column
+test place-6.7 {with jumper track, the track vias leave the input pins no column} -body {
+    set refusals {}
+    foreach {net spec} {n1 {track C1 bar track contact middle}
+                        n2 {track C3 bar track contact middle}} {
+        lappend refusals [refusal [mutex_recipe] [with_net [mutex_stick] $net $spec]]
+    }
+    set refusals
+} -result {{brenk: net r1: no free Metal2 column along its pin track} {brenk: net r2: no free Metal2 column along its pin track}}
+
+test place-6.8 {a jumper way other than track or node is refused} -body {
+    refusal [mutex_recipe] [with_net [mutex_stick] n1 {track C1 bar track contact middle jumper metal}]
+} -result {brenk: net n1 has jumper "metal" (track or node)}
+
+test place-6.9 {a column without its P device at a chain end draws the N device alone} -body {
+    lassign [mutex_without MPf1 {{MPf1 MNf1} {- MNf1}}] recipe stick
+    set plan [plan_of $recipe $stick]
+    set placed [lmap device [dict get $plan devices] {lindex $device 0}]
+    list [expr {"MPf1" in $placed}] [expr {"MNf1" in $placed}] [llength $placed] \
+        [llength [spacing_faults [concat [dict get $plan m1] [dict get $plan nodes]] \
+                      [rule m1_space]]]
+} -result {0 1 31 0}
+
+test place-6.10 {the gate of a lone N device stops short of the P row} -body {
+    lassign [mutex_without MPf1 {{MPf1 MNf1} {- MNf1}}] recipe stick
+    set plan [plan_of $recipe $stick]
+    set chain [lsearch -index 0 -inline [dict get $plan devices] MNf1]
+    set x [lindex $chain 1]
+    set top 0
+    foreach rect [shapes $plan poly n1] {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 < $x && $x2 > $x && $x2 - $x1 == 2 * [rule gate_half]} {
+            set top [expr {max($top, $y2)}]
+        }
+    }
+    set row [dict get [rule rows] raised]
+    expr {[dict get $row p] - 250 - $top}
+} -result 70
+
+test place-6.11 {a device missing inside a chain, or a column of two dashes, is refused} -body {
+    lassign [mutex_without MPx2 {{MPx2 MNx2} {- MNx2}}] recipe stick
+    list [refusal $recipe $stick] \
+        [refusal [mutex_recipe] [dict replace [mutex_stick] chains \
+            [linsert [dict get [mutex_stick] chains] 1 {{- -}}]]]
+} -result {{brenk: the p row of chain MPf1 - MPr2 lacks a device inside it} {brenk: stick column "- -" holds no device}}
 
 # ----------------------------------------------------------------------------
 # Geometry helpers

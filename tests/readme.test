@@ -234,11 +234,11 @@ test readme-1.1 {the committed README agrees with the release and pending list} 
 
 test readme-1.2 {the table lists the nine cells of the first release} -body {
     lmap row [table $readme] {list [lindex $row 0] [lindex $row 3]}
-} -result {{brk_c2_x1 built} {brk_c2_x2 {not built yet}} {brk_c2a_x1 built} {brk_c2r_x1 built} {brk_c2s_x1 {not built yet}} {brk_c3_x1 {not built yet}} {brk_mutex2_x1 {not built yet}} {brk_hsctl_x1 {not built yet}} {brk_c2bn_x4 {not built yet}}}
+} -result {{brk_c2_x1 built} {brk_c2_x2 {not built yet}} {brk_c2a_x1 built} {brk_c2r_x1 built} {brk_c2s_x1 {not built yet}} {brk_c3_x1 {not built yet}} {brk_mutex2_x1 built} {brk_hsctl_x1 {not built yet}} {brk_c2bn_x4 {not built yet}}}
 
-test readme-1.3 {the committed pending list plans six cells in full} -body {
+test readme-1.3 {the committed pending list plans five cells in full} -body {
     planned $pending
-} -result {brk_c2_x2 9 brk_c2s_x1 9 brk_c3_x1 9 brk_mutex2_x1 9 brk_hsctl_x1 9 brk_c2bn_x4 9}
+} -result {brk_c2_x2 9 brk_c2s_x1 9 brk_c3_x1 9 brk_hsctl_x1 9 brk_c2bn_x4 9}
 
 # ----------------------------------------------------------------------------
 # Built state

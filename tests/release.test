@@ -64,9 +64,9 @@ test release-1.1 {the cells of every generator command, in file order} -body {
     cells release_three.tcl
 } -result {brk_c3_x1 brk_mutex2_x1 brk_hsctl_x1 brk_c2_x1}
 
-test release-1.2 {the committed release file builds the three C-elements} -body {
+test release-1.2 {the committed release file builds the four central cells} -body {
     ::brenk::release::cells [file join $root cells release.tcl]
-} -result {brk_c2_x1 brk_c2a_x1 brk_c2r_x1}
+} -result {brk_c2_x1 brk_c2a_x1 brk_c2r_x1 brk_mutex2_x1}
 
 test release-1.3 {a missing release file fails} -body {
     cells release_none.tcl

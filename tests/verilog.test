@@ -436,6 +436,82 @@ test verilog-6.17 {missing walk file fails} -body {
 } -returnCodes error -match glob -result {walk: unparsed line "ERROR: *walk.mem for reading."}
 
 # ----------------------------------------------------------------------------
+# Models from a statetable
+# ----------------------------------------------------------------------------
+
+proc mutex {} {
+    dict create name brk_mutex2_x1 function [dict create kind table inputs {r1 r2} \
+        nodes {IG1 IG2} outputs {g1 IG1 g2 IG2} rows {
+            {L L : - - : L L} {H L : - - : H L} {L H : - - : L H}
+            {H H : L L : H L} {H H : H L : N N} {H H : L H : N N}
+            {H H : H H : X X}}]
+}
+
+# The summary line of the mutex testbench run on a model text
+proc mutex_bench {name text} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set model [save [file join $folder brk_mutex2_x1.v] $text]
+    set program [file join $folder bench.vvp]
+    exec iverilog -g2012 -o $program \
+        [file join $::root tests cases verilog_mutex_tb.v] $model 2>@1
+    set said [exec vvp -n $program 2>@1]
+    set summary [lines_of $said {^checks \d+ errors \d+ both \d+$}]
+    if {[llength $summary] != 1} {
+        error "mutex bench: [llength $summary] summary lines, not 1"
+    }
+    return [lindex $summary 0]
+}
+
+test verilog-7.1 {the table model grants, waits, hands over and gives a tie to r1} -body {
+    mutex_bench written [brenk::verilog::module [mutex]]
+} -result {checks 22 errors 0 both 0}
+
+test verilog-7.2 {the committed model passes the same testbench} -body {
+    mutex_bench committed [slurp [file join $root verilog brk_mutex2_x1.v]]
+} -result {checks 22 errors 0 both 0}
+
+test verilog-7.3 {a model that gives a tie to r2 fails the ties} -body {
+    set text [patched [brenk::verilog::module [mutex]] {
+        "IG1 === 1'b0 && IG2 === 1'b0) begin\n      IG1 = 1'b1;\n      IG2 = 1'b0;"
+        "IG1 === 1'b0 && IG2 === 1'b0) begin\n      IG1 = 1'b0;\n      IG2 = 1'b1;"
+    }]
+    mutex_bench tie_to_r2 $text
+} -result {checks 22 errors 4 both 0}
+
+test verilog-7.4 {a model without the tie row holds both grants unknown and fails} -body {
+    set rows [lsearch -all -inline -not -exact [dict get [mutex] function rows] {H H : L L : H L}]
+    set cell [mutex]
+    dict set cell function rows $rows
+    mutex_bench no_tie_row [brenk::verilog::module $cell]
+} -result {checks 22 errors 4 both 0}
+
+test verilog-7.5 {a model that does not hold the waiting request fails} -body {
+    set text [patched [brenk::verilog::module [mutex]] {
+        "IG1 === 1'b1 && IG2 === 1'b0) begin\n"
+        "IG1 === 1'b1 && IG2 === 1'b0) begin\n      IG1 = 1'b1;\n      IG2 = 1'b1;\n"
+    }]
+    mutex_bench no_wait $text
+} -match regexp -result {^checks 22 errors [1-9]\d* both [1-9]\d*$}
+
+# The tie row reads the grants' own state, so Yosys infers a latch for
+# each node and its check finds a loop through them, which the C-element
+# models do not have
+test verilog-7.6 {Yosys reads the table model and infers a latch for each node} -body {
+    set path [save [file join $scratch yosys_mutex.v] [brenk::verilog::module [mutex]]]
+    set said [exec yosys -q -p "read_verilog $path; hierarchy -top brk_mutex2_x1; proc" 2>@1]
+    lmap line [split [string trim $said] \n] {
+        regexp -inline {Latch inferred for signal `[^']*'} $line
+    }
+} -result {{{Latch inferred for signal `\brk_mutex2_x1.\IG1'}} {{Latch inferred for signal `\brk_mutex2_x1.\IG2'}}}
+
+test verilog-7.7 {a table model names Verilog words as refused} -body {
+    set cell [mutex]
+    dict set cell function inputs {r1 wire}
+    brenk::verilog::module $cell
+} -returnCodes error -result {brenk: brk_mutex2_x1: port or node name "wire" is a Verilog word}
+
+# ----------------------------------------------------------------------------
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

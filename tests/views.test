@@ -277,12 +277,17 @@ test views-2.5 {every built variant with a flag makes its absence unbuilt} -setu
     source [file join $root cells celem_static.tcl]
 } -result {brenk: brenk::celem: a cell without -reset is not built yet}
 
-test views-2.6 {a command that no family builds is refused by its name} -body {
+test views-2.6 {a command that no family builds is refused by its name} -setup {
+    namespace delete ::brenk::cells::mutex
+} -body {
     list [recipe_answer mutex {drive 1 name brk_mutex2_x1}] \
         [recipe_answer hsctl {reset rn drive 1 name brk_hsctl_x1}]
+} -cleanup {
+    source [file join $root cells mutex.tcl]
 } -result {{brenk: brenk::mutex is not built yet} {brenk: brenk::hsctl is not built yet}}
 
 test views-2.7 {a command that a family builds is refused past its variants} -setup {
+    namespace delete ::brenk::cells::mutex
     stand_in nokit_latch {hsctl_reset_x1}
 } -body {
     list [recipe_answer hsctl {reset {} drive 1 name brk_hsctl_x1}] \
@@ -290,9 +295,11 @@ test views-2.7 {a command that a family builds is refused past its variants} -se
         [recipe_answer mutex {drive 1 name brk_mutex2_x1}]
 } -cleanup {
     drop_stand_ins
+    source [file join $root cells mutex.tcl]
 } -result {{brenk: brenk::hsctl: a cell without -reset is not built yet} {brenk: brenk::hsctl: -drive 2 is not built yet} {brenk: brenk::mutex is not built yet}}
 
 test views-2.8 {a command that a family builds takes its ports and function from it} -setup {
+    namespace delete ::brenk::cells::mutex
     stand_in nokit_mutex {mutex_x1}
     proc ::brenk::cells::nokit_mutex::ports {option} {return {r1 r2 g1 g2 VDD VSS}}
     proc ::brenk::cells::nokit_mutex::function {option} {return {kind mutex}}
@@ -303,6 +310,7 @@ test views-2.8 {a command that a family builds takes its ports and function from
     lmap key {name family key ports function drive} {dict get $recipe $key}
 } -cleanup {
     drop_stand_ins
+    source [file join $root cells mutex.tcl]
 } -result {brk_mutex2_x1 nokit_mutex mutex_x1 {r1 r2 g1 g2 VDD VSS} {kind mutex} 1}
 
 foreach {index variant said} {

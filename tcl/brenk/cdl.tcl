@@ -15,12 +15,12 @@ proc ::brenk::cdl::number {value} {
 proc ::brenk::cdl::text {recipe} {
     set name [dict get $recipe name]
     set ports [dict get $recipe ports]
-    set output [dict get $recipe function output]
+    set outputs [::brenk::liberty::output_pins [dict get $recipe function]]
     set info {}
     foreach port $ports {
         switch -- $port {
             VDD - VSS {set direction B}
-            default {set direction [expr {$port eq $output ? "O" : "I"}]}
+            default {set direction [expr {$port in $outputs ? "O" : "I"}]}
         }
         lappend info $port:$direction
     }

@@ -152,7 +152,7 @@ proc ::brenk::draw::pin {name x1 y1 x2 y2 class use index} {
     port use $use
 }
 
-proc ::brenk::draw::pins {pins ports output width} {
+proc ::brenk::draw::pins {pins ports outputs width} {
     set height [::brenk::rules::um $::brenk::draw::height]
     set rail [::brenk::rules::um $::brenk::draw::rail]
     set index 1
@@ -176,7 +176,7 @@ proc ::brenk::draw::pins {pins ports output width} {
                 if {![dict exists $placed $port]} {
                     ::brenk::fail "stick has no pin for port $port"
                 }
-                set class [expr {$port eq $output ? "output" : "input"}]
+                set class [expr {$port in $outputs ? "output" : "input"}]
                 pin $port {*}[dict get $placed $port] $class signal $index
             }
         }
@@ -203,7 +203,8 @@ proc ::brenk::draw::cell {recipe cellname} {
         list $net [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}] \
             [expr {$x2 / 1000.0}] [expr {$y2 / 1000.0}]
     }]
-    pins $pins [dict get $recipe ports] [dict get $recipe function output] $width
+    pins $pins [dict get $recipe ports] \
+        [::brenk::liberty::output_pins [dict get $recipe function]] $width
 
     property LEFclass CORE
     property LEFsite CoreSite

@@ -74,17 +74,20 @@ proc ::brenk::liberty::function_of {cell} {
     require_name $name "cell name"
     set function [dict get $cell function]
     require_dict $function "function of $name"
+    require_keys $function {kind} "function of $name"
+    set kind [dict get $function kind]
+    if {$kind eq "table"} {
+        return [table_of $name $function]
+    }
+    if {$kind ne "celem"} {
+        fail "$name: unknown cell kind \"$kind\""
+    }
     foreach key [dict keys $function] {
         if {$key ni {kind inputs plus reset set output}} {
             fail "$name: unknown function key \"$key\""
         }
     }
     require_keys $function {kind inputs output} "function of $name"
-
-    set kind [dict get $function kind]
-    if {$kind ne "celem"} {
-        fail "$name: unknown cell kind \"$kind\""
-    }
 
     set inputs [dict get $function inputs]
     set plus   [lookup $function plus]
@@ -144,6 +147,109 @@ proc ::brenk::liberty::function_of {cell} {
         reset $reset set $set output $output
 }
 
+# A cell whose family gives its statetable rows as they stand, with the
+# internal node of each output
+proc ::brenk::liberty::table_of {name function} {
+    foreach key [dict keys $function] {
+        if {$key ni {kind inputs nodes outputs rows}} {
+            fail "$name: unknown function key \"$key\""
+        }
+    }
+    require_keys $function {inputs nodes outputs rows} "function of $name"
+    dict with function {}
+    foreach key {inputs nodes outputs rows} {
+        require_list [set $key] "$name: $key"
+    }
+    if {![llength $inputs] || ![llength $nodes] || ![llength $rows]} {
+        fail "$name: a statetable needs inputs, nodes and rows"
+    }
+    if {[llength $outputs] % 2 || ![llength $outputs]} {
+        fail "$name: outputs must pair each output with its node"
+    }
+
+    set seen {}
+    foreach port [concat $inputs [dict keys $outputs] $nodes] {
+        require_name $port "$name: port or node"
+        set folded [string tolower $port]
+        if {$folded in {vdd vss}} {
+            fail "$name: port name \"$port\" is reserved"
+        }
+        if {$folded in $seen} {
+            fail "$name: name \"$port\" is used twice"
+        }
+        lappend seen $folded
+    }
+    dict for {pin node} $outputs {
+        if {$node ni $nodes} {
+            fail "$name: output $pin follows \"$node\", which is no node"
+        }
+    }
+
+    # Rows as in Liberty: input levels, node levels and next node levels
+    set count [llength $inputs]
+    set width [llength $nodes]
+    set parsed {}
+    foreach row $rows {
+        set parts [split $row :]
+        if {[llength $parts] != 3} {
+            fail "$name: row \"$row\" is not three groups parted by colons"
+        }
+        lassign [lmap part $parts {string trim $part}] levels current next
+        if {[llength $levels] != $count || [llength $current] != $width
+                || [llength $next] != $width} {
+            fail "$name: row \"$row\" does not hold $count inputs and $width nodes"
+        }
+        foreach {group allowed} [list $levels {L H -} $current {L H -} $next {L H N X}] {
+            foreach value $group {
+                if {$value ni $allowed} {
+                    fail "$name: row \"$row\" holds \"$value\" where [join $allowed {, }] may stand"
+                }
+            }
+        }
+        lappend parsed [list $levels $current $next]
+    }
+    overlap $name $parsed
+    dict create kind table inputs $inputs nodes $nodes outputs $outputs rows $parsed
+}
+
+# Two rows that can match one input vector and state would leave the first
+# match to the reader, so each pair must differ in some column where both
+# hold a level
+proc ::brenk::liberty::overlap {name rows} {
+    foreach first $rows index [lsearch -all $rows *] {
+        foreach second [lrange $rows $index+1 end] {
+            set apart 0
+            foreach a [concat {*}[lrange $first 0 1]] b [concat {*}[lrange $second 0 1]] {
+                if {$a ne "-" && $b ne "-" && $a ne $b} {
+                    set apart 1
+                    break
+                }
+            }
+            if {!$apart} {
+                fail "$name: rows \"[join [lindex $first 0]] : [join [lindex $first 1]]\"\
+                    and \"[join [lindex $second 0]] : [join [lindex $second 1]]\" overlap"
+            }
+        }
+    }
+}
+
+# Output pins of a cell function, of either kind
+proc ::brenk::liberty::output_pins {function} {
+    if {[dict exists $function outputs]} {
+        return [dict keys [dict get $function outputs]]
+    }
+    return [dict get $function output]
+}
+
+# Input pins in the order of the statetable columns
+proc ::brenk::liberty::input_pins {function} {
+    if {[dict get $function kind] eq "table"} {
+        return [dict get $function inputs]
+    }
+    concat [dict get $function inputs] [dict get $function reset] \
+        [dict get $function set]
+}
+
 proc ::brenk::liberty::check_cell {cell} {
     set function [function_of $cell]
     set name [dict get $cell name]
@@ -157,8 +263,7 @@ proc ::brenk::liberty::check_cell {cell} {
 
     set pincap [dict get $cell pincap]
     require_dict $pincap "pincap of $name"
-    set pins [concat [dict get $function inputs] [dict get $function reset] \
-        [dict get $function set]]
+    set pins [input_pins $function]
     foreach pin $pins {
         if {![dict exists $pincap $pin]} {
             fail "$name: pincap has no value for input $pin"
@@ -280,7 +385,13 @@ proc ::brenk::liberty::rows {function} {
 }
 
 proc ::brenk::liberty::statetable {cell} {
-    rows [function_of $cell]
+    set function [function_of $cell]
+    if {[dict get $function kind] eq "table"} {
+        return [lmap row [dict get $function rows] {
+            join [lmap group $row {join $group}] " : "
+        }]
+    }
+    rows $function
 }
 
 # ----------------------------------------------------------------------------
@@ -398,20 +509,32 @@ proc ::brenk::liberty::cell {cell function} {
     }
 
     # State
-    set inputs [concat [dict get $function inputs] [dict get $function reset] \
-        [dict get $function set]]
-    set rows [rows $function]
+    set inputs [input_pins $function]
+    if {[dict get $function kind] eq "table"} {
+        set nodes [dict get $function nodes]
+        set rows [lmap row [dict get $function rows] {
+            join [lmap group $row {join $group}] " : "
+        }]
+        set follows [dict get $function outputs]
+    } else {
+        set nodes [list $node]
+        set rows [rows $function]
+        set follows [list [dict get $function output] $node]
+    }
     set margin [string repeat " " [string length "      table : \""]]
-    lappend lines "    statetable (\"$inputs\", \"$node\") \{"
+    lappend lines "    statetable (\"$inputs\", \"[join $nodes]\") \{"
     set last [expr {[llength $rows] - 1}]
     for {set at 0} {$at <= $last} {incr at} {
         set text [lindex $rows $at]
         set text [expr {$at == 0 ? "      table : \"$text" : "$margin$text"}]
         lappend lines [expr {$at == $last ? "$text \";" : "$text ,\\"}]
     }
-    lappend lines "    \}" "    pin ($node) \{" {*}[attributes "      " [list \
-        direction     {"internal"} \
-        internal_node "\"$node\""]] "    \}"
+    lappend lines "    \}"
+    foreach internal $nodes {
+        lappend lines "    pin ($internal) \{" {*}[attributes "      " [list \
+            direction     {"internal"} \
+            internal_node "\"$internal\""]] "    \}"
+    }
 
     # Pins
     foreach pin $inputs {
@@ -420,10 +543,12 @@ proc ::brenk::liberty::cell {cell function} {
             capacitance [number [dict get $pincap $pin]] \
             {*}$supplies]] "    \}"
     }
-    lappend lines "    pin ([dict get $function output]) \{" {*}[attributes "      " [list \
-        direction      {"output"} \
-        state_function "\"$node\"" \
-        {*}$supplies]] "    \}"
+    dict for {pin internal} $follows {
+        lappend lines "    pin ($pin) \{" {*}[attributes "      " [list \
+            direction      {"output"} \
+            state_function "\"$internal\"" \
+            {*}$supplies]] "    \}"
+    }
     lappend lines "  \}"
     return $lines
 }

@@ -5,6 +5,7 @@
 namespace eval ::brenk::place {
     ::brenk::rules::use {
         grid site height rail rows pitch gate gate_half node_half node_inset
+        poly_activ
         m1_width m1_space m1_area m2_pitch m2_width m2_space cut_half
         pad_long pad_short poly_half contact pc_long rail_track bar_space
         edge reach pin_inset
@@ -117,7 +118,9 @@ proc ::brenk::place::chain_nets {names table} {
 }
 
 # Every column as {pDevice nDevice}; every chain gets its node nets, gate
-# nets and widths
+# nets and widths. A column at either end of a chain may hold "-" for one
+# of its devices, and that row's diffusion then ends a column short, with
+# an empty net for the node it lacks.
 proc ::brenk::place::chains {stick devices} {
     variable rows
     set table [dict create]
@@ -138,7 +141,12 @@ proc ::brenk::place::chains {stick devices} {
                 ::brenk::fail "stick column \"$column\" is not a P and an N device"
             }
             lassign $column pname nname
+            if {$column eq {- -}} {
+                ::brenk::fail "stick column \"$column\" holds no device"
+            }
+            set columnGates {}
             foreach name $column {
+                if {$name eq "-"} continue
                 if {![dict exists $table $name]} {
                     ::brenk::fail "stick names device $name, which the recipe lacks"
                 }
@@ -146,22 +154,29 @@ proc ::brenk::place::chains {stick devices} {
                     ::brenk::fail "stick places device $name twice"
                 }
                 lappend used $name
+                lappend columnGates [lindex [dict get $table $name] 3]
             }
-            set pgate [lindex [dict get $table $pname] 3]
-            set ngate [lindex [dict get $table $nname] 3]
-            if {$pgate ne $ngate} {
-                ::brenk::fail "column $pname $nname has gates $pgate and $ngate"
+            if {[llength [lsort -unique $columnGates]] != 1} {
+                ::brenk::fail "column $pname $nname has gates [join $columnGates { and }]"
             }
             lappend pnames $pname
             lappend nnames $nname
-            lappend gates $pgate
+            lappend gates [lindex $columnGates 0]
         }
         foreach side {p n} names [list $pnames $nnames] {
-            set widths [lsort -unique [lmap name $names {lindex [dict get $table $name] 6}]]
+            set present [lsearch -all -inline -not -exact $names -]
+            set first [lsearch -not -exact $names -]
+            set last [expr {$first + [llength $present] - 1}]
+            if {![llength $present] || [lsearch -exact [lrange $names $first $last] -] >= 0} {
+                ::brenk::fail "the $side row of chain [join $names] lacks a device inside it"
+            }
+            set widths [lsort -unique [lmap name $present {lindex [dict get $table $name] 6}]]
             if {[llength $widths] != 1} {
                 ::brenk::fail "the $side devices of chain [join $names] differ in width"
             }
-            dict set chain $side [dict create nets [chain_nets $names $table] \
+            set nets [concat [lrepeat $first {}] [chain_nets $present $table] \
+                          [lrepeat [expr {[llength $names] - 1 - $last}] {}]]
+            dict set chain $side [dict create nets $nets \
                 width [expr {round([lindex $widths 0] * 1000)}] \
                 centre [dict get $rows $style $side]]
         }
@@ -175,6 +190,14 @@ proc ::brenk::place::chains {stick devices} {
     if {[llength $missing]} {
         ::brenk::fail "recipe devices [join $missing] have no place in the stick"
     }
+
+    # Chains set apart by one Metal2 column, as room for a pin
+    foreach index [value $stick apart {}] {
+        if {![string is digit -strict $index] || $index < 1 || $index >= [llength $result]} {
+            ::brenk::fail "stick sets apart chain \"$index\" (1 to [expr {[llength $result] - 1}])"
+        }
+        lset result $index [dict replace [lindex $result $index] apart 1]
+    }
     return $result
 }
 
@@ -184,7 +207,8 @@ proc ::brenk::place::nearest_column {x} {
 }
 
 # Each chain starts at the first 5 nm step past the one before it at which
-# every node that a jumper serves lies within reach of a Metal2 column
+# every node that a jumper serves lies within reach of a Metal2 column, and
+# a chain set apart starts one Metal2 column further
 proc ::brenk::place::positions {chains jumpers} {
     variable edge
     variable pitch
@@ -219,6 +243,9 @@ proc ::brenk::place::positions {chains jumpers} {
         if {$found eq ""} {
             ::brenk::fail "chain [expr {$index + 1}]: no position puts its jumper nodes\
                 within reach of a Metal2 column"
+        }
+        if {[dict exists $chain apart]} {
+            incr found $m2_pitch
         }
         lappend starts $found
         set earliest [expr {$found + ($count + 1) * $pitch}]
@@ -438,6 +465,7 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
     variable pitch
     variable gate
     variable gate_half
+    variable poly_activ
     variable m1_width
     variable pad_long
     variable pad_short
@@ -464,19 +492,31 @@ proc ::brenk::place::route {chains starts levels nets width decideOnly} {
         set x [expr {$start + $gate}]
         foreach column [dict get $chain columns] net [dict get $chain gates] {
             lassign $column pname nname
-            lappend state(devices) [list $pname $x $py] [list $nname $x $ny]
-            add poly $net [list [expr {$x - $gate_half}] [expr {$ny + $nw / 2}] \
-                               [expr {$x + $gate_half}] [expr {$py - $pw / 2}]]
+            set bottom [expr {$ny + $nw / 2}]
+            set top [expr {$py - $pw / 2}]
+            if {$pname ne "-"} {
+                lappend state(devices) [list $pname $x $py]
+            } else {
+                set top [expr {$top - $poly_activ}]
+            }
+            if {$nname ne "-"} {
+                lappend state(devices) [list $nname $x $ny]
+            } else {
+                set bottom [expr {$bottom + $poly_activ}]
+            }
+            add poly $net [list [expr {$x - $gate_half}] $bottom \
+                               [expr {$x + $gate_half}] $top]
             lappend gates [list $x $net]
             incr x $pitch
         }
         set x $start
         set number 0
         foreach pnet [dict get $chain p nets] nnet [dict get $chain n nets] {
-            lappend nodes [list $index $number $x p $pnet $py $pw] \
-                          [list $index $number $x n $nnet $ny $nw]
-            add m1 $pnet [node_metal $x $py $pw] device
-            add m1 $nnet [node_metal $x $ny $nw] device
+            foreach side {p n} net [list $pnet $nnet] centre [list $py $ny] width [list $pw $nw] {
+                if {$net eq ""} continue
+                lappend nodes [list $index $number $x $side $net $centre $width]
+                add m1 $net [node_metal $x $centre $width] device
+            }
             incr x $pitch
             incr number
         }
@@ -791,7 +831,9 @@ proc ::brenk::place::connect {kind key group direct nets levels} {
             set level [dict get $levels $track]
 
             # A track via this close to a node via would leave a Metal1
-            # gap under the space rule, so that node takes Metal1 instead
+            # gap under the space rule, so that node takes Metal1 instead.
+            # With jumper node, a node with a clear way always does, which
+            # leaves the channel beside it free of via pads.
             set ys {}
             set crowded ""
             foreach node $group {
@@ -800,6 +842,18 @@ proc ::brenk::place::connect {kind key group direct nets levels} {
                 lappend state(vias) [list $net $column $centre $nx $side]
                 if {abs($level - $centre) < $pad_long + $pad_short + $m1_space} {
                     set crowded $node
+                }
+            }
+            set way [value [value $nets $net {}] jumper track]
+            if {$way ni {track node}} {
+                ::brenk::fail "net $net has jumper \"$way\" (track or node)"
+            }
+            if {$crowded eq "" && $way eq "node"} {
+                foreach node $group {
+                    if {[dict get $direct [lindex $node 3]] ne ""} {
+                        set crowded $node
+                        break
+                    }
                 }
             }
             if {$crowded eq ""} {
@@ -1011,8 +1065,41 @@ proc ::brenk::place::track_pin {net tracks levels} {
         ::brenk::fail "net $net: no free Metal2 column along its pin track"
     }
     lassign $best - pad column
-    add m1 $net $pad
     lassign $pad px1 py1 px2 py2
+
+    # A pad that could not grow over another track holds one Via1 height
+    # only, which leaves OpenROAD a single access point in some placements.
+    # It spans the two nearest free columns instead, one column further out
+    # at most, and may pass under a jumper between them. The pin is then the
+    # whole pad.
+    if {$py2 - $py1 == 2 * $pad_short} {
+        set free {}
+        set low [expr {[lindex $candidates 0] - $m2_pitch}]
+        set high [expr {[lindex $candidates end] + $m2_pitch}]
+        for {set place $low} {$place <= $high} {incr place $m2_pitch} {
+            if {$place ni $state(columns) && $place >= $m2_pitch
+                    && $place <= $state(width) - $m2_pitch} {
+                lappend free $place
+            }
+        }
+        set pairs {}
+        foreach first $free index [lsearch -all $free *] {
+            foreach second [lrange $free $index+1 end] {
+                set start [expr {min($first - $pad_long, $left)}]
+                set end [expr {max($second + $pad_long, $right)}]
+                lappend pairs [list [expr {$end - $start}] [list $start $py1 $end $py2]]
+            }
+        }
+        foreach pair [lsort -integer -index 0 $pairs] {
+            set rect [lindex $pair 1]
+            if {[clear $rect $net]} {
+                add m1 $net $rect
+                lappend state(pins) [list $net {*}$rect]
+                return
+            }
+        }
+    }
+    add m1 $net $pad
     lappend state(pins) [list $net [expr {max($px1, $column - $pad_long)}] $py1 \
                              [expr {min($px2, $column + $pad_long)}] $py2]
 }

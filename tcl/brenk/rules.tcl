@@ -21,12 +21,15 @@ namespace eval ::brenk::rules {
     # N and P device centres of each row style. A split output stage is two
     # fingers of half width, which leave the channel tracks clear. A raised
     # row holds 0.5 um P devices with the logic row's bottom edge, so that a
-    # node between two of them meets the Metal1 area on its own.
+    # node between two of them meets the Metal1 area on its own. A wide row
+    # takes 1.34 um P devices, whose diffusion ends 0.215 um below the well
+    # tie.
     variable rows {
         logic   {n 925  p 2490}
         raised  {n 925  p 2560}
         output  {n 960  p 2635}
         split   {n 925  p 2590}
+        wide    {n 960  p 2685}
     }
 
     # Gate matrix, as the kit's device generator draws it
@@ -35,6 +38,9 @@ namespace eval ::brenk::rules {
     variable gate_half   65
     variable node_half   130
     variable node_inset  70
+
+    # A gate stub with no device in one row stops this short of that row
+    variable poly_activ  70
 
     # Metal1, Metal2, Via1 and poly contacts (half sizes where named so)
     variable m1_width    160

@@ -78,6 +78,9 @@ proc ::brenk::verilog::module {cell {timing ""}} {
     variable reserved
 
     set function [::brenk::liberty::function_of $cell]
+    if {[dict get $function kind] eq "table"} {
+        return [table_module $cell $function $timing]
+    }
     dict with function {}
     set name [dict get $cell name]
     foreach port [concat $inputs $reset $set $output] {
@@ -153,6 +156,86 @@ proc ::brenk::verilog::module {cell {timing ""}} {
         lappend lines "" {*}[split [string trimright $timing] \n]
     }
 
+    lappend lines "" "endmodule" "" "`endcelldefine"
+    return "[join $lines \n]\n"
+}
+
+# ----------------------------------------------------------------------------
+# Models from a statetable
+# ----------------------------------------------------------------------------
+
+# The rows are tried in turn, as the Liberty view lists them. A row matches
+# when every input and node it names holds that level exactly, so an input
+# at x or z matches no row and every node goes to x.
+proc ::brenk::verilog::table_module {cell function timing} {
+    variable reserved
+    set name [dict get $cell name]
+    set inputs [dict get $function inputs]
+    set nodes [dict get $function nodes]
+    set outputs [dict get $function outputs]
+    foreach port [concat $inputs [dict keys $outputs] $nodes] {
+        if {$port in $reserved} {
+            fail "$name: port or node name \"$port\" is a Verilog word"
+        }
+    }
+    if {$name in $reserved} {
+        fail "cell name \"$name\" is a Verilog reserved word"
+    }
+
+    set ports [concat $inputs [dict keys $outputs]]
+    set lines [list \
+        "// ============================================================================" \
+        "// $name.v   Behavioural model from the cell's statetable" \
+        "// ============================================================================" \
+        "" \
+        "`timescale 1ns/1ps" \
+        "`celldefine" \
+        "" \
+        "module $name ([join $ports {, }]);" \
+        "" \
+        "  input  [join $inputs {, }];" \
+        "  output [join [dict keys $outputs] {, }];" \
+        "  reg    [join $nodes {, }];" \
+        ""]
+    dict for {pin node} $outputs {
+        lappend lines "  assign $pin = $node;"
+    }
+    lappend lines "" \
+        "  // The nodes power up as x. Inputs that one process changes in one" \
+        "  // time step reach the block together, because the block runs only" \
+        "  // once that process waits." \
+        "  always @* begin"
+
+    set first 1
+    foreach row [dict get $function rows] {
+        lassign $row levels current next
+        set terms {}
+        foreach column [concat $inputs $nodes] level [concat $levels $current] {
+            if {$level ne "-"} {
+                lappend terms "$column === 1'b[expr {$level eq "H"}]"
+            }
+        }
+        set test [expr {[llength $terms] ? [join $terms " && "] : "1'b1"}]
+        set keyword [expr {$first ? "if" : "end else if"}]
+        lappend lines "    $keyword ($test) begin"
+        set first 0
+        foreach node $nodes value $next {
+            switch -- $value {
+                L {lappend lines "      $node = 1'b0;"}
+                H {lappend lines "      $node = 1'b1;"}
+                X {lappend lines "      $node = 1'bx;"}
+            }
+        }
+    }
+    lappend lines "    end else begin"
+    foreach node $nodes {
+        lappend lines "      $node = 1'bx;"
+    }
+    lappend lines "    end" "  end"
+
+    if {[string trim $timing] ne ""} {
+        lappend lines "" {*}[split [string trimright $timing] \n]
+    }
     lappend lines "" "endmodule" "" "`endcelldefine"
     return "[join $lines \n]\n"
 }

@@ -5,4 +5,5 @@
 brenk::celem -inputs {a b} -style dpl -drive 1 -name brk_c2_x1
 brenk::celem -inputs {a b} -plus b -name brk_c2a_x1
 brenk::celem -inputs {a b} -reset rn -name brk_c2r_x1
+brenk::mutex -name brk_mutex2_x1
 brenk::celem -inputs {a b c d} -name brk_c4_x1

@@ -39,8 +39,8 @@ Within one Magic session a name that another recipe holds is refused. A new
 session builds over the folder in place. Bad options raise a Tcl error whose
 message starts with `brenk:`, and leave no cell or file behind. A command or
 option of the first release that is not built yet is refused in the same way,
-in the words of the options, for example `brenk: brenk::celem: -plus is not
-built yet` or `brenk: brenk::mutex is not built yet`.
+in the words of the options, for example `brenk: brenk::celem: -style dpl
+with -plus is not built yet` or `brenk: brenk::hsctl is not built yet`.
 
 The Liberty view is written by a second command, once the cell has been
 extracted and characterised (`make char` writes build/char/CELL.tcl).
@@ -70,7 +70,7 @@ not built yet has its planned rows in signoff/pending and no committed views.
 | brk_c2r_x1    | C-element with active-low reset              | a b rn q            | built         |
 | brk_c2s_x1    | C-element with active-low set                | a b sn q            | not built yet |
 | brk_c3_x1     | three-input C-element                        | a b c q             | not built yet |
-| brk_mutex2_x1 | mutual-exclusion element (Seitz)             | r1 r2 g1 g2         | not built yet |
+| brk_mutex2_x1 | mutual-exclusion element (Seitz)             | r1 r2 g1 g2         | built         |
 | brk_hsctl_x1  | four-phase latch controller                  | rin aout rn rout lt | not built yet |
 | brk_c2bn_x4   | two-input C-element, BiNMOS output, drive 4  | a b q               | not built yet |
 
@@ -119,8 +119,9 @@ past which it stops with status 124.
 ## 4. Cell families
 
 Each cell family has one file under cells/. cells/celem_dpl.tcl is the DPL
-C-element (brk_c2_x1), and cells/celem_static.tcl the static C-element with a
-plus input (brk_c2a_x1) or an active-low reset (brk_c2r_x1). The file holds
+C-element (brk_c2_x1), cells/celem_static.tcl the static C-element with a
+plus input (brk_c2a_x1) or an active-low reset (brk_c2r_x1), and
+cells/mutex.tcl the mutual-exclusion element (brk_mutex2_x1). The file holds
 the family's ports, function, recipe, symbolic stick and timing arcs, as
 procedures of the namespace ::brenk::cells::FAMILY with the fixed names below.
 The package loads every file of cells/ except the release file.
@@ -129,7 +130,7 @@ The package loads every file of cells/ except the release file.
 |-----------|---------|
 | variants  | the recipe keys the family builds, such as dpl2_x1 or static2_reset_x1 |
 | ports     | the ports in the order of the CDL subcircuit and the Verilog header |
-| function  | the function that the Liberty statetable and the Verilog model are written from |
+| function  | the function that the Liberty statetable and the Verilog model are written from: for a C-element its inputs, plus inputs, reset and set, from which the writers form the rows; for the mutex the statetable rows themselves, its nodes and the node of each output |
 | recipe    | the device list for a checked option dict |
 | stick     | the symbolic stick for a recipe |
 | arcs      | the delay arcs of a recipe, each with its start and side levels |
@@ -148,6 +149,33 @@ stage. The pins a and b of both cells stand above the P row on a gate with
 no VDD node beside it, and every other input pin spans two tracks, so that
 each pin offers the router at least two Via1 places.
 
+brk_mutex2_x1 is a Seitz element. Two cross-coupled NAND gates make
+n1 = nand(r1, n2) and n2 = nand(r2, n1). The four-transistor filter passes n2
+to f1 through a PMOS gated by n1, with an NMOS on n1 to VSS, so f1 rises only
+once n1 has fallen a PMOS threshold below n2, and f2 likewise. While the latch
+is metastable both f1 and f2 stay low. Each filter drives an inverter, and
+each inverter an output stage of four fingers with P 1.22 um and N 0.74 um in
+a wide row, so that a grant passes 90 % of VDD within 2 ns into 0.3 pF at the
+slow corner. A grant falls when its request falls, and a waiting request
+then takes the grant. The statetable below is the one in the Liberty view,
+and the Verilog model is written from the same rows. A tie from both low goes
+to r1, so that a simulation never holds both grants low for good.
+
+| r1 r2 | IG1 IG2 now | IG1 IG2 next |
+|-------|-------------|--------------|
+| L L   | - -         | L L          |
+| H L   | - -         | H L          |
+| L H   | - -         | L H          |
+| H H   | L L         | H L          |
+| H H   | H L         | N N          |
+| H H   | L H         | N N          |
+| H H   | H H         | X X          |
+
+Output g1 follows IG1 and g2 follows IG2. The model matches a row only on
+known levels, so an unknown request makes both grants unknown. Yosys infers a
+latch for each node of the model, and its check reports a loop through them,
+because the tie row reads the grants' own state.
+
 The table below gives the size of each built cell against the 18-site
 C-element made of sg13g2_xor2_1 and sg13g2_mux2_1 (32.66 um2). The areas
 are those that `signoff run signoff/brenk.toml` reports (CELL.area_um2), and
@@ -159,18 +187,25 @@ each equals the sites times 0.48 um times 3.78 um.
 | brk_c2a_x1 | 10      | 8     | 14.515     | 0.44             |
 | brk_c2r_x1 | 18      | 12    | 21.773     | 0.67             |
 
+brk_mutex2_x1 has 32 devices in 26 sites (12.48 um, 47.174 um2), in the
+same sign-off run.
+
 A stick holds no coordinate. It gives the columns of P and N devices that
 share a gate, one list per chain of shared diffusion, the row style of each
-chain (logic, raised, output or split), and for each net the entries below.
-A net with a single diffusion node, between two series devices, needs no
-entry.
+chain (logic, raised, output, split or wide), and for each net the entries
+below. A column at either end of a chain may hold `-` for its P or N device,
+and that row's diffusion then ends one column short. The stick may also list
+under `apart` the chains that start one Metal2 column further than they
+could, as room for a pin. A net with a single diffusion node, between two
+series devices, needs no entry.
 
 | Entry | Meaning |
 |-------|---------|
 | track | the Metal1 track by name: B1 below the N row, C1 to C3 in the channel, T1 and T2 above the P row. A net on two tracks gets a jumper between them |
 | bar   | `above`: the net's gates share a poly bar above the P row; `track`: a poly bar on the net's track. A lone gate takes its contact above its own column, or on the track over the supply node beside it |
 | contact | where a bar on a track takes its contact: `middle` (the default) between its first two gates, `left` or `right` over the supply node beside its gates, as for the split output stage |
-| pin   | `track`: the tallest Via1 pad on a free column along the net's track, or for a lone contact a pad on the column beside it, stretched over the contact and widened to the Metal1 area; `pad`: a Via1 pad over the bar's contact, up to the rail's space; `above`: a second contact on the poly of a gate with no VDD node beside it, with a pad as for `pad`; `output`: a pad beside the N-to-P strap |
+| jumper | `track` (the default): a node group that needs a jumper lands on the track with a via; `node`: the jumper joins the group's nodes only, and a node with a clear way reaches the track in Metal1, which keeps the channel beside it free of via pads |
+| pin   | `track`: the tallest Via1 pad on a free column along the net's track, or for a lone contact a pad on the column beside it, stretched over the contact and widened to the Metal1 area. A pad that cannot grow over another track spans the two nearest free columns instead, where there is room; `pad`: a Via1 pad over the bar's contact, up to the rail's space; `above`: a second contact on the poly of a gate with no VDD node beside it, with a pad as for `pad`; `output`: a pad beside the N-to-P strap |
 
 Every geometry number is kept once, in nm, in the rule table
 tcl/brenk/rules.tcl: the row template, the device rows, the gate matrix,
@@ -192,9 +227,9 @@ lengthened, to the Metal1 area. An output pin without room for its pad is
 placed again with its node within reach of a column. A plan in which Metal1
 of two nets comes closer than the space is refused.
 tcl/brenk/draw.tcl paints the result in Magic. tests/place.test checks the
-plans of brk_c2_x1, brk_c2a_x1 and brk_c2r_x1 against the rules (the
-Metal1 and Metal2 spaces between nets, Via1 enclosure, notches, track
-spacing, jumper reach and pins), not against fixed coordinates.
+plans of brk_c2_x1, brk_c2a_x1, brk_c2r_x1 and brk_mutex2_x1 against the
+rules (the Metal1 and Metal2 spaces between nets, Via1 enclosure, notches,
+track spacing, jumper reach and pins), not against fixed coordinates.
 
 Adding a cell means a release call and, for a variant the family does not
 build yet, its entry in the family file. A drive-2 copy of brk_c2_x1, for
@@ -318,6 +353,15 @@ signoff/brenk.toml.
 | reversal      | q_end_pct   | at least 90 % of VDD | q of brk_c2_x1 11 ns after that reversal |
 | glitch        | worst_pct   | at most 10 % of VDD  | largest departure of q from the rail it must hold, or short of the rail it must reach, over every held state and single input change of the three C-elements, at input ramps of 18.6 ps and 2507 ps |
 | reset_current | idd_ua      | at most 1 uA | supply current of brk_c2r_x1 with rn low against a = b = 1 |
+| mutex         | overlap_pct_vdd | at most 10 % of VDD | highest min(g1, g2) of brk_mutex2_x1 while both requests arrive and the latch resolves, with 0.3 pF on each grant |
+| mutex         | resolve_ns  | at most 2 ns | time from the later request's 50 % point to the first grant above 90 % of VDD |
+
+The mutex bench runs r2 from 20 ps before r1 to 20 ps after it in 1 ps
+steps, and at zero skew twice, with r1 and then r2 held 1 mV below VDD, so
+42 transients at each corner. Both requests then stay high until r1 falls at
+7 ns. The bench also prints, with no row to bound them, the worst figures of
+the runs that each request won, the skew of the slowest run and
+`handover_pct`, the highest min(g1, g2) after r1 falls while r2 waits.
 
 The last run of `signoff run signoff/brenk.toml` gave a glitch figure of
 5.46 % at the typical corner and 7.08 % at the slow one, and a reset current
@@ -333,3 +377,4 @@ passing item into a failing one.
 |--------------------|------------|-----------|
 | c2_feedback_cut    | the select qi of brk_c2_x1 cut in the layout by a missing Via1 | lvs:brk_c2_x1 |
 | c2a_inputs_swapped | a and b of brk_c2a_x1 swapped in its recipe and stick | logic:brk_c2a_x1 |
+| mutex_filter_device | the filter PMOS of g1 left out of the recipe, and its column in the stick holding the filter NMOS alone | logic:brk_mutex2_x1 |
