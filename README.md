@@ -289,8 +289,10 @@ place. The test prints the time of each cell on the platform's tracks as a
 `make pinaccess-times` the time of each cell, whole and one pin at a time.
 
 The counts were as follows, for brk_c2_x1 in `make pinaccess` and for the
-static cells in route/pinaccess.tcl runs of one cell each on the committed
-LEF.
+static cells and the mutex in route/pinaccess.tcl runs of one cell each on
+the committed LEF. The mutex inputs lie between two track lines, so each
+holds its Via1 places on two columns at one height, and r1 meets the least
+count of two with no margin.
 
 | Cell       | Pin | Least, platform tracks | Least, block tracks | On a track, block tracks |
 |------------|-----|------------------------|---------------------|--------------------------|
@@ -304,6 +306,10 @@ LEF.
 | brk_c2r_x1 | b   | 3                      | 14                  | 6                        |
 | brk_c2r_x1 | rn  | 3                      | 6                   | 6                        |
 | brk_c2r_x1 | q   | 3                      | 3                   | 3                        |
+| brk_mutex2_x1 | r1 | 2                     | 2                   | 2                        |
+| brk_mutex2_x1 | r2 | 3                     | 3                   | 2                        |
+| brk_mutex2_x1 | g1 | 4                     | 4                   | 4                        |
+| brk_mutex2_x1 | g2 | 3                     | 4                   | 4                        |
 
 The times below were measured with route/pinaccess.tcl under
 `taskset -c 0,1` on 2 threads (the runs that `make pinaccess-times THREADS=2`
@@ -365,7 +371,34 @@ the runs that each request won, the skew of the slowest run and
 
 The last run of `signoff run signoff/brenk.toml` gave a glitch figure of
 5.46 % at the typical corner and 7.08 % at the slow one, and a reset current
-of 0.014 uA and 0.017 uA. A reset that fights the inputs draws tens of
+of 0.014 uA and 0.017 uA. The mutex figures of the same run are given below,
+on the extracted cell.
+
+| Figure of the mutex bench                | Typical | Slow     |
+|------------------------------------------|---------|----------|
+| overlap_pct_vdd                          | 0.00068 | 0.00105  |
+| resolve_ns, slowest run                  | 1.015   | 1.659    |
+| skew of the slowest run (ps)             | 2       | 4        |
+| resolve_ns at skew 20 ps                 | 0.732   | 1.231    |
+| resolve_ns at the tie with r2 1 mV low   | 0.873   | 1.428    |
+| handover_pct (not bound)                 | 37.6    | 37.7     |
+
+The extracted cell favours r2 by a few picoseconds, so its slowest run lies
+next to that balance point rather than at the 1 mV ties. At the handover
+both grants are near mid-rail for a moment, because g1 falls and g2 rises
+through 0.3 pF at once.
+
+The bench's resolve time was compared once with a second simulation and a
+hand calculation, in tests/bench.test (mutex-2.1 and mutex-2.2) on the
+schematic. tests/cases/mutex_second.sp repeats the runs at skew 20 ps and at
+the tie with r2 1 mV low with meas trig and targ at a 1 ps step, and gives
+the bench's figures within 0.1 % (1.181 ns and 1.795 ns at the slow corner).
+The same deck sweeps the DC current of the four P fingers of one output
+stage with the gate at 0 V, and the integral of C dV / I from 0 V to 90 % of
+VDD into 0.3 pF gives 0.707 ns at the slow corner and 0.456 ns at the
+typical one. The transient takes 0.805 ns and 0.518 ns from h1 at 50 % to
+g1 at 90 %, 1.14 times the hand figure at both corners, since h1 is a ramp
+and not a step. A reset that fights the inputs draws tens of
 microamperes instead, as the bench's failing case in
 tests/cases/reset_feedback_only.cdl does (71.6 uA at the typical corner).
 
