@@ -69,6 +69,20 @@ proc ::brenk::verilog::either {control terms} {
     return "$control | $product"
 }
 
+# File banner and module header
+proc ::brenk::verilog::opening {name title ports} {
+    list \
+        "// ============================================================================" \
+        "// $name.v   $title" \
+        "// ============================================================================" \
+        "" \
+        "`timescale 1ns/1ps" \
+        "`celldefine" \
+        "" \
+        "module $name ([join $ports {, }]);" \
+        ""
+}
+
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
@@ -104,17 +118,9 @@ proc ::brenk::verilog::module {cell {timing ""}} {
     set rise [expr {$set ne "" ? [either ~$set $rising] : [product $rising]}]
     set fall [expr {$reset ne "" ? [either ~$reset $falling] : [product $falling]}]
 
-    set ports [concat $inputs $reset $set $output]
-    set lines [list \
-        "// ============================================================================" \
-        "// $name.v   Behavioural model of a Muller C-element" \
-        "// ============================================================================" \
-        "" \
-        "`timescale 1ns/1ps" \
-        "`celldefine" \
-        "" \
-        "module $name ([join $ports {, }]);" \
-        "" \
+    set lines [opening $name "Behavioural model of a Muller C-element" \
+                   [concat $inputs $reset $set $output]]
+    lappend lines \
         "  input  [join [concat $inputs $reset $set] {, }];" \
         "  output $output;" \
         "  reg    $output;" \
@@ -123,7 +129,7 @@ proc ::brenk::verilog::module {cell {timing ""}} {
         "  // $output powers up as x and holds until rise or fall is asserted. An x on" \
         "  // rise or fall makes $output x, even where $output would hold. The terms" \
         "  // are formed inside the block, so that inputs that change in one time" \
-        "  // step are seen together and no half-applied change is latched."]
+        "  // step are seen together and no half-applied change is latched."
     if {$reset ne "" && $set ne ""} {
         lappend lines \
             "  // $reset and $set low together give x, since the cell does not define" \
@@ -182,21 +188,13 @@ proc ::brenk::verilog::table_module {cell function timing} {
         fail "cell name \"$name\" is a Verilog reserved word"
     }
 
-    set ports [concat $inputs [dict keys $outputs]]
-    set lines [list \
-        "// ============================================================================" \
-        "// $name.v   Behavioural model from the cell's statetable" \
-        "// ============================================================================" \
-        "" \
-        "`timescale 1ns/1ps" \
-        "`celldefine" \
-        "" \
-        "module $name ([join $ports {, }]);" \
-        "" \
+    set lines [opening $name "Behavioural model from the cell's statetable" \
+                   [concat $inputs [dict keys $outputs]]]
+    lappend lines \
         "  input  [join $inputs {, }];" \
         "  output [join [dict keys $outputs] {, }];" \
         "  reg    [join $nodes {, }];" \
-        ""]
+        ""
     dict for {pin node} $outputs {
         lappend lines "  assign $pin = $node;"
     }
