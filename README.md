@@ -329,11 +329,11 @@ committed LEF.
 In the test stages of two runs of `taskset -c 0,1 .ci/run` on clean clones,
 the `timing:` line gave 49.1 s and 52.7 s for brk_c2_x1 on the platform's
 tracks, and the whole test stage took 76 s and 78 s (278 s before the
-change). With the static cells built, a later clean-clone run gave 48.3 s for
-brk_c2_x1, 39.4 s for brk_c2a_x1 and 114.6 s for brk_c2r_x1, and a test stage
-of 241 s. The share of one cell is 45 s, so that eight row cells fit the 6
-minutes of pin access in the test budget, and the row own:tests:budget of
-signoff/pending holds the excess.
+change). With the static cells and the mutex built, a later clean-clone run
+gave 52.3 s for brk_c2_x1, 40.9 s for brk_c2a_x1, 109.7 s for brk_c2r_x1 and
+52.5 s for brk_mutex2_x1, and a test stage of 362 s. The share of one cell is
+45 s, so that eight row cells fit the 6 minutes of pin access in the test
+budget, and the row own:tests:budget of signoff/pending holds the excess.
 
 ## 6. Sign-off
 
