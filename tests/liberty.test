@@ -484,9 +484,10 @@ test liberty-5.8 {an output following no node, an odd outputs list and a missing
 
 test liberty-5.9 {names used twice, reserved or unknown keys are refused} -body {
     list [catch {refusal [mutex_with nodes {IG1 r1}]} said] $said \
+        [catch {refusal [mutex_with outputs {g1 IG1 g1 IG2}]} said] $said \
         [catch {refusal [mutex_with inputs {r1 VDD}]} said] $said \
         [catch {refusal [mutex_with plus {r1}]} said] $said
-} -result {1 {brenk: brk_mutex2_x1: name "r1" is used twice} 1 {brenk: brk_mutex2_x1: port name "VDD" is reserved} 1 {brenk: brk_mutex2_x1: unknown function key "plus"}}
+} -result {1 {brenk: brk_mutex2_x1: name "r1" is used twice} 1 {brenk: brk_mutex2_x1: name "g1" is used twice} 1 {brenk: brk_mutex2_x1: port name "VDD" is reserved} 1 {brenk: brk_mutex2_x1: unknown function key "plus"}}
 
 test liberty-5.10 {the pin capacitances of a table cell are its inputs'} -body {
     list [catch {refusal [change [mutex] pincap {r1 0.002}]} said] $said \

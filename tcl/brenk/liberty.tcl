@@ -168,7 +168,8 @@ proc ::brenk::liberty::table_of {name function} {
     }
 
     set seen {}
-    foreach port [concat $inputs [dict keys $outputs] $nodes] {
+    set pins [lmap {pin node} $outputs {set pin}]
+    foreach port [concat $inputs $pins $nodes] {
         require_name $port "$name: port or node"
         set folded [string tolower $port]
         if {$folded in {vdd vss}} {
