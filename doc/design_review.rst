@@ -539,9 +539,11 @@ outside the repository.
    * - M1
      - A grant taken straight from the four-transistor filter charges
        0.3 pF through two PMOS in series, the filter's and the NAND gate's,
-       and misses 90 % of VDD within 2 ns by several nanoseconds. With an
-       inverter of sg13g2_inv_1 widths after the filter the slow corner
-       still needs about 3 ns.
+       which by hand (about 20 kOhm into 0.3 pF) takes several nanoseconds
+       to 90 % of VDD. The kit's Liberty gives sg13g2_inv_1 a 1.32 ns delay
+       and a 1.87 ns transition into 0.3 pF at the slow corner, so an
+       inverter of its widths would need nearly 3 ns. Schematic runs with
+       two such fingers took 1.82 ns at 20 ps skew and 2.39 ns at the tie.
      - Each filter drives an inverter, which drives an output stage of
        four fingers of 1.22 um and 0.74 um in a wide row, the widest P
        device whose poly and implant keep the kit's spaces to the well tie.
