@@ -22,8 +22,8 @@ namespace eval ::brenk::rules {
     # fingers of half width, which leave the channel tracks clear. A raised
     # row holds 0.5 um P devices with the logic row's bottom edge, so that a
     # node between two of them meets the Metal1 area on its own. A wide row
-    # takes 1.34 um P devices, whose diffusion ends 0.215 um below the well
-    # tie.
+    # takes P devices of up to 1.22 um, whose poly end and pSD then keep the
+    # kit's spaces to the well tie.
     variable rows {
         logic   {n 925  p 2490}
         raised  {n 925  p 2560}
