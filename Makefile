@@ -17,7 +17,7 @@ CHAR     := $(wildcard char/*.tcl)
 CELLS     = $(strip $(shell tclsh tcl/release_cells.tcl $(RELEASE)) \
               $(if $(filter 0,$(.SHELLSTATUS)),,$(error cannot read the cell list from $(RELEASE))))
 
-.PHONY: all cells extract char views update probe pinaccess pinaccess-times pending unit signoff test clean
+.PHONY: all cells extract char views block update probe pinaccess pinaccess-times pending unit signoff test clean
 
 all: views
 
@@ -57,6 +57,31 @@ update: build/views.stamp
 	cp build/views/lef/*.lef lef/
 	cp build/views/cdl/*.cdl cdl/
 	cp build/views/verilog/*.v verilog/
+
+# ----------------------------------------------------------------------------
+# Micropipeline block, placed and routed by OpenROAD-flow-scripts
+# ----------------------------------------------------------------------------
+
+FLOW_HOME  ?= /opt/orfs/flow
+BLOCK_RUN  := build/block
+BLOCK_FLOW := $(BLOCK_RUN)/results/ihp-sg13g2/micropipe/base
+BLOCK_IN   := block/micropipe.v block/micropipe.sdc block/config.mk block/keep.tcl \
+              route/tracks.tcl $(wildcard lef/*.lef lib/*.lib)
+
+block: build/block.stamp
+
+# The flow reads the Brenk GDS as built, so a rebuilt cell reroutes the block
+build/block.stamp: build/cells.stamp $(BLOCK_IN)
+	rm -rf $(BLOCK_RUN)
+	mkdir -p $(BLOCK_RUN)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
+	    NUM_CORES=$(THREADS) finish > $(BLOCK_RUN)/flow.log 2>&1 \
+	    || { tail -n 30 $(BLOCK_RUN)/flow.log; exit 1; }
+	for kind in odb gds def v; do \
+	    cp $(BLOCK_FLOW)/6_final.$$kind $(BLOCK_RUN)/routed.$$kind || exit 1; \
+	done
+	touch $@
 
 # ----------------------------------------------------------------------------
 # One cell for a fault build

@@ -20,6 +20,7 @@ namespace eval ::brenk::pending {
         brenk:logic:<cell>/*
         brenk:liberty:<cell>/*
         brenk:arcs:<cell>/*
+        brenk:routed:<cell>
     }
 
     # Reasons start in this column, or further right for a longer key

@@ -187,16 +187,16 @@ test release-3.2 {a planned cell that is built gets no rows, in either case} -bo
             set key
         }]
     }
-} -result {0 0 9}
+} -result {0 0 10}
 
 test release-3.3 {the rows of every built cell are written cell by cell} -body {
     lrange [keys [generate release_pending.in]] 1 6
 } -result {brenk:liberty:brk_c2_x1/*/complete own:verilog:brk_c2_x1/specify brenk:arcs:brk_c2_x1/*/run brenk:liberty:brk_mutex2_x1/*/complete own:verilog:brk_mutex2_x1/specify brenk:arcs:brk_mutex2_x1/*/run}
 
-test release-3.4 {a planned cell that is not built gets its nine rows} -body {
+test release-3.4 {a planned cell that is not built gets its ten rows} -body {
     set keys [keys [generate release_pending.in release_three.tcl]]
     llength [lsearch -all -glob $keys brenk:*:brk_c2bn_x4*]
-} -result 9
+} -result 10
 
 test release-3.5 {the header names the generator and both sources} -body {
     lrange [split [generate release_pending.in] "\n"] 0 3
