@@ -20,7 +20,9 @@ A third review covered the family files, the build folders and the test
 budget, and gave five findings, F1 to F5. A review of the built code, done by
 using it as a new user would and by timing a clean clone on 2 cores, gave
 eight more, P1 to P8. Building the static cells gave six, B1 to B6, and
-building the mutex gave five, M1 to M5.
+building the mutex gave five, M1 to M5. A fourth review of the plan covered
+the latch controller and the block's merge through the mutex, and gave five
+findings, H1 to H5.
 
 This record keeps all sets under their ids. Every entry gives the failing
 case, the fix the plan took, the test or run that covers it and a status.
@@ -48,9 +50,9 @@ Each entry carries one of the statuses below.
 
 Today brk_c2_x1 (the DPL C-element), brk_c2a_x1 and brk_c2r_x1 (the static
 C-elements) and brk_mutex2_x1 are built, together with the generator's
-refusals, three planted faults and the glitch, reset-current and mutex
-benches. The other cells, the block and the remaining faults and benches are
-open.
+refusals, three planted faults, the glitch, reset-current and mutex benches,
+and the micropipeline block, placed and routed with every built cell. The
+other cells and the remaining faults and benches are open.
 
 3. Findings
 ===========
@@ -161,8 +163,11 @@ failing case and the fix that the design now carries.
      - Specification rows mutex_grant_overlap and mutex_resolve_time on the
        bench benches/mutex.sp, tests/verilog.test (verilog-7.1 to 7.5, ties
        from one and from two processes), and the block test.
-     - covered for the bench and the model. The block test is open, row
-       ``brenk:routed``.
+     - covered. The block test tests/block.test raises both requests in one
+       time step in every fifth round and 1 ps apart in either order, and
+       checks at every change that g1 and g2 are never high together
+       (block-1.1). A mutex model that holds a tie with both grants low
+       hangs it (block-2.4).
    * - R8
      - The generator accepted -plus with every input, input names that differ
        only in case, a reset named like an input, -drive with -load and a zero
@@ -186,7 +191,8 @@ failing case and the fix that the design now carries.
        32.66 um2). tests/pinaccess.test runs OpenROAD's pin access on every
        release cell. ``signoff`` routed.
      - covered for brk_c2_x1, whose b pin needed Via1 pads before OpenROAD
-       could reach it in every placement. Routed open, row ``brenk:routed``.
+       could reach it in every placement. ``signoff`` routed passes on the
+       micropipeline block, which places every built row cell.
    * - R10
      - About 10,000 characterisation transients do not fit 15 minutes on
        2 cores, and the stage budgets added up to 58 of the 60 minutes.
@@ -208,8 +214,8 @@ failing case and the fix that the design now carries.
        tests/pinaccess.test places every release cell in every phase against
        route/tracks.tcl and against the platform's file, and checks the
        stated tracks against OpenROAD's access points. ``signoff`` routed.
-     - covered for the cells, open for the block, which is not routed. Row
-       ``brenk:routed``.
+     - covered. The block's configuration replaces the platform's track file
+       with route/tracks.tcl, and ``signoff`` routed passes on it.
    * - R12
      - The npn13G2 and its keep-out need about 7.32 um by 7.73 um, which is
        taller than two rows, and the NWell of neighbouring cells intrudes.
@@ -275,7 +281,10 @@ change given is the one the project builds to.
      - Each stage has a matched delay in its request path, and the block test
        runs with annotated delays at both corners.
      - The block test with annotated delays.
-     - open, not built. Row ``own:block:matched_delay``.
+     - open. Each request path of the block has an sg13g2_dlygate4sd3_1.
+       The block test gives every cell one 10 ps unit of delay, which keeps
+       the order of events but cannot show a request overtaking its data.
+       Row ``own:block:matched_delay``.
    * - S4
      - A cell name that matches the user's own layout is accepted, and that
        layout can be lost.
@@ -559,8 +568,11 @@ outside the repository.
        which no specification row bounds, and the block must not read
        both grants as one select during a handover.
      - benches/mutex.sp (handover_pct, printed in each run).
-     - open, not bound by the specification. The block of issue 9 is to
-       show that its clients do not depend on it.
+     - open, not bound by the specification. In the block, read from its
+       netlist, the request merge and the acknowledges take a grant only
+       with a signal that is low at a handover, and the data multiplexer's
+       output is latched a matched delay after the new request. No analog
+       run of the block shows it.
    * - M3
      - The extracted layout favours r2 by about 3.5 ps at the slow corner
        and 2.5 ps at the typical one, so the two 1 mV ties at zero skew are
@@ -587,3 +599,71 @@ outside the repository.
        so that r1 finds two. The cell is 26 sites wide instead of 25.
      - tests/place.test (place-6.2, place-6.3) and tests/pinaccess.test.
      - covered
+
+9. Cases of the latch controller and the block's merge
+======================================================
+
+The fourth review read the plan of the latch controller and the block, with
+hand figures from the kit's Liberty and kit cells standing in for the
+controller. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 29 18 16
+
+   * - Id
+     - Failing case
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - H1
+     - A rout taken from the lt pin through an inverter makes rin to rout
+       depend on lt's load, which a table indexed by rout's own load cannot
+       hold. At the slow corner with 10 fF on rout, rin to rout is 0.15 ns
+       with 1 fF on lt and 0.43 ns with the block's 28.5 fF.
+     - Each output of brk_hsctl_x1 has its own stage driven from internal
+       nodes, the rout path one inverter longer than the lt path, and lt's
+       max_capacitance is the largest load at which latch_hold passes.
+     - ``signoff`` arcs of brk_hsctl_x1, and the latch_hold bench.
+     - open, brk_hsctl_x1 not built. Rows ``brenk:arcs:brk_hsctl_x1/*`` and
+       ``own:bench:latch_hold``.
+   * - H2
+     - The mutex hands over before stage 1 returns to zero. After client 1
+       drops its request on its acknowledge, g1 falls and g2 rises while
+       stage 1 still holds client 1's token, so client 2 is acknowledged
+       too early and a token is lost.
+     - Each mutex request is held by its client's acknowledge
+       (r1 = req1 + ack1), stage 1's request is g1 req1 + g2 req2, and the
+       acknowledge rises with the grant and stage 1 full.
+     - tests/block.test: block-1.1 on the routed block, and block-2.2, in
+       which requests not held by their acknowledges lose tokens.
+     - covered. The acknowledge is a brk_c2a_x1 with stage 1's c as its
+       main input and the grant as its plus input, which falls with stage 1
+       alone.
+   * - H3
+     - The latch's hold time is a 4 by 4 table (-0.54 ns to +0.31 ns at the
+       slow corner), so a single hold time per corner either fails a right
+       cell or passes a wrong one.
+     - latch_hold takes the hold time at lt's measured fall slew and a D
+       slew of 0.0186 ns, and the margin must be no less than 0.
+     - The latch_hold specification row.
+     - open, row ``own:bench:latch_hold``.
+   * - H4
+     - The plan put rn in series with x's rising path and in parallel with
+       its falling path, which sets q to 1 on reset.
+     - A low rn cuts x's pull-down with a series NMOS and pulls x up with a
+       parallel PMOS.
+     - ``signoff`` logic of brk_c2r_x1 and brk_hsctl_x1.
+     - covered for brk_c2r_x1, open for brk_hsctl_x1, row
+       ``brenk:logic:brk_hsctl_x1/*``.
+   * - H5
+     - A buffer that repair or clock-tree steps insert on an lt net delays
+       the GATE pins by 0.15 ns to 0.22 ns, more than the 0.07 ns to 0.12 ns
+       by which rout lags lt.
+     - The lt nets are kept as drawn with set_dont_touch in the block's flow
+       configuration.
+     - tests/block.test: block-1.3 finds no pin on lt1 to lt4 of the routed
+       netlist but the enable inverter's output and the latches' GATE, and
+       block-1.4 finds a buffer planted on lt3.
+     - covered for the block of C-element stages, whose enables come from
+       kit inverters.

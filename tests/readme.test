@@ -238,7 +238,7 @@ test readme-1.2 {the table lists the nine cells of the first release} -body {
 
 test readme-1.3 {the committed pending list plans five cells in full} -body {
     planned $pending
-} -result {brk_c2_x2 9 brk_c2s_x1 9 brk_c3_x1 9 brk_hsctl_x1 9 brk_c2bn_x4 9}
+} -result {brk_c2_x2 10 brk_c2s_x1 10 brk_c3_x1 10 brk_hsctl_x1 10 brk_c2bn_x4 10}
 
 # ----------------------------------------------------------------------------
 # Built state
@@ -327,7 +327,7 @@ test readme-4.1 {a planned cell with one row gone fails} -body {
     faults pending [write [file join $scratch 4.1.pending] \
         [join [lsearch -all -inline -not -regexp [split [contents $pending] "\n"] \
                    {^brenk:lvs:brk_c3_x1\s}] "\n"]]
-} -result {{signoff/pending has 8 of the 9 planned rows of brk_c3_x1}}
+} -result {{signoff/pending has 9 of the 10 planned rows of brk_c3_x1}}
 
 test readme-4.2 {a planned cell with every row gone fails} -body {
     faults pending [write [file join $scratch 4.2.pending] \

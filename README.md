@@ -82,9 +82,10 @@ signoff/pending.
 
 ## 3. Set-up and tests
 
-Two commands do all the work on a fresh machine, from the repository root.
+Three commands do all the work on a fresh machine, from the repository root.
 
     make views      # cells, extraction, characterisation, Liberty and copies in build/views
+    make block      # the micropipeline block, placed and routed in build/block
     make test       # own tests, then the sign-off run on what was built
 
 The test stage (tests/unit.sh) prints each test file's result line and time
@@ -92,6 +93,10 @@ as the file ends, with the `timing:` lines that a file prints, and keeps the
 whole output in build/unit.out. A file fails the stage when a test fails, when
 it ends without its result line (a crash, or the command limit below) or when
 it exits with an error.
+
+`make block` needs the cells of `make views`, and tests/block.test fails
+when build/block/routed.v is missing, so `make block` comes before
+`make test`.
 
 `make update` copies the rebuilt views over the committed ones in cdl/, lef/,
 lib/ and verilog/. `make probe` times one delay arc over the kit's slew and
@@ -268,11 +273,14 @@ compared point by point). tests/lefread.test reads every committed LEF into
 OpenROAD after the kit's and fails on any warning that the kit's own LEF does
 not give.
 
-A block should lay Metal2 and Metal4 at 0.48 um, as route/tracks.tcl does.
-The ORFS platform's own make_tracks.tcl lays them at 0.42 um, which meets the
-site grid only at every seventh site. On that grid the router still reaches
-every pin, but in some placements only off the tracks, as it does for the
-kit's own cells.
+A block must lay Metal2 and Metal4 at 0.48 um, as route/tracks.tcl does
+after the kit's technology LEF (vertical layers at 0.48 um, horizontal ones
+at 0.42 um). The ORFS platform's own make_tracks.tcl swaps the two pitches:
+it lays Metal2 and Metal4 at 0.42 um, which meets the site grid only at every
+seventh site, and Metal1, Metal3 and Metal5 at 0.48 um. On that grid the
+router still reaches every pin, but in some placements only off the tracks,
+as it does for the kit's own cells. The block of section 6 replaces the
+platform's file with route/tracks.tcl in its own configuration.
 
 tests/pinaccess.test runs OpenROAD's pin access (`pin_access`, signal
 routing on Metal2 to Metal5) on every cell of cells/release.tcl, placed
@@ -335,7 +343,141 @@ gave 52.3 s for brk_c2_x1, 40.9 s for brk_c2a_x1, 109.7 s for brk_c2r_x1 and
 45 s, so that eight row cells fit the 6 minutes of pin access in the test
 budget, and the row own:tests:budget of signoff/pending holds the excess.
 
-## 6. Sign-off
+## 6. Block
+
+The block micropipe in block/ is a four-stage micropipeline that two
+four-phase clients share through brk_mutex2_x1. Each stage holds four data
+bits in sg13g2_dlhq_1 latches, which are transparent while GATE is high, and
+a C-element of its request and its inverted acknowledge controls them. The
+C-element's output c is the stage's request to the next stage and its
+acknowledge to the stage before, and the latch enable lt is the inverse of
+c, so the latches close as the stage fills. Each request reaches its stage
+through an sg13g2_dlygate4sd3_1, the matched delay of design review case S3.
+
+The block's ports are listed below. Data are valid before a request rises
+and stay until its acknowledge rises.
+
+| Port       | Direction | Function |
+|------------|-----------|----------|
+| rn         | input     | reset, active low: every stage empty |
+| req1, req2 | input     | four-phase requests of clients 1 and 2 |
+| d1, d2     | input     | four data bits of each client |
+| ack1, ack2 | output    | acknowledges of clients 1 and 2 |
+| rout       | output    | request of stage 4 to the consumer |
+| q          | output    | four data bits of stage 4 |
+| ain        | input     | acknowledge of the consumer |
+
+A grant falls as soon as its request falls, while stage 1 may still hold
+that client's token. Each mutex request is therefore the OR of the client's
+request and its acknowledge (r1 = req1 + ack1), stage 1's request is
+g1 req1 + g2 req2, and each acknowledge is a brk_c2a_x1 with stage 1's c as
+its main input and the client's grant as its plus input. The acknowledge
+rises once the grant is held and stage 1 is full, and falls when stage 1
+empties, so the other grant can rise only after stage 1 has returned to
+zero. A symmetric C-element there would wait for the grant to fall, which
+waits for the acknowledge, and the block would deadlock. The data of the
+granted client pass a multiplexer selected by g1. At a handover both grants
+can be near mid-rail for a moment (M2 of the design review). Read from the
+netlist, the request merge and the acknowledges take a grant only together
+with a signal that is low at that moment (the old client's request, or
+stage 1's c), and the multiplexer's output is latched only when stage 1
+closes, a matched delay after the new request.
+
+Stages 1 and 3 are brk_c2r_x1 and clear while rn is low. Stages 2 and 4 are
+brk_c2_x1, which has no reset, and clear through their inputs: the stage
+before is empty, so the request is low, and the inverted acknowledge comes
+from an sg13g2_nor2_1 that rst (the inverse of rn) holds low. The table
+below gives the cells of the routed block and the role of each.
+
+| Cell                 | Count | Role |
+|----------------------|-------|------|
+| brk_c2r_x1           | 2     | controllers of stages 1 and 3 |
+| brk_c2_x1            | 2     | controllers of stages 2 and 4 |
+| brk_c2a_x1           | 2     | acknowledges of the clients |
+| brk_mutex2_x1        | 1     | arbitration between the clients |
+| sg13g2_dlhq_1        | 16    | data latches |
+| sg13g2_dlygate4sd3_1 | 4     | matched delays |
+| sg13g2_inv_1         | 8     | latch enables, inverted acknowledges of stages 1 and 3, rst, stage 1 request |
+| sg13g2_nor2_1        | 2     | inverted acknowledges of stages 2 and 4, low in reset |
+| sg13g2_or2_1         | 2     | mutex requests held by the acknowledges |
+| sg13g2_a22oi_1       | 1     | stage 1 request, inverted |
+| sg13g2_mux2_1        | 4     | data of the granted client |
+| sg13g2_buf_1         | 19    | port buffers that the flow inserts |
+
+`make block` runs OpenROAD-flow-scripts to the end of its flow on the kit's
+ihp-sg13g2 platform, in build/block, and copies the results to
+build/block/routed.odb, .gds, .def and .v. The flow takes the netlist
+block/micropipe.v as it is (SYNTH_NETLIST_FILES, so Yosys does not run), the
+committed LEF and typical Liberty of the Brenk cells and their GDS as built
+in build/cells, so a rebuilt cell reroutes the block. The block's own
+configuration, block/config.mk, replaces the platform's track file with
+route/tracks.tcl (section 5), places fill cells only (the kit's decap cells
+break rule M1.b beside some cells), and marks the nets lt1 to lt4 and the
+delayed requests rq1 to rq4 dont_touch (block/keep.tcl). A buffer on a
+latch enable would delay the GATE pins past the stage's acknowledge, and a
+repair step may not remove a matched delay. There is no clock, so
+timing-driven placement and timing repair are off.
+
+The figures below come from the run of `taskset -c 0,1 make block
+THREADS=2` on the cells of this release.
+
+| Figure                      | Value |
+|-----------------------------|-------|
+| die                         | 102.08 by 102.08 um (10,420 um2) |
+| core                        | 4,287 um2 |
+| cells, without fill         | 63 instances, 1,037.8 um2 (24.2 % of the core) |
+| Brenk cells                 | 7 instances, 181.4 um2 |
+| fill cells                  | 910 |
+| signal wire                 | 989 um, 272 vias |
+| router violations           | 0 |
+| time                        | 38 s |
+
+Of the utilisations tried (10, 15, 20 and 30 %), 20 % gives the smallest
+core on which the platform's pdn.tcl builds its power grid. At 30 % it
+refuses the TopMetal2 stripes.
+
+`signoff run signoff/brenk.toml` judges the routed block in its item routed:
+every built row cell is placed as now drawn, the GDS passes the kit's
+KLayout DRC deck, and LVS matches its 620 devices. The cells that are not
+built yet have a row each in signoff/pending.
+
+tests/block.test runs the testbench tests/micropipe_tb.v under Icarus on
+build/block/routed.v, with block/sim.tcl. The kit's own Verilog models
+have zero delays and Icarus 13 does not parse their specify blocks, so the
+kit cells are modelled from the functions of the kit's typical Liberty,
+through Yosys, and the Brenk cells from verilog/. Every cell's outputs are
+delayed by one unit of 10 ps, so events keep the order of the paths, and a
+request cannot pass its data within one time step. A unit delay cannot show
+a request overtaking its data through real delays, so the run with delays
+annotated at both corners stays open (row own:block:matched_delay).
+
+The testbench passes 64 rounds of one token from each client. In every
+fifth round both requests rise in one assignment, which reaches the mutex
+pins in one time step. The other rounds raise them 1 ps apart in either
+order, together from two processes, or 1 ns to 3.9 ns apart. The consumer
+acknowledges after 0.5 ns to 4.4 ns, drawn from a fixed seed. Each token
+carries its client and a three-bit sequence number. The testbench fails
+when a token arrives out of order or twice, when a client's count falls
+short of 64, when g1 and g2 are high together at any change, when a tie
+does not end with exactly one grant, and when the run has not ended after
+12.8 us of simulated time. The routed block passes with 64 tokens of each
+client and 13 ties, all resolved to g1 as the mutex model resolves a tie.
+
+The test also plants the faults below in copies of block/micropipe.v or of
+the mutex model, and each must make the testbench fail.
+
+| Case      | Fault | Seen as |
+|-----------|-------|---------|
+| block-2.1 | grants wired straight from the requests | g1 and g2 high together |
+| block-2.2 | mutex requests not held by the acknowledges | tokens out of order |
+| block-2.3 | latch enable of stage 2 in phase with c | tokens out of order |
+| block-2.4 | a mutex model that holds a tie with both grants low | hung |
+| block-2.5 | stage 2's inverted acknowledge not held low in reset | x tokens, hung |
+
+A last case (block-1.3) reads the routed netlist and fails when any pin on
+lt1 to lt4 is other than the enable inverter's output or a latch's GATE.
+
+## 7. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make test` runs
@@ -348,7 +490,8 @@ signoff/brenk.limits.toml. Only a last line of `SIGNOFF PASS` is signed off.
 which is the one list of what is not met or not built yet, each row with its
 reason.
 
-The configuration adds the project's own benches and planted faults. The
+The configuration names the routed block of section 6 in its [routed]
+section, and adds the project's own benches and planted faults. The
 benches are ngspice decks in benches/ that `signoff` runs at both corners on
 the extracted netlists, and each figure below is bounded by a row of
 signoff/brenk.toml.
