@@ -8,8 +8,9 @@ namespace eval ::blocksim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Every cell output follows its inputs after this many ns. The kit's
-    # own Verilog has zero delays and does not parse in Icarus, so the kit
-    # cells are modelled from the Liberty functions instead.
+    # own Verilog has zero delays, and Icarus refuses the specify blocks of
+    # several of its models, so the kit cells are modelled from the
+    # Liberty functions instead.
     variable unit 0.01
 }
 
@@ -145,8 +146,8 @@ proc ::blocksim::run {netlist dir args} {
     variable unit
 
     set options [dict merge [dict create \
-        -liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
-                      sg13g2_stdcell_typ_1p20V_25C.lib] \
+        -liberty [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+                      ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib] \
         -models [glob -nocomplain [file join $root verilog *.v]] \
         -testbench [file join $root tests micropipe_tb.v] \
         -defines {}] $args]
@@ -220,7 +221,7 @@ proc ::blocksim::instances {text} {
     foreach {- cell instance body} [regexp -all -inline \
             {(\w+)\s+(\\?[^\s(]+)\s*\(\s*(\.[^;]*)\)\s*;} $text] {
         set pins {}
-        foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()]*?)\s*\)} $body] {
+        foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()\s]*)\s*\)} $body] {
             lappend pins $pin $net
         }
         lappend found [list $cell $instance $pins]

@@ -10,18 +10,20 @@ module micropipe_tb;
   parameter integer ROUNDS = 64;
   parameter integer SEED   = 7;
 
-  reg        rn, req1, req2, ain;
-  reg  [3:0] d1, d2;
-  wire       ack1, ack2, rout;
+  reg        rn, ain;
+  reg  [1:2] req;
+  reg  [3:0] data [1:2];
+  wire [1:2] ack;
+  wire       rout;
   wire [3:0] q;
 
-  micropipe dut (.rn(rn), .req1(req1), .d1(d1), .ack1(ack1),
-                 .req2(req2), .d2(d2), .ack2(ack2),
+  micropipe dut (.rn(rn), .req1(req[1]), .d1(data[1]), .ack1(ack[1]),
+                 .req2(req[2]), .d2(data[2]), .ack2(ack[2]),
                  .rout(rout), .q(q), .ain(ain));
 
   integer errors   = 0;
-  integer sent1    = 0, sent2  = 0;
-  integer got1     = 0, got2   = 0;
+  integer sent [1:2];
+  integer got  [1:2];
   integer ties     = 0, tie_g1 = 0, tie_g2 = 0;
   integer overlaps = 0;
   integer state    = SEED;
@@ -53,7 +55,7 @@ module micropipe_tb;
   task report;
     begin
       $display("tokens %0d %0d ties %0d to_g1 %0d to_g2 %0d overlaps %0d errors %0d",
-               got1, got2, ties, tie_g1, tie_g2, overlaps, errors);
+               got[1], got[2], ties, tie_g1, tie_g2, overlaps, errors);
       if (errors == 0 && overlaps == 0)
         $display("PASS");
       else
@@ -66,23 +68,26 @@ module micropipe_tb;
   // Consumer: each client's tokens must arrive once and in order
   // --------------------------------------------------------------------------
 
-  reg [2:0] expect1 = 0, expect2 = 0;
+  reg [2:0] expected [1:2];
+  integer   client;
 
   initial begin
     ain = 1'b0;
+    got[1] = 0;
+    got[2] = 0;
+    expected[1] = 0;
+    expected[2] = 0;
     forever begin
       @(posedge rout);
       #0.1;
-      if (q[3] === 1'b0 && q[2:0] === expect1) begin
-        got1 = got1 + 1;
-        expect1 = expect1 + 1;
-      end else if (q[3] === 1'b1 && q[2:0] === expect2) begin
-        got2 = got2 + 1;
-        expect2 = expect2 + 1;
+      client = q[3] === 1'b1 ? 2 : 1;
+      if (^q !== 1'bx && q[2:0] === expected[client]) begin
+        got[client] = got[client] + 1;
+        expected[client] = expected[client] + 1;
       end else begin
         errors = errors + 1;
         $display("FAIL %t: token %b out of order, %0d next from client 1 and %0d from client 2",
-                 $realtime, q, expect1, expect2);
+                 $realtime, q, expected[1], expected[2]);
       end
       #(0.5 + draw(40) * 0.1) ain = 1'b1;
       @(negedge rout);
@@ -94,27 +99,27 @@ module micropipe_tb;
   // Clients: four-phase, data set up before the request
   // --------------------------------------------------------------------------
 
-  task send1;
+  task automatic offer (input integer client);
     begin
-      wait (ack1 === 1'b0);
-      d1 = {1'b0, sent1[2:0]};
-      #0.2 req1 = 1'b1;
-      wait (ack1 === 1'b1);
-      sent1 = sent1 + 1;
-      #0.3 req1 = 1'b0;
-      wait (ack1 === 1'b0);
+      wait (ack[client] === 1'b0);
+      data[client] = {client == 2, sent[client][2:0]};
     end
   endtask
 
-  task send2;
+  task automatic finish (input integer client);
     begin
-      wait (ack2 === 1'b0);
-      d2 = {1'b1, sent2[2:0]};
-      #0.2 req2 = 1'b1;
-      wait (ack2 === 1'b1);
-      sent2 = sent2 + 1;
-      #0.3 req2 = 1'b0;
-      wait (ack2 === 1'b0);
+      wait (ack[client] === 1'b1);
+      sent[client] = sent[client] + 1;
+      #0.3 req[client] = 1'b0;
+      wait (ack[client] === 1'b0);
+    end
+  endtask
+
+  task automatic send (input integer client);
+    begin
+      offer(client);
+      #0.2 req[client] = 1'b1;
+      finish(client);
     end
   endtask
 
@@ -122,10 +127,8 @@ module micropipe_tb;
   // deep, so r1 and r2 change in the same time step.
   task send_tie;
     begin
-      wait (ack1 === 1'b0 && ack2 === 1'b0);
-      d1 = {1'b0, sent1[2:0]};
-      d2 = {1'b1, sent2[2:0]};
-      #0.2 {req1, req2} = 2'b11;
+      fork offer(1); offer(2); join
+      #0.2 req = 2'b11;
       ties = ties + 1;
       wait (g1 === 1'b1 || g2 === 1'b1);
       #0.1;
@@ -133,55 +136,42 @@ module micropipe_tb;
         tie_g1 = tie_g1 + 1;
       else if (g2 === 1'b1 && g1 === 1'b0)
         tie_g2 = tie_g2 + 1;
-      fork
-        begin
-          wait (ack1 === 1'b1);
-          sent1 = sent1 + 1;
-          #0.3 req1 = 1'b0;
-          wait (ack1 === 1'b0);
-        end
-        begin
-          wait (ack2 === 1'b1);
-          sent2 = sent2 + 1;
-          #0.3 req2 = 1'b0;
-          wait (ack2 === 1'b0);
-        end
-      join
+      fork finish(1); finish(2); join
     end
   endtask
 
-  integer round;
+  integer round, each;
 
   initial begin
     rn = 1'b0;
-    {req1, req2} = 2'b00;
-    d1 = 4'b0000;
-    d2 = 4'b1000;
+    req = 2'b00;
+    data[1] = 4'b0000;
+    data[2] = 4'b1000;
+    sent[1] = 0;
+    sent[2] = 0;
     #20 rn = 1'b1;
     #5;
 
     for (round = 0; round < ROUNDS; round = round + 1) begin
       case (round % 5)
         0: send_tie;
-        1: fork send1; #0.001 send2; join
-        2: fork #0.001 send1; send2; join
-        3: fork send1; send2; join
-        4: fork send1; #(1 + draw(30) * 0.1) send2; join
+        1: fork send(1); #0.001 send(2); join
+        2: fork #0.001 send(1); send(2); join
+        3: fork send(1); send(2); join
+        4: fork send(1); #(1 + draw(30) * 0.1) send(2); join
       endcase
       #(draw(30) * 0.1);
     end
 
-    wait (got1 + got2 + errors >= sent1 + sent2);
+    wait (got[1] + got[2] + errors >= sent[1] + sent[2]);
     #10;
 
-    if (sent1 != ROUNDS || got1 != ROUNDS) begin
-      errors = errors + 1;
-      $display("FAIL client 1: %0d sent and %0d received of %0d", sent1, got1, ROUNDS);
-    end
-    if (sent2 != ROUNDS || got2 != ROUNDS) begin
-      errors = errors + 1;
-      $display("FAIL client 2: %0d sent and %0d received of %0d", sent2, got2, ROUNDS);
-    end
+    for (each = 1; each <= 2; each = each + 1)
+      if (sent[each] != ROUNDS || got[each] != ROUNDS) begin
+        errors = errors + 1;
+        $display("FAIL client %0d: %0d sent and %0d received of %0d",
+                 each, sent[each], got[each], ROUNDS);
+      end
     if (ties == 0 || tie_g1 + tie_g2 != ties) begin
       errors = errors + 1;
       $display("FAIL ties: %0d forced, %0d to g1 alone and %0d to g2 alone",
@@ -195,7 +185,7 @@ module micropipe_tb;
     #(ROUNDS * 200);
     errors = errors + 1;
     $display("FAIL hung at %t: %0d and %0d tokens sent, %0d and %0d received",
-             $realtime, sent1, sent2, got1, got2);
+             $realtime, sent[1], sent[2], got[1], got[2]);
     report;
   end
 

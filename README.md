@@ -443,9 +443,10 @@ built yet have a row each in signoff/pending.
 
 tests/block.test runs the testbench tests/micropipe_tb.v under Icarus on
 build/block/routed.v, with block/sim.tcl. The kit's own Verilog models
-have zero delays and Icarus 13 does not parse their specify blocks, so the
-kit cells are modelled from the functions of the kit's typical Liberty,
-through Yosys, and the Brenk cells from verilog/. Every cell's outputs are
+have zero delays, and Icarus 13 refuses the specify blocks of several of
+them (sg13g2_a22oi_1 and sg13g2_mux2_1 among them), so the kit cells are
+modelled from the functions of the kit's typical Liberty, through Yosys,
+and the Brenk cells from verilog/. Every cell's outputs are
 delayed by one unit of 10 ps, so events keep the order of the paths, and a
 request cannot pass its data within one time step. A unit delay cannot show
 a request overtaking its data through real delays, so the run with delays
