@@ -6,6 +6,7 @@ package require Tcl 8.6
 
 namespace eval ::blocksim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root tcl brenk files.tcl]
 
     # Every cell output follows its inputs after this many ns. The kit's
     # own Verilog has zero delays, and Icarus refuses the specify blocks of
@@ -25,13 +26,6 @@ proc ::blocksim::read_file {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc ::blocksim::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
 }
 
 # ----------------------------------------------------------------------------
@@ -131,7 +125,7 @@ proc ::blocksim::delayed {paths out unit} {
             lappend lines {*}$assigns "endmodule" ""
         }
     }
-    write_file $out [join $lines "\n"]
+    ::brenk::files::write $out [join $lines "\n"]
 }
 
 # ----------------------------------------------------------------------------
@@ -177,7 +171,7 @@ proc ::blocksim::run {netlist dir args} {
         fail "iverilog failed: $message"
     }
     set status [catch {exec vvp -n $program 2>@1} output]
-    write_file [file join $dir sim.out] $output
+    ::brenk::files::write [file join $dir sim.out] $output
     return [summary $output $status]
 }
 
