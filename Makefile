@@ -17,7 +17,7 @@ CHAR     := $(wildcard char/*.tcl)
 CELLS     = $(strip $(shell tclsh tcl/release_cells.tcl $(RELEASE)) \
               $(if $(filter 0,$(.SHELLSTATUS)),,$(error cannot read the cell list from $(RELEASE))))
 
-.PHONY: all cells extract char views block update probe pinaccess pinaccess-times pending unit signoff test clean
+.PHONY: all cells extract char char-bench views block update probe pinaccess pinaccess-times pending unit signoff test clean
 
 all: views
 
@@ -39,12 +39,15 @@ build/extract.stamp: build/cells.stamp
 	signoff extract $(CONFIG) $(CELLS)
 	touch $@
 
+# Pin capacitance cell by cell, then every delay arc of every cell, at
+# most THREADS ngspice processes at a time
 build/char.stamp: build/extract.stamp $(CHAR)
 	mkdir -p build/char
 	for cell in $(CELLS); do \
 	    tclsh char/pincap.tcl -cell $$cell -netlist build/extracted/$$cell.spice \
 	        -out build/char/$$cell.tcl || exit 1; \
 	done
+	tclsh char/char.tcl -cells '$(CELLS)' -jobs $(THREADS)
 	touch $@
 
 build/views.stamp: build/char.stamp
@@ -107,6 +110,15 @@ probe: build/extract.stamp
 	    -pin a -edge rise -output q -output_edge rise \
 	    -start "a 0 b 0" -side "b 1" \
 	    -corners "typ_1p20V_25C slow_1p08V_125C" -run $(PROBE_RUN)
+
+# ----------------------------------------------------------------------------
+# Characterisation benchmark, not a test: the stage's time on two cores,
+# projected to the release, and each cell's first arc at the stage's step
+# limit against a finer run
+# ----------------------------------------------------------------------------
+
+char-bench: build/extract.stamp
+	taskset -c 0,1 tclsh char/speed.tcl -cells '$(CELLS)' -jobs 2
 
 # ----------------------------------------------------------------------------
 # OpenROAD pin access of the committed LEF, on the platform's tracks and on

@@ -139,8 +139,10 @@ proc ::brenk::cells::celem_static::stick {recipe} {
 
 # q rises from each input once the others are high, and falls from each
 # main input once the other main inputs are low. A plus input may stand at
-# either level while q falls, so each such arc comes at both. A reset
-# moves q with every input high.
+# either level while q falls, so each such arc comes at both. Every arc
+# starts from inputs that set q (all low, or all high), and the side inputs
+# then move to their levels before the edge. A reset moves q with every
+# input high.
 proc ::brenk::cells::celem_static::arcs {recipe} {
     set function [dict get $recipe function]
     set inputs [dict get $function inputs]
@@ -153,7 +155,7 @@ proc ::brenk::cells::celem_static::arcs {recipe} {
         set start $idle
         set side $idle
         foreach input $inputs {
-            dict set start $input [expr {$input ne $pin}]
+            dict set start $input 0
             if {$input ne $pin} {
                 dict set side $input 1
             }
@@ -172,13 +174,10 @@ proc ::brenk::cells::celem_static::arcs {recipe} {
             set start $idle
             set side $idle
             foreach input $inputs {
-                if {$input eq $pin} {
-                    dict set start $input 1
-                } elseif {$input in $plus} {
-                    dict set start $input $level
+                dict set start $input 1
+                if {$input in $plus} {
                     dict set side $input $level
-                } else {
-                    dict set start $input 0
+                } elseif {$input ne $pin} {
                     dict set side $input 0
                 }
             }
@@ -196,6 +195,16 @@ proc ::brenk::cells::celem_static::arcs {recipe} {
             lappend arcs [dict create pin $reset edge $edge output q \
                               output_edge $edge start [dict merge $side [list $reset $from]] \
                               side $side]
+        }
+
+        # A release of the reset with every input high sets q, unless an
+        # input falls first: recovery and removal against each input
+        foreach input $inputs {
+            foreach constraint {recovery removal} {
+                lappend arcs [dict create constraint $constraint pin $reset edge rise \
+                                  related $input related_edge fall output q output_edge rise \
+                                  start [dict merge $side [list $reset 0]]]
+            }
         }
     }
     return $arcs

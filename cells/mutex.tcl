@@ -149,8 +149,9 @@ proc ::brenk::cells::mutex::stick {recipe} {
 
 # A grant rises from its own request while the other request is low, and
 # falls with it. A grant held against a waiting request falls when its
-# request falls, and the waiting grant rises from that same edge. In a
-# start dict the requests rose in the order given.
+# request falls, and the waiting grant rises from that same edge. Every arc
+# starts with the other request low, so that the grants are set; a waiting
+# request rises as a side move before the edge.
 proc ::brenk::cells::mutex::arcs {recipe} {
     set arcs {}
     foreach pin {r1 r2} other {r2 r1} output {g1 g2} waiting {g2 g1} {
@@ -160,10 +161,10 @@ proc ::brenk::cells::mutex::arcs {recipe} {
                               side [list $other 0]]
         }
         lappend arcs [dict create pin $pin edge fall output $output \
-                          output_edge fall start [list $pin 1 $other 1] \
+                          output_edge fall start [list $pin 1 $other 0] \
                           side [list $other 1]]
         lappend arcs [dict create pin $pin edge fall output $waiting \
-                          output_edge rise start [list $pin 1 $other 1] \
+                          output_edge rise start [list $pin 1 $other 0] \
                           side [list $other 1]]
     }
     return $arcs

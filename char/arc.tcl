@@ -14,21 +14,28 @@ if {[info commands ::brenk::files::write] eq ""} {
 namespace eval ::brenk::char {
     variable kit ihp-sg13g2
 
-    # Stimulus timing, s
+    # Stimulus timing, s. Side inputs move one after another, sideGap
+    # apart and in the order their arc gives, from sideStart. The related
+    # edge comes at edgeStart, or sideGap later for each further side move.
     variable sideStart   0.1e-9
+    variable sideGap     0.5e-9
     variable edgeStart   1.0e-9
     variable settleBase  2.0e-9
     variable settlePerF  2.0e4
 
-    # The step limit, not the truncation error control, sets the accuracy.
-    # 1000 steps per transient keep every delay of brk_c2_x1 within 1 ps of
-    # a run with 5000, at both corners.
-    variable steps 1000
+    # A step limit of the transient's length over 400, with ngspice's
+    # truncation error control tightened below, keeps every delay and slew
+    # of the first arc of each built cell within 0.70 of 1 % or 1 ps of a
+    # run at 5000 steps, at both corners (make char-bench). The fixed step
+    # alone needs more than 600 steps for the fast grant edge of
+    # brk_mutex2_x1 under the slowest input ramp.
+    variable steps 400
+    variable tolerances {trtol=0.1 reltol=1e-4}
 
     # ngspice stops a transient after this many time points, and the log
-    # reader then fails the run. At 1000 steps a transient of brk_c2_x1
-    # takes 1019 to 1025 points at either corner.
-    variable pointLimit 2000
+    # reader then fails the run. At 400 steps a transient takes 415 to 503
+    # points.
+    variable pointLimit 800
 
     # Before the edge the output may stray from its start level by this
     # fraction of VDD, which allows for the side input's own switching. At
@@ -148,14 +155,46 @@ proc ::brenk::char::deck_head {title corner netlistPath} {
                 ""]
 }
 
+# The cell's nets in port order, with VSS as node 0. Every name in NAMES
+# must be a port.
+proc ::brenk::char::dut_nets {cell ports names} {
+    set nets {}
+    set supplies {}
+    foreach port $ports {
+        set key [string tolower $port]
+        if {$key eq "vdd"} {
+            lappend nets vdd
+            lappend supplies vdd
+        } elseif {$key eq "vss"} {
+            lappend nets 0
+            lappend supplies vss
+        } else {
+            lappend nets $key
+        }
+    }
+    if {[lsort $supplies] ne {vdd vss}} {
+        error "$cell needs one VDD and one VSS port, has: $ports"
+    }
+    foreach name $names {
+        if {[string tolower $name] ni $nets} {
+            error "$cell has no port $name"
+        }
+    }
+    return $nets
+}
+
 # arc holds cell, pin, edge, output, output_edge, start and side, where start
-# gives every input's level at time 0 and side the levels it then moves to.
+# gives every input's level at time 0 and side the levels it then moves to,
+# one input after another in the side dict's order. The output must hold its
+# level from sideGap after the last side move until the related edge.
 proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     variable sideStart
+    variable sideGap
     variable edgeStart
     variable settleBase
     variable settlePerF
     variable steps
+    variable tolerances
     variable pointLimit
     variable delayLevel
     variable slewLow
@@ -188,38 +227,28 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
         }
     }
 
-    # DUT nets by port
-    set nets {}
-    set supplies {}
-    foreach port $ports {
-        set key [string tolower $port]
-        if {$key eq "vdd"} {
-            lappend nets vdd
-            lappend supplies vdd
-        } elseif {$key eq "vss"} {
-            lappend nets 0
-            lappend supplies vss
-        } else {
-            lappend nets $key
+    set nets [dut_nets $cell $ports [list $output {*}[dict keys $start]]]
+
+    # Side inputs that move, in the order the arc gives them
+    set moves {}
+    dict for {name level} $side {
+        if {$level != [dict get $start $name]} {
+            lappend moves $name
         }
     }
-    if {[lsort $supplies] ne {vdd vss}} {
-        error "$cell needs one VDD and one VSS port, has: $ports"
-    }
-    foreach name [list $output {*}[dict keys $start]] {
-        if {[string tolower $name] ni $nets} {
-            error "$cell has no port $name"
-        }
-    }
+    set count [llength $moves]
+    set edgeTime [expr {$edgeStart + max(0, $count - 1) * $sideGap}]
+    set holdFrom [expr {$count ? $sideStart + $count * $sideGap : 0}]
 
     set half  [spice_number [expr {$delayLevel * $vdd}]]
     set low   [spice_number [expr {$slewLow * $vdd}]]
     set high  [spice_number [expr {$slewHigh * $vdd}]]
-    set begin [spice_number $edgeStart]
+    set begin [spice_number $edgeTime]
     set fast  [spice_number [expr {[lindex $slews 0] * 1e-9 / ($slewHigh - $slewLow)}]]
 
     set lines [deck_head "$cell $pin $edge to $output $output_edge, $cornerName" \
                    $corner $netlistPath]
+    lappend lines ".options $tolerances" ""
 
     lappend lines "* supply and load"
     lappend lines "Vvdd vdd 0 $vdd"
@@ -231,12 +260,13 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     dict for {name level} $start {
         set node [string tolower $name]
         set from [expr {$level ? $vdd : 0}]
+        set to   [expr {$level ? 0 : $vdd}]
+        set move [lsearch -exact $moves $name]
         if {$name eq $pin} {
-            set to [expr {$level ? 0 : $vdd}]
             lappend lines "V$node $node 0 pulse($from $to $begin $fast $fast 1 2)"
-        } elseif {[dict exists $side $name] && [dict get $side $name] != $level} {
-            set to [expr {$level ? 0 : $vdd}]
-            lappend lines "V$node $node 0 pulse($from $to [spice_number $sideStart] $fast $fast 1 2)"
+        } elseif {$move >= 0} {
+            set at [spice_number [expr {$sideStart + $move * $sideGap}]]
+            lappend lines "V$node $node 0 pulse($from $to $at $fast $fast 1 2)"
         } else {
             lappend lines "V$node $node 0 $from"
         }
@@ -269,7 +299,7 @@ proc ::brenk::char::deck {arc cornerName ports netlistPath} {
     lappend lines "    tran \$&tmax \$&tstop 0 \$&tmax"
     lappend lines "    meas tran delay trig v($related) val=$half $edge=1 targ v($out) val=$half $output_edge=1"
     lappend lines "    meas tran transition trig v($out) val=$first $output_edge=1 targ v($out) val=$second $output_edge=1"
-    lappend lines "    meas tran hold $extreme v($out) from=0 to=$begin"
+    lappend lines "    meas tran hold $extreme v($out) from=[spice_number $holdFrom] to=$begin"
     lappend lines "    let final = v($out)\[length(v($out)) - 1\]"
     lappend lines "    echo \"brk_point \$&i \$&j \$&delay \$&transition \$&hold \$&final\""
     lappend lines "    destroy all"
@@ -463,46 +493,32 @@ proc ::brenk::char::program {name} {
     return ""
 }
 
-# Runs every deck as its own ngspice process, all at once, and waits for
-# each. Jobs are {name deckPath ...}; the log lands beside each deck.
-# Returns per name either {ok log seconds} or {error message}. Nothing is
-# timed out, because every deck bounds its own work by counts: the grid,
-# ngspice's iteration limits and the point limit of each transient.
-proc ::brenk::char::run_decks {jobs} {
-    variable kit
+# Runs every deck as its own ngspice process, at most LIMIT at a time (all
+# at once when LIMIT is 0), and waits for each. Jobs are {name deckPath
+# ...}; the log lands beside each deck. Returns per name either {ok log
+# seconds} or {error message}. Nothing is timed out, because every deck
+# bounds its own work by counts: the grid, ngspice's iteration limits and
+# the point limit of each transient.
+proc ::brenk::char::run_decks {jobs {limit 0}} {
     variable state
+    variable queue
+    variable ngspiceProgram
 
-    set ngspice [program ngspice]
-    array unset state
-    set here [pwd]
-    foreach {name deckPath} $jobs {
-        set state($name,deck) $deckPath
-        if {$ngspice eq ""} {
-            set state($name,result) [list error "ngspice did not start: ngspice is not on PATH"]
-            continue
-        }
-
-        # ngspice reads .spiceinit from its working folder. PDK and the
-        # thread count are set for the child alone, through env, so that
-        # the caller's own environment is left as it was.
-        cd [file dirname $deckPath]
-        set code [catch {
-            open |[list env PDK=$kit OMP_NUM_THREADS=1 $ngspice -b [file tail $deckPath] 2>@1] r
-        } channel]
-        cd $here
-        if {$code} {
-            set state($name,result) [list error "ngspice did not start: $channel"]
-            continue
-        }
-        fconfigure $channel -blocking 0
-        set state($name,channel) $channel
-        set state($name,log)     ""
-        set state($name,started) [clock milliseconds]
-        fileevent $channel readable [list ::brenk::char::finish $name]
+    if {![string is digit -strict $limit]} {
+        error "the process limit \"$limit\" is not a count"
     }
-
-    while {[llength [array names state *,channel]]} {
-        vwait ::brenk::char::state
+    set ngspiceProgram [program ngspice]
+    array unset state
+    set queue $jobs
+    while {[llength $queue] || [llength [array names state *,channel]]} {
+        while {[llength $queue] && ($limit == 0
+                || [llength [array names state *,channel]] < $limit)} {
+            set queue [lassign $queue name deckPath]
+            start $name $deckPath
+        }
+        if {[llength [array names state *,channel]]} {
+            vwait ::brenk::char::state
+        }
     }
 
     set results {}
@@ -515,6 +531,37 @@ proc ::brenk::char::run_decks {jobs} {
         }
     }
     return $results
+}
+
+proc ::brenk::char::start {name deckPath} {
+    variable kit
+    variable state
+    variable ngspiceProgram
+
+    set state($name,deck) $deckPath
+    if {$ngspiceProgram eq ""} {
+        set state($name,result) [list error "ngspice did not start: ngspice is not on PATH"]
+        return
+    }
+
+    # ngspice reads .spiceinit from its working folder. PDK and the thread
+    # count are set for the child alone, through env, so that the caller's
+    # own environment is left as it was.
+    set here [pwd]
+    cd [file dirname $deckPath]
+    set code [catch {
+        open |[list env PDK=$kit OMP_NUM_THREADS=1 $ngspiceProgram -b [file tail $deckPath] 2>@1] r
+    } channel]
+    cd $here
+    if {$code} {
+        set state($name,result) [list error "ngspice did not start: $channel"]
+        return
+    }
+    fconfigure $channel -blocking 0
+    set state($name,channel) $channel
+    set state($name,log)     ""
+    set state($name,started) [clock milliseconds]
+    fileevent $channel readable [list ::brenk::char::finish $name]
 }
 
 proc ::brenk::char::finish {name} {

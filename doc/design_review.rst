@@ -51,8 +51,9 @@ Each entry carries one of the statuses below.
 Today brk_c2_x1 (the DPL C-element), brk_c2a_x1 and brk_c2r_x1 (the static
 C-elements) and brk_mutex2_x1 are built, together with the generator's
 refusals, three planted faults, the glitch, reset-current and mutex benches,
-and the micropipeline block, placed and routed with every built cell. The
-other cells and the remaining faults and benches are open.
+their delay, slew and constraint tables at both corners, and the
+micropipeline block, placed and routed with every built cell. The other
+cells and the remaining faults and benches are open.
 
 3. Findings
 ===========
@@ -111,8 +112,9 @@ failing case and the fix that the design now carries.
      - brk_c2r_x1 built with rn in series with the pull-down and in
        parallel with the pull-up of x, and ``signoff`` logic passes on it at
        both corners. The supply current with rn low against a = b = 1 is
-       the bench benches/reset_current.sp. Arcs wait for the characteriser,
-       rows ``brenk:arcs:brk_c2r_x1/*/run``. brk_c2s_x1 is not built, rows
+       the bench benches/reset_current.sp. ``signoff`` arcs passes on its
+       tables at both corners, among them the recovery and removal of rn
+       against a and b. brk_c2s_x1 is not built, rows
        ``brenk:lvs:brk_c2s_x1`` and the others of the cell.
    * - R4
      - The finding held that the study's vector pair moves q from input a
@@ -200,8 +202,9 @@ failing case and the fix that the design now carries.
      - One arc is timed in the first issue. Constraint searches run in a
        seeded stage of their own, .ci/run prints stage times and the budgets
        keep 9 minutes of margin.
-     - Stage times printed by .ci/run. The characteriser budget is set from
-       the timing probe of one brk_c2_x1 arc.
+     - Stage times printed by .ci/run, and ``make char-bench``, which times
+       the characterisation stage on 2 cores and projects it to the nine
+       cells of the release.
      - covered
    * - R11
      - The ORFS platform lays Metal2 at 0.42 um, so a 0.48 um site meets a

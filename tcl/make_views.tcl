@@ -21,7 +21,7 @@ set folder [file join $root build views]
 set cells $argv
 if {[catch {
     brenk::views {*}$cells -corners {typ slow} -dir $folder
-    foreach kind {cdl lef v} target {cdl lef verilog} {
+    foreach kind {cdl lef} target {cdl lef} {
         file mkdir [file join $folder $target]
         foreach cell $cells {
             copy [file join $root build cells $cell $cell.$kind] \

@@ -228,7 +228,7 @@ test char-4.8 {an unknown corner option fails} -body {
 # Point limit, a 2 by 2 grid of brk_c2_x1's schematic in ngspice
 # ----------------------------------------------------------------------------
 
-# A transient with its step limit at tstop/1000 needs at least 1001 points
+# A transient with its step limit at tstop/400 needs at least 401 points
 proc small_grid {limit} {
     set saved [list $brenk::table::slews $brenk::table::loads $brenk::char::pointLimit]
     set brenk::table::slews [lrange [brenk::table::slews] 0 1]
@@ -253,15 +253,15 @@ proc small_grid {limit} {
 test char-5.1 {the deck stops each transient at the point limit} -body {
     set deck [brenk::char::deck {cell c pin a edge rise output q output_edge rise
         start {a 0} side {}} typ_1p20V_25C {a q VDD VSS} /x/c.spice]
-    list [regexp -all -line {^stop after } $deck] [regexp -line {^stop after 2000$} $deck]
+    list [regexp -all -line {^stop after } $deck] [regexp -line {^stop after 800$} $deck]
 } -result {1 1}
 
 test char-5.2 {a transient within the point limit passes} -body {
-    small_grid 2000
+    small_grid 800
 } -result {ok 2}
 
 test char-5.3 {a transient just past the point limit fails} -body {
-    small_grid 1000
+    small_grid 400
 } -match glob -result {error {ngspice, line *: tran simulation interrupted (log in *)}}
 
 # ----------------------------------------------------------------------------

@@ -500,6 +500,233 @@ test liberty-5.11 {the output pins of both kinds of function} -body {
 } -result {{g1 g2} q}
 
 # ----------------------------------------------------------------------------
+# Timing and constraint groups
+# ----------------------------------------------------------------------------
+
+# A square table counting up from BASE, 0.1 a row and 0.01 a column
+proc ramp {size base} {
+    set table {}
+    for {set row 0} {$row < $size} {incr row} {
+        set values {}
+        for {set column 0} {$column < $size} {incr column} {
+            lappend values [format %.6g [expr {$base + 0.1 * $row + 0.01 * $column}]]
+        }
+        lappend table $values
+    }
+    return $table
+}
+
+proc arc {pin edge output outputEdge {base 0.2}} {
+    dict create pin $pin edge $edge output $output output_edge $outputEdge \
+        delay [ramp 7 $base] transition [ramp 7 0.05]
+}
+
+proc limit {constraint pin edge related relatedEdge {base 0.15}} {
+    dict create constraint $constraint pin $pin edge $edge related $related \
+        related_edge $relatedEdge values [ramp 4 $base]
+}
+
+proc timed {} {
+    dict replace [celem brk_c2r_x1 {a b} {} rn] \
+        timing [list [arc a rise q rise] [arc a fall q fall 0.3] [arc rn fall q fall 0.4]] \
+        constraints [list [limit recovery rn rise a fall] [limit removal rn rise a fall -0.1]]
+}
+
+proc timed_with {key index path value} {
+    set cell [timed]
+    set entries [dict get $cell $key]
+    set entry [lindex $entries $index]
+    dict set entry {*}$path $value
+    dict set cell $key [lreplace $entries $index $index $entry]
+    return $cell
+}
+
+proc refused_by {cell} {
+    catch {refusal $cell} message
+    return $message
+}
+
+# Related pins and table groups in the order written
+proc names {lines} {
+    set names {}
+    foreach line $lines {
+        if {[regexp {related_pin\s+: "(\w+)"|^\s+(\w+) \((?:TIMING|CONSTRAINT)} $line -> pin group]} {
+            lappend names $pin$group
+        }
+    }
+    return $names
+}
+
+# The sense and type of each group, by its related pin
+proc heads {output inputs timing} {
+    set heads {}
+    foreach line [brenk::liberty::timing_groups $output $inputs $timing] {
+        if {[regexp {^\s+(related_pin|timing_sense|timing_type)\s+: "?(\w+)"?;$} $line -> key value]} {
+            lappend heads $value
+        }
+    }
+    return $heads
+}
+
+test liberty-6.1 {sense and type follow the edges of the entries} -body {
+    lmap edges {
+        {rise rise fall fall} {rise fall fall rise} {rise rise rise fall}
+        {fall fall} {rise rise} {fall rise}
+    } {
+        heads q {a b} [lmap {edge outputEdge} $edges {arc a $edge q $outputEdge}]
+    }
+} -result {{a positive_unate combinational} {a negative_unate combinational} {a non_unate combinational} {a positive_unate combinational_fall} {a positive_unate combinational_rise} {a negative_unate combinational_rise}}
+
+test liberty-6.2 {entries in either order give the same groups} -body {
+    set timing [list [arc a rise q fall] [arc a fall q rise 0.3] [arc b fall q fall 0.4]]
+    expr {[brenk::liberty::timing_groups q {a b} $timing] eq
+          [brenk::liberty::timing_groups q {a b} [lreverse $timing]]}
+} -result 1
+
+test liberty-6.3 {groups follow the inputs and give rise tables before fall tables} -body {
+    set timing [list [arc b fall q fall] [arc a fall q fall 0.3] [arc a rise q rise 0.4]]
+    names [brenk::liberty::timing_groups q {a b} $timing]
+} -result {a cell_rise rise_transition cell_fall fall_transition b cell_fall fall_transition}
+
+test liberty-6.4 {an output takes only its own entries} -body {
+    set timing [list [arc r1 rise g1 rise] [arc r1 fall g2 rise] [arc r2 rise g2 rise]]
+    list [heads g1 {r1 r2} $timing] [heads g2 {r1 r2} $timing]
+} -result {{r1 positive_unate combinational_rise} {r1 negative_unate combinational_rise r2 positive_unate combinational_rise}}
+
+test liberty-6.5 {both input edges giving one output edge fail} -body {
+    refusal [dict replace [timed] timing [list [arc a rise q rise] [arc a fall q rise]]]
+} -returnCodes error -result {brenk: q from a: both input edges give a rise}
+
+# The bar stands for the backslash that continues each row
+test liberty-6.6 {a table group gives each row on its own line} -body {
+    join [brenk::liberty::table_group cell_rise TIMING {{1 2.5} {0.1234567 -3e-4}}] \n
+} -result [string map {| \\} {        cell_rise (TIMING) {
+          values ("1, 2.5", |
+                  "0.123457, -0.0003");
+        }}]
+
+test liberty-6.7 {constraint groups sit on the constrained pin and name the related edge} -body {
+    set constraints [list [limit recovery rn rise a fall] [limit removal sn fall b rise] \
+        [limit removal rn rise a fall -0.1]]
+    lmap pin {rn sn a} {
+        set lines [brenk::liberty::constraint_groups $pin $constraints]
+        list [names $lines] [regexp -all -inline {(?:recovery|removal)_\w+} [join $lines]]
+    }
+} -result {{{a rise_constraint a rise_constraint} {recovery_falling removal_falling}} {{b fall_constraint} removal_rising} {{} {}}}
+
+test liberty-6.8 {an output has a load limit only when it has timing of its own} -body {
+    set bare [dict remove [timed] timing constraints]
+    set table [dict replace [mutex] timing [list [arc r1 rise g1 rise]]]
+    list [regexp -all -inline {max_capacitance +: [\d.]+;} [refusal [timed]]] \
+        [regexp -all {max_capacitance} [refusal $bare]] \
+        [regexp -all {max_capacitance +: 0.3;} [refusal $table]]
+} -result {{{max_capacitance    : 0.3;}} 0 1}
+
+test liberty-6.9 {OpenSTA reads the timed cells and their arcs} -body {
+    set path [file join $scratch timed.lib]
+    set cells [list [timed] [dict replace [mutex] timing \
+        [list [arc r1 rise g1 rise] [arc r1 fall g2 rise 0.3] [arc r2 fall g2 fall 0.4]]]]
+    brenk::liberty::write $typical $cells $path
+    set script [file join $scratch arcs.tcl]
+    spill $script [join [list "read_liberty $path" \
+        "report_lib_cell brenk_typ_1p20V_25C/brk_c2r_x1" \
+        "report_lib_cell brenk_typ_1p20V_25C/brk_mutex2_x1"] \n]
+    set said [exec sta -no_init -no_splash -exit $script 2>@1]
+    list [regexp -all -line -nocase {^\[?(warning|error)} $said] \
+        [lmap arc [regexp -all -inline {\n \w+ -> \w+(?:\n  [^\n]+)+} $said] {
+            regsub -all {\s+} [string trim $arc] " "
+        }]
+} -result {0 {{a -> rn recovery v -> ^} {a -> rn removal v -> ^} {a -> q combinational ^ -> ^ v -> v} {rn -> q combinational v -> v} {r1 -> g1 combinational ^ -> ^} {r1 -> g2 combinational v -> ^} {r2 -> g2 combinational v -> v}}}
+
+# ----------------------------------------------------------------------------
+# Refused timing and constraint entries
+# ----------------------------------------------------------------------------
+
+test liberty-7.1 {timing entries naming no pin, an unknown edge or given twice are refused} -body {
+    list \
+        [refused_by [timed_with timing 0 pin z]] \
+        [refused_by [timed_with timing 0 pin q]] \
+        [refused_by [timed_with timing 0 output a]] \
+        [refused_by [timed_with timing 0 edge up]] \
+        [refused_by [timed_with timing 0 output_edge {}]] \
+        [refused_by [dict replace [timed] timing [list [arc a rise q rise] [arc a rise q rise 0.3]]]]
+} -result {{brenk: brk_c2r_x1: timing names z, which is no input} {brenk: brk_c2r_x1: timing names q, which is no input} {brenk: brk_c2r_x1: timing names a, which is no output} {brenk: brk_c2r_x1: timing edges are rise or fall, not "up rise"} {brenk: brk_c2r_x1: timing edges are rise or fall, not "rise "} {brenk: brk_c2r_x1: timing gives a rise to q rise twice}}
+
+test liberty-7.2 {timing tables a row or a column short or long are refused} -body {
+    set table [ramp 7 0.2]
+    list \
+        [refused_by [timed_with timing 0 delay [lrange $table 0 5]]] \
+        [refused_by [timed_with timing 0 delay [concat $table [lrange $table 0 0]]]] \
+        [refused_by [timed_with timing 0 transition [lreplace $table 3 3 [lrange [lindex $table 3] 0 5]]]] \
+        [refused_by [timed_with timing 0 transition [lreplace $table 3 3 [concat [lindex $table 3] 1]]]]
+} -result {{brenk: brk_c2r_x1: delay of a rise to q rise has 6 rows, not 7} {brenk: brk_c2r_x1: delay of a rise to q rise has 8 rows, not 7} {brenk: brk_c2r_x1: transition of a rise to q rise has a row of 6 values, not 7} {brenk: brk_c2r_x1: transition of a rise to q rise has a row of 8 values, not 7}}
+
+test liberty-7.3 {garbled timing is refused} -body {
+    list \
+        [refused_by [timed_with timing 0 delay [lreplace [ramp 7 0.2] 2 2 {1 2 3 x 5 6 7}]]] \
+        [refused_by [dict replace [timed] timing {a "b}]] \
+        [refused_by [dict replace [timed] timing {{pin a edge}}]] \
+        [lmap key {pin edge output output_edge delay transition} {
+            refused_by [dict replace [timed] timing [list [dict remove [arc a rise q rise] $key]]]
+        }]
+} -result {{brenk: brk_c2r_x1: delay of a to q "x" is not a number} {brenk: brk_c2r_x1: timing "a "b" is not a list} {brenk: brk_c2r_x1: a timing entry is not a dict} {{brenk: brk_c2r_x1: timing entry has no key pin} {brenk: brk_c2r_x1: timing entry has no key edge} {brenk: brk_c2r_x1: timing entry has no key output} {brenk: brk_c2r_x1: timing entry has no key output_edge} {brenk: brk_c2r_x1: timing entry has no key delay} {brenk: brk_c2r_x1: timing entry has no key transition}}}
+
+test liberty-7.4 {a transition must be above zero} -body {
+    lmap value {0 -0.001 1e-6} {
+        set cell [timed_with timing 2 transition [lreplace [ramp 7 0.05] 6 6 [list 1 1 1 1 1 1 $value]]]
+        if {[catch {refusal $cell} message]} {
+            set message
+        } else {
+            string cat taken
+        }
+    }
+} -result {{brenk: brk_c2r_x1: transition of rn fall to q fall holds 0, not above zero} {brenk: brk_c2r_x1: transition of rn fall to q fall holds -0.001, not above zero} taken}
+
+test liberty-7.5 {constraints of an unknown kind, pin or edge, or given twice are refused} -body {
+    list \
+        [refused_by [timed_with constraints 0 constraint setup]] \
+        [refused_by [timed_with constraints 0 pin q]] \
+        [refused_by [timed_with constraints 0 related z]] \
+        [refused_by [timed_with constraints 0 related_edge high]] \
+        [refused_by [timed_with constraints 1 constraint recovery]]
+} -result {{brenk: brk_c2r_x1: constraint "setup" is not recovery or removal} {brenk: brk_c2r_x1: recovery names q, which is no input} {brenk: brk_c2r_x1: recovery names z, which is no input} {brenk: brk_c2r_x1: constraint edges are rise or fall, not "rise high"} {brenk: brk_c2r_x1: recovery of rn rise against a fall is given twice}}
+
+test liberty-7.6 {constraint tables a row or a column short or long are refused} -body {
+    set table [ramp 4 0.15]
+    list \
+        [refused_by [timed_with constraints 0 values [lrange $table 0 2]]] \
+        [refused_by [timed_with constraints 0 values [concat $table [lrange $table 0 0]]]] \
+        [refused_by [timed_with constraints 1 values [lreplace $table 0 0 {1 2 3}]]] \
+        [refused_by [timed_with constraints 1 values [lreplace $table 0 0 {1 2 3 4 5}]]]
+} -result {{brenk: brk_c2r_x1: recovery of rn against a has 3 rows, not 4} {brenk: brk_c2r_x1: recovery of rn against a has 5 rows, not 4} {brenk: brk_c2r_x1: removal of rn against a has a row of 3 values, not 4} {brenk: brk_c2r_x1: removal of rn against a has a row of 5 values, not 4}}
+
+test liberty-7.7 {garbled constraints are refused} -body {
+    list \
+        [refused_by [timed_with constraints 0 values {{1 2 3 4} {1 2 3 4} {1 2 3 4} {1 2 nan 4}}]] \
+        [refused_by [dict replace [timed] constraints {{constraint recovery pin}}]] \
+        [lmap key {constraint pin edge related related_edge values} {
+            refused_by [dict replace [timed] constraints \
+                [list [dict remove [limit recovery rn rise a fall] $key]]]
+        }]
+} -result {{brenk: brk_c2r_x1: recovery of rn against a "nan" is not a number} {brenk: brk_c2r_x1: a constraint entry is not a dict} {{brenk: brk_c2r_x1: constraint entry has no key constraint} {brenk: brk_c2r_x1: constraint entry has no key pin} {brenk: brk_c2r_x1: constraint entry has no key edge} {brenk: brk_c2r_x1: constraint entry has no key related} {brenk: brk_c2r_x1: constraint entry has no key related_edge} {brenk: brk_c2r_x1: constraint entry has no key values}}}
+
+test liberty-7.8 {negative and zero limits are taken} -body {
+    set text [refusal [timed_with constraints 1 values {{-0.5 0 0 0} {0 0 0 0} {0 0 0 0} {0 0 0 -1e-3}}]]
+    regexp -all -inline {"-0.5, 0, 0, 0"|"0, 0, 0, -0.001"} $text
+} -result {{"-0.5, 0, 0, 0"} {"0, 0, 0, -0.001"}}
+
+# Liberty keeps recovery_rising and recovery_falling of one pin pair apart
+test liberty-7.9 {recovery against both edges of one related pin is taken} -body {
+    set cell [timed]
+    dict lappend cell constraints [limit recovery rn rise a rise]
+    regexp -all -inline {timing_type : recovery_\w+} [refusal $cell]
+} -result {{timing_type : recovery_falling} {timing_type : recovery_rising}}
+
+test liberty-7.10 {a pin constrained against itself is refused} -body {
+    refusal [timed_with constraints 0 related rn]
+} -returnCodes error -match glob -result {brenk: brk_c2r_x1: *rn*}
+
+# ----------------------------------------------------------------------------
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

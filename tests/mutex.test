@@ -146,7 +146,7 @@ test seitz-3.1 {each grant follows its request, and a waiting grant rises as the
         dict with arc {}
         list $pin $edge $output $output_edge $start $side
     }
-} -result {{r1 rise g1 rise {r1 0 r2 0} {r2 0}} {r1 fall g1 fall {r1 1 r2 0} {r2 0}} {r1 fall g1 fall {r1 1 r2 1} {r2 1}} {r1 fall g2 rise {r1 1 r2 1} {r2 1}} {r2 rise g2 rise {r2 0 r1 0} {r1 0}} {r2 fall g2 fall {r2 1 r1 0} {r1 0}} {r2 fall g2 fall {r2 1 r1 1} {r1 1}} {r2 fall g1 rise {r2 1 r1 1} {r1 1}}}
+} -result {{r1 rise g1 rise {r1 0 r2 0} {r2 0}} {r1 fall g1 fall {r1 1 r2 0} {r2 0}} {r1 fall g1 fall {r1 1 r2 0} {r2 1}} {r1 fall g2 rise {r1 1 r2 0} {r2 1}} {r2 rise g2 rise {r2 0 r1 0} {r1 0}} {r2 fall g2 fall {r2 1 r1 0} {r1 0}} {r2 fall g2 fall {r2 1 r1 0} {r1 1}} {r2 fall g1 rise {r2 1 r1 0} {r1 1}}}
 
 test seitz-3.2 {every arc starts at the level its edge leaves and its rule moves the output} -body {
     set wrong {}
@@ -156,11 +156,15 @@ test seitz-3.2 {every arc starts at the level its edge leaves and its rule moves
         if {[dict get $start $pin] != $before} {
             lappend wrong "$pin $edge starts at [dict get $start $pin]"
         }
-        # The grants before the edge: the first request in the start holds
-        set first [lindex $start 0]
-        set g1 [expr {$first eq "r1" && [dict get $start r1]}]
-        set g2 [expr {$first eq "r2" && [dict get $start r2]}]
-        set levels [dict replace $start $pin [expr {1 - $before}]]
+        # The grants from both requests low, through the start levels and
+        # each side move in turn, and then the edge
+        lassign [rule [dict get $start r1] [dict get $start r2] 0 0] g1 g2
+        set levels $start
+        dict for {name level} $side {
+            dict set levels $name $level
+            lassign [rule [dict get $levels r1] [dict get $levels r2] $g1 $g2] g1 g2
+        }
+        dict set levels $pin [expr {1 - $before}]
         set after [rule [dict get $levels r1] [dict get $levels r2] $g1 $g2]
         set index [expr {$output eq "g1" ? 0 : 1}]
         set was [expr {$output eq "g1" ? $g1 : $g2}]

@@ -75,17 +75,22 @@ test static-1.5 {a static cell without -plus or -reset is refused as not built} 
 # Arcs
 # ----------------------------------------------------------------------------
 
-test static-2.1 {the asymmetric cell falls from a at both levels of b} -body {
+test static-2.1 {the asymmetric cell falls from a at both levels of b, each arc from inputs that set q} -body {
     lmap arc [dict get [recipe -inputs {a b} -plus b] arcs] {
-        list [dict get $arc pin] [dict get $arc edge] [dict get $arc start]
+        list [dict get $arc pin] [dict get $arc edge] [dict get $arc start] [dict get $arc side]
     }
-} -result {{a rise {a 0 b 1}} {b rise {a 1 b 0}} {a fall {a 1 b 0}} {a fall {a 1 b 1}}}
+} -result {{a rise {a 0 b 0} {b 1}} {b rise {a 0 b 0} {a 1}} {a fall {a 1 b 1} {b 0}} {a fall {a 1 b 1} {b 1}}}
 
-test static-2.2 {the reset cell's arcs hold rn high, and rn moves q with a and b high} -body {
+test static-2.2 {the reset cell's arcs hold rn high, rn moves q with a and b high, and its release has recovery and removal against each input} -body {
     lmap arc [dict get [recipe -inputs {a b} -reset rn] arcs] {
-        list [dict get $arc pin] [dict get $arc edge] [dict get $arc side]
+        if {[dict exists $arc constraint]} {
+            list [dict get $arc constraint] [dict get $arc pin] [dict get $arc edge] \
+                [dict get $arc related] [dict get $arc related_edge] [dict get $arc start]
+        } else {
+            list [dict get $arc pin] [dict get $arc edge] [dict get $arc side]
+        }
     }
-} -result {{a rise {rn 1 b 1}} {b rise {rn 1 a 1}} {a fall {rn 1 b 0}} {b fall {rn 1 a 0}} {rn fall {a 1 b 1}} {rn rise {a 1 b 1}}}
+} -result {{a rise {rn 1 b 1}} {b rise {rn 1 a 1}} {a fall {rn 1 b 0}} {b fall {rn 1 a 0}} {rn fall {a 1 b 1}} {rn rise {a 1 b 1}} {recovery rn rise a fall {a 1 b 1 rn 0}} {removal rn rise a fall {a 1 b 1 rn 0}} {recovery rn rise b fall {a 1 b 1 rn 0}} {removal rn rise b fall {a 1 b 1 rn 0}}}
 
 test static-2.3 {every arc starts where its input stands opposite to its edge} -body {
     set faults {}

@@ -512,6 +512,117 @@ test verilog-7.7 {a table model names Verilog words as refused} -body {
 } -returnCodes error -result {brenk: brk_mutex2_x1: port or node name "wire" is a Verilog word}
 
 # ----------------------------------------------------------------------------
+# Path delays
+# ----------------------------------------------------------------------------
+
+# A square table counting up from BASE, 0.1 a row and 0.01 a column, so
+# that point 1 1 holds BASE + 0.11
+proc ramp {size base} {
+    set table {}
+    for {set row 0} {$row < $size} {incr row} {
+        set values {}
+        for {set column 0} {$column < $size} {incr column} {
+            lappend values [format %.6g [expr {$base + 0.1 * $row + 0.01 * $column}]]
+        }
+        lappend table $values
+    }
+    return $table
+}
+
+proc arc {pin edge output outputEdge base} {
+    dict create pin $pin edge $edge output $output output_edge $outputEdge \
+        delay [ramp 7 $base] transition [ramp 7 0.05]
+}
+
+proc limit {constraint pin edge related relatedEdge base} {
+    dict create constraint $constraint pin $pin edge $edge related $related \
+        related_edge $relatedEdge values [ramp 4 $base]
+}
+
+set pathTiming [list [arc a rise q rise 0.2] [arc a fall q fall 0.3] [arc rn fall q fall 0.4]]
+set pathLimits [list [limit recovery rn rise a fall 0.15] [limit removal rn rise a fall -0.1]]
+
+proc specify_lines {args} {
+    split [brenk::verilog::specify {*}$args] \n
+}
+
+test verilog-8.1 {a path with both output edges gives both delays, in either entry order} -body {
+    set timing [list [arc a rise q fall 0.2] [arc a fall q rise 0.3]]
+    list [lindex [specify_lines $timing typ_1p20V_25C] 3] \
+        [lindex [specify_lines [lreverse $timing] typ_1p20V_25C] 3]
+} -result {{    (a => q) = (0.41, 0.31);} {    (a => q) = (0.41, 0.31);}}
+
+test verilog-8.2 {a path with one output edge is edge sensitive} -body {
+    lmap {edge outputEdge} {fall fall rise rise fall rise rise fall} {
+        lindex [specify_lines [list [arc rn $edge q $outputEdge 0.4]] typ_1p20V_25C] 3
+    }
+} -result {{    (negedge rn => (q : 1'b0)) = 0.51;} {    (posedge rn => (q : 1'b1)) = 0.51;} {    (negedge rn => (q : 1'b1)) = 0.51;} {    (posedge rn => (q : 1'b0)) = 0.51;}}
+
+test verilog-8.3 {the block names its corner and grid point and holds recovery with removal} -body {
+    specify_lines $pathTiming typ_1p20V_25C $pathLimits
+} -result {{  // Delays in ns from the typ_1p20V_25C Liberty tables at an input slew of} {  // 0.0966 ns and a load of 0.0234 pF} {  specify} {    (a => q) = (0.31, 0.41);} {    (negedge rn => (q : 1'b0)) = 0.51;} {    // Recovery and removal at 0.0186 ns edges on both pins} {    $recrem (posedge rn, negedge a, 0.15, -0.1);} {  endspecify}}
+
+test verilog-8.4 {the last grid point is taken and one just past it fails} -body {
+    set last [lrange [specify_lines $pathTiming slow_1p08V_125C {} 6 6] 0 3]
+    lappend last {*}[lmap point {{7 6} {6 7} {-1 1}} {
+        catch {brenk::verilog::specify $pathTiming typ_1p20V_25C {} {*}$point} message
+        set message
+    }]
+} -result {{  // Delays in ns from the slow_1p08V_125C Liberty tables at an input slew of} {  // 2.5074 ns and a load of 0.3 pF} {  specify} {    (a => q) = (0.86, 0.96);} {brenk: specify point 7 6 lies outside the grid} {brenk: specify point 6 7 lies outside the grid} {brenk: specify point -1 1 lies outside the grid}}
+
+test verilog-8.5 {a recovery without its removal or a removal without its recovery fails} -body {
+    lmap index {0 1} {
+        catch {brenk::verilog::specify $pathTiming typ_1p20V_25C [lrange $pathLimits $index $index]} message
+        set message
+    }
+} -result {{brenk: rn against a has no removal} {brenk: rn against a has no recovery}}
+
+test verilog-8.6 {pairs against other edges or pins get their own checks} -body {
+    set limits [concat $pathLimits [list [limit recovery rn rise b fall 0.2] \
+        [limit removal rn rise b fall 0.1]]]
+    lsearch -all -inline [specify_lines $pathTiming typ_1p20V_25C $limits] {*$recrem*}
+} -result {{    $recrem (posedge rn, negedge a, 0.15, -0.1);} {    $recrem (posedge rn, negedge b, 0.2, 0.1);}}
+
+test verilog-8.7 {no timing gives no block} -body {
+    brenk::verilog::specify {} typ_1p20V_25C $pathLimits
+} -result {}
+
+test verilog-8.8 {two entries for one output edge of a path fail} -body {
+    brenk::verilog::specify [list [arc a rise q rise 0.2] [arc a fall q rise 0.5]] typ_1p20V_25C
+} -returnCodes error -match glob -result {brenk: *a*q*}
+
+# Icarus applies the path delays only with -gspecify. Each line gives q's
+# new level and the time it took after the input change at a multiple of 10
+test verilog-8.9 {Icarus delays each output change by its path} -body {
+    set folder [file join $scratch specify]
+    file mkdir $folder
+    set cell [celem brk_c2r_x1 {a b} {} rn]
+    set model [brenk::verilog::write $cell [file join $folder brk_c2r_x1.v] \
+        [brenk::verilog::specify $pathTiming typ_1p20V_25C $pathLimits]]
+    set testbench [save [file join $folder specify_tb.v] [join {
+        "`timescale 1ns/1ps"
+        "module specify_tb;"
+        "  reg a = 0, b = 0, rn = 1;"
+        "  wire q;"
+        "  brk_c2r_x1 dut (.a(a), .b(b), .rn(rn), .q(q));"
+        "  always @(q) $display(\"q %b %.3f\", q, $realtime - 10 * $rtoi($realtime / 10));"
+        "  initial begin"
+        "    #10 b = 1;"
+        "    #10 a = 1;"
+        "    #10 b = 0;"
+        "    #10 a = 0;"
+        "    #10 a = 1; b = 1;"
+        "    #10 rn = 0;"
+        "    #10 $finish;"
+        "  end"
+        "endmodule"
+    } \n]]
+    set program [file join $folder specify.vvp]
+    exec iverilog -g2012 -gspecify -o $program $testbench $model 2>@1
+    lines_of [exec vvp -n $program 2>@1] {^q }
+} -result {{q 1 0.310} {q 0 0.410} {q 1 0.310} {q 0 0.510}}
+
+# ----------------------------------------------------------------------------
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

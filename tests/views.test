@@ -67,8 +67,27 @@ proc project {built measured} {
     foreach cell $measured {
         put [file join $top build char $cell.tcl] \
             "pincap_typ_1p20V_25C {a 0.0021 b 0.0019}\npincap_slow_1p08V_125C {a 0.0022 b 0.0020}\n"
+        put [file join $top build char $cell.arcs.tcl] [arcs_file]
     }
     return $top
+}
+
+# Tables of a and b to q at both corners, every point 0.1 ns, with a
+# typical corner or without it
+proc arcs_file {{corners {typ_1p20V_25C slow_1p08V_125C}}} {
+    set table [lrepeat 7 [lrepeat 7 0.1]]
+    set entries {}
+    foreach pin {a b} {
+        foreach edge {rise fall} {
+            lappend entries [dict create pin $pin edge $edge output q output_edge $edge \
+                                 sides 1 delay $table transition $table]
+        }
+    }
+    set lines {}
+    foreach corner $corners {
+        lappend lines [list timing_$corner $entries] [list constraints_$corner {}]
+    }
+    return "[join $lines \n]\n"
 }
 
 # The answer of brenk::views in a scratch project, and whether the project
@@ -142,7 +161,27 @@ test views-1.9 {a built and characterised cell writes its library} -setup {
     lassign [views_in $top brk_c2_x1 -corners typ -dir [file join $top out]] \
         code message
     list $code $message [dict keys [tree [file join $top out]]]
-} -result {0 brk_c2_x1 {lib/ lib/brenk_typ_1p20V_25C.lib}}
+} -result {0 brk_c2_x1 {lib/ verilog/ lib/brenk_typ_1p20V_25C.lib verilog/brk_c2_x1.v}}
+
+test views-1.21 {the model's path delays come from the typical tables} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+} -body {
+    views_in $top brk_c2_x1 -corners slow -dir [file join $top out]
+    set handle [open [file join $top out verilog brk_c2_x1.v]]
+    set text [read $handle]
+    close $handle
+    regexp -all -inline -line {^\s+\(.*\) = .*;$} $text
+} -result {{    (a => q) = (0.1, 0.1);} {    (b => q) = (0.1, 0.1);}}
+
+test views-1.22 {a cell without arc tables, or without the typical ones, leaves no folder} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+} -body {
+    file delete [file join $top build char brk_c2_x1.arcs.tcl]
+    set missing [views_in $top brk_c2_x1 -corners typ -dir [file join $top out]]
+    put [file join $top build char brk_c2_x1.arcs.tcl] [arcs_file slow_1p08V_125C]
+    set slowOnly [views_in $top brk_c2_x1 -corners slow -dir [file join $top out]]
+    list $missing $slowOnly
+} -result [list [list 1 "brenk: brenk::views: cell brk_c2_x1 must be characterised first (no file [file normalize $scratch]/project/build/char/brk_c2_x1.arcs.tcl)" 1] {1 {brenk: brenk::views: brk_c2_x1 has no timing_typ_1p20V_25C} 1}]
 
 test views-1.10 {a garbled recipe file is refused with the command name} -setup {
     set top [project brk_c2_x1 brk_c2_x1]
@@ -155,6 +194,7 @@ test views-1.10 {a garbled recipe file is refused with the command name} -setup 
 test views-1.11 {characterisation data without the corner is refused} -setup {
     set top [project brk_c2_x1 {}]
     put [file join $top build char brk_c2_x1.tcl] "pincap_typ_1p20V_25C {a 0.0021 b 0.0019}\n"
+    put [file join $top build char brk_c2_x1.arcs.tcl] [arcs_file]
 } -body {
     list [views_in $top brk_c2_x1 -corners typ -dir [file join $top out]] \
         [views_in $top brk_c2_x1 -corners {typ slow} -dir [file join $top out]]
@@ -194,6 +234,7 @@ test views-1.19 {a recipe without an area is refused and leaves no folder} -setu
 test views-1.20 {characterisation data that the Liberty writer refuses leaves no folder} -setup {
     set top [project brk_c2_x1 {}]
     put [file join $top build char brk_c2_x1.tcl] "pincap_typ_1p20V_25C {a 0.0021}\n"
+    put [file join $top build char brk_c2_x1.arcs.tcl] [arcs_file]
 } -body {
     views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
 } -result {1 {brenk: brenk::views: brk_c2_x1: pincap has no value for input b} 1}

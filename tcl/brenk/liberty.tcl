@@ -280,7 +280,117 @@ proc ::brenk::liberty::check_cell {cell} {
             fail "$name: pincap names $pin, which is no input"
         }
     }
+    if {[dict exists $cell timing]} {
+        check_timing $name [dict get $cell timing] $pins [output_pins $function]
+    }
+    if {[dict exists $cell constraints]} {
+        check_constraints $name [dict get $cell constraints] $pins
+    }
     return $function
+}
+
+# Each constraint entry: recovery or removal of an input's edge against
+# another input's edge, over the 4 by 4 constraint grid in ns
+proc ::brenk::liberty::check_constraints {name constraints inputs} {
+    set size [llength [::brenk::table::constraint]]
+    require_list $constraints "$name: constraints"
+    set seen {}
+    foreach entry $constraints {
+        require_dict $entry "$name: a constraint entry"
+        require_keys $entry {constraint pin edge related related_edge values} \
+            "$name: constraint entry"
+        dict with entry {}
+        if {$constraint ni {recovery removal}} {
+            fail "$name: constraint \"$constraint\" is not recovery or removal"
+        }
+        foreach input [list $pin $related] {
+            if {$input ni $inputs} {
+                fail "$name: $constraint names $input, which is no input"
+            }
+        }
+        if {$pin eq $related} {
+            fail "$name: $constraint of $pin is against $pin itself"
+        }
+        if {$edge ni {rise fall} || $related_edge ni {rise fall}} {
+            fail "$name: constraint edges are rise or fall, not \"$edge $related_edge\""
+        }
+        set key [list $constraint $pin $edge $related $related_edge]
+        if {$key in $seen} {
+            fail "$name: $constraint of $pin $edge against $related $related_edge\
+                is given twice"
+        }
+        lappend seen $key
+        require_list $values "$name: $constraint values"
+        if {[llength $values] != $size} {
+            fail "$name: $constraint of $pin against $related has [llength $values]\
+                rows, not $size"
+        }
+        foreach row $values {
+            require_list $row "$name: $constraint row"
+            if {[llength $row] != $size} {
+                fail "$name: $constraint of $pin against $related has a row of\
+                    [llength $row] values, not $size"
+            }
+            foreach value $row {
+                require_number $value "$name: $constraint of $pin against $related"
+            }
+        }
+    }
+}
+
+# Each table entry: a related input, an output and their edges, with delay
+# and transition tables over the whole grid in ns. An entry may stand once.
+proc ::brenk::liberty::check_timing {name timing inputs outputs} {
+    set rows [llength [::brenk::table::slews]]
+    set columns [llength [::brenk::table::loads]]
+    require_list $timing "$name: timing"
+    set seen {}
+    foreach entry $timing {
+        require_dict $entry "$name: a timing entry"
+        require_keys $entry {pin edge output output_edge delay transition} \
+            "$name: timing entry"
+        dict with entry {}
+        if {$pin ni $inputs} {
+            fail "$name: timing names $pin, which is no input"
+        }
+        if {$output ni $outputs} {
+            fail "$name: timing names $output, which is no output"
+        }
+        if {$edge ni {rise fall} || $output_edge ni {rise fall}} {
+            fail "$name: timing edges are rise or fall, not \"$edge $output_edge\""
+        }
+        set key [list $pin $edge $output $output_edge]
+        if {$key in $seen} {
+            fail "$name: timing gives $pin $edge to $output $output_edge twice"
+        }
+        lappend seen $key
+        foreach table {delay transition} {
+            set values [set $table]
+            require_list $values "$name: $table of $pin to $output"
+            if {[llength $values] != $rows} {
+                fail "$name: $table of $pin $edge to $output $output_edge has\
+                    [llength $values] rows, not $rows"
+            }
+            foreach row $values {
+                require_list $row "$name: $table row of $pin to $output"
+                if {[llength $row] != $columns} {
+                    fail "$name: $table of $pin $edge to $output $output_edge has\
+                        a row of [llength $row] values, not $columns"
+                }
+                foreach value $row {
+                    require_number $value "$name: $table of $pin to $output"
+                }
+            }
+        }
+        foreach row $transition {
+            foreach value $row {
+                if {$value <= 0} {
+                    fail "$name: transition of $pin $edge to $output $output_edge\
+                        holds $value, not above zero"
+                }
+            }
+        }
+    }
 }
 
 proc ::brenk::liberty::check_corner {corner} {
@@ -435,6 +545,9 @@ proc ::brenk::liberty::header {corner} {
         "   $library.lib   Brenk cells, [dict get $corner process] process, $vdd V, $temp C" \
         "   =========================================================================== */" \
         "" \
+        "/* Generated by tcl/brenk/liberty.tcl (make views) from the recipes and" \
+        "   the characterisation data in build/char; edit those, not this file. */" \
+        "" \
         "library ($library) \{"]
 
     # Units and thresholds
@@ -538,19 +651,117 @@ proc ::brenk::liberty::cell {cell function} {
     }
 
     # Pins
+    set constraints [lookup $cell constraints]
     foreach pin $inputs {
         lappend lines "    pin ($pin) \{" {*}[attributes "      " [list \
             direction   {"input"} \
             capacitance [number [dict get $pincap $pin]] \
-            {*}$supplies]] "    \}"
+            {*}$supplies]]
+        lappend lines {*}[constraint_groups $pin $constraints] "    \}"
     }
+    set timing [lookup $cell timing]
+    set loads [::brenk::table::loads]
     dict for {pin internal} $follows {
+        set limits {}
+        foreach entry $timing {
+            if {[dict get $entry output] eq $pin} {
+                set limits [list max_capacitance [number [lindex $loads end]]]
+            }
+        }
         lappend lines "    pin ($pin) \{" {*}[attributes "      " [list \
             direction      {"output"} \
             state_function "\"$internal\"" \
-            {*}$supplies]] "    \}"
+            {*}$limits \
+            {*}$supplies]]
+        lappend lines {*}[timing_groups $pin $inputs $timing]
+        lappend lines "    \}"
     }
     lappend lines "  \}"
+    return $lines
+}
+
+# One timing group per related input of OUTPUT, in the order of the
+# inputs. The sense follows the edges: each output edge like its input's is
+# positive unate, each opposite one negative unate, and a mix non-unate. A
+# group with tables for one output edge only is combinational_rise or
+# combinational_fall.
+proc ::brenk::liberty::timing_groups {output inputs timing} {
+    set lines {}
+    foreach pin $inputs {
+        set entries {}
+        foreach entry $timing {
+            if {[dict get $entry pin] eq $pin && [dict get $entry output] eq $output} {
+                lappend entries $entry
+            }
+        }
+        if {![llength $entries]} continue
+
+        set senses {}
+        set edges {}
+        foreach entry $entries {
+            lappend senses [expr {[dict get $entry edge] eq [dict get $entry output_edge]
+                ? "positive_unate" : "negative_unate"}]
+            lappend edges [dict get $entry output_edge]
+        }
+        set senses [lsort -unique $senses]
+        set edges [lsort -unique $edges]
+        set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+        set type [expr {[llength $edges] == 2 ? "combinational" : "combinational_$edges"}]
+
+        lappend lines "      timing () \{" {*}[attributes "        " [list \
+            related_pin  "\"$pin\"" \
+            timing_sense $sense \
+            timing_type  $type]]
+        foreach outputEdge {rise fall} {
+            set chosen {}
+            foreach entry $entries {
+                if {[dict get $entry output_edge] eq $outputEdge} {
+                    lappend chosen $entry
+                }
+            }
+            if {[llength $chosen] > 1} {
+                fail "$output from $pin: both input edges give a $outputEdge"
+            }
+            if {![llength $chosen]} continue
+            set entry [lindex $chosen 0]
+            lappend lines {*}[table_group cell_$outputEdge TIMING_DELAY_7x7ds1 \
+                                  [dict get $entry delay]]
+            lappend lines {*}[table_group ${outputEdge}_transition TIMING_DELAY_7x7ds1 \
+                                  [dict get $entry transition]]
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+# Recovery and removal groups of a constrained input, in the order given.
+# The group's type names the related pin's edge and its table the
+# constrained pin's.
+proc ::brenk::liberty::constraint_groups {pin constraints} {
+    set lines {}
+    foreach entry $constraints {
+        if {[dict get $entry pin] ne $pin} continue
+        dict with entry {}
+        set related_type [expr {$related_edge eq "rise" ? "rising" : "falling"}]
+        lappend lines "      timing () \{" {*}[attributes "        " [list \
+            related_pin "\"$related\"" \
+            timing_type ${constraint}_$related_type]]
+        lappend lines {*}[table_group ${edge}_constraint CONSTRAINT_4x4 $values]
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+proc ::brenk::liberty::table_group {group template values} {
+    set indent "          "
+    set lines [list "        $group ($template) \{"]
+    set last [expr {[llength $values] - 1}]
+    foreach row $values at [lsearch -all $values *] {
+        set text "\"[join [lmap value $row {format %.6g $value}] {, }]\""
+        set text [expr {$at == 0 ? "${indent}values ($text" : "$indent        $text"}]
+        lappend lines [expr {$at == $last ? "$text);" : "$text, \\"}]
+    }
+    lappend lines "        \}"
     return $lines
 }
 

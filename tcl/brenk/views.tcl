@@ -188,11 +188,19 @@ proc ::brenk::save_mag {name folder} {
 # Library views
 # ----------------------------------------------------------------------------
 
-# The cell dict of the Liberty and Verilog writers
-proc ::brenk::view_cell {recipe pincap} {
-    return [dict create name [dict get $recipe name] \
-                area [dict get $recipe area] \
-                function [dict get $recipe function] pincap $pincap]
+# The cell dict of the Liberty and Verilog writers, with the timing and
+# constraint entries of one corner where there are any
+proc ::brenk::view_cell {recipe pincap {timing {}} {constraints {}}} {
+    set cell [dict create name [dict get $recipe name] \
+                  area [dict get $recipe area] \
+                  function [dict get $recipe function] pincap $pincap]
+    if {[llength $timing]} {
+        dict set cell timing $timing
+    }
+    if {[llength $constraints]} {
+        dict set cell constraints $constraints
+    }
+    return $cell
 }
 
 proc ::brenk::read_dict {path what} {
@@ -214,8 +222,10 @@ proc ::brenk::read_dict {path what} {
 }
 
 # brenk::views CELL... -corners {typ slow} -dir DIR
-# Liberty for each corner from the built recipes and the measured pin
-# capacitances in build/char/CELL.tcl.
+# Liberty for each corner from the built recipes, the measured pin
+# capacitances in build/char/CELL.tcl and the delay and slew tables in
+# build/char/CELL.arcs.tcl; Verilog models whose specify delays come from
+# the typical corner's tables.
 proc ::brenk::views {args} {
     variable build
     variable root
@@ -266,7 +276,8 @@ proc ::brenk::views {args} {
         ::brenk::fail "$command: -corners names no corner"
     }
 
-    # Corners
+    # Corners; the Verilog delays always come from the typical one
+    set typical [::brenk::table::corner typ]
     set infos {}
     foreach corner $chosen {
         if {[catch {::brenk::table::corner $corner} info]} {
@@ -297,30 +308,51 @@ proc ::brenk::views {args} {
                     ::brenk::fail "$command: recipe $recipeFile has no $key"
                 }
             }
-            set data [read_dict $charFile "characterisation data"]
-            foreach info $infos {
-                set key pincap_[dict get $info name]
-                if {![dict exists $data $key]} {
-                    ::brenk::fail "$command: $cell has no $key"
+            set arcsFile [file join $root build char $cell.arcs.tcl]
+            if {![file exists $arcsFile]} {
+                ::brenk::fail "$command: cell $cell must be characterised\
+                    first (no file [file normalize $arcsFile])"
+            }
+            set data [dict merge [read_dict $charFile "characterisation data"] \
+                          [read_dict $arcsFile "arc tables"]]
+            foreach info [concat $infos [list $typical]] {
+                set corner [dict get $info name]
+                foreach key [list pincap_$corner timing_$corner constraints_$corner] {
+                    if {![dict exists $data $key]} {
+                        ::brenk::fail "$command: $cell has no $key"
+                    }
                 }
             }
             dict set inputs $cell [list $recipe $data]
         }
         foreach info $infos {
-            set key pincap_[dict get $info name]
+            set corner [dict get $info name]
             set library [lmap cell $cells {
                 lassign [dict get $inputs $cell] recipe data
-                view_cell $recipe [dict get $data $key]
+                view_cell $recipe [dict get $data pincap_$corner] \
+                    [dict get $data timing_$corner] [dict get $data constraints_$corner]
             }]
-            dict set libraries brenk_[dict get $info name].lib \
+            dict set libraries brenk_$corner.lib \
                 [::brenk::liberty::library $info $library]
+        }
+        set corner [dict get $typical name]
+        set models {}
+        foreach cell $cells {
+            lassign [dict get $inputs $cell] recipe data
+            set timing [dict get $data timing_$corner]
+            set constraints [dict get $data constraints_$corner]
+            dict set models $cell.v [::brenk::verilog::module \
+                [view_cell $recipe [dict get $data pincap_$corner] $timing $constraints] \
+                [::brenk::verilog::specify $timing $corner $constraints]]
         }
     } message]
     if {!$code} {
         set code [catch {
-            file mkdir [file join $folder lib]
-            dict for {file text} $libraries {
-                ::brenk::files::write [file join $folder lib $file] $text
+            foreach {kind texts} [list lib $libraries verilog $models] {
+                file mkdir [file join $folder $kind]
+                dict for {file text} $texts {
+                    ::brenk::files::write [file join $folder $kind $file] $text
+                }
             }
         } message]
     }

@@ -42,14 +42,16 @@ option of the first release that is not built yet is refused in the same way,
 in the words of the options, for example `brenk: brenk::celem: -style dpl
 with -plus is not built yet` or `brenk: brenk::hsctl is not built yet`.
 
-The Liberty view is written by a second command, once the cell has been
-extracted and characterised (`make char` writes build/char/CELL.tcl).
+The Liberty view and the Verilog model with its path delays are written by a
+second command, once the cell has been extracted and characterised (`make
+char` writes build/char/CELL.tcl and build/char/CELL.arcs.tcl, section 7).
 
     brenk::views brk_c2_x1 -corners {typ slow} -dir build/views
 
 It writes one library per corner, DIR/lib/brenk_CORNER.lib (by default in
-build/views/lib), for all the cells named. A cell that is not built or not
-characterised is refused before any file or folder is made.
+build/views/lib), for all the cells named, and DIR/verilog/CELL.v for each,
+whose specify block always comes from the typical tables. A cell that is not
+built or not characterised is refused before any file or folder is made.
 
 Magic reads only the first script file on its command line, and it exits
 with status 0 when a script raises an error. A batch script must therefore
@@ -100,7 +102,8 @@ when build/block/routed.v is missing, so `make block` comes before
 
 `make update` copies the rebuilt views over the committed ones in cdl/, lef/,
 lib/ and verilog/. `make probe` times one delay arc over the kit's slew and
-load grid at both corners. `make cell CELL=NAME` rebuilds the layout and CDL
+load grid at both corners, and `make char-bench` times the whole
+characterisation stage on 2 cores (section 7). `make cell CELL=NAME` rebuilds the layout and CDL
 of one release cell in build/cells/NAME and nothing else. It is the build of
 the planted faults in signoff/brenk.toml, which are judged against the
 committed Liberty and Verilog.
@@ -479,7 +482,116 @@ the mutex model, and each must make the testbench fail.
 A last case (block-1.3) reads the routed netlist and fails when any pin on
 lt1 to lt4 is other than the enable inverter's output or a latch's GATE.
 
-## 7. Sign-off
+## 7. Characterisation
+
+The Liberty and Verilog views are written from ngspice runs on the netlist
+that `signoff extract` writes for each cell (build/extracted/CELL.spice), the
+netlist that `signoff` itself simulates. The kit's models are read through
+its .spiceinit and corner libraries at the two corners below.
+
+| Corner          | MOS models | HBT models | VDD    | Temperature |
+|-----------------|------------|------------|--------|-------------|
+| typ_1p20V_25C   | mos_tt     | hbt_typ    | 1.2 V  | 25 C        |
+| slow_1p08V_125C | mos_ss     | hbt_wcs    | 1.08 V | 125 C       |
+
+`make char` measures the pin capacitances first (char/pincap.tcl writes
+build/char/CELL.tcl) and then runs char/char.tcl, which writes the delay,
+slew and constraint tables of every cell to build/char/CELL.arcs.tcl. The
+arcs come from the cell's recipe, which takes them from its family file.
+Each arc at each corner is one ngspice process that loops over the kit's
+grid in its control block, so the netlist is parsed once. The grid has
+7 input slews (0.0186 ns to 2.5074 ns) by 7 loads (0.001 pF to 0.3 pF), and
+a constraint table has 4 by 4 slews (0.0186 ns to 2.5074 ns). Every process
+runs one thread, and at most THREADS of them run at once (by default the
+cores that the process may use, so 2 under `taskset -c 0,1`).
+
+An arc starts from input levels that set the cell's state, and the stage
+refuses an arc whose start levels leave a node of the statetable open. The
+side inputs then move one after another, 0.5 ns apart, and the related
+input follows as a straight ramp. Delay is taken from 50 % to 50 % and slew
+from 20 % to 80 % of the output. A run fails when the output strays by more
+than 10 % of VDD from its level between the last side move and the edge,
+when it ends further than 10 % of VDD from the other rail, or when any
+measurement fails. An arc that can occur at more than one side state is run
+at each, and its table keeps point by point the slower delay and that
+state's slew. These are brk_c2a_x1's a falling with b at either level and a
+mutex grant falling with the other request low or waiting.
+
+Each transient lasts 2 ns plus 20 ns/pF times the load past the end of the
+ramp. Its time step is at most a 400th of that, and ngspice's truncation
+error control runs with trtol = 0.1 and reltol = 1e-4, which adds points on a
+fast output edge under a slow input ramp. A fixed step alone needed more than
+a 600th for the grant edge of brk_mutex2_x1 at the slowest ramp and the
+smallest load. The settings were chosen against runs at a 5000th, by `make
+char-bench` below.
+
+Recovery and removal are measured for a reset's release against each data
+input, at the grid's smallest load. The reset rises with every input high,
+so q sets unless an input falls first. Recovery is the least time from the
+reset's 50 % point to the input's at which q still crosses 50 % no more than
+10 % later than with the input held. Removal is the least time from the
+input's 50 % point to the reset's at which q stays within 10 % of VDD of
+ground. A removal is negative when the reset may come first. Each table is
+one ngspice process, which searches each point to 1 ps by widening a
+bracket around its neighbour's result and then halving it, with at most 30
+transients a point.
+
+The writers add the tables to the statetable cells of section 4. Each output
+has one timing group per related input, positive unate where the output
+moves with the input and negative unate where it moves against it, and
+combinational_rise or combinational_fall where only one output edge has an
+arc. An output with arcs has a max_capacitance of 0.3 pF, the grid's largest
+load. The recovery and removal tables stand on the reset pin as
+recovery_falling and removal_falling against the data input. The Verilog
+model gets a specify block from the typical tables, with each path delay
+taken at an input slew of 0.0966 ns and a load of 0.0234 pF, and each
+`$recrem` at 0.0186 ns edges.
+
+`make char-bench` is a benchmark and not part of `make test`. It runs the
+whole stage on 2 cores (`taskset -c 0,1`) into build/charbench, and
+projects the stage's time to the nine cells of the release by the count of
+cells, against the 15 minutes that CI gives the stage. It then runs the
+first arc of each built cell at both corners at a 400th and at a 5000th and
+prints the worst error of each table as a share of 1 % or 1 ps, whichever
+is larger. It exits with an error when the projection or a share exceeds
+its bound. The table below gives its last run on the four built cells.
+
+| Cell          | Runs | Transients | Process time | Per transient |
+|---------------|------|------------|--------------|---------------|
+| brk_c2_x1     | 8    | 392        | 52.9 s       | 0.135 s       |
+| brk_c2a_x1    | 8    | 392        | 21.6 s       | 0.055 s       |
+| brk_c2r_x1    | 20   | 2072       | 188.6 s      | 0.091 s       |
+| brk_mutex2_x1 | 16   | 784        | 170.1 s      | 0.217 s       |
+
+The stage took 261 s on 2 cores, 41 s of it for pin capacitance and 220 s
+for the arcs, which projects to 587 s for nine cells. The constraint
+searches of brk_c2r_x1 take 1484 of its transients. The worst share of the
+step comparison was 0.70, on the slew of brk_c2a_x1's a-to-q rise at the
+slow corner, at the second slowest ramp and the smallest load. Every delay
+lay within 0.05 of its bound.
+
+`signoff` simulates every table again at one grid point and at sharp bends,
+with a 5 % or 2 ps bound. In its last run the largest difference was 5.1 ps
+(1.2 %), on brk_c2a_x1's a-to-q rise delay at the typical corner (421.3 ps
+in the table at 1263 ps and 23.4 fF, 426.4 ps in ngspice). It also runs
+each recovery and removal at one point, where the cell must work at the
+value and fail 30 % short of it, and every one of brk_c2r_x1 passes at both
+corners.
+
+The slopes of brk_c2_x1's a-to-q tables are checked against its output
+stage alone (MPo, 1.12 um, and MNo, 0.74 um) in tests/handcheck.test. A DC
+sweep at the typical corner gives 193.6 uA of pull-up and 253.3 uA of
+pull-down current at |Vgs| = VDD and |Vds| = VDD/2. The integral of C dV/I
+over each output swing then predicts the growth of delay and slew from
+0.18 pF to 0.3 pF, and a transient of the stage with a 10 ps input step
+gives the same slopes within 0.2 %. The tables at the fastest input slew
+follow both within 2 % (cell_rise 2.753, rise_transition 3.994, cell_fall
+2.208 and fall_transition 2.915 ns/pF) against a tolerance of 10 %. Rise
+and fall differ by 20 % to 37 %, so a table that holds the other edge's
+data or is scaled by 2 fails the check, as the test shows on copies of the
+tables.
+
+## 8. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `make test` runs
