@@ -664,16 +664,21 @@ proc ::brenk::char::parse_options {options arguments} {
     if {[dict get $options -netlist] eq ""} {
         error "-netlist is required"
     }
+    dict set options -corners [corner_names [dict get $options -corners]]
+    return $options
+}
+
+# Full names of corners given by full or short name, each once
+proc ::brenk::char::corner_names {given} {
     set names {}
-    foreach name [dict get $options -corners] {
+    foreach name $given {
         set full [dict get [::brenk::table::corner $name] name]
         if {$full in $names} {
             error "corner $full is given twice"
         }
         lappend names $full
     }
-    dict set options -corners $names
-    return $options
+    return $names
 }
 
 proc ::brenk::char::main {arguments} {

@@ -377,14 +377,7 @@ proc ::brenk::stage::main {arguments} {
     if {![llength [dict get $options -corners]]} {
         error "-corners names no corner"
     }
-    set corners {}
-    foreach name [dict get $options -corners] {
-        set full [dict get [::brenk::table::corner $name] name]
-        if {$full in $corners} {
-            error "corner $full is given twice"
-        }
-        lappend corners $full
-    }
+    set corners [::brenk::char::corner_names [dict get $options -corners]]
     set jobs [dict get $options -jobs]
     if {![string is digit -strict $jobs] || $jobs < 1} {
         error "-jobs \"$jobs\" is not a count of one or more"

@@ -44,6 +44,9 @@ proc ::brenk::speed::worst {table reference} {
             error "tables differ in their column count in row $index"
         }
         foreach value $row wanted $referenceRow column [lsearch -all $row *] {
+            if {![::brenk::char::is_number $value] || ![::brenk::char::is_number $wanted]} {
+                error "point $index,$column holds \"$value\" against \"$wanted\", not two numbers"
+            }
             set bound [expr {max($relative * abs($wanted), $absolute)}]
             set share [expr {abs($value - $wanted) / $bound}]
             if {$share > [lindex $found 0]} {
@@ -129,6 +132,29 @@ proc ::brenk::speed::steps {cells corners extracted run jobs} {
     return $errors
 }
 
+# What fails the benchmark: a projected stage past the budget, or a table
+# whose worst error is past its bound. Shares is a list of {name share}.
+proc ::brenk::speed::judge {projected shares} {
+    variable budget
+    set failures {}
+    if {![::brenk::char::is_number $projected]} {
+        error "projected time \"$projected\" is not a number"
+    }
+    if {$projected > $budget} {
+        lappend failures [format "stage projected to %.0f s, past %d s" $projected $budget]
+    }
+    foreach item $shares {
+        lassign $item name share
+        if {![::brenk::char::is_number $share] || $share < 0} {
+            error "share of $name \"$share\" is not a number of zero or more"
+        }
+        if {$share > 1} {
+            lappend failures [format "%s: worst error %.2f of its bound" $name $share]
+        }
+    }
+    return $failures
+}
+
 proc ::brenk::speed::main {arguments} {
     variable root
     variable release
@@ -176,7 +202,7 @@ proc ::brenk::speed::main {arguments} {
     puts [format "stage projected to %d cells: %.0f s against %d s" $release $projected $budget]
 
     # Step control
-    set failed [expr {$projected > $budget}]
+    set shares {}
     dict for {cell byCorner} [steps $cells $corners [dict get $options -extracted] \
                                   [file join $run steps] $jobs] {
         dict for {corner errors} $byCorner {
@@ -186,16 +212,18 @@ proc ::brenk::speed::main {arguments} {
                 puts [format "steps %-14s %-16s %s %s to %s %s %-10s worst %.2f of the bound\
                     at %d,%d: %s ns against %s ns" $cell $corner $pin $edge $output $outputEdge \
                     $kind $share $row $column $value $wanted]
-                if {$share > 1} {
-                    set failed 1
-                }
+                lappend shares [list "$cell $corner $kind" $share]
             }
         }
     }
     puts [format "steps: %d against %d, bound %.0f %% or %.0f ps" $::brenk::char::steps \
         $referenceSteps [expr {100 * $::brenk::speed::relative}] \
         [expr {1000 * $::brenk::speed::absolute}]]
-    return $failed
+    set failures [judge $projected $shares]
+    foreach failure $failures {
+        puts "failed: $failure"
+    }
+    return [expr {[llength $failures] > 0}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
