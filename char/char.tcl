@@ -265,8 +265,9 @@ proc ::brenk::stage::prepare {cells corners extracted run} {
 }
 
 # The tables of every cell from the logs, or an error naming every run that
-# failed. Returns {cell {corner {key {delays transitions sides}}}} and the
-# process seconds of each cell.
+# failed. Returns {cell {corner {key {delays transitions sides}}}}, a
+# constraint's key holding its 4 by 4 table alone, and the process seconds
+# and transient count of each cell.
 proc ::brenk::stage::collect {plan results} {
     set rows [llength [::brenk::table::slews]]
     set columns [llength [::brenk::table::loads]]

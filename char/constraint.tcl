@@ -28,7 +28,8 @@ namespace eval ::brenk::constraint {
     variable glitch 0.1
 
     # The search: first half width around the seed, resolution, the
-    # largest separation either way and the most transients per point, s
+    # largest separation either way (each is tried before a point is given
+    # up) and the most transients per point, s
     variable width      0.05e-9
     variable resolution 1e-12
     variable span       3.0e-9
@@ -202,15 +203,27 @@ proc ::brenk::constraint::deck {arc cornerName ports netlistPath} {
     lappend lines "        else"
     lappend lines "          let lo = hi"
     lappend lines "          let known = 1"
+    lappend lines "          if hi ge [$n $span]"
+    lappend lines "            let phase = 4"
+    lappend lines "          end"
     lappend lines "          let step = step * 2"
     lappend lines "          let hi = hi + step"
+    lappend lines "          if hi gt [$n $span]"
+    lappend lines "            let hi = [$n $span]"
+    lappend lines "          end"
     lappend lines "        end"
     lappend lines "      else"
     lappend lines "        if phase eq 1"
     lappend lines "          if \$passed"
     lappend lines "            let hi = lo"
+    lappend lines "            if lo le -[$n $span]"
+    lappend lines "              let phase = 4"
+    lappend lines "            end"
     lappend lines "            let step = step * 2"
     lappend lines "            let lo = lo - step"
+    lappend lines "            if lo lt -[$n $span]"
+    lappend lines "              let lo = -[$n $span]"
+    lappend lines "            end"
     lappend lines "          else"
     lappend lines "            let phase = 2"
     lappend lines "          end"
@@ -225,7 +238,7 @@ proc ::brenk::constraint::deck {arc cornerName ports netlistPath} {
     lappend lines "      if (phase eq 2) and (hi - lo le [$n $resolution])"
     lappend lines "        let phase = 3"
     lappend lines "      end"
-    lappend lines "      if (count ge $tries) or (hi gt [$n $span]) or (lo lt -[$n $span])"
+    lappend lines "      if (phase lt 3) and (count ge $tries)"
     lappend lines "        let phase = 4"
     lappend lines "      end"
     lappend lines "    end"
