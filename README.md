@@ -533,8 +533,11 @@ reset's 50 % point to the input's at which q still crosses 50 % no more than
 input's 50 % point to the reset's at which q stays within 10 % of VDD of
 ground. A removal is negative when the reset may come first. Each table is
 one ngspice process, which searches each point to 1 ps by widening a
-bracket around its neighbour's result and then halving it, with at most 30
-transients a point.
+bracket around its neighbour's result and then halving it, within 3 ns
+either way and with at most 30 transients a point. tests/constraint.test
+runs the search on a stand-in cell built from behavioural sources, whose
+recovery (360 ps) and removal (-240 ps) follow from its currents by hand,
+and the search finds both within 1 ps.
 
 The writers add the tables to the statetable cells of section 4. Each output
 has one timing group per related input, positive unate where the output
