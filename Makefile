@@ -4,6 +4,8 @@
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 RELEASE  := cells/release.tcl
@@ -30,8 +32,11 @@ extract: build/extract.stamp
 char: build/char.stamp
 views: build/views.stamp
 
-build/cells.stamp: $(SOURCES)
-	rm -rf build/cells
+# A cell built at the prompt or by make cell writes a new recipe file
+# into build/cells, which makes every later stamp stale. A rebuild of the
+# same recipe keeps the old file's time.
+build/cells.stamp: $(SOURCES) $(wildcard build/cells/*/*.recipe)
+	rm -rf $(addprefix build/cells/,$(CELLS))
 	$(MAGIC) tcl/make_cells.tcl </dev/null
 	touch $@
 

@@ -86,8 +86,9 @@ while index lt 42
   alterparam offset2 = $&offset2_v
   reset
 
-  * Each transient takes about 1700 points, and more means a failed run.
-  * The limit goes after reset, which clears it.
+  * A transient takes about 1650 points. The limit of 8000 stops only a
+  * run whose step has collapsed, and that run then fails. It goes after
+  * reset, which clears it.
   stop after 8000
   run
 

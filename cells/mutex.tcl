@@ -53,10 +53,11 @@ proc ::brenk::cells::mutex::function {option} {
 # n1 = nand(r1, n2) and n2 = nand(r2, n1). The filter passes n2 to f1 only
 # once n1 has fallen a PMOS threshold below it, so f1 stays low while the
 # latch is metastable. The inverter h1 and the output stage restore the
-# sense, so that g1 is high when r1 holds the grant. The h1 inverter is
-# drawn with its drain on the left, towards the output stage, and the
-# fingers of each output stage alternate their drain and source, so that
-# neighbours share every other node.
+# sense, so that g1 is high when r1 holds the grant. MPh1 and MNh1 name
+# the supplies as drains and MPh2 and MNh2 name h2, and the placer puts a
+# lone device's source on the left, so that h1 and h2 each face their
+# output stage. The fingers of each output stage alternate their drain and
+# source, so that neighbours share every other node.
 proc ::brenk::cells::mutex::recipe {option} {
     variable wn
     variable wp

@@ -5,27 +5,48 @@ Brenk design review record
 1. Design
 =========
 
-Brenk is built to one plan, the Brenk architecture. The design review of
-that plan read it against the project requirements alone, from three sides:
-faults in ordinary operation, behaviour at limits, errors and mode changes,
-and the CI time budget. It gave twelve findings, R1 to R12.
-The plan was changed for every finding except R4, which did not hold, and no
-requirement was relaxed to close a finding.
+Brenk generates asynchronous cells for IHP SG13G2. Each cell is drawn in
+Magic from a transistor recipe and a stick, its CDL is written from the
+recipe, its LEF from the layout, and its Liberty and Verilog from tables
+that the characteriser measures on the extracted netlist. ``signoff`` runs
+the kit's DRC, LVS and extraction on every cell, simulates its function and
+tables, and routes the micropipeline block that uses it.
 
-A second review of the plan, again by reading it, found four more cases, S1 to
-S4. Nothing was simulated for them, so the delays quoted there are estimates.
-Each case was accepted and the plan was changed.
+The plan of this design and the code built from it were read against the
+project requirements several times. Every case found is kept here under its
+id, with the failing case, the fix, the test or run that covers it and a
+status. The plan was changed for every finding except R4, which did not
+hold, and no requirement was relaxed to close a finding. The sets of cases
+are listed below.
 
-A third review covered the family files, the build folders and the test
-budget, and gave five findings, F1 to F5. A review of the built code, done by
-using it as a new user would and by timing a clean clone on 2 cores, gave
-eight more, P1 to P8. Building the static cells gave six, B1 to B6, and
-building the mutex gave five, M1 to M5. A fourth review of the plan covered
-the latch controller and the block's merge through the mutex, and gave five
-findings, H1 to H5.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
 
-This record keeps all sets under their ids. Every entry gives the failing
-case, the fix the plan took, the test or run that covers it and a status.
+   * - Ids
+     - Source
+   * - R1 to R12
+     - A review of the plan from three sides: faults in ordinary operation,
+       behaviour at limits, errors and mode changes, and the CI time budget.
+   * - S1 to S4
+     - A second reading of the plan. Nothing was simulated for them, so the
+       delays quoted there are estimates.
+   * - F1 to F5
+     - A review of the family files, the build folders and the test budget.
+   * - P1 to P8
+     - Use of the built code as a new user would, with a clean clone timed
+       on 2 cores.
+   * - B1 to B6
+     - Building the static cells.
+   * - M1 to M5
+     - Building the mutex.
+   * - H1 to H5
+     - A review of the plan of the latch controller and the block's merge
+       through the mutex.
+   * - U1 to U7
+     - Use of the built code at commit 80b897e as a new user would, with a
+       clean clone timed on 2 cores.
+
 An entry that is open names the row of the sign-off pending list that holds
 it, and the entry and the row change together when the covering test lands.
 
@@ -187,8 +208,9 @@ failing case and the fix that the design now carries.
        15 sites (ratio 0.83), and Metal2 without a budget blocks pin access.
      - serious
      - Metal2 is limited to vertical jumpers on the grid with one free track
-       over each pin. Release cells use explicit stick recipes, brk_c2_x1 is
-       placed by hand first and the least-area static style is the default.
+       over each pin. Each release cell has a written stick, which names its
+       chains and tracks, and the placer sets every coordinate from it. The
+       least-area static style is the default.
      - ``signoff`` drc, lvs and lef on brk_c2_x1 and the area goal (below
        32.66 um2). tests/pinaccess.test runs OpenROAD's pin access on every
        release cell. ``signoff`` routed.
@@ -291,10 +313,14 @@ change given is the one the project builds to.
    * - S4
      - A cell name that matches the user's own layout is accepted, and that
        layout can be lost.
-     - The generator refuses any name that exists in Magic or on its search
-       path unless Brenk made it. It draws under a temporary name and deletes
-       only that name on error.
-     - tests/celem.test
+     - The generator refuses a name that exists in Magic or on its search
+       path unless Brenk made it, and a name of the kit's cells (sg13g2_) or
+       of its device cells (sg13_). A device cell that a build makes does
+       not exist when the name is checked, so a name that the drawing gives
+       to another cell is refused after the drawing (U3). The generator
+       draws under a temporary name and deletes only what the call made on
+       error.
+     - tests/celem.test (celem-6.6 to 6.17)
      - covered
 
 5. Cell families, build folders and the test budget
@@ -549,11 +575,11 @@ outside the repository.
      - Covered by
      - Status
    * - M1
-     - A grant taken straight from the four-transistor filter charges
-       0.3 pF through two PMOS in series, the filter's and the NAND gate's,
-       which by hand (about 20 kOhm into 0.3 pF) takes several nanoseconds
+     - A grant taken straight from the four-transistor filter charges the
+       bench's grant load through two PMOS in series, the filter's and the
+       NAND gate's, which by hand (about 20 kOhm) takes several nanoseconds
        to 90 % of VDD. The kit's Liberty gives sg13g2_inv_1 a 1.32 ns delay
-       and a 1.87 ns transition into 0.3 pF at the slow corner, so an
+       and a 1.87 ns transition into that load at the slow corner, so an
        inverter of its widths would need nearly 3 ns. Schematic runs with
        two such fingers took 1.82 ns at 20 ps skew and 2.39 ns at the tie.
      - Each filter drives an inverter, which drives an output stage of
@@ -563,8 +589,8 @@ outside the repository.
        mutex-1.7, a weak stage on either grant).
      - covered
    * - M2
-     - When r1 falls while r2 waits, g1 falls and g2 rises through 0.3 pF
-       at once, one NAND delay apart, and min(g1, g2) reaches about 38 % of
+     - When r1 falls while r2 waits, g1 falls and g2 rises through their
+       loads at once, one NAND delay apart, and min(g1, g2) reaches about 38 % of
        VDD on the extracted cell (40 % on the schematic). The Seitz element
        orders its internal nodes, not its loaded outputs.
      - None in the cell. The bench prints the figure as ``handover_pct``,

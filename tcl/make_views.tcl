@@ -17,9 +17,15 @@ proc copy {source target} {
     ::brenk::files::write $target $bytes -binary
 }
 
+# The release's views start from empty folders, because brenk::views keeps
+# the other cells of a library that it finds, such as one built at the
+# prompt
 set folder [file join $root build views]
 set cells $argv
 if {[catch {
+    foreach kind {lib verilog cdl lef} {
+        file delete -force [file join $folder $kind]
+    }
     brenk::views {*}$cells -corners {typ slow} -dir $folder
     foreach kind {cdl lef} target {cdl lef} {
         file mkdir [file join $folder $target]

@@ -410,6 +410,66 @@ test celem-6.8 {a user cell with the scratch name of the new cell is refused} -s
     cellname delete brenk_test_holder -noprompt
 } -result {{brenk: brenk::celem: a cell "brenk_scratch_brk_new" already exists in Magic or on its search path and was not made by Brenk} 1}
 
+# The kit's device generators name their cells sg13_DEVICE_SUFFIX, and the
+# build makes them only after the name checks
+foreach {index name} {9 sg13_lv_nmos_CCEV7R 10 SG13_lv_pmos_x 11 sg13_} {
+    test celem-6.$index "the device cell name $name is refused" -body {
+        refused {*}$c2 -name $name
+    } -result "brenk: brenk::celem: cell name \"$name\" is reserved for the kit's device cells"
+}
+
+test celem-6.12 {a name that only contains the device prefix passes the checks} -body {
+    dict get [checked {*}$c2 -name brk_sg13_c2] name
+} -result brk_sg13_c2
+
+test celem-6.13 {a name of 33 characters is refused} -body {
+    refused {*}$c2 -name brk_[string repeat x 29]
+} -result "brenk: brenk::celem: cell name \"brk_[string repeat x 29]\" is longer than 32 characters"
+
+test celem-6.14 {a name of 32 characters passes the checks} -body {
+    string length [dict get [checked {*}$c2 -name brk_[string repeat x 28]] name]
+} -result 32
+
+test celem-6.15 {a name of 300 characters is refused with a Brenk message} -body {
+    refused {*}$c2 -name [string repeat x 300]
+} -match glob -result {brenk: brenk::celem: cell name "xxx*" is longer than 32 characters}
+
+# A cell of the new name that appears while the cell is drawn, as a device
+# cell of that name would
+test celem-6.16 {a name taken during the drawing is refused and leaves nothing} -setup {
+    substitute ::brenk::draw::cell {
+        set shape [::brenk::draw::cell_real {*}$args]
+        load brk_clash_x1 -silent
+        box values 0 0 1 0.5
+        paint m1
+        load [lindex $args 1] -silent
+        return $shape
+    }
+} -body {
+    refused {*}$c2 -name brk_clash_x1
+} -cleanup {
+    restore ::brenk::draw::cell
+} -result {brenk: brk_clash_x1: the drawing made a cell of that name (brk_clash_x1), so the cell needs another name}
+
+test celem-6.17 {a rename keeps the scratch cell's children} -setup {
+    load brenk_test_child -silent
+    box values 0 0 1 0.5
+    paint m1
+    load brenk_scratch_brk_moved -silent
+    box values 0 0 0 0
+    getcell brenk_test_child
+} -body {
+    ::brenk::rename_cell brenk_scratch_brk_moved brk_moved
+    list [cellname list children brk_moved] \
+        [expr {"brenk_scratch_brk_moved" in [cellname list allcells]}]
+} -cleanup {
+    load brenk_test_holder -silent
+    catch {cellname delete brk_moved -noprompt}
+    catch {cellname delete brenk_scratch_brk_moved -noprompt}
+    cellname delete brenk_test_child -noprompt
+    cellname delete brenk_test_holder -noprompt
+} -result {brenk_test_child 0}
+
 # ----------------------------------------------------------------------------
 # Clean-up after a generator error
 # ----------------------------------------------------------------------------

@@ -151,6 +151,20 @@ test lef-3.5 {the writer puts sites and points after the SITE line} -body {
     lrange $lines $at [expr {$at + 2}]
 } -result {{  SITE CoreSite ;} {  PROPERTY brenkSites 4 ;} {  PROPERTY brenkPinTracks "a:0.96@1.105" ;}}
 
+# The cell left under the name after a rename that went wrong
+test lef-3.6 {a LEF of another macro fails the writer} -body {
+    ::brenk::lef::annotate [macro {a {{0.815 1.000 1.105 1.210}}}] sg13_lv_nmos_CCEV7R 4
+} -returnCodes error -result {brenk: LEF written for sg13_lv_nmos_CCEV7R describes t}
+
+test lef-3.7 {a LEF of two macros fails the writer} -body {
+    set text [macro {a {{0.815 1.000 1.105 1.210}}}]
+    ::brenk::lef::annotate "$text\n[string map {"MACRO t" "MACRO u"} $text]" t 4
+} -returnCodes error -result {brenk: LEF written for t describes t, u}
+
+test lef-3.8 {a LEF without a macro fails the writer} -body {
+    ::brenk::lef::annotate "VERSION 5.7 ;\nEND LIBRARY\n" t 4
+} -returnCodes error -result {brenk: LEF written for t describes no macro}
+
 # ----------------------------------------------------------------------------
 # Metal1 obstruction and obsolete statements
 # ----------------------------------------------------------------------------

@@ -727,6 +727,78 @@ test liberty-7.10 {a pin constrained against itself is refused} -body {
 } -returnCodes error -match glob -result {brenk: brk_c2r_x1: *rn*}
 
 # ----------------------------------------------------------------------------
+# Merging into a written library
+# ----------------------------------------------------------------------------
+
+set committed [slurp [file join $root lib brenk_typ_1p20V_25C.lib]]
+
+# A library of the given groups after the committed header
+proc made {args} {
+    set header [lindex [::brenk::liberty::groups $::committed committed] 0]
+    set lines $header
+    foreach {name body} $args {
+        lappend lines "" "  cell ($name) \{" "    $body" "  \}"
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+test liberty-8.1 {the committed library reads as the release's cells} -body {
+    lindex [::brenk::liberty::groups $committed committed] 1
+} -result {brk_c2_x1 brk_c2a_x1 brk_c2r_x1 brk_mutex2_x1}
+
+test liberty-8.2 {a library merged with itself is unchanged} -body {
+    expr {[::brenk::liberty::merge $committed $committed old] eq $committed}
+} -result 1
+
+test liberty-8.3 {a cell in both is replaced in place and a new one goes last} -body {
+    set merged [::brenk::liberty::merge [made one {area : 1;} two {area : 2;}] \
+                    [made three {area : 3;} one {area : 4;}] old]
+    expr {$merged eq [made one {area : 4;} two {area : 2;} three {area : 3;}]}
+} -result 1
+
+test liberty-8.4 {the merged header is the new library's} -body {
+    set old [string map {{"1ns"} {"1ps"}} [made one {area : 1;}]]
+    set merged [::brenk::liberty::merge $old [made two {area : 2;}] old]
+    list [regexp -all {"1ps"} $merged] [regexp -all {"1ns"} $merged]
+} -result {0 1}
+
+test liberty-8.5 {a cell differing from an old one only in case is refused} -body {
+    ::brenk::liberty::merge [made one {area : 1;}] [made ONE {area : 2;}] old
+} -returnCodes error -result {brenk: old holds one, which differs from ONE only in case}
+
+test liberty-8.6 {another library is refused} -body {
+    ::brenk::liberty::merge [string map {brenk_typ_1p20V_25C brenk_nokit} [made one {area : 1;}]] \
+        [made two {area : 2;}] old
+} -returnCodes error -result {brenk: old is library brenk_nokit, not brenk_typ_1p20V_25C}
+
+foreach {index what text said} [list \
+    7  "no line break at the end"  [string trimright [made one {area : 1;}]] \
+        {old does not end with a line break} \
+    8  "no closing brace"          [string range [made one {area : 1;}] 0 end-2] \
+        {old does not end with the library's closing brace} \
+    9  "a cell not closed"         [string map {"  \}\n\}" "\}"} [made one {area : 1;}]] \
+        {old: cell one is not closed} \
+    10 "a cell twice"              [made one {area : 1;} one {area : 2;}] \
+        {old holds cell one twice} \
+    11 "unbalanced braces"         [made one "pin (a) \{"] \
+        {old: cell one has unbalanced braces} \
+    12 "text between cells"        [string map {"\n\n  cell (two)" "\n  area : 3;\n  cell (two)"} \
+                                        [made one {area : 1;} two {area : 2;}]] \
+        {old line * is not a cell group: area : 3;} \
+    13 "no library group"          [string map {"library (" "librar ("} [made one {area : 1;}]] \
+        {old has no library group} \
+    14 "no cell group"             [made] \
+        {old has no cell group in the writer's layout} \
+    15 "an empty file"             "" \
+        {old has no library group} \
+] {
+    test liberty-8.$index "a library with $what is refused" -body {
+        ::brenk::liberty::merge $text [made two {area : 2;}] old
+    } -returnCodes error -match glob -result "brenk: $said"
+}
+
+# ----------------------------------------------------------------------------
 
 file delete -force $scratch
 set failed $tcltest::numTests(Failed)

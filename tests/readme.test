@@ -367,6 +367,94 @@ test readme-5.4 {a missing README fails} -body {
 } -returnCodes error -match glob -result {README */none.md cannot be read}
 
 # ----------------------------------------------------------------------------
+# Tools that CI requires against the README's tool table
+# ----------------------------------------------------------------------------
+
+# Commands of the tool loop in .ci/run
+proc ci_tools {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "CI script $path cannot be read"
+    }
+    set loops [regexp -all -inline -line {^for tool in ([^;]+); do$} [contents $path]]
+    if {[llength $loops] != 2} {
+        error "CI script $path has no single tool loop"
+    }
+    return [regexp -all -inline {\S+} [lindex $loops 1]]
+}
+
+# First column of the table in the Set-up section, in lower case
+proc readme_tools {path} {
+    set lines [split [contents $path] "\n"]
+    set start [lsearch -regexp $lines {^## \d+\. Set-up}]
+    if {$start < 0} {
+        error "README $path has no Set-up section"
+    }
+    set end [lsearch -start [expr {$start + 1}] -regexp $lines {^#{1,2} }]
+    if {$end < 0} {
+        set end [llength $lines]
+    }
+    set first [lsearch -start $start -regexp [lrange $lines 0 [expr {$end - 1}]] {^\| Tool }]
+    if {$first < 0} {
+        error "the Set-up section of $path has no tool table"
+    }
+    set names {}
+    for {set index [expr {$first + 2}]} {$index < $end} {incr index} {
+        set line [lindex $lines $index]
+        if {![string match |* $line]} break
+        lappend names [string tolower [string trim [lindex [split $line |] 1]]]
+    }
+    return $names
+}
+
+# Each command of the loop must name a row, as in "OpenSTA (sta)"
+proc missing_tools {readmePath ciPath} {
+    set names [readme_tools $readmePath]
+    set missing {}
+    foreach tool [ci_tools $ciPath] {
+        set found 0
+        foreach name $names {
+            if {[regexp "(^|\\W)[string tolower $tool](\$|\\W)" $name]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend missing $tool
+        }
+    }
+    return $missing
+}
+
+set ci [file join $root .ci run]
+
+test readme-6.1 {every tool that CI requires has a row} -body {
+    missing_tools $readme $ci
+} -result {}
+
+test readme-6.2 {a tool without its row is named} -body {
+    set text [regsub {\n\| KLayout [^\n]*} [contents $readme] ""]
+    missing_tools [write [file join $scratch 6.2.md] $text] $ci
+} -result klayout
+
+test readme-6.3 {a name inside another word does not count} -body {
+    set text [regsub -line {^\| OpenSTA \(sta\) (.*)$} [contents $readme] {| OpenSTAx \1}]
+    missing_tools [write [file join $scratch 6.3.md] $text] $ci
+} -result sta
+
+test readme-6.4 {a CI script without its tool loop fails} -body {
+    set text [regsub -line {^for tool in .*$} [contents $ci] ""]
+    missing_tools $readme [write [file join $scratch 6.4.sh] $text]
+} -returnCodes error -match glob -result {CI script */6.4.sh has no single tool loop}
+
+test readme-6.5 {a README without the tool table fails} -body {
+    set text [regsub -line -all {^\| Tool .*$} [contents $readme] ""]
+    missing_tools [write [file join $scratch 6.5.md] $text] $ci
+} -returnCodes error -match glob -result {the Set-up section of */6.5.md has no tool table}
+
+test readme-6.6 {a missing CI script fails} -body {
+    missing_tools $readme [file join $scratch none.sh]
+} -returnCodes error -match glob -result {CI script */none.sh cannot be read}
+
+# ----------------------------------------------------------------------------
 
 set failed $tcltest::numTests(Failed)
 if {!$failed} {

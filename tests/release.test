@@ -115,6 +115,13 @@ test release-1.13 {a cell name with a space fails} -body {
 } -returnCodes error -match glob \
     -result {brenk: release file * line 2: cell name "brk c2_x1" must be letters, digits and underscores}
 
+test release-1.17 {a cell name of 33 characters fails and one of 32 is read} -body {
+    list [catch {::brenk::release::cells [write [file join $scratch 1.15a.tcl] \
+              "brenk::mutex -name brk_[string repeat m 29]\n"]} message] $message \
+        [::brenk::release::cells [write [file join $scratch 1.15b.tcl] \
+              "brenk::mutex -name brk_[string repeat m 28]\n"]]
+} -match glob -result [list 1 "brenk: release file * line 1: cell name \"brk_[string repeat m 29]\" is longer than 32 characters" brk_[string repeat m 28]]
+
 test release-1.14 {-name given twice in one call fails} -body {
     ::brenk::release::cells [write [file join $scratch 1.14.tcl] \
         "brenk::mutex -name brk_mutex2_x1 -name brk_mutex2_x2\n"]

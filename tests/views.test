@@ -240,6 +240,122 @@ test views-1.20 {characterisation data that the Liberty writer refuses leaves no
 } -result {1 {brenk: brenk::views: brk_c2_x1: pincap has no value for input b} 1}
 
 # ----------------------------------------------------------------------------
+# Libraries already written, folders and corners
+# ----------------------------------------------------------------------------
+
+proc contents {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Cell groups of a library, by name
+proc library_cells {path} {
+    regexp -all -inline -line {^  cell \((\S+)\) \{$} [contents $path]
+}
+
+test views-3.1 {a call for one cell keeps the other cells of the library} -setup {
+    set top [project {brk_c2_x1 brk_two_x1} {brk_c2_x1 brk_two_x1}]
+    views_in $top brk_c2_x1 brk_two_x1 -corners {typ slow} -dir [file join $top out]
+    set before [contents [file join $top out lib brenk_slow_1p08V_125C.lib]]
+} -body {
+    lassign [views_in $top brk_two_x1 -corners {typ slow} -dir [file join $top out]] code
+    list $code [dict values [library_cells [file join $top out lib brenk_typ_1p20V_25C.lib]]] \
+        [expr {[contents [file join $top out lib brenk_slow_1p08V_125C.lib]] eq $before}]
+} -output "brenk: wrote [file normalize $scratch]/project/out/lib/brenk_typ_1p20V_25C.lib
+brenk: wrote [file normalize $scratch]/project/out/lib/brenk_slow_1p08V_125C.lib
+brenk: wrote [file normalize $scratch]/project/out/verilog/brk_two_x1.v
+" -result {0 {brk_c2_x1 brk_two_x1} 1}
+
+test views-3.2 {a cell new to the library goes at its end, and the others keep their text} -setup {
+    set top [project {brk_c2_x1 brk_two_x1} {brk_c2_x1 brk_two_x1}]
+    views_in $top brk_two_x1 -corners typ -dir [file join $top out]
+    set path [file join $top out lib brenk_typ_1p20V_25C.lib]
+    set text [string map {"area : 9.072;" "area : 1.5;"} [contents $path]]
+    put $path $text
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+    set merged [contents $path]
+    list [dict values [library_cells $path]] [regexp -all {area : 1\.5;} $merged] \
+        [regexp -all {area : 9\.072;} $merged]
+} -output * -match glob -result {{brk_two_x1 brk_c2_x1} 1 1}
+
+test views-3.3 {a cell in the library is replaced where it stands} -setup {
+    set top [project {brk_c2_x1 brk_two_x1} {brk_c2_x1 brk_two_x1}]
+    views_in $top brk_c2_x1 brk_two_x1 -corners typ -dir [file join $top out]
+    set path [file join $top out lib brenk_typ_1p20V_25C.lib]
+    put $path [string map {"area : 9.072;" "area : 1.5;"} [contents $path]]
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+    set merged [contents $path]
+    list [dict values [library_cells $path]] [regexp -all {area : 1\.5;} $merged] \
+        [expr {[string first "area : 9.072;" $merged] < [string first "area : 1.5;" $merged]}]
+} -output * -match glob -result {{brk_c2_x1 brk_two_x1} 1 1}
+
+test views-3.4 {a library that cannot be read as the writer's is refused and kept} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+    set path [file join $top out lib brenk_typ_1p20V_25C.lib]
+    put $path [string range [contents $path] 0 end-3]
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+} -output * -match glob -result [list 1 "brenk: brenk::views: library [file normalize $scratch]/project/out/lib/brenk_typ_1p20V_25C.lib*" 1]
+
+test views-3.5 {a library file of another corner is refused and kept} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+    views_in $top brk_c2_x1 -corners slow -dir [file join $top out]
+    file rename [file join $top out lib brenk_slow_1p08V_125C.lib] \
+        [file join $top out lib brenk_typ_1p20V_25C.lib]
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir [file join $top out]
+} -output * -match glob -result [list 1 "brenk: brenk::views: library [file normalize $scratch]/project/out/lib/brenk_typ_1p20V_25C.lib is library brenk_slow_1p08V_125C, not brenk_typ_1p20V_25C" 1]
+
+test views-3.6 {a relative -dir is read from the project root} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+    set here [pwd]
+    file mkdir [file join $scratch elsewhere]
+    cd [file join $scratch elsewhere]
+} -body {
+    views_in $top brk_c2_x1 -corners typ -dir out/views
+    list [file exists [file join $top out views lib brenk_typ_1p20V_25C.lib]] \
+        [file exists [file join $scratch elsewhere out]]
+} -cleanup {
+    cd $here
+} -output * -match glob -result {1 0}
+
+test views-3.7 {without -dir the views go to build/views under the project root} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+} -body {
+    views_in $top brk_c2_x1 -corners typ
+    file exists [file join $top build views lib brenk_typ_1p20V_25C.lib]
+} -output * -match glob -result 1
+
+foreach {index corners said} {
+    8  {typ typ}                   {corner typ_1p20V_25C is named twice}
+    9  {typ_1p20V_25C typ}         {corner typ_1p20V_25C is named twice}
+    10 {slow typ slow_1p08V_125C}  {corner slow_1p08V_125C is named twice}
+} {
+    test views-3.$index "the corners $corners are refused and leave no folder" -setup {
+        set top [project brk_c2_x1 brk_c2_x1]
+    } -body {
+        views_in $top brk_c2_x1 -corners $corners -dir [file join $top out]
+    } -result [list 1 "brenk: brenk::views: $said" 1]
+}
+
+test views-3.11 {a cell name of 33 characters is refused} -setup {
+    set top [project brk_c2_x1 brk_c2_x1]
+} -body {
+    views_in $top brk_[string repeat x 29] -corners typ -dir [file join $top out]
+} -result [list 1 "brenk: brenk::views: cell name \"brk_[string repeat x 29]\" is longer than 32 characters" 1]
+
+test views-3.12 {a cell name of 32 characters is read} -setup {
+    set top [project brk_[string repeat x 28] brk_[string repeat x 28]]
+} -body {
+    lindex [views_in $top brk_[string repeat x 28] -corners typ -dir [file join $top out]] 0
+} -output * -match glob -result 0
+
+# ----------------------------------------------------------------------------
 # Options not built yet
 # ----------------------------------------------------------------------------
 

@@ -401,6 +401,11 @@ proc ::brenk::lef::abstract {text} {
 
 # Insert site count and pin access points as macro properties
 proc ::brenk::lef::annotate {text cell sites} {
+    set macros [regexp -all -inline -line {^MACRO\s+(\S+)\s*$} $text]
+    if {[llength $macros] != 2 || [lindex $macros 1] ne $cell} {
+        ::brenk::fail "LEF written for $cell describes\
+            [expr {[llength $macros] ? [join [dict values $macros] {, }] : {no macro}}]"
+    }
     set text [abstract [current [routing_only $text]]]
     set access [access $text]
     dict for {pin points} $access {

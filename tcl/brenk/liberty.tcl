@@ -792,6 +792,101 @@ proc ::brenk::liberty::library {corner cells} {
     return "[join $lines \n]\n"
 }
 
+# ----------------------------------------------------------------------------
+# Merging into a written library
+# ----------------------------------------------------------------------------
+
+# Header lines and cell groups of a library in the writer's own layout: a
+# blank line and "  cell (NAME) {" open a group, "  }" closes it and "}"
+# ends the library. Anything else is refused, since a group that is read
+# wrongly would be carried into the merged file.
+proc ::brenk::liberty::groups {text what} {
+    set lines [split $text \n]
+    if {[lindex $lines end] ne ""} {
+        fail "$what does not end with a line break"
+    }
+    set lines [lrange $lines 0 end-1]
+    set first [lsearch -regexp $lines {^  cell \(}]
+    set library [lsearch -regexp $lines {^library \(\S+\) \{$}]
+    if {$library < 0} {
+        fail "$what has no library group"
+    }
+    if {$first < $library || [lindex $lines $first-1] ne ""} {
+        fail "$what has no cell group in the writer's layout"
+    }
+    set header [lrange $lines 0 $first-2]
+    set names {}
+    set cells [dict create]
+    set index [expr {$first - 1}]
+    set count [llength $lines]
+    while {$index < $count - 1} {
+        set opening [lindex $lines $index+1]
+        if {[lindex $lines $index] ne ""
+                || ![regexp {^  cell \(([A-Za-z][A-Za-z0-9_]*)\) \{$} $opening -> name]} {
+            fail "$what line [expr {$index + 1}] is not a cell group:\
+                [string trim [lindex $lines $index]]"
+        }
+        if {[dict exists $cells $name]} {
+            fail "$what holds cell $name twice"
+        }
+        set closing [lsearch -start $index+2 -exact $lines "  \}"]
+        if {$closing < 0} {
+            fail "$what: cell $name is not closed"
+        }
+        set group [lrange $lines $index+1 $closing]
+        set depth 0
+        foreach line $group {
+            incr depth [expr {[regexp -all {\{} $line] - [regexp -all {\}} $line]}]
+        }
+        if {$depth != 0} {
+            fail "$what: cell $name has unbalanced braces"
+        }
+        lappend names $name
+        dict set cells $name $group
+        set index [expr {$closing + 1}]
+    }
+    if {$index != $count - 1 || [lindex $lines $index] ne "\}"} {
+        fail "$what does not end with the library's closing brace"
+    }
+    return [list $header $names $cells]
+}
+
+# OLD with the cells of NEW put in: a cell in both is replaced where it
+# stands, a new one goes at the end, and the header is NEW's. Both must be
+# the same library.
+proc ::brenk::liberty::merge {old new what} {
+    lassign [groups $old $what] oldHeader oldNames oldCells
+    lassign [groups $new "new library"] header names cells
+    set pattern {^library \((\S+)\) \{$}
+    regexp $pattern [lsearch -inline -regexp $oldHeader $pattern] -> oldLibrary
+    regexp $pattern [lsearch -inline -regexp $header $pattern] -> library
+    if {$oldLibrary ne $library} {
+        fail "$what is library $oldLibrary, not $library"
+    }
+    set order $oldNames
+    foreach name $names {
+        foreach oldName $oldNames {
+            if {$oldName ne $name && [string equal -nocase $oldName $name]} {
+                fail "$what holds $oldName, which differs from $name only in case"
+            }
+        }
+        if {$name ni $order} {
+            lappend order $name
+        }
+    }
+    set lines $header
+    foreach name $order {
+        lappend lines ""
+        if {[dict exists $cells $name]} {
+            lappend lines {*}[dict get $cells $name]
+        } else {
+            lappend lines {*}[dict get $oldCells $name]
+        }
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
 # The text is made before the file is opened, so a refused cell leaves no
 # file behind.
 proc ::brenk::liberty::write {corner cells path} {

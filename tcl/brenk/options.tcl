@@ -50,14 +50,21 @@ proc ::brenk::options::check_signal {command what name} {
 }
 
 # A new cell name: not a kit name, not another recipe's, and not a cell
-# that exists in Magic or on its search path unless Brenk made it.
+# that exists in Magic or on its search path unless Brenk made it. The
+# kit's device generators name their cells sg13_DEVICE_SUFFIX (such as
+# sg13_lv_nmos_CCEV7R), and a build makes them only after this check, so
+# that prefix is refused too.
 proc ::brenk::options::check_name {command name} {
-    if {![::brenk::release::plain_name $name]} {
-        ::brenk::fail "$command: cell name \"$name\" must be letters,\
-            digits and underscores"
+    set fault [::brenk::release::name_fault $name]
+    if {$fault ne ""} {
+        ::brenk::fail "$command: cell name \"$name\" $fault"
     }
     if {[string match -nocase sg13g2_* $name]} {
         ::brenk::fail "$command: cell name \"$name\" is reserved for the kit"
+    }
+    if {[string match -nocase sg13_* $name]} {
+        ::brenk::fail "$command: cell name \"$name\" is reserved for the\
+            kit's device cells"
     }
     # The cell and its scratch name must both be free
     if {[info commands ::brenk::draw::exists] ne ""

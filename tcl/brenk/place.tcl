@@ -654,9 +654,9 @@ proc ::brenk::place::gate_contacts {gates nodes nets levels} {
             continue
         }
 
-        # A lone gate takes its contact above the P row straight over the
-        # gate. Otherwise the contact sits midway between the first two
-        # gates, or, for a lone gate on a track or a bar marked left or
+        # A lone gate on a bar above the P row takes its contact straight
+        # over the gate. Otherwise the contact sits midway between the first
+        # two gates, or, for a lone gate on a track or a bar marked left or
         # right, on the track over the supply node beside the first gate or
         # the last, since a contact beside an output node would touch its
         # strap.

@@ -4,15 +4,28 @@
 
 namespace eval ::brenk::release {
     variable commands {celem mutex hsctl}
+    variable longest  32
 
     # Calls seen in the file being read, as {name line ...}
     variable found {}
     variable line  0
 }
 
-# A cell name as netlists and GDS take it
+# A cell name as netlists and GDS take it. The length is the GDSII stream
+# format's limit on a structure name, which some readers still hold to.
 proc ::brenk::release::plain_name {name} {
-    return [regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]
+    return [expr {[name_fault $name] eq ""}]
+}
+
+proc ::brenk::release::name_fault {name} {
+    variable longest
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        return "must be letters, digits and underscores"
+    }
+    if {[string length $name] > $longest} {
+        return "is longer than $longest characters"
+    }
+    return ""
 }
 
 proc ::brenk::release::fail {message} {
@@ -122,8 +135,9 @@ proc ::brenk::release::record {path command args} {
     }
 
     set name [lindex $names 0]
-    if {![plain_name $name]} {
-        fail "$where: cell name \"$name\" must be letters, digits and underscores"
+    set fault [name_fault $name]
+    if {$fault ne ""} {
+        fail "$where: cell name \"$name\" $fault"
     }
 
     # Netlists fold case, so names that differ only in case clash

@@ -87,7 +87,7 @@ proc ::brenk::make {recipe} {
         file delete -force $staging
         file mkdir $staging
         set shape [::brenk::draw::cell $recipe $scratch]
-        cellname rename $scratch $name
+        rename_cell $scratch $name
         set area [dict get $shape area]
         dict set recipe area [format %.4f $area]
         dict set recipe sites [dict get $shape sites]
@@ -107,7 +107,13 @@ proc ::brenk::make {recipe} {
 
         save_mag $name $staging
 
+        # The make stamps follow the recipe file's time, so a rebuild of
+        # the same recipe keeps the time of the file it replaces
         set replaced [replaces $folder $name $text]
+        set recipeFile [file join $folder $name.recipe]
+        if {!$replaced && [file isfile $recipeFile]} {
+            file mtime $base.recipe [file mtime $recipeFile]
+        }
         ::brenk::files::swap $staging $folder
         foreach cell [concat [cellname list children $name] $name] {
             cellname filepath $cell $folder
@@ -130,6 +136,24 @@ proc ::brenk::make {recipe} {
     }
     puts stdout $said
     return $name
+}
+
+# A device cell that the drawing made may already hold the name, and Magic
+# then leaves the scratch cell as it was, so the rename is checked.
+proc ::brenk::rename_cell {scratch name} {
+    foreach cell [cellname list allcells] {
+        if {[string equal -nocase $cell $name]} {
+            ::brenk::fail "$name: the drawing made a cell of that\
+                name ($cell), so the cell needs another name"
+        }
+    }
+    set children [lsort [cellname list children $scratch]]
+    cellname rename $scratch $name
+    set cells [cellname list allcells]
+    if {$scratch in $cells || $name ni $cells
+            || [lsort [cellname list children $name]] ne $children} {
+        ::brenk::fail "$name: renaming $scratch to $name failed"
+    }
 }
 
 # A new session builds over the folder of an earlier one. It is a
@@ -203,6 +227,16 @@ proc ::brenk::view_cell {recipe pincap {timing {}} {constraints {}}} {
     return $cell
 }
 
+proc ::brenk::read_text {path} {
+    if {[catch {open $path r} handle]} {
+        ::brenk::fail "cannot read $path: $handle"
+    }
+    fconfigure $handle -translation lf -encoding utf-8
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc ::brenk::read_dict {path what} {
     if {![file exists $path]} {
         ::brenk::fail "$what $path is missing"
@@ -225,7 +259,9 @@ proc ::brenk::read_dict {path what} {
 # Liberty for each corner from the built recipes, the measured pin
 # capacitances in build/char/CELL.tcl and the delay and slew tables in
 # build/char/CELL.arcs.tcl; Verilog models whose specify delays come from
-# the typical corner's tables.
+# the typical corner's tables. A library already in DIR keeps its other
+# cells, so that a call at the prompt never drops the release's cells from
+# build/views.
 proc ::brenk::views {args} {
     variable build
     variable root
@@ -245,6 +281,9 @@ proc ::brenk::views {args} {
                 set args [lassign $args value]
                 if {$word eq "-dir"} {
                     set folder $value
+                    if {$folder ne ""} {
+                        set folder [file join $root $folder]
+                    }
                 } else {
                     set chosen $value
                 }
@@ -253,9 +292,9 @@ proc ::brenk::views {args} {
                 if {[string index $word 0] eq "-"} {
                     ::brenk::fail "$command: unknown option \"$word\""
                 }
-                if {![::brenk::release::plain_name $word]} {
-                    ::brenk::fail "$command: cell name \"$word\" must be\
-                        letters, digits and underscores"
+                set fault [::brenk::release::name_fault $word]
+                if {$fault ne ""} {
+                    ::brenk::fail "$command: cell name \"$word\" $fault"
                 }
                 foreach cell $cells {
                     if {[string equal -nocase $cell $word]} {
@@ -279,10 +318,15 @@ proc ::brenk::views {args} {
     # Corners; the Verilog delays always come from the typical one
     set typical [::brenk::table::corner typ]
     set infos {}
+    set names {}
     foreach corner $chosen {
         if {[catch {::brenk::table::corner $corner} info]} {
             ::brenk::fail "$command: $info"
         }
+        if {[dict get $info name] in $names} {
+            ::brenk::fail "$command: corner [dict get $info name] is named twice"
+        }
+        lappend names [dict get $info name]
         lappend infos $info
     }
 
@@ -332,8 +376,13 @@ proc ::brenk::views {args} {
                 view_cell $recipe [dict get $data pincap_$corner] \
                     [dict get $data timing_$corner] [dict get $data constraints_$corner]
             }]
-            dict set libraries brenk_$corner.lib \
-                [::brenk::liberty::library $info $library]
+            set text [::brenk::liberty::library $info $library]
+            set path [file join $folder lib brenk_$corner.lib]
+            if {[file exists $path]} {
+                set text [::brenk::liberty::merge [read_text $path] $text \
+                              "library [file normalize $path]"]
+            }
+            dict set libraries brenk_$corner.lib $text
         }
         set corner [dict get $typical name]
         set models {}
@@ -351,7 +400,9 @@ proc ::brenk::views {args} {
             foreach {kind texts} [list lib $libraries verilog $models] {
                 file mkdir [file join $folder $kind]
                 dict for {file text} $texts {
-                    ::brenk::files::write [file join $folder $kind $file] $text
+                    set path [file join $folder $kind $file]
+                    ::brenk::files::write $path $text
+                    puts stdout "brenk: wrote [file normalize $path]"
                 }
             }
         } message]

@@ -36,8 +36,13 @@ from other options or an older generator.
     brenk: brk_c2_x1 written to /path/to/brenk/build/cells/brk_c2_x1
 
 Within one Magic session a name that another recipe holds is refused. A new
-session builds over the folder in place. Bad options raise a Tcl error whose
-message starts with `brenk:`, and leave no cell or file behind. A command or
+session builds over the folder in place. A cell name is letters, digits and
+underscores, at most 32 characters (the GDSII limit on a structure name), and
+must not begin with sg13g2_ (the kit's cells) or sg13_ (the cells that the
+kit's device generators make, such as sg13_lv_nmos_CCEV7R). A name that the
+drawing itself gives to another cell is refused after the drawing. Bad
+options raise a Tcl error whose message starts with `brenk:`, and leave no
+cell or file behind. A command or
 option of the first release that is not built yet is refused in the same way,
 in the words of the options, for example `brenk: brenk::celem: -style dpl
 with -plus is not built yet` or `brenk: brenk::hsctl is not built yet`.
@@ -48,10 +53,17 @@ char` writes build/char/CELL.tcl and build/char/CELL.arcs.tcl, section 7).
 
     brenk::views brk_c2_x1 -corners {typ slow} -dir build/views
 
-It writes one library per corner, DIR/lib/brenk_CORNER.lib (by default in
-build/views/lib), for all the cells named, and DIR/verilog/CELL.v for each,
-whose specify block always comes from the typical tables. A cell that is not
-built or not characterised is refused before any file or folder is made.
+It writes one library per corner, DIR/lib/brenk_CORNER.lib, and
+DIR/verilog/CELL.v for each cell named, whose specify block always comes
+from the typical tables. DIR is build/views by default, and a relative DIR
+is read from the repository root. A library that already exists in DIR
+keeps its other cells. Each cell named replaces its own group where it
+stands, or is added at the end, so a call at the prompt never drops the
+release's cells from build/views. The command prints every file that it
+writes. A cell that is not built or not characterised, a corner named twice,
+and a library in DIR that is not in the writer's layout or is of another
+corner are refused before any file or folder is made. `make views` writes
+build/views afresh for the release cells.
 
 Magic reads only the first script file on its command line, and it exits
 with status 0 when a script raises an error. A batch script must therefore
@@ -84,6 +96,30 @@ signoff/pending.
 
 ## 3. Set-up and tests
 
+The project needs the tools below on PATH. The versions are those of the
+machine on which the figures of this file were measured, and .ci/run stops
+when one of them is missing. It installs Tcl, GNU Make, rsync, Icarus and
+Python 3 from Debian's packages where they are missing.
+
+| Tool | Version | Used for |
+|------|---------|----------|
+| Magic | 8.3.629 | the generator and the kit's extraction |
+| ngspice | 45 | characterisation and the benches, with the kit's PSP models through OSDI |
+| KLayout | 0.30.8 | the kit's DRC and LVS decks |
+| OpenROAD | 26Q2 | pin access, and the block's flow in OpenROAD-flow-scripts |
+| OpenSTA (sta) | 3.1.0 | reading every Liberty in tests/liberty.test |
+| Yosys | 0.69 | reading the Liberty and the Verilog models in tests, and the kit's Liberty for the block test |
+| Icarus Verilog | 13.0 | the block's token test and the models' tests |
+| signoff | 1.6c | sign-off (section 8) |
+| Tcl | 8.6 | the package's batch steps and every test |
+
+The environment must give the kit and the flow. PDK_ROOT is the folder that
+holds ihp-sg13g2 (/opt/pdk by default), and FLOW_HOME the flow folder of
+OpenROAD-flow-scripts (/opt/orfs/flow by default). PDK must be ihp-sg13g2.
+A machine set up for another kit sets PDK to that kit, and the kit's
+.spiceinit and other tools then read the wrong models, so the Makefile and
+.ci/run set PDK=ihp-sg13g2 themselves.
+
 Three commands do all the work on a fresh machine, from the repository root.
 
     make views      # cells, extraction, characterisation, Liberty and copies in build/views
@@ -99,6 +135,13 @@ it exits with an error.
 `make block` needs the cells of `make views`, and tests/block.test fails
 when build/block/routed.v is missing, so `make block` comes before
 `make test`.
+
+Each step of `make views` is behind a stamp in build/. The cell stamp also
+depends on every recipe file in build/cells, so a cell built at the prompt
+or by `make cell` from another recipe makes every later step stale, and the
+next `make views` builds the release again. A build of an unchanged recipe
+keeps the recipe file's time and leaves the stamps as they were. `make -q
+views` answers whether the views are up to date.
 
 `make update` copies the rebuilt views over the committed ones in cdl/, lef/,
 lib/ and verilog/. `make probe` times one delay arc over the kit's slew and
@@ -164,8 +207,8 @@ to f1 through a PMOS gated by n1, with an NMOS on n1 to VSS, so f1 rises only
 once n1 has fallen a PMOS threshold below n2, and f2 likewise. While the latch
 is metastable both f1 and f2 stay low. Each filter drives an inverter, and
 each inverter an output stage of four fingers with P 1.22 um and N 0.74 um in
-a wide row, so that a grant passes 90 % of VDD within 2 ns into 0.3 pF at the
-slow corner. A grant falls when its request falls, and a waiting request
+a wide row, so that a grant passes 90 % of VDD within 2 ns into the grant
+load of the mutex bench (section 8) at the slow corner. A grant falls when its request falls, and a waiting request
 then takes the grant. The statetable below is the one in the Liberty view,
 and the Verilog model is written from the same rows. A tie from both low goes
 to r1, so that a simulation never holds both grants low for good.
@@ -183,7 +226,9 @@ to r1, so that a simulation never holds both grants low for good.
 Output g1 follows IG1 and g2 follows IG2. The model matches a row only on
 known levels, so an unknown request makes both grants unknown. Yosys infers a
 latch for each node of the model, and its check reports a loop through them,
-because the tie row reads the grants' own state.
+because the tie row reads the grants' own state. The model of each C-element
+assigns q only on the rows that set or clear it, so Yosys infers one latch
+for q, and its check reports no problem.
 
 The table below gives the size of each built cell against the 18-site
 C-element made of sg13g2_xor2_1 and sg13g2_mux2_1 (32.66 um2). The areas
@@ -646,7 +691,7 @@ on the extracted cell.
 The extracted cell favours r2 by a few picoseconds, so its slowest run lies
 next to that balance point rather than at the 1 mV ties. At the handover
 both grants are near mid-rail for a moment, because g1 falls and g2 rises
-through 0.3 pF at once.
+through their loads at once.
 
 The bench's resolve time was compared once with a second simulation and a
 hand calculation, in tests/bench.test (mutex-2.1 and mutex-2.2) on the
@@ -655,7 +700,7 @@ the tie with r2 1 mV low with meas trig and targ at a 1 ps step, and gives
 the bench's figures within 0.1 % (1.181 ns and 1.795 ns at the slow corner).
 The same deck sweeps the DC current of the four P fingers of one output
 stage with the gate at 0 V, and the integral of C dV / I from 0 V to 90 % of
-VDD into 0.3 pF gives 0.707 ns at the slow corner and 0.456 ns at the
+VDD into the grant load gives 0.707 ns at the slow corner and 0.456 ns at the
 typical one. The transient takes 0.805 ns and 0.518 ns from h1 at 50 % to
 g1 at 90 %, 1.14 times the hand figure at both corners, since h1 is a ramp
 and not a step. A reset that fights the inputs draws tens of
