@@ -316,56 +316,8 @@ set schematics [dict create \
     brk_c2a_x1 [file join $root cdl brk_c2a_x1.cdl] \
     brk_c2r_x1 [file join $root cdl brk_c2r_x1.cdl]]
 
-# The max of the one sign-off row on a figure
-proc spec_max {path figure} {
-    set found {}
-    set row {}
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    foreach line [concat $lines {{[[end]]}}] {
-        if {[regexp {^\s*\[\[(\w+)\]\]} $line]} {
-            if {[dict exists $row figure] && [dict get $row figure] eq $figure} {
-                if {![dict exists $row max]} {
-                    error "row $figure has no max"
-                }
-                lappend found [dict get $row max]
-            }
-            set row {}
-        } elseif {[regexp {^\s*(figure|max)\s*=\s*"?([^"#\s]+)"?} $line -> key value]} {
-            dict set row $key $value
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$path has [llength $found] rows on $figure"
-    }
-    return [lindex $found 0]
-}
 set glitchLimit  [spec_max $config glitch.worst_pct]
 set currentLimit [spec_max $config reset_current.idd_ua]
-
-# Figures over their max, in the order of the limits. A missing, garbled or
-# negative figure is an error, because the deck starts its results below
-# zero and a negative value means that nothing was measured.
-proc over_limits {figures limits} {
-    set over {}
-    dict for {name limit} $limits {
-        if {![dict exists $figures $name]} {
-            error "no figure $name"
-        }
-        set value [dict get $figures $name]
-        if {![brenk::char::is_number $value]} {
-            error "$name is not a number: $value"
-        }
-        if {$value < 0} {
-            error "$name is negative: $value"
-        }
-        if {$value > $limit} {
-            lappend over $name
-        }
-    }
-    return $over
-}
 
 # ----------------------------------------------------------------------------
 # Walk tables of the glitch deck
