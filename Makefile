@@ -17,7 +17,7 @@ CHAR     := $(wildcard char/*.tcl)
 CELLS     = $(strip $(shell tclsh tcl/release_cells.tcl $(RELEASE)) \
               $(if $(filter 0,$(.SHELLSTATUS)),,$(error cannot read the cell list from $(RELEASE))))
 
-.PHONY: all cells extract char char-bench views block update probe pinaccess pinaccess-times pending unit signoff test clean
+.PHONY: all cells extract char char-bench views block update probe pinaccess pinaccess-times pinaccess-mirror pending unit signoff test clean
 
 all: views
 
@@ -126,22 +126,28 @@ char-bench: build/extract.stamp
 # ----------------------------------------------------------------------------
 
 THREADS ?= $(shell nproc)
+MIRROR  := route/mirror
 
+# On the platform's tracks, one run a pin, with the mirrored placements only
+# for the pins whose record in $(MIRROR) shows them to give other points
 pinaccess:
-	tclsh route/pinaccess.tcl -run build/pinaccess/platform -threads $(THREADS)
+	tclsh route/pinaccess.tcl -records $(MIRROR) -run build/pinaccess/platform -threads $(THREADS)
 	tclsh route/pinaccess.tcl -tracks route/tracks.tcl -on_track 2 \
 	    -run build/pinaccess/block -threads $(THREADS)
 
-# Time of each cell on the platform's tracks, whole and one pin at a time
+# Time of each cell on the platform's tracks, run by run
 pinaccess-times:
 	@for cell in $(CELLS); do \
-	    pins=$$(awk '/^  PIN /{pin=$$2} /USE SIGNAL/{print pin}' lef/$$cell.lef); \
-	    for pin in all $$pins; do \
-	        echo "$$cell, pins: $$pin"; \
-	        tclsh route/pinaccess.tcl -cells $$cell -run build/pinaccess/times \
-	            -threads $(THREADS) $$([ $$pin = all ] || echo "-pins $$pin") | tail -n 1 || exit 1; \
-	    done; \
+	    tclsh route/pinaccess.tcl -cells $$cell -records $(MIRROR) \
+	        -run build/pinaccess/times -threads $(THREADS) || exit 1; \
 	done
+
+# Records of every cell: one whole run of all placements and pins, its
+# mirrored placements against their partners, and the runs of the check
+# against it point by point. They must be written anew and committed when
+# a LEF, the kit, the track file, the layout code or OpenROAD changes.
+pinaccess-mirror:
+	tclsh route/mirror.tcl -out $(MIRROR) -run build/pinaccess/mirror -threads $(THREADS)
 
 # ----------------------------------------------------------------------------
 # Pending list from its hand-written rows and the release file

@@ -171,11 +171,28 @@ proc ::brenk::pinaccess::phases {grid} {
     return [list $xCount $yCount]
 }
 
+# x phase of the unmirrored placement whose Metal2 tracks lie, in the cell's
+# frame, where those of a mirrored placement at this phase lie. The row and
+# so the y phase are the same for both.
+proc ::brenk::pinaccess::partner {grid width phase} {
+    variable site
+    lassign [dict get $grid Metal2] offset pitch
+    lassign [phases $grid] xCount
+    set mirrored [expr {2 * $offset - $phase * $site - $width}]
+    for {set candidate 0} {$candidate < $xCount} {incr candidate} {
+        if {($candidate * $site - $mirrored) % $pitch == 0} {
+            return $candidate
+        }
+    }
+    error "no unmirrored phase matches mirrored phase $phase of a cell $width nm wide"
+}
+
 # Writes cells.lef (one master per cell and placement, so that each master
 # has one unique instance), design.def and run.tcl into the folder.
-# Returns {cell {master {instance orientation pins}} ...}.
-# Only the pins named in only get nets, when it is not empty
-proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads {only {}}} {
+# Returns {cell {master {instance orientation pins phase row}} ...}.
+# Only the pins named in only get nets, when it is not empty, and the
+# mirrored placements (FN and S) are left out when mirrored is 0.
+proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads {only {}} {mirrored 1}} {
     variable site
     variable height
     variable left
@@ -221,7 +238,7 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads {only
                 set pins [lmap pin $pins {expr {$pin in $only ? $pin : [continue]}}]
             }
             for {set phase 0} {$phase < $xCount} {incr phase} {
-                foreach mirror {0 1} {
+                foreach mirror [expr {$mirrored ? {0 1} : {0}}] {
                     set master ${cell}__pa$index
                     set instance u$index
                     append lefText [regsub -all "(?n)^(MACRO|END|  FOREIGN)(\\s+)$cell\\M" \
@@ -245,7 +262,7 @@ proc ::brenk::pinaccess::layout {cells lefFolder tracksPath folder threads {only
                     foreach pin $pins {
                         lappend nets [list n${index}_$pin $instance $pin]
                     }
-                    dict set plan $cell $master [list $instance $orient $pins]
+                    dict set plan $cell $master [list $instance $orient $pins $phase $row]
                     incr index
                 }
             }
@@ -455,6 +472,226 @@ proc ::brenk::pinaccess::check {cells lefFolder tracksPath folder threads least 
     return [list $result [judge $result $least $onTrack]]
 }
 
+# One cell in several runs, each a list {pins mirrored}, in a folder each.
+# Returns the counts, the failures and the seconds of each run by its pins.
+proc ::brenk::pinaccess::check_runs {cell lefFolder tracksPath folder threads least onTrack runs} {
+    file delete -force $folder
+    if {![llength $runs]} {
+        error "no run for $cell"
+    }
+    set result [dict create]
+    set times [dict create]
+    foreach item $runs {
+        set start [clock milliseconds]
+        lassign $item pins mirrored
+        set runFolder [file join $folder [join $pins _]]
+        lassign [layout $cell $lefFolder $tracksPath $runFolder $threads $pins $mirrored] plan grid
+        lassign [read_log [run $runFolder]] instances points
+        dict for {pin values} [dict get [count $plan $grid $instances $points] $cell] {
+            if {[dict exists $result $cell $pin]} {
+                error "pin $pin of $cell is in two runs"
+            }
+            dict set result $cell $pin $values
+        }
+        dict set times $pins [expr {([clock milliseconds] - $start) / 1000.0}]
+    }
+    return [list $result [judge $result $least $onTrack] $times]
+}
+
+# ----------------------------------------------------------------------------
+# Mirror records
+# ----------------------------------------------------------------------------
+
+# A procedure as source text, with its defaults
+proc ::brenk::pinaccess::source_text {name} {
+    set arguments {}
+    foreach argument [info args $name] {
+        if {[info default $name $argument value]} {
+            lappend arguments [list $argument $value]
+        } else {
+            lappend arguments $argument
+        }
+    }
+    return [list proc $name $arguments [info body $name]]
+}
+
+proc ::brenk::pinaccess::openroad_version {} {
+    set openroad [::brenk::char::program openroad]
+    if {$openroad eq ""} {
+        error "openroad is not on PATH"
+    }
+    set version [string trim [exec $openroad -version 2>@1]]
+    if {$version eq "" || [llength [split $version "\n"]] != 1} {
+        error "openroad -version gave \"$version\""
+    }
+    return $version
+}
+
+proc ::brenk::pinaccess::sha256 {text} {
+    if {![regexp {^([0-9a-f]{64})\s} [exec sha256sum << $text] -> hex]} {
+        error "sha256sum gave no digest"
+    }
+    return $hex
+}
+
+# Digest of what decides the router's answer on one cell: its macro, the
+# kit's LEF, the track file, the code that lays out and runs the placements
+# and OpenROAD's version
+proc ::brenk::pinaccess::digest {cell lefFolder tracksPath} {
+    variable site
+    variable height
+    variable left
+    variable right
+    variable filler
+    variable layers
+    lassign [macro [file join $lefFolder $cell.lef] $cell] body
+    set parts [list macro $body]
+    foreach name {sg13g2_tech.lef sg13g2_stdcell.lef} {
+        lappend parts $name [read_text [file join [platform] lef $name] "kit LEF"]
+    }
+    lappend parts tracks [read_text $tracksPath "track file"]
+    foreach name {nm gcd tracks kit_width macro phases partner layout run read_log count
+                  check_runs runs} {
+        lappend parts $name [source_text ::brenk::pinaccess::$name]
+    }
+    lappend parts cells [list $site $height $left $right $filler $layers]
+    lappend parts openroad [openroad_version]
+    return [sha256 $parts]
+}
+
+# A record as {digest HEX placements N mirror {pin {compared differing}}
+# check {compared differing}}. Mirrored placements are named
+# orientation:phase:row, and the check's as pin:orientation:phase:row.
+proc ::brenk::pinaccess::read_record {path} {
+    set text [read_text $path "mirror record"]
+    set record [dict create mirror [dict create]]
+    set lineNumber 0
+    foreach line [split $text "\n"] {
+        incr lineNumber
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        set fault ""
+        switch -- $key {
+            digest {
+                if {[llength $words] != 2 || ![regexp {^[0-9a-f]{64}$} [lindex $words 1]]} {
+                    set fault "cannot be read"
+                } elseif {[dict exists $record digest]} {
+                    set fault "repeats the digest"
+                } else {
+                    dict set record digest [lindex $words 1]
+                }
+            }
+            placements {
+                if {[llength $words] != 2 || ![regexp {^[1-9]\d*$} [lindex $words 1]]} {
+                    set fault "cannot be read"
+                } elseif {[dict exists $record placements]} {
+                    set fault "repeats the placement count"
+                } else {
+                    dict set record placements [lindex $words 1]
+                }
+            }
+            mirror - check {
+                if {$key eq "mirror"} {
+                    set pin [lindex $words 1]
+                    set words [lrange $words 1 end]
+                    set token {^(FN|S):\d+:\d+$}
+                } else {
+                    set token {^[^:]+:(N|FS|FN|S):\d+:\d+$}
+                }
+                lassign $words - compared verdict
+                set differing [lrange $words 3 end]
+                set bad [lsearch -all -not -regexp $differing $token]
+                if {![regexp {^[1-9]\d*$} $compared] || $verdict ni {same differs}
+                    || ($verdict eq "same") != ([llength $differing] == 0) || [llength $bad]} {
+                    set fault "cannot be read"
+                } elseif {$key eq "mirror" && [dict exists $record mirror $pin]} {
+                    set fault "repeats pin $pin"
+                } elseif {$key eq "check" && [dict exists $record check]} {
+                    set fault "repeats the check"
+                } elseif {$key eq "mirror"} {
+                    dict set record mirror $pin [list $compared $differing]
+                } else {
+                    dict set record check [list $compared $differing]
+                }
+            }
+            default {
+                set fault "cannot be read"
+            }
+        }
+        if {$fault ne ""} {
+            error "$path line $lineNumber $fault: [string trim $line]"
+        }
+    }
+    foreach {key what} {digest "digest" placements "placement count" check "check line"} {
+        if {![dict exists $record $key]} {
+            error "$path has no $what"
+        }
+    }
+    if {![dict size [dict get $record mirror]]} {
+        error "$path has no mirror line"
+    }
+    return $record
+}
+
+# Failures of a record against the cell as it is now, each a line
+proc ::brenk::pinaccess::record_faults {record digest pins placements} {
+    set faults {}
+    if {[dict get $record digest] ne $digest} {
+        lappend faults "is stale (make pinaccess-mirror writes it anew)"
+    }
+    if {[dict get $record placements] != $placements} {
+        lappend faults "holds [dict get $record placements] placements, not $placements"
+    }
+    foreach pin $pins {
+        if {![dict exists $record mirror $pin]} {
+            lappend faults "has no mirror line for pin $pin"
+        } elseif {[lindex [dict get $record mirror $pin] 0] != $placements / 2} {
+            lappend faults "compares [lindex [dict get $record mirror $pin] 0] mirrored\
+                placements of pin $pin, not [expr {$placements / 2}]"
+        }
+    }
+    foreach pin [dict keys [dict get $record mirror]] {
+        if {$pin ni $pins} {
+            lappend faults "names pin $pin, which is no signal pin"
+        }
+    }
+    lassign [dict get $record check] compared differing
+    if {$compared != $placements * [llength $pins]} {
+        lappend faults "compares $compared pin placements with the check's runs,\
+            not [expr {$placements * [llength $pins]}]"
+    }
+    if {[llength $differing]} {
+        lappend faults "shows the check's runs giving other points for $differing"
+    }
+    return $faults
+}
+
+# The record of one cell, which must be whole and fresh
+proc ::brenk::pinaccess::record {cell lefFolder tracksPath recordFolder} {
+    set path [file join $recordFolder $cell.txt]
+    set record [read_record $path]
+    lassign [macro [file join $lefFolder $cell.lef] $cell] - - pins
+    lassign [phases [tracks $tracksPath]] xCount yCount
+    set faults [record_faults $record [digest $cell $lefFolder $tracksPath] $pins \
+                    [expr {4 * $xCount * $yCount}]]
+    if {[llength $faults]} {
+        error "mirror record $path [join $faults {, }]"
+    }
+    return $record
+}
+
+# The check's runs of a cell: one a pin, each with the mirrored placements
+# only when the record shows that they give other points for that pin
+proc ::brenk::pinaccess::runs {pins record} {
+    return [lmap pin $pins {
+        if {![dict exists $record mirror $pin]} {
+            error "record has no mirror line for pin $pin"
+        }
+        list $pin [expr {[llength [lindex [dict get $record mirror $pin] 1]] > 0}]
+    }]
+}
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -469,7 +706,8 @@ proc ::brenk::pinaccess::main {arguments} {
         -threads  2 \
         -least    2 \
         -on_track 0 \
-        -pins     {}]
+        -pins     {} \
+        -records  {}]
     set options [::brenk::char::options_over $options $arguments]
     foreach option {-threads -least -on_track} {
         if {![string is integer -strict [dict get $options $option]]
@@ -477,25 +715,48 @@ proc ::brenk::pinaccess::main {arguments} {
             error "$option wants a whole number"
         }
     }
+    foreach option {cells lef tracks run threads least on_track pins records} {
+        set $option [dict get $options -$option]
+    }
+    if {$records ne "" && [llength $pins]} {
+        error "-pins and -records exclude each other"
+    }
     set start [clock milliseconds]
-    lassign [check [dict get $options -cells] [dict get $options -lef] \
-                 [dict get $options -tracks] [dict get $options -run] \
-                 [dict get $options -threads] [dict get $options -least] \
-                 [dict get $options -on_track] [dict get $options -pins]] result failures
+    set times [dict create]
+    if {$records eq ""} {
+        lassign [check $cells $lef $tracks $run $threads $least $on_track $pins] result failures
+    } else {
+        set result [dict create]
+        set failures {}
+        foreach cell $cells {
+            lassign [macro [file join $lef $cell.lef] $cell] - - cellPins
+            lassign [check_runs $cell $lef $tracks [file join $run $cell] $threads $least \
+                         $on_track [runs $cellPins [record $cell $lef $tracks $records]]] \
+                cellResult cellFailures cellTimes
+            set result [dict merge $result $cellResult]
+            lappend failures {*}$cellFailures
+            dict set times $cell $cellTimes
+        }
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    puts [format "%-14s %-4s %10s %6s %9s %8s" cell pin placements least on_track mean]
+    # Seconds are those of the pin's own run
+    puts [format "%-14s %-4s %10s %6s %9s %8s %8s" cell pin placements least on_track mean seconds]
     set count 0
     dict for {cell pinData} $result {
         dict for {pin values} $pinData {
             lassign $values number onNumber worst placements mean
-            puts [format "%-14s %-4s %10d %6d %9d %8.2f" $cell $pin $placements \
-                      $number $onNumber $mean]
+            set runSeconds -
+            if {[dict exists $times $cell $pin]} {
+                set runSeconds [format %.1f [dict get $times $cell $pin]]
+            }
+            puts [format "%-14s %-4s %10d %6d %9d %8.2f %8s" $cell $pin $placements \
+                      $number $onNumber $mean $runSeconds]
+            incr count $placements
         }
-        incr count $placements
     }
-    puts [format "%.1f s for %d placements on %d threads, %.2f s a placement" \
-              $seconds $count [dict get $options -threads] [expr {$seconds / $count}]]
+    puts [format "%.1f s for %d pin placements on %d threads, %.3f s each" \
+              $seconds $count $threads [expr {$seconds / $count}]]
     foreach failure $failures {
         puts stderr $failure
     }

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root route pinaccess.tcl]
+source [file join $root route mirror.tcl]
 source [file join $root tests helpers.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
@@ -14,6 +14,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 set platformTracks [file join [::brenk::pinaccess::platform] make_tracks.tcl]
 set blockTracks    [file join $root route tracks.tcl]
 set release        [::brenk::pinaccess::release_cells [file join $root cells release.tcl]]
+set records        [file join $root route mirror]
 set threads        [exec nproc]
 
 proc contents {path} {
@@ -21,6 +22,12 @@ proc contents {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# A copy of a dict with one value set
+proc altered {value args} {
+    dict set value {*}$args
+    return $value
 }
 
 proc write {path text} {
@@ -136,6 +143,55 @@ test pinaccess-2.6 {a named pin that is no signal pin fails} -body {
     ::brenk::pinaccess::layout brk_c2_x1 [file join $root lef] $blockTracks \
         [file join $scratch 2.6] 1 {b VDD}
 } -returnCodes error -result {macro brk_c2_x1 has no signal pin VDD}
+
+test pinaccess-2.7 {without the mirrored placements each phase is placed in N and FS rows} -body {
+    set folder [file join $scratch 2.7]
+    lassign [::brenk::pinaccess::layout brk_c2_x1 [file join $root lef] \
+                 $platformTracks $folder 1 {} 0] plan
+    set keys [lmap info [dict values [dict get $plan brk_c2_x1]] {lrange $info 3 4}]
+    list [dict size [dict get $plan brk_c2_x1]] [llength [lsort -unique $keys]] \
+        [lsort -unique [lmap info [dict values [dict get $plan brk_c2_x1]] {lindex $info 1}]] \
+        [regexp -all { (FN|S) ;} [contents [file join $folder design.def]]]
+} -result {112 112 {FS N} 0}
+
+# Track lines inside a cell of the given width, in nm from its own origin,
+# placed at x in one orientation
+proc frame_tracks {offset pitch x width mirrored} {
+    set lines {}
+    for {set track [expr {$offset + (($x - $offset) / $pitch) * $pitch}]} \
+        {$track <= $x + $width} {incr track $pitch} {
+        if {$track < $x} continue
+        lappend lines [expr {$mirrored ? $x + $width - $track : $track - $x}]
+    }
+    lsort -integer $lines
+}
+
+test pinaccess-2.8 {a mirrored placement and its partner see the same Metal2 tracks} -body {
+    set grid [::brenk::pinaccess::tracks $platformTracks]
+    set mismatches {}
+    foreach width {3840 5760 8160 12480 480} {
+        for {set phase 0} {$phase < 7} {incr phase} {
+            set partner [::brenk::pinaccess::partner $grid $width $phase]
+            set mirrored [frame_tracks 0 420 [expr {3360 * 5 + $phase * 480}] $width 1]
+            set unmirrored [frame_tracks 0 420 [expr {3360 * 2 + $partner * 480}] $width 0]
+            if {$mirrored ne $unmirrored} {
+                lappend mismatches "$width $phase $partner"
+            }
+        }
+    }
+    set mismatches
+} -result {}
+
+test pinaccess-2.9 {partners of the phases of a 5.76 um cell, and none on the block's grid but 0} -body {
+    list [lmap phase {0 1 2 3 4 5 6} {
+             ::brenk::pinaccess::partner [::brenk::pinaccess::tracks $platformTracks] 5760 $phase
+         }] \
+        [::brenk::pinaccess::partner [::brenk::pinaccess::tracks $blockTracks] 5760 0]
+} -result {{2 1 0 6 5 4 3} 0}
+
+test pinaccess-2.10 {tracks that no unmirrored phase can match fail} -body {
+    ::brenk::pinaccess::partner [dict create Metal1 {0 480 0 480} Metal2 {10 420 0 420}] 5760 0
+} -returnCodes error -result {no unmirrored phase matches mirrored phase 0 of a cell 5760 nm wide}
 
 # ----------------------------------------------------------------------------
 # Macros and the release list
@@ -361,6 +417,237 @@ test pinaccess-5.12 {a negative least count is refused} -body {
 } -returnCodes error -result {-least wants a whole number}
 
 # ----------------------------------------------------------------------------
+# Mirror records
+# ----------------------------------------------------------------------------
+
+# A cell c 1440 nm wide with pins a and b, on Metal2 tracks of 420 nm, in two
+# phases of one row: N and FN in phase 0, N in phase 1
+set grid7 [dict create Metal1 {0 480 0 480} Metal2 {0 420 0 420}]
+set plan7 [dict create c [dict create \
+    c__pa0 {u0 N {a b} 0 0} \
+    c__pa1 {u1 FN {a b} 0 0} \
+    c__pa2 {u2 N {a b} 1 0}]]
+set instances7 [dict create c__pa0 {u0 0 0} c__pa1 {u1 3360 0} c__pa2 {u2 6720 0}]
+
+test pinaccess-7.1 {a mirrored placement's points are turned back into the cell's frame} -body {
+    ::brenk::pinaccess::frame_points $plan7 $instances7 [dict create \
+        c__pa0 {{a 300 1000} {a 100 1000} {a 100 900}} \
+        c__pa1 {{a 1340 1000} {b 400 2000}}] 1440
+} -result {{N 0 0} {a {{100 900} {100 1000} {300 1000}} b {}} {FN 0 0} {a {{100 1000}} b {{1040 2000}}} {N 1 0} {a {} b {}}}
+
+test pinaccess-7.2 {a point on a pin that is no signal pin fails} -body {
+    ::brenk::pinaccess::frame_points $plan7 $instances7 [dict create c__pa1 {{VDD 10 10}}] 1440
+} -returnCodes error -result {log gives c__pa1 an access point on VDD, which is no signal pin}
+
+test pinaccess-7.3 {a placement missing from the log fails} -body {
+    ::brenk::pinaccess::frame_points $plan7 [dict remove $instances7 c__pa2] {} 1440
+} -returnCodes error -result {log does not place c__pa2}
+
+test pinaccess-7.4 {a placement given twice fails} -body {
+    ::brenk::pinaccess::frame_points [altered $plan7 c c__pa2 {u2 N {a b} 0 0}] \
+        $instances7 {} 1440
+} -returnCodes error -result {plan places N in phase 0 of row 0 twice}
+
+# The partner of FN in phase 0 of a 1440 nm cell is N in phase 4
+proc frame7 {mirrored unmirrored} {
+    dict create {FN 0 0} [dict create a $mirrored b {{5 5}}] \
+        {N 4 0} [dict create a $unmirrored b {{5 5}}] {N 0 0} [dict create a {} b {}]
+}
+
+test pinaccess-7.5 {equal points give no difference} -body {
+    list [::brenk::pinaccess::partner $grid7 1440 0] \
+        [::brenk::pinaccess::mirror_differences [frame7 {{1 2}} {{1 2}}] $grid7 1440 {a b}]
+} -result {4 {a {1 {}} b {1 {}}}}
+
+test pinaccess-7.6 {a difference is found with the extra point on either side} -body {
+    list [::brenk::pinaccess::mirror_differences [frame7 {{1 2} {3 4}} {{1 2}}] $grid7 1440 {a b}] \
+        [::brenk::pinaccess::mirror_differences [frame7 {{1 2}} {{1 2} {3 4}}] $grid7 1440 {a b}]
+} -result {{a {1 FN:0:0} b {1 {}}} {a {1 FN:0:0} b {1 {}}}}
+
+test pinaccess-7.7 {a point 5 nm away is a difference} -body {
+    ::brenk::pinaccess::mirror_differences [frame7 {{930 1440}} {{925 1440}}] $grid7 1440 {a}
+} -result {a {1 FN:0:0}}
+
+test pinaccess-7.8 {a mirrored placement without its partner fails} -body {
+    ::brenk::pinaccess::mirror_differences [dict remove [frame7 {} {}] {N 4 0}] $grid7 1440 {a}
+} -returnCodes error -result {no unmirrored placement N:4:0 for FN:0:0}
+
+test pinaccess-7.9 {a pin run without mirrored placements is judged by the partner} -body {
+    set whole [frame7 {{1 2}} {{1 2}}]
+    set same [dict create a [dict remove $whole {FN 0 0}] b $whole]
+    set moved [dict create a [altered $whole {N 4 0} a {{1 3}}] b $whole]
+    list [::brenk::pinaccess::check_differences [frame7 {{1 2}} {{1 2}}] $same \
+              {{a 0} {b 1}} $grid7 1440] \
+        [::brenk::pinaccess::check_differences [frame7 {{1 2}} {{1 2}}] $moved \
+              {{a 0} {b 1}} $grid7 1440]
+} -result {{6 {}} {6 {a:FN:0:0 a:N:4:0}}}
+
+test pinaccess-7.10 {a placement missing from a pin's run is a difference} -body {
+    set whole [frame7 {{1 2}} {{1 2}}]
+    ::brenk::pinaccess::check_differences $whole \
+        [dict create a $whole b [dict remove $whole {FN 0 0}]] {{a 0} {b 1}} $grid7 1440
+} -result {6 b:FN:0:0}
+
+set recordText [join {
+    "# stand-in record"
+    "digest      5f70bf18a086007016e948b04aed3b82103a36bea41755b6cddfaf10ace3c6ef"
+    "placements  224"
+    "mirror      a     112 same"
+    "mirror      q     112 differs FN:2:0 S:5:14"
+    "check             448 same"
+} "\n"]
+
+test pinaccess-7.11 {a whole record is read} -body {
+    ::brenk::pinaccess::read_record [write [file join $scratch 7.11.txt] $recordText]
+} -result {mirror {a {112 {}} q {112 {FN:2:0 S:5:14}}} digest 5f70bf18a086007016e948b04aed3b82103a36bea41755b6cddfaf10ace3c6ef placements 224 check {448 {}}}
+
+test pinaccess-7.12 {a written record reads back as it was} -body {
+    set record [::brenk::pinaccess::read_record [write [file join $scratch 7.12a.txt] $recordText]]
+    set again [::brenk::pinaccess::read_record [write [file join $scratch 7.12b.txt] \
+        [::brenk::pinaccess::record_text c $record]]]
+    expr {$again eq $record}
+} -result 1
+
+test pinaccess-7.13 {garbled record lines fail} -body {
+    set messages {}
+    foreach {pattern line} {
+        "digest *"     "digest      5f70bf18a086007016e948b04aed3b82103a36bea41755b6cddfaf10ace3c6e"
+        "placements *" "placements  22x"
+        "mirror * a *" "mirror      a     112 same FN:2:0"
+        "mirror * q *" "mirror      q     112 differs"
+        "mirror * q *" "mirror      q     112 differs FN:2:0 N:5:14"
+        "check *"      "check             0 same"
+        "check *"      "check             448 differs q:R90:1:1"
+        "# stand-in *" "routed 1"
+    } {
+        set path [write [file join $scratch 7.13.txt] [with_line $recordText $pattern $line]]
+        catch {::brenk::pinaccess::read_record $path} message
+        lappend messages [regsub {^\S+ } $message {}]
+    }
+    join $messages "\n"
+} -result [join {
+    "line 2 cannot be read: digest      5f70bf18a086007016e948b04aed3b82103a36bea41755b6cddfaf10ace3c6e"
+    "line 3 cannot be read: placements  22x"
+    "line 4 cannot be read: mirror      a     112 same FN:2:0"
+    "line 5 cannot be read: mirror      q     112 differs"
+    "line 5 cannot be read: mirror      q     112 differs FN:2:0 N:5:14"
+    "line 6 cannot be read: check             0 same"
+    "line 6 cannot be read: check             448 differs q:R90:1:1"
+    "line 1 cannot be read: routed 1"
+} "\n"]
+
+test pinaccess-7.14 {repeated record lines fail} -body {
+    set messages {}
+    foreach line {
+        "digest      5f70bf18a086007016e948b04aed3b82103a36bea41755b6cddfaf10ace3c6ef"
+        "placements  224"
+        "mirror      a     112 same"
+        "check             448 same"
+    } {
+        set path [write [file join $scratch 7.14.txt] "$recordText\n$line"]
+        catch {::brenk::pinaccess::read_record $path} message
+        lappend messages [regsub {^\S+ } [lindex [split $message :] 0] {}]
+    }
+    set messages
+} -result {{line 7 repeats the digest} {line 7 repeats the placement count} {line 7 repeats pin a} {line 7 repeats the check}}
+
+test pinaccess-7.15 {a record without any one of its lines fails} -body {
+    set messages {}
+    foreach pattern {"digest *" "placements *" "check *" "mirror *"} {
+        set path [write [file join $scratch 7.15.txt] [with_line $recordText $pattern]]
+        catch {::brenk::pinaccess::read_record $path} message
+        lappend messages [regsub {^\S+ } $message {}]
+    }
+    set messages
+} -result {{has no digest} {has no placement count} {has no check line} {has no mirror line}}
+
+test pinaccess-7.16 {a missing record fails} -body {
+    ::brenk::pinaccess::read_record [file join $scratch none.txt]
+} -returnCodes error -match glob -result {mirror record * cannot be read}
+
+set record7 [dict create digest d1 placements 224 \
+    mirror [dict create a {112 {}} q {112 {FN:2:0}}] check {448 {}}]
+
+test pinaccess-7.17 {a fresh, whole record has no fault} -body {
+    ::brenk::pinaccess::record_faults $record7 d1 {a q} 224
+} -result {}
+
+test pinaccess-7.18 {a record of other inputs is stale} -body {
+    ::brenk::pinaccess::record_faults $record7 d2 {a q} 224
+} -result {{is stale (make pinaccess-mirror writes it anew)}}
+
+test pinaccess-7.19 {one placement more or fewer than the grid gives fails} -body {
+    list [::brenk::pinaccess::record_faults [altered $record7 placements 225] d1 {a q} 224] \
+        [::brenk::pinaccess::record_faults [altered $record7 placements 223] d1 {a q} 224]
+} -result {{{holds 225 placements, not 224}} {{holds 223 placements, not 224}}}
+
+test pinaccess-7.20 {one mirrored placement more or fewer than half fails} -body {
+    list [::brenk::pinaccess::record_faults [altered $record7 mirror a {111 {}}] d1 {a q} 224] \
+        [::brenk::pinaccess::record_faults [altered $record7 mirror q {113 {}}] d1 {a q} 224]
+} -result {{{compares 111 mirrored placements of pin a, not 112}} {{compares 113 mirrored placements of pin q, not 112}}}
+
+test pinaccess-7.21 {a pin missing from the record, or one the cell lacks, fails} -body {
+    list [::brenk::pinaccess::record_faults $record7 d1 {a b q} 224] \
+        [::brenk::pinaccess::record_faults $record7 d1 {q} 224]
+} -result {{{has no mirror line for pin b} {compares 448 pin placements with the check's runs, not 672}} {{names pin a, which is no signal pin} {compares 448 pin placements with the check's runs, not 224}}}
+
+test pinaccess-7.22 {a record whose check's runs gave other points fails} -body {
+    ::brenk::pinaccess::record_faults [altered $record7 check {448 {q:FN:2:0}}] d1 {a q} 224
+} -result {{shows the check's runs giving other points for q:FN:2:0}}
+
+test pinaccess-7.23 {a pin keeps its mirrored placements only where the record shows a difference} -body {
+    ::brenk::pinaccess::runs {q a} $record7
+} -result {{q 1} {a 0}}
+
+test pinaccess-7.24 {a pin without a mirror line gets no run} -body {
+    ::brenk::pinaccess::runs {a b} $record7
+} -returnCodes error -result {record has no mirror line for pin b}
+
+test pinaccess-7.25 {the digest is SHA-256} -body {
+    ::brenk::pinaccess::sha256 abc
+} -result ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad
+
+test pinaccess-7.26 {the digest follows the macro, the track file and the layout code} -body {
+    set lefFolder [file join $scratch 7.26]
+    set text [contents [file join $root lef brk_c2a_x1.lef]]
+    write [file join $lefFolder brk_c2a_x1.lef] $text
+    set first [::brenk::pinaccess::digest brk_c2a_x1 $lefFolder $platformTracks]
+    set again [::brenk::pinaccess::digest brk_c2a_x1 $lefFolder $platformTracks]
+    set tracks [::brenk::pinaccess::digest brk_c2a_x1 $lefFolder \
+        [write [file join $scratch 7.26.tcl] "[contents $platformTracks]\n"]]
+    write [file join $lefFolder brk_c2a_x1.lef] [string map {"RECT 0.000 3.560" "RECT 0.005 3.560"} $text]
+    set macro [::brenk::pinaccess::digest brk_c2a_x1 $lefFolder $platformTracks]
+    write [file join $lefFolder brk_c2a_x1.lef] [regsub {brenkSites \d+} $text {brenkSites 99}]
+    set property [::brenk::pinaccess::digest brk_c2a_x1 $lefFolder $platformTracks]
+    set body [info body ::brenk::pinaccess::phases]
+    proc ::brenk::pinaccess::phases {grid} "$body\n"
+    set code [::brenk::pinaccess::digest brk_c2a_x1 $lefFolder $platformTracks]
+    proc ::brenk::pinaccess::phases {grid} $body
+    list [expr {$again eq $first}] [expr {$tracks ne $first}] [expr {$macro ne $first}] \
+        [expr {$property eq $first}] [expr {$code ne $first}]
+} -result {1 1 1 1 1}
+
+test pinaccess-7.27 {a digest without its track file or openroad fails} -body {
+    set path $env(PATH)
+    set env(PATH) /nonexistent
+    catch {::brenk::pinaccess::digest brk_c2a_x1 [file join $root lef] $platformTracks} noTool
+    set env(PATH) $path
+    catch {::brenk::pinaccess::digest brk_c2a_x1 [file join $root lef] \
+               [file join $scratch none.tcl]} noTracks
+    list $noTool [string match {track file * cannot be read} $noTracks]
+} -result {{openroad is not on PATH} 1}
+
+test pinaccess-7.29 {a record of other inputs is refused with every fault} -body {
+    set folder [file join $scratch 7.29]
+    write [file join $folder brk_c2a_x1.txt] $recordText
+    ::brenk::pinaccess::record brk_c2a_x1 [file join $root lef] $platformTracks $folder
+} -returnCodes error -match glob -result {mirror record */brk_c2a_x1.txt is stale (make pinaccess-mirror writes it anew), has no mirror line for pin b, compares 448 pin placements with the check's runs, not 672}
+
+test pinaccess-7.28 {-pins and -records are not given together} -body {
+    ::brenk::pinaccess::main [list -pins a -records $records]
+} -returnCodes error -result {-pins and -records exclude each other}
+
+# ----------------------------------------------------------------------------
 # OpenROAD
 # ----------------------------------------------------------------------------
 
@@ -420,18 +707,57 @@ test pinaccess-6.5 {the router reaches each pin on the tracks the LEF states} -b
     set mismatches
 } -result {}
 
-# One OpenROAD run per cell, so that each cell's time is printed
+test pinaccess-6.6 {every release cell has a whole and fresh mirror record} -body {
+    set faults {}
+    foreach cell $release {
+        if {[catch {::brenk::pinaccess::record $cell [file join $root lef] $platformTracks \
+                        $records} message]} {
+            lappend faults $message
+        }
+    }
+    join $faults "\n"
+} -result {}
+
+test pinaccess-6.7 {a pin given to two runs fails} -body {
+    ::brenk::pinaccess::check_runs brk_c2a_x1 [file join $root lef] $blockTracks \
+        [file join $scratch 6.7] $threads 2 2 {{q 1} {q 0}}
+} -returnCodes error -result {pin q of brk_c2a_x1 is in two runs}
+
+test pinaccess-6.8 {a cell without runs fails} -body {
+    ::brenk::pinaccess::check_runs brk_c2a_x1 [file join $root lef] $blockTracks \
+        [file join $scratch 6.8] $threads 2 2 {}
+} -returnCodes error -result {no run for brk_c2a_x1}
+
+test pinaccess-6.9 {a record on the block's tracks compares every placement and pin} -body {
+    set record [::brenk::pinaccess::compare brk_c2a_x1 [file join $root lef] $blockTracks \
+                    [file join $scratch 6.9] $threads]
+    list [dict get $record placements] [dict get $record mirror] [dict get $record check] \
+        [expr {[dict get $record digest] eq [::brenk::pinaccess::digest brk_c2a_x1 \
+                                                [file join $root lef] $blockTracks]}]
+} -result {4 {a {2 {}} b {2 {}} q {2 {}}} {12 {}} 1}
+
+test pinaccess-6.10 {the record writer refuses a thread count of zero} -body {
+    ::brenk::pinaccess::mirror_main {-threads 0}
+} -returnCodes error -result {-threads wants a whole number}
+
+# One run per pin, and the mirrored placements only for the pins whose
+# record shows them to give other points. Each cell's time is printed.
 test pinaccess-6.4 {every release cell on the platform's own tracks} -body {
     set cells {}
     set all {}
     foreach cell $release {
         set start [clock milliseconds]
-        lassign [::brenk::pinaccess::check $cell [file join $root lef] $platformTracks \
-                     [file join $scratch 6.4 $cell] $threads 2 0] result failures
+        lassign [::brenk::pinaccess::macro [file join $root lef $cell.lef] $cell] - - pins
+        set runs [::brenk::pinaccess::runs $pins \
+            [::brenk::pinaccess::record $cell [file join $root lef] $platformTracks $records]]
+        lassign [::brenk::pinaccess::check_runs $cell [file join $root lef] $platformTracks \
+                     [file join $scratch 6.4 $cell] $threads 2 0 $runs] result failures
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-        set placements [lindex [dict get $result $cell] 1 3]
-        puts [format "timing: pin access of %s on the platform's tracks, %d placements,\
-            %.1f s on %d threads" $cell $placements $seconds $threads]
+        set placements [lmap pin $pins {lindex [dict get $result $cell $pin] 3}]
+        puts [format "timing: pin access of %s on the platform's tracks, %s placements\
+            of pins %s, %.1f s on %d threads" $cell [join $placements /] [join $pins /] \
+            $seconds $threads]
+        flush stdout
         lappend cells {*}[dict keys $result]
         lappend all {*}$failures
     }

@@ -38,8 +38,10 @@ run_file() {
     local file=$1 name start status seconds lines count verdict fault=""
     name=$(basename "$file")
     start=$SECONDS
-    $runner "$file" > "$part" 2>&1 </dev/null
-    status=$?
+
+    # Lines that start with timing: reach the stage log as they are printed
+    $runner "$file" </dev/null 2>&1 | tee "$part" | { grep --line-buffered '^timing: ' || true; }
+    status=${PIPESTATUS[0]}
     seconds=$((SECONDS - start))
     cat "$part" >> "$output"
 
@@ -72,13 +74,10 @@ run_file() {
         fi
     fi
 
-    # A failing file shows its own output, which build/unit.out also keeps.
-    # Lines a test prints as timing: go to the stage log in any case.
+    # A failing file shows its own output, which build/unit.out also keeps
     if [[ -n $fault ]]; then
         cat "$part"
         failing+=("$name")
-    else
-        grep '^timing: ' "$part"
     fi
     echo "$verdict ($seconds s)"
 }

@@ -116,6 +116,29 @@ test unit-2.6 {a passing file's timing lines reach the stage log and its other o
     stage unit_timing.test
 } -result {0 {{timing: stand-in run, 1.5 s} {unit_timing.test: Total 1 Passed 1 Skipped 0 Failed 0 (- s)} {1 passed, 0 failed}}}
 
+test unit-2.7 {a timing line reaches the stage log while its file still runs} -body {
+    set seen [file join $scratch 2.7.seen]
+    set env(BRENK_UNIT_SEEN) $seen
+    set channel [open |[list bash [file join $root tests unit.sh] \
+        [file join $scratch 2.7.out] [file join $cases unit_stream.test]] r]
+    set first [gets $channel]
+    close [open $seen w]
+    set rest [split [string trim [read $channel]] "\n"]
+    set status [catch {close $channel}]
+    list $first [lmap line $rest {regsub {\(\d+ s\)$} $line {(- s)}}] $status
+} -cleanup {
+    unset -nocomplain env(BRENK_UNIT_SEEN)
+} -result {{timing: stand-in run, 0.1 s} {{unit_stream.test: Total 1 Passed 1 Skipped 0 Failed 0 (- s)} {1 passed, 0 failed}} 0}
+
+test unit-2.8 {a failing file's timing lines come as printed and again with its output} -body {
+    set env(BRENK_UNIT_SEEN) [file join $scratch 2.8.none]
+    set env(BRENK_UNIT_POLLS) 1
+    lassign [stage unit_stream.test] status lines
+    list $status [lsearch -all -inline -regexp $lines {^(timing: |unit_stream\.test: Total )}]
+} -cleanup {
+    unset -nocomplain env(BRENK_UNIT_SEEN) env(BRENK_UNIT_POLLS)
+} -result {1 {{timing: stand-in run, 0.1 s} {timing: stand-in run, 0.1 s} {unit_stream.test: Total 1 Passed 0 Skipped 0 Failed 1 (- s)}}}
+
 test unit-2.3 {a stage without test files fails} -body {
     verdicts -with tclsh
 } -result {1 {{0 passed, 0 failed} {no test files were run}}}
