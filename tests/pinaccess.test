@@ -643,6 +643,35 @@ test pinaccess-7.29 {a record of other inputs is refused with every fault} -body
     ::brenk::pinaccess::record brk_c2a_x1 [file join $root lef] $platformTracks $folder
 } -returnCodes error -match glob -result {mirror record */brk_c2a_x1.txt is stale (make pinaccess-mirror writes it anew), has no mirror line for pin b, compares 448 pin placements with the check's runs, not 672}
 
+test pinaccess-7.30 {a procedure's text keeps its defaults} -body {
+    proc ::brenk::pinaccess::sample_proc {first {second 2}} {return $first}
+    ::brenk::pinaccess::source_text ::brenk::pinaccess::sample_proc
+} -cleanup {
+    rename ::brenk::pinaccess::sample_proc {}
+} -result {proc ::brenk::pinaccess::sample_proc {first {second 2}} {return $first}}
+
+test pinaccess-7.31 {FN stands in N's row and S in that of FS, and N has no partner} -body {
+    list [::brenk::pinaccess::partner_key $grid7 1440 {FN 0 3}] \
+        [::brenk::pinaccess::partner_key $grid7 1440 {S 1 8}] \
+        [catch {::brenk::pinaccess::partner_key $grid7 1440 {N 0 0}} message] $message
+} -result {{N 4 3} {FS 3 8} 1 {N is no mirrored orientation}}
+
+test pinaccess-7.32 {an OpenROAD version of no line or of two lines fails} -body {
+    set folder [file join $scratch 7.32]
+    set messages {}
+    foreach said {"" "26Q2\\nextra"} {
+        write [file join $folder openroad] "#!/bin/sh\nprintf '$said'\n"
+        file attributes [file join $folder openroad] -permissions 0755
+        set path $env(PATH)
+        set env(PATH) $folder
+        catch {::brenk::pinaccess::openroad_version} message
+        set env(PATH) $path
+        lappend messages $message
+    }
+    set messages
+} -result {{openroad -version gave ""} {openroad -version gave "26Q2
+extra"}}
+
 test pinaccess-7.28 {-pins and -records are not given together} -body {
     ::brenk::pinaccess::main [list -pins a -records $records]
 } -returnCodes error -result {-pins and -records exclude each other}
