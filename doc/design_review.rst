@@ -71,7 +71,7 @@ Each entry carries one of the statuses below.
 
 Today brk_c2_x1 (the DPL C-element), brk_c2a_x1 and brk_c2r_x1 (the static
 C-elements) and brk_mutex2_x1 are built, together with the generator's
-refusals, three planted faults, the glitch, reset-current and mutex benches,
+refusals, four planted faults, the glitch, hold, reset-current and mutex benches,
 their delay, slew and constraint tables at both corners, and the
 micropipeline block, placed and routed with every built cell. The other
 cells and the remaining faults and benches are open.
@@ -348,8 +348,9 @@ The findings of the third review are listed below.
        cell, that they give the same access points. Pins are drawn no longer
        than their access points need.
      - The ``timing:`` line of tests/pinaccess.test in the test stage, and
-       P1 below.
-     - open, row ``own:tests:budget``. No placement is merged.
+       P1 and U4 below.
+     - covered by U4. The plan's statement that every mirrored placement of
+       brk_c2_x1 matches does not hold for its pin q.
    * - F2
      - A refusal of a build folder that holds a different recipe breaks
        every recipe fault, because ``signoff`` plants the fault in a copy of
@@ -417,13 +418,12 @@ record's P entries were mended. The times were taken with
      - Each pin is one rectangle that holds a Via1 pad, written with Magic's
        ``lef write -pinonly``. The LEF keeps Metal1 obstruction as drawn only
        within 0.4 um of a pin or a cell side and writes the rest as a few
-       rectangles, which left all 4,108 access points of the 224 placements
+       rectangles, which left all 4,108 access points of brk_c2_x1
        unchanged. The run took 46.7 s on 2 cores, and 49.1 s and 52.7 s in
        the test stages of two clean clones' ``taskset -c 0,1 .ci/run``.
      - The ``timing:`` line of tests/pinaccess.test, and the times in the
        README's routing section.
-     - open, row ``own:tests:budget``, since 49.1 s to 52.7 s is above the
-       45 s share of brk_c2_x1.
+     - covered by U4, which brought every row cell within its 45 s share.
    * - P2
      - The test stage printed nothing until it ended, for 7.5 minutes in one
        run.
@@ -696,3 +696,104 @@ controller. The cases are listed below.
        block-1.4 finds a buffer planted on lt3.
      - covered for the block of C-element stages, whose enables come from
        kit inverters.
+
+10. Findings on the built code at 80b897e
+=========================================
+
+The cases below were found on a clean clone of commit 80b897e, used at the
+Magic prompt as a new user would and timed with ``taskset -c 0,1 .ci/run``.
+Each of U1 to U3 has tests that fail on that commit and pass now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 29 18 16
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - ``brenk::views brk_c2_x1 -corners {typ slow}`` at the prompt rewrote
+       build/views/lib with one cell in place of the four that ``make
+       views`` wrote and printed nothing, so ``make update`` would copy
+       one-cell libraries into lib/. A relative -dir was read from Magic's
+       current folder.
+     - A library that exists in DIR keeps its other cells, and each cell
+       named replaces its own group or is added at the end. A library that
+       is not in the writer's layout or is of another corner is refused. The
+       command prints every file it writes, a relative DIR is read from the
+       repository root, and ``make views`` writes build/views afresh.
+     - tests/views.test (views-3.1 to 3.7) and tests/liberty.test
+       (liberty-8.1 to 8.15).
+     - covered
+   * - U2
+     - After a release cell was rebuilt at the prompt with other options
+       (brk_c2a_x1 with ``-reset rn``, a CDL of four ports), ``make -q
+       views`` still reported the views up to date, and sign-off read the
+       new layout against the old views.
+     - The cell stamp depends on every recipe file in build/cells. A build
+       of an unchanged recipe keeps the old file's time, so ``make cell``
+       of a release cell leaves the stamps as they were.
+     - tests/stamps.test (stamps-1.4 and 1.6 fail on 80b897e).
+     - covered
+   * - U3
+     - ``-name sg13_lv_nmos_CCEV7R`` was reported as built while its .mag,
+       LEF and GDS disagreed, because the drawing makes a device cell of
+       that name. A 300-character name gave a raw Tcl error, and
+       ``-corners {typ typ}`` was taken without a word.
+     - Names beginning with sg13_ are refused, a name that the drawing
+       gives to another cell is refused after the drawing, the rename is
+       checked, and the LEF writer refuses a LEF of another macro. Names
+       are at most 32 characters, the GDSII limit. A corner named twice is
+       refused.
+     - tests/celem.test (celem-6.9 to 6.17), tests/views.test (views-3.8
+       to 3.12), tests/lef.test (lef-3.6 to 3.8) and tests/release.test
+       (release-1.17).
+     - covered
+   * - U4
+     - Pin access of the four row cells took 49.0 s, 38.7 s, 118.4 s and
+       52.6 s in the test stage, against a 45 s share each, and the test
+       stage printed nothing for about 4.5 minutes while it ran.
+     - Each pin runs alone on the platform's tracks, because most of a
+       whole run went to the access patterns between pins, which the test
+       never judged. A pin leaves out its mirrored placements where a
+       committed record, written by ``make pinaccess-mirror`` and stamped
+       with a digest of every input, shows that they give the same access
+       points as their partners. The test stage prints each ``timing:``
+       line as it is printed.
+     - tests/pinaccess.test (pinaccess-6.4, 6.6 to 6.10 and 7.1 to 7.32)
+       and tests/unit.test (unit-2.7 and 2.8). The times are in the
+       README's routing section.
+     - covered. Three pins keep their mirrored placements, because their
+       centres lie half-way between 5 nm grid steps and OpenROAD rounds
+       the centre access point differently in the two frames.
+   * - U5
+     - The README named neither the tools and versions that the project
+       needs nor the environment, and a machine set up for another kit gave
+       PDK that kit's name.
+     - The README lists the tools, versions and environment. The Makefile
+       and .ci/run set PDK=ihp-sg13g2.
+     - tests/readme.test (readme-6.1 to 6.6) checks that every tool that
+       .ci/run requires has a row.
+     - covered
+   * - U6
+     - Comments and this record said what the code does not do: the h1
+       inverter's drain side in cells/mutex.tcl, the point count of the
+       mutex bench, the contact of a lone gate in the placer, R9's cell
+       placed by hand and S4's refusal of every name that exists in Magic.
+       Figures such as the grant load, the placement count and the
+       pin-access times stood in several places.
+     - Each comment and entry mended, and each figure stated once.
+     - Read, no test.
+     - covered
+   * - U7
+     - The keeper MNq dropped from brk_c2a_x1's CDL passed every bench,
+       because every step of them lasts a few nanoseconds and a floating
+       state node holds its charge that long.
+     - The hold bench holds every stored state of each built C-element for
+       1 us with 100 nA drawn from the state node and 1 us with 100 nA
+       driven into it, bounded by the row ``celem_hold``.
+     - The fault c2a_keeper_dropped, caught by ``spec:celem_hold``, and
+       tests/hold.test.
+     - covered

@@ -126,9 +126,9 @@ Three commands do all the work on a fresh machine, from the repository root.
     make block      # the micropipeline block, placed and routed in build/block
     make test       # own tests, then the sign-off run on what was built
 
-The test stage (tests/unit.sh) prints each test file's result line and time
-as the file ends, with the `timing:` lines that a file prints, and keeps the
-whole output in build/unit.out. A file fails the stage when a test fails, when
+The test stage (tests/unit.sh) prints each `timing:` line of a test file as
+the file prints it, and the file's result line and time as it ends, and
+keeps the whole output in build/unit.out. A file fails the stage when a test fails, when
 it ends without its result line (a crash, or the command limit below) or when
 it exits with an error.
 
@@ -314,11 +314,9 @@ signal pin or of a cell side (a Via1 pad centred on a pin edge stands
 written as the bounding rectangles of the shapes between the halo edges. The
 block routes from Metal2 up, so Metal1 over the middle of a cell is not
 needed. OpenROAD's pin access checks every candidate via against every
-obstruction rectangle of the cell, and the abstract cut its time for
-brk_c2_x1 from 182 s to 47 s on 2 cores with the same 4,108 access points in
-all 224 placements (the two runs of route/pinaccess.tcl on the platform's
-tracks, one on this LEF and one on the same LEF with Magic's obstruction,
-compared point by point). tests/lefread.test reads every committed LEF into
+obstruction rectangle of the cell, so the abstract shortens it, and it left
+every access point of brk_c2_x1 as it was with Magic's obstruction (finding
+P1 of the design review record). tests/lefread.test reads every committed LEF into
 OpenROAD after the kit's and fails on any warning that the kit's own LEF does
 not give.
 
@@ -335,15 +333,45 @@ tests/pinaccess.test runs OpenROAD's pin access (`pin_access`, signal
 routing on Metal2 to Metal5) on every cell of cells/release.tcl, placed
 between sg13g2_inv_1 and sg13g2_nand2_1 in every phase against both track
 files: each Metal2 phase in x, each Metal1 phase in y and each of the four
-orientations. That is 224 placements on the platform's tracks and 4 on the
-block's. No placement is merged with another. The test fails on any router
+orientations. The platform's tracks give 7 phases in x and 8 in y, so
+224 placements, and the block's tracks give 4. The test fails on any router
 error, such as DRT-0073, and on a pin with fewer than two access points in
 any placement, or with fewer than two on a Metal2 track on the block's grid.
 Placements take rows that start on a Metal1 track line and cells on whole
 sites, so a core origin off that grid makes phases that the test does not
-place. The test prints the time of each cell on the platform's tracks as a
-`timing:` line in the test stage. `make pinaccess` prints the counts, and
-`make pinaccess-times` the time of each cell, whole and one pin at a time.
+place.
+
+On the platform's tracks the test runs OpenROAD once for each pin of a
+cell, with only that pin connected. A whole run of all pins spends most of
+its time on the access patterns between pins, which give no figure that the
+test judges, and the runs of one pin give the same access points as the
+whole run in every placement. The patterns between pins are still made on
+the block's tracks, where all pins run together. A mirrored placement (FN,
+or S in an FS row) at x phase p sees, in the cell's frame, the Metal2
+tracks of the unmirrored placement in its row at the phase q for which
+(p + q) times 0.48 um plus the cell width is a multiple of 0.42 um. A pin
+leaves its mirrored placements out where its record shows that they give
+the same access points as their partners, and keeps them otherwise.
+
+The records in route/mirror/ are written by `make pinaccess-mirror`, which
+runs every placement of a cell with all pins at once, compares each
+mirrored placement with its partner point by point in the cell's frame, and
+compares every placement and pin of that run with the run of the test that
+stands for it. A record holds a SHA-256 digest of the cell's macro, the
+kit's technology and cell LEF, the track file, the layout code of
+route/pinaccess.tcl and OpenROAD's version line. The test fails on a
+missing, garbled or stale record, and on one that shows a difference
+between the test's runs and the whole run, so the records must be written
+again and committed after a LEF changes, as signoff/pending is after a
+release change. Mirrored placements give other points only for pins whose x
+centre lies half-way between two steps of the 5 nm grid (q of brk_c2_x1 and
+brk_c2r_x1, g1 of brk_mutex2_x1), because OpenROAD rounds the centre access
+point down in the design's frame, which is up in a mirrored cell's. These
+three pins keep all their placements.
+
+The test prints the time of each cell on the platform's tracks as a
+`timing:` line as the cell ends. `make pinaccess` prints the counts, and
+`make pinaccess-times` the time of each pin's run.
 
 The counts were as follows, for brk_c2_x1 in `make pinaccess` and for the
 static cells and the mutex in route/pinaccess.tcl runs of one cell each on
@@ -368,29 +396,29 @@ count of two with no margin.
 | brk_mutex2_x1 | g1 | 4                     | 4                   | 4                        |
 | brk_mutex2_x1 | g2 | 3                     | 4                   | 4                        |
 
-The times below were measured with route/pinaccess.tcl under
-`taskset -c 0,1` on 2 threads (the runs that `make pinaccess-times THREADS=2`
-makes), once on the LEF of the earlier layout (pin b the whole track line
-with two via pads, pin a the whole pad, Magic's obstruction) and once on the
-committed LEF.
+The times of the runs of one pin, which `taskset -c 0,1 make
+pinaccess-times THREADS=2` gave, are listed below with the number of
+placements of each run.
 
-| Run on the platform's tracks | Earlier LEF | Committed LEF |
-|------------------------------|-------------|---------------|
-| pin a alone                  | 33.3 s      | 13.8 s        |
-| pin b alone                  | 148.7 s     | 15.5 s        |
-| pin q alone                  | 1.4 s       | 2.8 s         |
-| all pins, 224 placements     | 242.4 s     | 46.7 s        |
-| all pins, per placement      | 1.08 s      | 0.21 s        |
-| block's tracks, 4 placements | 3.0 s       | 0.8 s         |
+| Cell          | Pin | Placements | Time   |
+|---------------|-----|------------|--------|
+| brk_c2_x1     | a   | 112        | 8.1 s  |
+| brk_c2_x1     | b   | 112        | 8.3 s  |
+| brk_c2_x1     | q   | 224        | 3.0 s  |
+| brk_c2a_x1    | a   | 112        | 5.5 s  |
+| brk_c2a_x1    | b   | 112        | 6.5 s  |
+| brk_c2a_x1    | q   | 112        | 3.7 s  |
+| brk_c2r_x1    | a   | 112        | 5.7 s  |
+| brk_c2r_x1    | b   | 112        | 6.4 s  |
+| brk_c2r_x1    | rn  | 112        | 5.8 s  |
+| brk_c2r_x1    | q   | 224        | 7.0 s  |
+| brk_mutex2_x1 | r1  | 112        | 8.9 s  |
+| brk_mutex2_x1 | r2  | 112        | 4.7 s  |
+| brk_mutex2_x1 | g1  | 224        | 15.6 s |
+| brk_mutex2_x1 | g2  | 112        | 2.4 s  |
 
-In the test stages of two runs of `taskset -c 0,1 .ci/run` on clean clones,
-the `timing:` line gave 49.1 s and 52.7 s for brk_c2_x1 on the platform's
-tracks, and the whole test stage took 76 s and 78 s (278 s before the
-change). With the static cells and the mutex built, a later clean-clone run
-gave 52.3 s for brk_c2_x1, 40.9 s for brk_c2a_x1, 109.7 s for brk_c2r_x1 and
-52.5 s for brk_mutex2_x1, and a test stage of 362 s. The share of one cell is
-45 s, so that eight row cells fit the 6 minutes of pin access in the test
-budget, and the row own:tests:budget of signoff/pending holds the excess.
+The share of one cell is 45 s on 2 cores, so that eight row cells fit the
+6 minutes of pin access in the test budget. CLEAN_CLONE_TIMES
 
 ## 6. Block
 
@@ -663,6 +691,7 @@ signoff/brenk.toml.
 | reversal      | q_low_pct   | at least 15 % of VDD | lowest q of brk_c2_x1 when a is pulled back low during a loaded rise |
 | reversal      | q_end_pct   | at least 90 % of VDD | q of brk_c2_x1 11 ns after that reversal |
 | glitch        | worst_pct   | at most 10 % of VDD  | largest departure of q from the rail it must hold, or short of the rail it must reach, over every held state and single input change of the three C-elements, at input ramps of 18.6 ps and 2507 ps |
+| hold          | worst_pct   | at most 10 % of VDD  | largest departure of q from the rail it holds, over every stored state of the three C-elements with the reset high, held for 1 us with 100 nA drawn from the state node x and then 1 us with 100 nA driven into it |
 | reset_current | idd_ua      | at most 1 uA | supply current of brk_c2r_x1 with rn low against a = b = 1 |
 | mutex         | overlap_pct_vdd | at most 10 % of VDD | highest min(g1, g2) of brk_mutex2_x1 while both requests arrive and the latch resolves, with 0.3 pF on each grant |
 | mutex         | resolve_ns  | at most 2 ns | time from the later request's 50 % point to the first grant above 90 % of VDD |
@@ -673,6 +702,21 @@ steps, and at zero skew twice, with r1 and then r2 held 1 mV below VDD, so
 7 ns. The bench also prints, with no row to bound them, the worst figures of
 the runs that each request won, the skew of the slowest run and
 `handover_pct`, the highest min(g1, g2) after r1 falls while r2 waits.
+
+The hold bench puts a current source on the state node x of each cell,
+named as the probe xCELL.x, because the few nanoseconds of every other
+bench are too short for a floating node to lose its charge. The deck also
+prints how far x moves between the end of the drawn and the end of the
+driven microsecond, about 1 mV where the keeper holds it. A move under
+0.1 mV stops the bench with an error, since a source that missed the node
+would leave x still. In `signoff sim signoff/brenk.toml hold` the worst
+figure was 0.030 % of VDD at the typical corner and 0.023 % at the slow
+one. With the keeper MNq of brk_c2a_x1 left out (the fault
+c2a_keeper_dropped below) the same bench gave 100.1 %, while the glitch
+bench and the logic check still passed that cell. tests/hold.test runs the
+deck on the CDL schematics with plain ngspice, with and without the fault,
+and checks that its steps cover every stored state of the committed
+statetables.
 
 The last run of `signoff run signoff/brenk.toml` gave a glitch figure of
 5.46 % at the typical corner and 7.08 % at the slow one, and a reset current
@@ -716,3 +760,4 @@ passing item into a failing one.
 | c2_feedback_cut    | the select qi of brk_c2_x1 cut in the layout by a missing Via1 | lvs:brk_c2_x1 |
 | c2a_inputs_swapped | a and b of brk_c2a_x1 swapped in its recipe and stick | logic:brk_c2a_x1 |
 | mutex_filter_device | the filter PMOS of g1 left out of the recipe, and its column in the stick holding the filter NMOS alone | logic:brk_mutex2_x1 |
+| c2a_keeper_dropped | the keeper MNq of brk_c2a_x1 left out of its recipe, with MPq's column moved to the end of its chain in the stick | spec:celem_hold |
