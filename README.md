@@ -418,7 +418,10 @@ placements of each run.
 | brk_mutex2_x1 | g2  | 112        | 2.4 s  |
 
 The share of one cell is 45 s on 2 cores, so that eight row cells fit the
-6 minutes of pin access in the test budget. CLEAN_CLONE_TIMES
+6 minutes of pin access in the test budget. In the test stage of a
+clean-clone run of `taskset -c 0,1 .ci/run` at commit 90a8833, the
+`timing:` lines gave 19.5 s for brk_c2_x1, 21.9 s for brk_c2a_x1, 26.9 s for
+brk_c2r_x1 and 33.8 s for brk_mutex2_x1, and the whole test stage took 248 s.
 
 ## 6. Block
 
