@@ -163,12 +163,9 @@ proc ::brenk::replaces {folder name text} {
         return 0
     }
     set path [file join $folder $name.recipe]
-    if {![file isfile $path] || [catch {open $path r} channel]} {
+    if {![file isfile $path] || [catch {read_text $path} old]} {
         return 1
     }
-    fconfigure $channel -translation lf -encoding utf-8
-    set old [read $channel]
-    close $channel
     return [expr {$old ne $text}]
 }
 
@@ -241,9 +238,7 @@ proc ::brenk::read_dict {path what} {
     if {![file exists $path]} {
         ::brenk::fail "$what $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set value [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
